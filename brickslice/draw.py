@@ -1,0 +1,566 @@
+"""Cell generator: layout recipe, template and rule table in, GDS and LEF out."""
+
+import argparse
+import math
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from . import ROOT
+from . import recipe as recipes
+from . import rules as rule_table
+from . import template as templates
+from .recipe import GROUND, POWER
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+NM = 1000
+
+
+class DrawError(Exception):
+    pass
+
+
+def nm(value):
+    return int(round(value * NM))
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+    net: str = ""
+
+    def distance(self, other):
+        dx = max(0, other.x0 - self.x1, self.x0 - other.x1)
+        dy = max(0, other.y0 - self.y1, self.y0 - other.y1)
+        return math.hypot(dx, dy)
+
+    def overlaps_y(self, low, high):
+        return self.y0 < high and low < self.y1
+
+    def moved(self, dx):
+        return Rect(self.layer, self.x0 + dx, self.y0, self.x1 + dx, self.y1, self.net)
+
+    def grown(self, x0=None, y0=None, x1=None, y1=None):
+        return Rect(self.layer, self.x0 if x0 is None else x0, self.y0 if y0 is None else y0,
+                    self.x1 if x1 is None else x1, self.y1 if y1 is None else y1, self.net)
+
+    @property
+    def area(self):
+        return (self.x1 - self.x0) * (self.y1 - self.y0)
+
+
+@dataclass
+class Layout:
+    name: str
+    width: int
+    height: int
+    shapes: list
+    labels: list        # (net, x, y)
+    pins: dict          # net -> direction
+
+    def on(self, layer):
+        return [shape for shape in self.shapes if shape.layer == layer]
+
+
+class Drawer:
+    """Turns one recipe into rectangles, in nanometres, from rule and template values only."""
+
+    def __init__(self, recipe, template, rules):
+        self.recipe, self.template, self.rules = recipe, template, rules
+        self.grid = nm(rules.grid)
+        self.height = nm(template.height)
+        self.width = recipe.sites * nm(template.site_width)
+
+    def rule(self, name):
+        return nm(self.rules[name])
+
+    def up(self, value):
+        return -(-value // self.grid) * self.grid
+
+    def tpl(self, field):
+        return nm(self.template[field])
+
+    def fail(self, message):
+        raise DrawError(f"{self.recipe.path}: {message}")
+
+    # vertical plan
+
+    def finger(self, row, width):
+        if row == "nmos":
+            low = self.tpl("nmos.bottom")
+            high = low + width
+            limit = self.tpl("nmos.top")
+            return (low, high) if high <= limit else None
+        high = self.tpl("pmos.top")
+        low = high - width
+        return (low, high) if low >= self.tpl("pmos.bottom") else None
+
+    def track_y(self, track):
+        try:
+            return nm(self.template.track_y(track))
+        except templates.TemplateError as error:
+            self.fail(str(error))
+
+    # shared layers
+
+    def wells(self):
+        overhang = self.up(max(self.rule("NW.c"), self.rule("pSD.c"), self.rule("NW.e")) - self.rule("Act.b") // 2)
+        shapes = [
+            Rect("NWell", -overhang, self.tpl("nwell.bottom"), self.width + overhang, self.tpl("nwell.top")),
+            Rect("pSD", -overhang, self.tpl("psd.bottom"), self.width + overhang, self.tpl("psd.top")),
+        ]
+        half = nm(self.template["rail.width"]) // 2
+        shapes += [
+            Rect("Metal1", 0, -half, self.width, half, GROUND),
+            Rect("Metal1", 0, self.height - half, self.width, self.height + half, POWER),
+            Rect("prBoundary", 0, 0, self.width, self.height),
+        ]
+        return shapes
+
+    def contacts_along(self, low, high, fixed_low, fixed_high, horizontal, net):
+        """A line of contacts at minimum pitch, centred in [low, high] with Cnt.c enclosure."""
+        size, space = self.rule("Cnt.a"), self.rule("Cnt.b")
+        span = high - low - 2 * self.rule("Cnt.c")
+        if span < size:
+            return []
+        count = (span - size) // (size + space) + 1
+        used = count * size + (count - 1) * space
+        start = low + self.rule("Cnt.c") + (span - used) // 2 // self.grid * self.grid
+        cuts = []
+        for index in range(count):
+            a = start + index * (size + space)
+            if horizontal:
+                cuts.append(Rect("Cont", a, fixed_low, a + size, fixed_high, net))
+            else:
+                cuts.append(Rect("Cont", fixed_low, a, fixed_high, a + size, net))
+        return cuts
+
+    # special cells
+
+    def draw_fill(self):
+        return Layout(self.recipe.name, self.width, self.height, self.wells(), self.rail_labels(), {})
+
+    def draw_tap(self):
+        shapes = self.wells()
+        margin = self.up(self.rule("Act.b") // 2)
+        x0, x1 = margin, self.width - margin
+        half = self.rule("Cnt.a") // 2
+        for net, (low, high), centre in (
+                (POWER, (self.tpl("ntap.bottom"), self.tpl("ntap.top")), self.height),
+                (GROUND, (self.tpl("ptap.bottom"), self.tpl("ptap.top")), 0)):
+            tie = Rect("Activ", x0, low, x1, high, net)
+            if tie.area < self.rule_area("Act.d"):
+                self.fail("the tie diffusion is smaller than Act.d; widen the tap cell")
+            shapes.append(tie)
+            cuts = self.tie_contacts(x0, x1, centre - half, centre + half, net)
+            if not cuts:
+                self.fail("no tie contact fits in the tap cell")
+            shapes += cuts
+            if net == GROUND:
+                enclosure = self.rule("pSD.c1")
+                shapes.append(Rect("pSD", 0, low - enclosure, self.width, high + enclosure))
+        return Layout(self.recipe.name, self.width, self.height, shapes, self.rail_labels(), {})
+
+    def tie_contacts(self, x0, x1, y0, y1, net):
+        """Tie contacts sit on site boundaries only.
+
+        Taps of the rows above and below share these rails at any site offset and in either
+        flip, so their contacts either coincide or stay a site apart; anywhere else they
+        would merge into contact bars."""
+        site = nm(self.template.site_width)
+        half = self.rule("Cnt.a") // 2
+        low, high = x0 + self.rule("Cnt.c") + half, x1 - self.rule("Cnt.c") - half
+        centres = range(-(-low // site) * site, high + 1, site)
+        return [Rect("Cont", x - half, y0, x + half, y1, net) for x in centres]
+
+    def rail_labels(self):
+        return [(GROUND, self.width // 2, 0), (POWER, self.width // 2, self.height)]
+
+    # logic cells
+
+    def columns(self):
+        nmos, pmos = self.recipe.rows["nmos"], self.recipe.rows["pmos"]
+        return list(zip(nmos, pmos))
+
+    def pitch(self, left, right):
+        """Least centre distance between two neighbouring places in one row."""
+        contact_half = self.rule("Cnt.a") // 2
+        if "empty" in (left.kind, right.kind):
+            return 0
+        kinds = {left.kind, right.kind}
+        if kinds == {"diffusion", "gate"}:
+            diffusion = left if left.kind == "diffusion" else right
+            gate = left if left.kind == "gate" else right
+            half_gate = nm(self.recipe.devices[gate.name].l) // 2
+            if diffusion.contacted:
+                return contact_half + self.rule("Cnt.f") + half_gate
+            return self.rule("Gat.b") // 2 + half_gate
+        if kinds == {"diffusion", "break"}:
+            return contact_half + self.rule("Cnt.c") + self.up(self.rule("Act.b") // 2)
+        self.fail(f"a {left.kind} cannot stand next to a {right.kind}")
+
+    def edge_reach(self, token):
+        """How far a place reaches towards a cell side, and the margin it keeps there."""
+        if token.kind in ("empty", "break"):
+            return 0, 0
+        if token.kind == "gate":
+            self.fail("a row must start and end with a diffusion")
+        if not token.contacted:
+            self.fail("a row must start and end with a contacted diffusion")
+        return self.rule("Cnt.a") // 2 + self.rule("Cnt.c"), self.up(self.rule("Act.b") // 2)
+
+    def place(self, extra):
+        columns = self.columns()
+        reach = max(sum(self.edge_reach(token)) for token in columns[0])
+        xs = [reach]
+        for index in range(1, len(columns)):
+            gap = max(self.pitch(columns[index - 1][row], columns[index][row]) for row in (0, 1))
+            xs.append(xs[-1] + self.up(gap) + extra[index])
+        right = xs[-1] + max(sum(self.edge_reach(token)) for token in columns[-1])
+        return xs, right
+
+    def diffusion(self, xs):
+        """Activ, gate poly and diffusion contacts with their Metal1 stripes."""
+        shapes, stripes = [], []
+        columns = self.columns()
+        contact_half = self.rule("Cnt.a") // 2
+        for row_index, row in enumerate(("nmos", "pmos")):
+            tokens = [column[row_index] for column in columns]
+            spans = {}
+            for index, token in enumerate(tokens):
+                if token.kind == "gate":
+                    device = self.recipe.devices[token.name]
+                    span = self.finger(row, nm(device.w))
+                    if span is None:
+                        self.fail(f"device {device.name} is wider than the {row} diffusion band")
+                    spans[index] = span
+            for index, token in enumerate(tokens):
+                if token.kind != "diffusion":
+                    continue
+                neighbours = [spans[i] for i in (index - 1, index + 1) if i in spans]
+                if not neighbours:
+                    self.fail(f"diffusion {token.name} in the {row} row touches no gate")
+                if len(set(neighbours)) > 1:
+                    self.fail(f"devices beside {token.name} in the {row} row differ in width; "
+                              f"put a break between them")
+                spans[index] = neighbours[0]
+
+            # Activ, one rectangle a run between breaks
+            runs, current = [], []
+            for index, token in enumerate(tokens):
+                if token.kind in ("break", "empty"):
+                    if current:
+                        runs.append(current)
+                    current = []
+                else:
+                    current.append(index)
+            if current:
+                runs.append(current)
+            for run in runs:
+                first, last = run[0], run[-1]
+                reach = contact_half + self.rule("Cnt.c")
+                low, high = spans[first]
+                shapes.append(Rect("Activ", xs[first] - reach, low, xs[last] + reach, high, row))
+
+            # contacts and stripes
+            for index, token in enumerate(tokens):
+                if token.kind != "diffusion" or not token.contacted:
+                    continue
+                low, high = spans[index]
+                x = xs[index]
+                cuts = self.contacts_along(low, high, x - contact_half, x + contact_half, False, token.name)
+                if not cuts:
+                    self.fail(f"no contact fits on {token.name} in the {row} row")
+                shapes += cuts
+                half = max(contact_half + self.rule("M1.c"), self.rule("M1.a") // 2)
+                stripes.append(Rect("Metal1", x - half, cuts[0].y0 - self.rule("M1.c1"),
+                                    x + half, cuts[-1].y1 + self.rule("M1.c1"), token.name))
+        return shapes, stripes
+
+    def gates(self, xs):
+        """Vertical gate poly for each gate column, from end cap to end cap."""
+        polys = []
+        for index, (lower, upper) in enumerate(self.columns()):
+            devices = [self.recipe.devices[t.name] for t in (lower, upper) if t.kind == "gate"]
+            if not devices:
+                continue
+            half = nm(devices[0].l) // 2
+            if nm(devices[0].l) < self.rule("Gat.a"):
+                self.fail(f"device {devices[0].name} is shorter than Gat.a")
+            contact_y = self.track_y(self.template["gate.contact_track"])
+            pad_half = self.rule("Cnt.a") // 2 + self.rule("Cnt.d")
+            low, high = contact_y - pad_half, contact_y + pad_half
+            for device in devices:
+                span = self.finger(device.row, nm(device.w))
+                low = min(low, span[0] - self.rule("Gat.c"))
+                high = max(high, span[1] + self.rule("Gat.c"))
+            polys.append((index, Rect("GatPoly", xs[index] - half, low, xs[index] + half, high, devices[0].gate)))
+        return polys
+
+    def pad(self, x, net):
+        """Poly landing, contact and Metal1 of one gate contact centred at x."""
+        y = self.track_y(self.template["gate.contact_track"])
+        half = self.rule("Cnt.a") // 2
+        poly_half = half + self.rule("Cnt.d")
+        metal_x = max(half + self.rule("M1.c"), self.rule("M1.a") // 2)
+        metal_y = half + self.rule("M1.c1")
+        return [
+            Rect("GatPoly", x - poly_half, y - poly_half, x + poly_half, y + poly_half, net),
+            Rect("Cont", x - half, y - half, x + half, y + half, net),
+            Rect("Metal1", x - metal_x, y - metal_y, x + metal_x, y + metal_y, net),
+        ]
+
+    def clear(self, candidate, obstacles):
+        spacing = {"Metal1": self.rule("M1.b"), "GatPoly": self.rule("Gat.b")}
+        edge = {"Metal1": self.up(self.rule("M1.b") // 2), "GatPoly": self.up(self.rule("Gat.b") // 2)}
+        for shape in candidate:
+            if shape.layer not in spacing:
+                continue
+            if shape.x0 < edge[shape.layer] or shape.x1 > self.width - edge[shape.layer]:
+                return False
+            for other in obstacles:
+                if other.layer == shape.layer and other.net != shape.net \
+                        and shape.distance(other) < spacing[shape.layer]:
+                    return False
+        return True
+
+    def place_pads(self, xs, stripes, polys):
+        """Each gate contact goes as near its gate as Metal1 and GatPoly spacing allow."""
+        obstacles = list(stripes) + [poly for _, poly in polys]
+        pads = []
+        reach = self.rule("Cnt.a") + self.rule("Cnt.b") + self.rule("M1.b")
+        for index, poly in polys:
+            found = None
+            for step in range(0, reach // self.grid + 1):
+                for offset in ((0,) if step == 0 else (-step * self.grid, step * self.grid)):
+                    candidate = self.pad(xs[index] + offset, poly.net)
+                    # the pad must still land on its own gate
+                    if candidate[0].x0 > poly.x0 or candidate[0].x1 < poly.x1:
+                        continue
+                    if self.clear(candidate, obstacles):
+                        found = candidate
+                        break
+                if found:
+                    break
+            if found is None:
+                return index, pads
+            pads += found
+            obstacles += found
+        return None, pads
+
+    def draw_logic(self):
+        columns = self.columns()
+        extra = [0] * len(columns)
+        for attempt in range(len(columns) * 40):
+            xs, right = self.place(extra)
+            active, stripes = self.diffusion(xs)
+            stripes = self.route_stripes(stripes)
+            polys = self.gates(xs)
+            blocked, pads = self.place_pads(xs, stripes, polys)
+            if blocked is None:
+                break
+            # widen both sides of a gate whose contact finds no room, then try again
+            extra[blocked] += self.grid
+            if blocked + 1 < len(columns):
+                extra[blocked + 1] += self.grid
+        else:
+            self.fail("no room for the gate contacts")
+
+        if right > self.width:
+            sites = -(-right // nm(self.template.site_width))
+            self.fail(f"the devices need {sites} sites, the recipe gives {self.recipe.sites}")
+        shift = ((self.width - right) // 2) // self.grid * self.grid
+        active = [shape.moved(shift) for shape in active + [poly for _, poly in polys]]
+        stripes = [shape.moved(shift) for shape in stripes]
+        pads = [shape.moved(shift) for shape in pads]
+        metal, labels = self.connect(stripes, [s for s in pads if s.layer == "Metal1"])
+        others = active + [s for s in pads if s.layer != "Metal1"]
+        layout = Layout(self.recipe.name, self.width, self.height, self.wells() + others + metal,
+                        labels + self.rail_labels(), {pin.name: pin.direction for pin in self.recipe.pins})
+        self.check(layout)
+        return layout
+
+    def net_track(self, net):
+        pin = next((pin for pin in self.recipe.pins if pin.name == net), None)
+        track = self.recipe.tracks.get(net, pin.track if pin else None)
+        if pin and pin.track != track:
+            self.fail(f"pin {net} lies on track {pin.track} but its net runs on track {track}")
+        return track
+
+    def reach_track(self, shape, track):
+        if track is None:
+            return shape
+        y, half = self.track_y(track), self.rule("M1.a") // 2
+        return shape.grown(y0=min(shape.y0, y - half), y1=max(shape.y1, y + half))
+
+    def route_stripes(self, stripes):
+        """Supply stripes run to their rail; other stripes join within a column and reach their track."""
+        half_rail = nm(self.template["rail.width"]) // 2
+        routed, by_net = [], {}
+        for shape in stripes:
+            by_net.setdefault(shape.net, []).append(shape)
+        for net, rail_low, rail_high in ((GROUND, -half_rail, half_rail),
+                                         (POWER, self.height - half_rail, self.height + half_rail)):
+            for shape in by_net.pop(net, []):
+                routed.append(shape.grown(y0=min(shape.y0, rail_low), y1=max(shape.y1, rail_high)))
+        for net, shapes in sorted(by_net.items()):
+            track = self.net_track(net)
+            routed += [self.reach_track(shape, track) for shape in self.join_columns(shapes)]
+        return routed
+
+    def connect(self, stripes, pads):
+        """Net tracks and pin bars on Metal1."""
+        wire_half = self.rule("M1.a") // 2
+        result = [s for s in stripes if s.net in (POWER, GROUND)]
+        labels, by_net = [], {}
+        for shape in stripes + pads:
+            if shape.net not in (POWER, GROUND):
+                by_net.setdefault(shape.net, []).append(shape)
+
+        pins = {pin.name: pin for pin in self.recipe.pins}
+        for net, shapes in sorted(by_net.items()):
+            pin = pins.get(net)
+            track = self.net_track(net)
+            if track is None:
+                if len(shapes) > 1:
+                    self.fail(f"net {net} has {len(shapes)} separate pieces and no track")
+                result += shapes
+                continue
+            shapes = [self.reach_track(shape, track) for shape in shapes]
+            result += shapes
+            y = self.track_y(track)
+            if len(shapes) > 1:
+                x0 = min(s.x0 for s in shapes)
+                x1 = max(s.x1 for s in shapes)
+                result.append(Rect("Metal1", x0, y - wire_half, x1, y + wire_half, net))
+            if pin:
+                result.append(self.pin_bar(pin, y, shapes))
+                labels.append((net, nm(self.template.metal2_x(pin.metal2)), y))
+        for pin in self.recipe.pins:
+            if pin.name not in by_net:
+                self.fail(f"pin {pin.name} has no metal in the cell")
+        return result, labels
+
+    def join_columns(self, shapes):
+        joined, done = [], set()
+        for index, shape in enumerate(shapes):
+            if index in done:
+                continue
+            for other_index in range(index + 1, len(shapes)):
+                other = shapes[other_index]
+                if other_index not in done and (other.x0, other.x1) == (shape.x0, shape.x1):
+                    shape = shape.grown(y0=min(shape.y0, other.y0), y1=max(shape.y1, other.y1))
+                    done.add(other_index)
+            joined.append(shape)
+        return joined
+
+    def pin_bar(self, pin, y, shapes):
+        x = nm(self.template.metal2_x(pin.metal2))
+        if not 0 < x < self.width:
+            self.fail(f"pin {pin.name}: Metal2 track {pin.metal2} is not inside the cell")
+        half_height = self.rule("V1.a") // 2 + self.rule("V1.c")
+        half_length = self.rule("V1.a") // 2 + self.rule("V1.c1")
+        least = self.up(-(-self.rule_area("M1.d") // (2 * half_height)))
+        half_length = max(half_length, self.up(least // 2))
+        x0, x1 = x - half_length, x + half_length
+        nearest = min(shapes, key=lambda s: max(0, s.x0 - x, x - s.x1))
+        x0, x1 = min(x0, nearest.x0), max(x1, nearest.x1)
+        edge = self.up(self.rule("M1.b") // 2)
+        if x0 < edge:
+            x0, x1 = edge, max(x1, edge + 2 * half_length)
+        if x1 > self.width - edge:
+            x0, x1 = min(x0, self.width - edge - 2 * half_length), self.width - edge
+        return Rect("Metal1", x0, y - half_height, x1, y + half_height, pin.name)
+
+    def rule_area(self, name):
+        return int(round(self.rules[name] * NM * NM))
+
+    def check(self, layout):
+        """Shorts and spacing between nets on Metal1 and GatPoly, which would be a recipe error."""
+        for layer, rule in (("Metal1", "M1.b"), ("GatPoly", "Gat.b")):
+            shapes = [s for s in layout.on(layer) if s.net]
+            for index, shape in enumerate(shapes):
+                for other in shapes[index + 1:]:
+                    if other.net != shape.net and shape.distance(other) < self.rule(rule):
+                        kind = "short" if shape.distance(other) == 0 else f"closer than {rule}"
+                        self.fail(f"{layer} of {shape.net} and {other.net}: {kind} near "
+                                  f"x = {shape.x0 / NM:.3f} um, y = {shape.y0 / NM:.3f} um; "
+                                  f"choose another track")
+
+
+def build(recipe, template, rules):
+    drawer = Drawer(recipe, template, rules)
+    if recipe.kind == "fill":
+        return drawer.draw_fill()
+    if recipe.kind == "tap":
+        return drawer.draw_tap()
+    return drawer.draw_logic()
+
+
+def to_gds(layout, path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell(layout.name)
+    for shape in layout.shapes:
+        layer, datatype = LAYERS[shape.layer]
+        cell.add(gdstk.rectangle((shape.x0 / NM, shape.y0 / NM), (shape.x1 / NM, shape.y1 / NM),
+                                 layer=layer, datatype=datatype))
+        if shape.layer == "Metal1" and (shape.net in layout.pins or shape.net in (POWER, GROUND)):
+            layer, datatype = LAYERS["Metal1.pin"]
+            cell.add(gdstk.rectangle((shape.x0 / NM, shape.y0 / NM), (shape.x1 / NM, shape.y1 / NM),
+                                     layer=layer, datatype=datatype))
+    layer, texttype = LAYERS["Metal1.text"]
+    for net, x, y in layout.labels:
+        cell.add(gdstk.Label(net, (x / NM, y / NM), layer=layer, texttype=texttype))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
+def cell_names():
+    return sorted(path.parent.name for path in recipes.CELLS.glob("*/layout.toml"))
+
+
+def main(argv=None):
+    from .views import lef
+
+    parser = argparse.ArgumentParser(prog="python -m brickslice.draw")
+    parser.add_argument("cells", nargs="*", help="cells to draw (default: every recipe)")
+    parser.add_argument("--out", type=Path, default=ROOT / "build")
+    arguments = parser.parse_args(argv)
+
+    start = time.monotonic()
+    try:
+        rules = rule_table.load()
+        template = templates.check(templates.load(), rules)
+        for name in arguments.cells or cell_names():
+            recipe = recipes.load(recipes.path_of(name))
+            layout = build(recipe, template, rules)
+            to_gds(layout, arguments.out / "gds" / f"{name}.gds")
+            lef.write(layout, template, arguments.out / "lef" / f"{name}.lef", recipe.kind)
+            print(f"drew {name}: {layout.width / NM:.2f} x {layout.height / NM:.2f} um")
+        lef.write_site(template, arguments.out / "lef" / "bs_site.lef")
+    except (DrawError, recipes.RecipeError, rule_table.RuleError, templates.TemplateError) as error:
+        print(f"draw: {error}", file=sys.stderr)
+        return 1
+    print(f"draw: {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

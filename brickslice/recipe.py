@@ -1,0 +1,237 @@
+"""Layout recipes: the layout's own description of a cell, read apart from its schematic."""
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ROOT
+
+CELLS = ROOT / "cells"
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+KINDS = ("logic", "tap", "fill")
+POWER, GROUND = "VDD", "VSS"
+DIRECTIONS = ("input", "output", "inout")
+
+
+class RecipeError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w: float
+    l: float
+    fingers: int
+    gate: str
+    source: str
+    drain: str
+
+    @property
+    def row(self):
+        return MODELS[self.model]
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    track: int
+    metal2: int
+
+
+@dataclass(frozen=True)
+class Token:
+    """One place along a diffusion row: a gate, a diffusion, a break or nothing."""
+    kind: str           # "gate", "diffusion", "break", "empty"
+    name: str = ""      # device for a gate, net for a diffusion
+    contacted: bool = False
+
+
+@dataclass
+class Recipe:
+    name: str
+    kind: str
+    sites: int
+    path: Path
+    devices: dict = field(default_factory=dict)
+    rows: dict = field(default_factory=dict)
+    tracks: dict = field(default_factory=dict)
+    pins: list = field(default_factory=list)
+
+    @property
+    def nets(self):
+        names = {POWER, GROUND}
+        for device in self.devices.values():
+            names.update((device.gate, device.source, device.drain))
+        return names
+
+
+def path_of(cell):
+    return CELLS / cell / "layout.toml"
+
+
+def _fail(path, message):
+    raise RecipeError(f"{path}: {message}")
+
+
+def _parse_token(text, path, row):
+    if text == "|":
+        return Token("break")
+    if text == ".":
+        return Token("empty")
+    if text.startswith("~"):
+        if len(text) == 1:
+            _fail(path, f"{row} row: '~' needs a net name")
+        return Token("diffusion", text[1:], contacted=False)
+    return Token("name", text)
+
+
+def load(source):
+    path = Path(source)
+    if path.is_dir():
+        path = path / "layout.toml"
+    elif not path.suffix:
+        path = path_of(str(source))
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise RecipeError(f"{path}: recipe not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RecipeError(f"{path}: not valid TOML ({error})") from None
+
+    unknown = set(data) - {"cell", "device", "rows", "tracks", "pin"}
+    if unknown:
+        _fail(path, f"unknown sections {sorted(unknown)}")
+    cell = data.get("cell", {})
+    name = cell.get("name")
+    if not name:
+        _fail(path, "[cell] has no name")
+    kind = cell.get("kind", "logic")
+    if kind not in KINDS:
+        _fail(path, f"unknown cell kind {kind!r} (one of {', '.join(KINDS)})")
+    sites = cell.get("sites")
+    if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
+        _fail(path, "[cell] sites must be a whole number of sites")
+    recipe = Recipe(name, kind, sites, path)
+
+    # devices
+    for entry in data.get("device", []):
+        device_name = entry.get("name")
+        if not device_name:
+            _fail(path, "a device has no name")
+        missing = {"model", "w", "l", "gate", "source", "drain"} - set(entry)
+        if missing:
+            _fail(path, f"device {device_name} lacks {sorted(missing)}")
+        if entry["model"] not in MODELS:
+            _fail(path, f"device {device_name}: unknown device {entry['model']!r} "
+                        f"(only {', '.join(MODELS)} are drawn)")
+        fingers = entry.get("fingers", 1)
+        if not isinstance(fingers, int) or fingers < 1:
+            _fail(path, f"device {device_name}: fingers must be a whole number")
+        if device_name in recipe.devices:
+            _fail(path, f"device {device_name} is listed twice")
+        recipe.devices[device_name] = Device(
+            device_name, entry["model"], float(entry["w"]), float(entry["l"]), fingers,
+            entry["gate"], entry["source"], entry["drain"])
+    if kind != "logic" and recipe.devices:
+        _fail(path, f"a {kind} cell has no devices")
+
+    # rows
+    rows = data.get("rows", {})
+    if kind == "logic":
+        for row in ("nmos", "pmos"):
+            if row not in rows:
+                _fail(path, f"[rows] has no {row} row")
+        texts = {row: rows[row].split() for row in ("nmos", "pmos")}
+        if len(texts["nmos"]) != len(texts["pmos"]):
+            _fail(path, "the nmos and pmos rows must have the same number of places, one a column")
+        for row, words in texts.items():
+            tokens = []
+            for word in words:
+                token = _parse_token(word, path, row)
+                if token.kind == "name":
+                    if token.name in recipe.devices:
+                        token = Token("gate", token.name)
+                    else:
+                        token = Token("diffusion", token.name, contacted=True)
+                tokens.append(token)
+            recipe.rows[row] = tokens
+    elif rows:
+        _fail(path, f"a {kind} cell has no rows")
+
+    # nets, tracks, pins
+    nets = recipe.nets
+    for row, tokens in recipe.rows.items():
+        for token in tokens:
+            if token.kind == "diffusion" and token.name not in nets:
+                _fail(path, f"{row} row names unknown net or device {token.name!r}")
+    for net, track in data.get("tracks", {}).items():
+        if net not in nets:
+            _fail(path, f"[tracks] names unknown net {net!r}")
+        if not isinstance(track, int) or isinstance(track, bool):
+            _fail(path, f"[tracks] {net}: a track is a whole number")
+        recipe.tracks[net] = track
+    for entry in data.get("pin", []):
+        pin_name = entry.get("name")
+        if pin_name not in nets or pin_name in (POWER, GROUND):
+            _fail(path, f"pin {pin_name!r} is not a signal net of the cell")
+        direction = entry.get("direction")
+        if direction not in DIRECTIONS:
+            _fail(path, f"pin {pin_name}: direction must be one of {', '.join(DIRECTIONS)}")
+        for key in ("track", "metal2"):
+            if not isinstance(entry.get(key), int) or isinstance(entry.get(key), bool):
+                _fail(path, f"pin {pin_name}: {key} must be a track number")
+        recipe.pins.append(Pin(pin_name, direction, entry["track"], entry["metal2"]))
+    names = [pin.name for pin in recipe.pins]
+    if len(set(names)) != len(names):
+        _fail(path, "a pin is listed twice")
+
+    _check_rows(recipe)
+    return recipe
+
+
+def _check_rows(recipe):
+    path = recipe.path
+    placed = {name: 0 for name in recipe.devices}
+    for row, tokens in recipe.rows.items():
+        for index, token in enumerate(tokens):
+            if token.kind != "gate":
+                continue
+            device = recipe.devices[token.name]
+            if device.row != row:
+                _fail(path, f"device {device.name} ({device.model}) is placed in the {row} row")
+            placed[device.name] += 1
+            left = tokens[index - 1] if index > 0 else None
+            right = tokens[index + 1] if index + 1 < len(tokens) else None
+            if not (left and right and left.kind == "diffusion" and right.kind == "diffusion"):
+                _fail(path, f"device {device.name} needs a diffusion net on both sides in the {row} row")
+            if {left.name, right.name} != {device.source, device.drain}:
+                _fail(path, f"device {device.name} sits between {left.name} and {right.name}, "
+                            f"but its source and drain are {device.source} and {device.drain}")
+        for index, token in enumerate(tokens):
+            if token.kind == "break":
+                left = tokens[index - 1] if index > 0 else None
+                right = tokens[index + 1] if index + 1 < len(tokens) else None
+                if not (left and right and left.kind == "diffusion" and right.kind == "diffusion"
+                        and left.contacted and right.contacted):
+                    _fail(path, f"a break in the {row} row needs a contacted diffusion on both sides")
+            if token.kind == "diffusion" and not token.contacted:
+                neighbours = [tokens[i] for i in (index - 1, index + 1) if 0 <= i < len(tokens)]
+                if len(neighbours) < 2 or any(n.kind != "gate" for n in neighbours):
+                    _fail(path, f"uncontacted diffusion {token.name} in the {row} row must lie between gates")
+    for name, count in placed.items():
+        if count != recipe.devices[name].fingers:
+            _fail(path, f"device {name} has {recipe.devices[name].fingers} fingers "
+                        f"but is placed {count} times")
+    nmos, pmos = recipe.rows.get("nmos", []), recipe.rows.get("pmos", [])
+    for column, (lower, upper) in enumerate(zip(nmos, pmos)):
+        kinds = {token.kind for token in (lower, upper)} - {"empty"}
+        if len(kinds) > 1:
+            _fail(path, f"column {column} mixes a {lower.kind} and a {upper.kind}")
+        if kinds == {"gate"} and lower.kind == upper.kind == "gate":
+            if recipe.devices[lower.name].gate != recipe.devices[upper.name].gate:
+                _fail(path, f"column {column}: split gates ({lower.name}, {upper.name}) are not drawn yet")
+            if recipe.devices[lower.name].l != recipe.devices[upper.name].l:
+                _fail(path, f"column {column}: the gates of {lower.name} and {upper.name} differ in length")

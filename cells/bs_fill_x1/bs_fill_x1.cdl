@@ -1,0 +1,4 @@
+* bs_fill_x1 schematic
+.SUBCKT bs_fill_x1 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan.
+Each row gives the failing case they showed, its severity, the fix now in the design, and the test or
+run that covers it. Where that test or run is not built yet, the row says so, and the part is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The generator read widths and connectivity from the CDL, so a width nudged in the CDL moved layout
+       and schematic together, and swapping the A1 and B1 tracks of ``bs_aoi21_x1`` moved each pin with its
+       net. A 5 nm nudge on 0.74 um (0.68%) is also inside the 1% LVS tolerance.
+     - serious
+     - The layout recipe is the layout's own description and the generator never reads the CDL. The width
+       fault widens a drawn pair device by at least 2% after snapping, and the aoi21 fault swaps the pin
+       labels in the recipe.
+     - Not built yet: the aoi21 and flip-flop cells and their ``lvs`` faults. ``tests/test_draw.py`` checks
+       that drawn gate widths equal the recipe's.
+   * - R2
+     - A contacted ntap1 needs 0.30 um of diffusion, and with NWell 0.31 um past the row edge its
+       enclosure was 0.16 um against NW.e 0.24 um. pSD drawn past VDD made the ntap1 P+, and the ptap1
+       implant came within 0.12 um of NMOS diffusion.
+     - serious
+     - NWell ends 0.39 um past the edge, pSD stops at 4.02 um, NMOS diffusion starts at 0.48 um, and the
+       ties sit at fixed heights under the rails.
+     - ``tests/test_template.py`` (bounds from NW.e, pSD.c, pSD.d1, pSD.i, pSD.j and the others), and
+       ``drc`` and ``abutment`` on ``bs_tap`` in ``signoff run``.
+   * - R3
+     - The budget assumed eight cores. Counted runs gave about 8 CPU-hours of characterisation, and the
+       study at ``ss_0p60V_m40C`` needed microsecond windows.
+     - serious
+     - The budget is in CPU time for two and eight cores, characterisation gets 200 CPU-s a corner with
+       one model load a process, both edges in one run, steps from the slew, six bisection steps from a
+       predicted bracket and leakage from operating points. The sweep and the kit comparison leave CI.
+     - Not built yet: ``make bench`` and the characteriser. The stage times that ``make`` prints cover the
+       drawing and extraction stages.
+   * - R4
+     - A 28-site bit pitch less four tap sites leaves 24, while a flip-flop of about 24 devices needs about
+       21 sites and a mux2 about 10.
+     - serious
+     - A 36-site (17.28 um) bit pitch and a tap every second bit, 34.56 um apart, inside LU.a and LU.b.
+     - ``tests/test_template.py`` bounds the tap spacing by LU.a and LU.b. Not built yet: the test that a
+       register bit fits the pitch, which needs the mux2 and the flip-flop.
+   * - R5
+     - Bisection to 1 fs lies below the numerical floor of ngspice (t_meta moved 7.6 fs at 1.2 V and 38 fs
+       at 0.60 V with the time step alone), and at ``ss_0p60V_m40C`` points near t_meta never resolved in
+       a delay-sized window.
+     - serious
+     - Tight tolerances, a maximum step of about tau/20, a window of at least 25 tau, a three-way outcome
+       with one longer retry and then an error, a measured floor, and a least-squares fit over two to three
+       decades above ten times the floor.
+     - Not built yet: the tau fit and its tests on synthetic data, and the study at every CI corner.
+   * - R6
+     - Equation 2.10 ignores the node between the feedback inverter and the transmission gate, which gives
+       a true tau 1.19 to 1.48 times the two-node estimate, so a band tight enough to expose a factor of 2
+       would fail a correct design.
+     - serious
+     - The estimate is the dominant eigenvalue of the linearised master loop with every loop node,
+       capacitances from an AC analysis at the metastable bias. Equation 2.10 is a hand estimate at one
+       point.
+     - Not built yet: the locked spec row ``tau_agreement`` (0.71 to 1.4 at every corner) and its bench.
+   * - R7
+     - A 0.28 um rail leaves 0.175 um between the rail and a Via1 pad on track 1, under M1.b (0.18 um).
+     - serious
+     - 0.26 um rails (0.185 um space), and the block's own power grid uses the same width.
+     - ``tests/test_template.py`` (the M1.b bound on the rail width, for both outer tracks). Not built yet:
+       ``drc`` on the routed block.
+   * - R8
+     - ``signoff extract`` writes no netlist when layout and schematic differ, so the signoff bench has
+       nothing to simulate on the faulty latch. A 20 us hold would also miss the open feedback when cold,
+       where the open node needs about 70 ms to move 0.3 V.
+     - serious
+     - The fault has two entries, ``lvs`` and our own command that extracts the faulty GDS with the kit's
+       KLayout LVS deck and runs the hold-state bench, and the hold lasts 0.1 s.
+     - Not built yet: the latch, its bench and both fault entries.
+   * - M1
+     - Gat.f has no number in the deck.
+     - minor
+     - The rule table keeps Gat.f as a prohibition, and the generator draws rectangles only.
+     - ``tests/test_rules.py`` compares its text with the deck.
+   * - M2
+     - T0 and MTBF had no independent check, and the two-stage MTBF overflows a double at 1.2 V.
+     - minor
+     - T0 is checked by a second simulation at one point and MTBF by a hand calculation, and MTBF is
+       reported as log10 of years.
+     - Not built yet.
+   * - M3
+     - The sizing sweep had no netlist for a point before it is drawn.
+     - minor
+     - The sweep runs on the CDL with substituted widths and a stated wiring capacitance.
+     - Not built yet.
+   * - M4
+     - Tau was evaluated at a corner where it is not largest.
+     - minor
+     - The sweep runs at the typical corner at 0.60 V and -40 C.
+     - Not built yet.
+   * - M5
+     - Leakage from the last transient point read 37.7 pA where the operating point gave 12.7 fA.
+     - minor
+     - Leakage comes from operating points.
+     - Not built yet.
+   * - M6
+     - A setup or hold point counted as a pass without Q staying at its new value, and the bisection did
+       not check that its bracket straddled the boundary.
+     - minor
+     - A pass also needs Q within 10% of the rail to the end of the window, and the bracket is confirmed
+       before bisecting.
+     - Not built yet.
+   * - M7
+     - No Metal1 track was a legal gate-contact position between the diffusions.
+     - minor
+     - The diffusions stop at 1.65 um and 2.35 um, so track 5 (2.10 um) keeps Cnt.e to both.
+     - ``tests/test_template.py`` (the Cnt.e bounds).
+   * - M8
+     - The slice array had no LEF for signoff to check.
+     - minor
+     - The slice generator writes a LEF of CLASS BLOCK.
+     - Not built yet.
+   * - M9
+     - The loosened-spacing fault would be stopped by the rule unit test before DRC saw it.
+     - minor
+     - The fault builds with ``make cells`` only.
+     - The ``faults`` check of ``signoff run`` (``tests/faults/loosen_cont_space.patch`` must fail ``drc``).
+   * - M10
+     - Files that only ``make corners`` builds would be compared in CI.
+     - minor
+     - ``[[rebuilt]]`` names the twelve CI Liberty files one by one.
+     - Not built yet (no Liberty).
+   * - M11
+     - Liberty paths in the locked limits file could not follow the implementation.
+     - minor
+     - The locked file holds the corners' process, supply and temperature, and the paths stay in
+       ``signoff/brickslice.toml``.
+     - ``lock`` in ``signoff run``.
+
+Two suggested findings were not taken. Verilog specify delays from the 1.20 V Liberty were expected to
+fail the liberty check at 0.60 V, but the measurement recorded with the review (signoff on kit cells at two
+corners) shows that a value inside the range of the arc's tables over all corners is accepted. This is not
+measured on our own Liberty yet. A locked limits file was expected to lock the pending list empty, but with
+only the limits file locked our own pending rows are accepted (``lock`` passes in ``signoff run`` with the
+current ``signoff/pending``).

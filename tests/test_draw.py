@@ -1,0 +1,101 @@
+import gdstk
+import pytest
+
+from brickslice import draw, recipe as recipes, rules, template
+from brickslice.draw import DrawError, Rect
+from brickslice.recipe import RecipeError
+
+TABLE = rules.load()
+BS10 = template.load()
+INVERTER = recipes.path_of("bs_inv_x1").read_text()
+DRAWN = {"Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell", "prBoundary"}
+
+
+def crosses(a, b):
+    return a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
+
+
+def variant(tmp_path, old, new):
+    assert old in INVERTER
+    path = tmp_path / "layout.toml"
+    path.write_text(INVERTER.replace(old, new, 1))
+    return path
+
+
+def build(source):
+    return draw.build(recipes.load(source), BS10, TABLE)
+
+
+@pytest.mark.parametrize("cell", draw.cell_names())
+def test_committed_recipe_builds(cell):
+    recipe = recipes.load(recipes.path_of(cell))
+    layout = draw.build(recipe, BS10, TABLE)
+    assert {shape.layer for shape in layout.shapes} <= DRAWN
+    assert all(isinstance(poly, Rect) and poly.x0 < poly.x1 and poly.y0 < poly.y1
+               for poly in layout.on("GatPoly"))
+    assert {device.model for device in recipe.devices.values()} <= {"sg13_lv_nmos", "sg13_lv_pmos"}
+
+
+def test_every_cell_is_drawn():
+    assert draw.cell_names() == ["bs_fill_x1", "bs_inv_x1", "bs_tap"]
+
+
+@pytest.mark.parametrize("row, width", [("nmos", 740), ("pmos", 1120)])
+def test_inverter_gate_width(row, width):
+    recipe = recipes.load(recipes.path_of("bs_inv_x1"))
+    layout = draw.build(recipe, BS10, TABLE)
+    (active,) = [shape for shape in layout.on("Activ") if shape.net == row]
+    spans = [min(active.y1, poly.y1) - max(active.y0, poly.y0)
+             for poly in layout.on("GatPoly") if crosses(poly, active)]
+    assert spans == [width]
+    assert [draw.nm(device.w) for device in recipe.devices.values() if device.row == row] == [width]
+
+
+def test_inverter_contact_to_gate_at_minimum():
+    layout = build(recipes.path_of("bs_inv_x1"))
+    active = layout.on("Activ")
+    cuts = [cut for cut in layout.on("Cont") if any(crosses(cut, area) for area in active)]
+    gates = [poly for poly in layout.on("GatPoly") if any(crosses(poly, area) for area in active)]
+    assert min(cut.distance(gate) for cut in cuts for gate in gates) == draw.nm(TABLE["Cnt.f"])
+
+
+@pytest.mark.parametrize("old, new, named", [
+    ('nmos = "VSS MN0 Y"', 'nmos = "VSS MN0 Z"', "'Z'"),
+    ("[rows]", "[tracks]\nZ = 3\n\n[rows]", "'Z'"),
+    ('name = "Y"', 'name = "Z"', "'Z'"),
+    ("track = 5\nmetal2 = 2", "track = 12\nmetal2 = 2", "track 12"),
+    ("track = 5\nmetal2 = 2", "track = 0\nmetal2 = 2", "track 0"),
+    ('nmos = "VSS MN0 Y"', 'nmos = "VSS MN9 Y"', "'MN9'"),
+    ('"sg13_lv_nmos"', '"sg13_hv_nmos"', "sg13_hv_nmos"),
+    ('name = "MN0"', 'name = "MN0"\nfingers = 2', "MN0 has 2 fingers"),
+    ('nmos = "VSS MN0 Y"', 'nmos = "VSS MN0 A"', "device MN0 sits between VSS and A"),
+], ids=["row-net", "tracks-net", "pin-net", "track-12", "track-0",
+        "device", "model", "placements", "neighbours"])
+def test_broken_recipe(tmp_path, old, new, named):
+    with pytest.raises((RecipeError, DrawError)) as error:
+        build(variant(tmp_path, old, new))
+    assert named in str(error.value)
+
+
+def test_pins_collide_on_metal1(tmp_path):
+    with pytest.raises(DrawError, match="Metal1 of A and Y"):
+        build(variant(tmp_path, "metal2 = 0", "metal2 = 2"))
+
+
+def test_main_writes_views(tmp_path):
+    assert draw.main(["bs_inv_x1", "--out", str(tmp_path)]) == 0
+    library = gdstk.read_gds(str(tmp_path / "gds" / "bs_inv_x1.gds"))
+    assert [cell.name for cell in library.top_level()] == ["bs_inv_x1"]
+    assert "SITE bs_site ;" in (tmp_path / "lef" / "bs_inv_x1.lef").read_text()
+    assert (tmp_path / "lef" / "bs_site.lef").exists()
+
+
+def test_main_reports_broken_recipe(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "cells" / "bs_inv_x1"
+    folder.mkdir(parents=True)
+    (folder / "layout.toml").write_text(INVERTER.replace("sg13_lv_nmos", "sg13_hv_nmos"))
+    monkeypatch.setattr(recipes, "CELLS", tmp_path / "cells")
+
+    assert draw.main(["bs_inv_x1", "--out", str(tmp_path / "build")]) == 1
+    assert "sg13_hv_nmos" in capsys.readouterr().err
+    assert not (tmp_path / "build" / "gds").exists()

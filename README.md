@@ -1,0 +1,80 @@
+# brickslice-synth
+
+brickslice-synth draws a small full-custom cell library for the IHP SG13G2 process and builds pitch-matched bit slices from it, for registers and synchronisers in a low-voltage datapath. Every polygon is drawn with gdstk from one table of the kit's rule values (`rules/sg13g2.toml`) and one cell template (`template/bs10.toml`). Each cell has a layout recipe and a hand-written CDL schematic, written apart, so LVS compares two independent descriptions. Only `sg13_lv_nmos` and `sg13_lv_pmos` are drawn, with straight gates.
+
+## Fresh machine
+
+| command | what it does |
+|---|---|
+| `make` | the main job: draws every cell into `build/gds/` and `build/lef/`, then writes the extracted netlists with `signoff extract` |
+| `make test` | unit tests, the whole build, then `signoff run signoff/brickslice.toml` |
+
+`.ci/run` does the same on a fresh clone: it installs what is missing (apt, then a virtual environment in `.venv` with the Python packages), runs `make test` and prints `signoff/pending`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 with gdstk and NumPy | the generator and its tests (`pip install -e ".[test]"`) |
+| the IHP SG13G2 kit under `$PDK_ROOT` | rule deck for the rule test, device models |
+| `signoff` | the project's sign-off: kit DRC, abutment, LVS, extraction, LEF, Liberty and views |
+| KLayout, Magic, netgen, ngspice | called by `signoff` |
+
+Sign-off is `signoff run signoff/brickslice.toml`. Its last line is the verdict, and only `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists, under our own keys, every cell, view, corner, study figure and fault that is not built yet. The limits in `signoff/brickslice.limits.toml` are locked and must not be edited.
+
+## Make targets
+
+| target | stage |
+|---|---|
+| `cells` | `python -m brickslice.draw`: GDS and LEF of every recipe under `cells/` |
+| `extract` | `signoff extract`: flat extracted netlists in `build/extracted/`, the ones we characterise |
+| `views` | copies the built LEF to the committed `lef/` |
+| `unit` | `pytest tests` |
+| `signoff` | `signoff run` on what was built |
+
+Each stage prints its wall time.
+
+## Template
+
+The template is ours and is not the kit's 3.78 um CoreSite. A site (`bs_site`) is 0.48 x 4.20 um, one Metal2 pitch by ten Metal1 pitches. Metal1 tracks run horizontally at 0.42 um pitch with signal tracks 1 to 9, and Metal2 tracks run vertically through the site centres. The rails are 0.26 um Metal1 on y = 0 (VSS) and y = 4.20 um (VDD). NMOS fingers grow up from y = 0.48 um and PMOS fingers grow down from y = 3.72 um, and gate contacts sit on track 5 between them.
+
+Logic cells carry no ties. `bs_tap` holds an ntap1 under VDD and a ptap1 under VSS. Its tie contacts sit on site boundaries only, because the taps of the rows above and below share those rails at any site offset, and contacts off that lattice would merge into contact bars. `tests/test_template.py` derives a bound for each template number from the rule table, so a template that breaks a rule fails before anything is drawn.
+
+## Recipes
+
+A recipe (`cells/NAME/layout.toml`) describes the layout in the designer's terms and never reads the schematic. For example, the inverter:
+
+```toml
+[[device]]
+name = "MN0"
+model = "sg13_lv_nmos"
+w = 0.74
+l = 0.13
+gate = "A"
+source = "VSS"
+drain = "Y"
+
+[rows]
+nmos = "VSS MN0 Y"
+pmos = "VDD MP0 Y"
+
+[[pin]]
+name = "A"
+direction = "input"
+track = 5
+metal2 = 0
+```
+
+The two rows are read column by column. A device name is a gate, a net name is a contacted diffusion, `~net` is a diffusion with no contact, `|` breaks the diffusion and `.` leaves a row empty in that column. The generator packs the columns at the rule table's minimum pitch, places each gate contact as close to its gate as Metal1 and GatPoly spacing allow, runs supply stripes to their rail, and joins the pieces of each other net on its Metal1 track (`[tracks]`, or the pin's track). A pin gets a bar on its track that holds a Via1 pad where the named Metal2 track crosses it. Two nets whose Metal1 comes closer than M1.b stop the build with the place named, as does an unknown net, track or device.
+
+## Repository
+
+| folder | holds |
+|---|---|
+| `brickslice/` | the Python package (`rules`, `deck`, `template`, `recipe`, `draw`, `views`) |
+| `rules/`, `template/` | the rule table and the template |
+| `cells/NAME/` | layout recipe, CDL schematic and functional Verilog of each cell |
+| `lef/` | committed LEF views, compared with the rebuilt ones by `signoff run` |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | the design review table |
+| `tests/` | unit tests, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted bugs |
