@@ -1,14 +1,16 @@
 # brickslice-synth build
 PYTHON ?= python3
 CONFIG := signoff/brickslice.toml
+BENCH_CORNER ?= ss_0p60V_m40C
+CELLS = $(notdir $(patsubst %/layout.toml,%,$(wildcard cells/*/layout.toml)))
 
 # Each stage prints its wall time.
 timed = @start=$$(date +%s.%N); $(1) || exit $$?; \
 	awk -v start=$$start -v end=$$(date +%s.%N) 'BEGIN { printf "stage $(2): %.1f s wall\n", end - start }'
 
-.PHONY: all cells extract views signoff unit test clean
+.PHONY: all cells extract lib verilog views bench signoff unit test clean
 
-all: cells extract
+all: cells extract lib verilog
 
 cells:
 	$(call timed,$(PYTHON) -m brickslice.draw,cells)
@@ -16,8 +18,20 @@ cells:
 extract: cells
 	$(call timed,signoff extract $(CONFIG),extract)
 
-views: cells
+lib: extract
+	$(call timed,$(PYTHON) -m brickslice.characterise,lib)
+
+verilog: lib
+	$(call timed,$(PYTHON) -m brickslice.views.verilog $(CELLS),verilog)
+
+views: verilog
+	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+bench: extract
+	$(call timed,$(PYTHON) -m brickslice.characterise --bench --corner $(BENCH_CORNER),bench)
 
 signoff:
 	$(call timed,signoff run $(CONFIG),signoff)

@@ -134,15 +134,24 @@ class Drawer:
         ]
         return shapes
 
-    def contacts_along(self, low, high, fixed_low, fixed_high, horizontal, net):
-        """A line of contacts at minimum pitch, centred in [low, high] with Cnt.c enclosure."""
+    def contacts_along(self, low, high, fixed_low, fixed_high, horizontal, net, limit=0, anchor=None):
+        """A line of contacts at minimum pitch in [low, high] with Cnt.c enclosure.
+
+        The line is centred, or packed against the low or high end when a limit leaves room."""
         size, space = self.rule("Cnt.a"), self.rule("Cnt.b")
         span = high - low - 2 * self.rule("Cnt.c")
         if span < size:
             return []
         count = (span - size) // (size + space) + 1
+        if limit:
+            count = min(count, limit)
         used = count * size + (count - 1) * space
-        start = low + self.rule("Cnt.c") + (span - used) // 2 // self.grid * self.grid
+        if anchor == "low":
+            start = low + self.rule("Cnt.c")
+        elif anchor == "high":
+            start = high - self.rule("Cnt.c") - used
+        else:
+            start = low + self.rule("Cnt.c") + (span - used) // 2 // self.grid * self.grid
         cuts = []
         for index in range(count):
             a = start + index * (size + space)
@@ -285,7 +294,12 @@ class Drawer:
                     continue
                 low, high = spans[index]
                 x = xs[index]
-                cuts = self.contacts_along(low, high, x - contact_half, x + contact_half, False, token.name)
+                # Supply contacts pack towards their rail, the others towards the gate contacts.
+                towards_rail = token.name in (POWER, GROUND)
+                anchor = ("low" if towards_rail else "high") if row == "nmos" else \
+                    ("high" if towards_rail else "low")
+                cuts = self.contacts_along(low, high, x - contact_half, x + contact_half, False, token.name,
+                                           token.contacts, anchor if token.contacts else None)
                 if not cuts:
                     self.fail(f"no contact fits on {token.name} in the {row} row")
                 shapes += cuts
@@ -386,7 +400,19 @@ class Drawer:
         if right > self.width:
             sites = -(-right // nm(self.template.site_width))
             self.fail(f"the devices need {sites} sites, the recipe gives {self.recipe.sites}")
-        shift = ((self.width - right) // 2) // self.grid * self.grid
+        # Pins must land on Metal2 tracks, so the device group may sit anywhere in the cell's slack.
+        slack = self.width - right
+        centre = slack // 2 // self.grid * self.grid
+        shifts = sorted(range(0, slack + 1, self.grid), key=lambda shift: (abs(shift - centre), shift))
+        first_error = None
+        for shift in shifts:
+            try:
+                return self.finish(shift, active, stripes, polys, pads)
+            except DrawError as error:
+                first_error = first_error or error
+        raise first_error
+
+    def finish(self, shift, active, stripes, polys, pads):
         active = [shape.moved(shift) for shape in active + [poly for _, poly in polys]]
         stripes = [shape.moved(shift) for shape in stripes]
         pads = [shape.moved(shift) for shape in pads]
@@ -472,22 +498,28 @@ class Drawer:
         return joined
 
     def pin_bar(self, pin, y, shapes):
+        """A bar on the pin's track that holds a Via1 pad where the Metal2 track crosses it.
+
+        It reaches the nearest piece of the net, and grows taller only where the net would
+        otherwise stay under M1.d, so pins on neighbouring Metal2 tracks keep M1.b."""
         x = nm(self.template.metal2_x(pin.metal2))
         if not 0 < x < self.width:
             self.fail(f"pin {pin.name}: Metal2 track {pin.metal2} is not inside the cell")
         half_height = self.rule("V1.a") // 2 + self.rule("V1.c")
         half_length = self.rule("V1.a") // 2 + self.rule("V1.c1")
-        least = self.up(-(-self.rule_area("M1.d") // (2 * half_height)))
-        half_length = max(half_length, self.up(least // 2))
         x0, x1 = x - half_length, x + half_length
         nearest = min(shapes, key=lambda s: max(0, s.x0 - x, x - s.x1))
         x0, x1 = min(x0, nearest.x0), max(x1, nearest.x1)
         edge = self.up(self.rule("M1.b") // 2)
-        if x0 < edge:
-            x0, x1 = edge, max(x1, edge + 2 * half_length)
-        if x1 > self.width - edge:
-            x0, x1 = min(x0, self.width - edge - 2 * half_length), self.width - edge
-        return Rect("Metal1", x0, y - half_height, x1, y + half_height, pin.name)
+        if x0 < edge or x1 > self.width - edge:
+            self.fail(f"pin {pin.name}: its Via1 pad on Metal2 track {pin.metal2} comes within "
+                      f"half of M1.b of the cell side")
+        bar = Rect("Metal1", x0, y - half_height, x1, y + half_height, pin.name)
+        while merged_area(shapes + [bar]) < self.rule_area("M1.d"):
+            if bar.y1 - bar.y0 > nm(self.template["metal1.pitch"]):
+                self.fail(f"pin {pin.name}: its net cannot reach M1.d within one track")
+            bar = bar.grown(y0=bar.y0 - self.grid, y1=bar.y1 + self.grid)
+        return bar
 
     def rule_area(self, name):
         return int(round(self.rules[name] * NM * NM))
@@ -503,6 +535,12 @@ class Drawer:
                         self.fail(f"{layer} of {shape.net} and {other.net}: {kind} near "
                                   f"x = {shape.x0 / NM:.3f} um, y = {shape.y0 / NM:.3f} um; "
                                   f"choose another track")
+
+
+def merged_area(shapes):
+    """Area of the union of rectangles, in square nanometres."""
+    polygons = [gdstk.rectangle((s.x0, s.y0), (s.x1, s.y1)) for s in shapes]
+    return int(round(sum(p.area() for p in gdstk.boolean(polygons, [], "or"))))
 
 
 def build(recipe, template, rules):

@@ -47,6 +47,7 @@ class Token:
     kind: str           # "gate", "diffusion", "break", "empty"
     name: str = ""      # device for a gate, net for a diffusion
     contacted: bool = False
+    contacts: int = 0   # at most this many contacts; 0 is as many as fit
 
 
 @dataclass
@@ -85,6 +86,11 @@ def _parse_token(text, path, row):
         if len(text) == 1:
             _fail(path, f"{row} row: '~' needs a net name")
         return Token("diffusion", text[1:], contacted=False)
+    if ":" in text:
+        net, _, count = text.partition(":")
+        if not net or not count.isdigit() or int(count) < 1:
+            _fail(path, f"{row} row: {text!r} must be a net and a contact count, such as VDD:2")
+        return Token("diffusion", net, contacted=True, contacts=int(count))
     return Token("name", text)
 
 

@@ -41,8 +41,8 @@ run that covers it. Where that test or run is not built yet, the row says so, an
      - The budget is in CPU time for two and eight cores, characterisation gets 200 CPU-s a corner with
        one model load a process, both edges in one run, steps from the slew, six bisection steps from a
        predicted bracket and leakage from operating points. The sweep and the kit comparison leave CI.
-     - Not built yet: ``make bench`` and the characteriser. The stage times that ``make`` prints cover the
-       drawing and extraction stages.
+     - ``make bench`` (one corner, CPU-seconds and the projection for the core library) and the stage
+       times that ``make`` prints. Not built yet: the setup and hold bisection and its share of the budget.
    * - R4
      - A 28-site bit pitch less four tap sites leaves 24, while a flip-flop of about 24 devices needs about
        21 sites and a mux2 about 10.
@@ -106,8 +106,8 @@ run that covers it. Where that test or run is not built yet, the row says so, an
    * - M5
      - Leakage from the last transient point read 37.7 pA where the operating point gave 12.7 fA.
      - minor
-     - Leakage comes from operating points.
-     - Not built yet.
+     - Leakage comes from operating points, with gmin at 1e-15 S.
+     - The ``arcs`` check of ``signoff run`` (three leakage states against ngspice at every corner).
    * - M6
      - A setup or hold point counted as a pass without Q staying at its new value, and the bisection did
        not check that its bracket straddled the boundary.

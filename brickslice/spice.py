@@ -1,0 +1,136 @@
+"""ngspice decks and runs on the kit's models, one single-threaded process a run."""
+
+import math
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ROOT
+
+LIMITS = ROOT / "signoff" / "brickslice.limits.toml"
+RESULT = "bsres"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi")
+RUN_SECONDS = 600
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def load_corners(path=LIMITS):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"{path}: cannot read the corners ({error})") from None
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except KeyError as error:
+            raise SpiceError(f"{path}: a corner lacks {error}") from None
+    if not corners:
+        raise SpiceError(f"{path}: no corners")
+    return corners
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set, so the kit's models cannot be found")
+    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (path / "models" / "cornerMOSlv.lib").is_file():
+        raise SpiceError(f"{path}: the kit's ngspice models are missing")
+    return path
+
+
+def header(corner, title):
+    """Title line, model section, temperature and supply of one corner."""
+    models = kit() / "models"
+    return "\n".join([
+        f"* {title}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        "",
+    ])
+
+
+def spiceinit():
+    osdi = kit() / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+def echo(key, expression):
+    """A control line that prints one result as 'bsres key value'."""
+    return f"echo {RESULT} {key} $&{expression}"
+
+
+def run(deck, folder, label):
+    """Run one deck in its own folder and return its results, failing on any error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    deck_path = folder / "deck.sp"
+    deck_path.write_text(deck)
+    command = ["ngspice", "-b", deck_path.name]
+    (folder / "command").write_text(" ".join(command) + "\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                              timeout=RUN_SECONDS, env=environment)
+    except FileNotFoundError:
+        raise SpiceError(f"{label}: ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{label}: ngspice ran past {RUN_SECONDS} s (see {folder})") from None
+    (folder / "ngspice.out").write_text(done.stdout + done.stderr)
+    return parse(done.stdout + done.stderr, done.returncode, label, folder)
+
+
+ERROR = re.compile(r"(^|\s)(error|fatal)\b", re.IGNORECASE)
+
+
+def parse(output, returncode, label, folder=""):
+    if returncode != 0:
+        raise SpiceError(f"{label}: ngspice exited with {returncode} (see {folder})")
+    for line in output.splitlines():
+        if ERROR.search(line) and not line.startswith(RESULT):
+            raise SpiceError(f"{label}: ngspice: {line.strip()} (see {folder})")
+    results = {}
+    for line in output.splitlines():
+        if not line.startswith(RESULT):
+            continue
+        words = line.split()
+        if len(words) != 3:
+            raise SpiceError(f"{label}: unparsed result line {line!r} (see {folder})")
+        try:
+            value = float(words[2])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SpiceError(f"{label}: measurement {words[1]} failed ({words[2]!r}, see {folder})")
+        if words[1] in results:
+            raise SpiceError(f"{label}: result {words[1]} printed twice (see {folder})")
+        results[words[1]] = value
+    return results
+
+
+def need(results, keys, label):
+    missing = [key for key in keys if key not in results]
+    if missing:
+        raise SpiceError(f"{label}: no result for {', '.join(missing[:4])}"
+                         + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+    return [results[key] for key in keys]

@@ -6,7 +6,7 @@ brickslice-synth draws a small full-custom cell library for the IHP SG13G2 proce
 
 | command | what it does |
 |---|---|
-| `make` | the main job: draws every cell into `build/gds/` and `build/lef/`, then writes the extracted netlists with `signoff extract` |
+| `make` | the main job: draws every cell, extracts it with `signoff extract`, characterises it at the twelve CI corners and writes its Liberty and Verilog views under `build/` |
 | `make test` | unit tests, the whole build, then `signoff run signoff/brickslice.toml` |
 
 `.ci/run` does the same on a fresh clone: it installs what is missing (apt, then a virtual environment in `.venv` with the Python packages), runs `make test` and prints `signoff/pending`.
@@ -28,7 +28,10 @@ Sign-off is `signoff run signoff/brickslice.toml`. Its last line is the verdict,
 |---|---|
 | `cells` | `python -m brickslice.draw`: GDS and LEF of every recipe under `cells/` |
 | `extract` | `signoff extract`: flat extracted netlists in `build/extracted/`, the ones we characterise |
-| `views` | copies the built LEF to the committed `lef/` |
+| `lib` | `python -m brickslice.characterise`: `build/lib/brickslice_CORNER.lib` for the twelve CI corners |
+| `verilog` | `python -m brickslice.views.verilog`: functional models with specify delays from the typical 1.20 V Liberty |
+| `views` | copies the built LEF, Liberty and Verilog to the committed `lef/`, `lib/` and `verilog/` |
+| `bench` | characterises one corner (`BENCH_CORNER`, default `ss_0p60V_m40C`) and prints CPU-seconds, transients a CPU-second and the projection for the core library |
 | `unit` | `pytest tests` |
 | `signoff` | `signoff run` on what was built |
 
@@ -67,14 +70,28 @@ metal2 = 0
 
 The two rows are read column by column. A device name is a gate, a net name is a contacted diffusion, `~net` is a diffusion with no contact, `|` breaks the diffusion and `.` leaves a row empty in that column. The generator packs the columns at the rule table's minimum pitch, places each gate contact as close to its gate as Metal1 and GatPoly spacing allow, runs supply stripes to their rail, and joins the pieces of each other net on its Metal1 track (`[tracks]`, or the pin's track). A pin gets a bar on its track that holds a Via1 pad where the named Metal2 track crosses it. Two nets whose Metal1 comes closer than M1.b stop the build with the place named, as does an unknown net, track or device.
 
+## Characterisation
+
+Every cell is characterised on the netlist that `signoff extract` writes, with the kit's `cornerMOSlv.lib` section of the corner, because other extractions differ by more than the 5% that signoff's arc check allows. The corners are the twelve of the locked limits file: typical and slow process, 1.20 V and 0.60 V, and -40, 27 and 125 C.
+
+Inputs are straight ramps whose 20% to 80% time is the table's slew, delays are taken at 50% and slews between 20% and 80%, and loads are ideal capacitors. All grid points of one arc in one side state run in one ngspice process, each point as an input rise followed by a fall, so both edges come from one transient. The maximum time step follows the input ramp (a tenth of it), and `trtol=0.15` keeps fast output edges resolved when the input is slow. A delay is the slowest over the side-input states that the arc allows.
+
+| supply | slews (ns) | loads (pF) | settle window (ns) |
+|---|---|---|---|
+| 1.20 V | 0.02, 0.06, 0.2, 0.6, 1.5 | 0.001, 0.004, 0.012, 0.03, 0.06 | 6 |
+| 0.60 V | 0.1, 0.4, 1.5, 5, 15 | 0.001, 0.004, 0.012, 0.03, 0.06 | 200 |
+
+Pin capacitance is the input's charge over the swing at the middle slew and the smallest load. Internal energy is what the supply gives during a half window, less the leakage before and after the output edge and, on a rising output, less the load's CV². Leakage is the power of every source at an operating point in each input state, with gmin at 1e-15 S, because the default 1e-12 S passes as much current at 0.60 V as the cell leaks. Each run is a self-contained folder under `build/char/CELL/CORNER/ARC/` (deck, `.spiceinit`, command line and output), and a pool runs one single-threaded ngspice a core. An ngspice error, a failed measurement, an unparsed result line or an output that did not settle stops the build with the cell, corner and arc named.
+
 ## Repository
 
 | folder | holds |
 |---|---|
-| `brickslice/` | the Python package (`rules`, `deck`, `template`, `recipe`, `draw`, `views`) |
+| `brickslice/` | the Python package (`rules`, `deck`, `template`, `recipe`, `draw`, `logic`, `spice`, `characterise`, `views`) |
+| `benches/` | SPICE benches that `signoff run` runs |
 | `rules/`, `template/` | the rule table and the template |
-| `cells/NAME/` | layout recipe, CDL schematic and functional Verilog of each cell |
-| `lef/` | committed LEF views, compared with the rebuilt ones by `signoff run` |
+| `cells/NAME/` | layout recipe, CDL schematic, functional Verilog and Liberty function of each cell |
+| `lef/`, `lib/`, `verilog/` | committed views, compared with the rebuilt ones by `signoff run` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | the design review table |
 | `tests/` | unit tests, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted bugs |
