@@ -272,7 +272,7 @@ def leakage_deck(cell, corner):
     for pin in cell.inputs:
         lines.append(f"v{nodes[pin]} {nodes[pin]} 0 0")
     # The default gmin of 1e-12 S passes 0.6 pA at 0.60 V, as much as the leakage itself.
-    lines += [".option reltol=1e-6 abstol=1e-18 gmin=1e-15", ".control"]
+    lines += [".option reltol=1e-6 abstol=1e-15 gmin=1e-15 itl1=1000", ".control"]
     keys = []
     for state in logic.states(cell.inputs):
         for pin, value in state.items():

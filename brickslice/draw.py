@@ -72,8 +72,8 @@ class Layout:
     width: int
     height: int
     shapes: list
-    labels: list        # (net, x, y)
-    pins: dict          # net -> direction
+    labels: list        # (text, x, y)
+    pins: dict          # port name -> (direction, net)
 
     def on(self, layer):
         return [shape for shape in self.shapes if shape.layer == layer]
@@ -419,15 +419,16 @@ class Drawer:
         metal, labels = self.connect(stripes, [s for s in pads if s.layer == "Metal1"])
         others = active + [s for s in pads if s.layer != "Metal1"]
         layout = Layout(self.recipe.name, self.width, self.height, self.wells() + others + metal,
-                        labels + self.rail_labels(), {pin.name: pin.direction for pin in self.recipe.pins})
+                        labels + self.rail_labels(),
+                        {pin.name: (pin.direction, pin.net) for pin in self.recipe.pins})
         self.check(layout)
         return layout
 
     def net_track(self, net):
-        pin = next((pin for pin in self.recipe.pins if pin.name == net), None)
+        pin = next((pin for pin in self.recipe.pins if pin.net == net), None)
         track = self.recipe.tracks.get(net, pin.track if pin else None)
         if pin and pin.track != track:
-            self.fail(f"pin {net} lies on track {pin.track} but its net runs on track {track}")
+            self.fail(f"pin {pin.name} lies on track {pin.track} but its net {net} runs on track {track}")
         return track
 
     def reach_track(self, shape, track):
@@ -460,7 +461,7 @@ class Drawer:
             if shape.net not in (POWER, GROUND):
                 by_net.setdefault(shape.net, []).append(shape)
 
-        pins = {pin.name: pin for pin in self.recipe.pins}
+        pins = {pin.net: pin for pin in self.recipe.pins}
         for net, shapes in sorted(by_net.items()):
             pin = pins.get(net)
             track = self.net_track(net)
@@ -478,9 +479,9 @@ class Drawer:
                 result.append(Rect("Metal1", x0, y - wire_half, x1, y + wire_half, net))
             if pin:
                 result.append(self.pin_bar(pin, y, shapes))
-                labels.append((net, nm(self.template.metal2_x(pin.metal2)), y))
+                labels.append((pin.name, nm(self.template.metal2_x(pin.metal2)), y))
         for pin in self.recipe.pins:
-            if pin.name not in by_net:
+            if pin.net not in by_net:
                 self.fail(f"pin {pin.name} has no metal in the cell")
         return result, labels
 
@@ -514,7 +515,7 @@ class Drawer:
         if x0 < edge or x1 > self.width - edge:
             self.fail(f"pin {pin.name}: its Via1 pad on Metal2 track {pin.metal2} comes within "
                       f"half of M1.b of the cell side")
-        bar = Rect("Metal1", x0, y - half_height, x1, y + half_height, pin.name)
+        bar = Rect("Metal1", x0, y - half_height, x1, y + half_height, pin.net)
         while merged_area(shapes + [bar]) < self.rule_area("M1.d"):
             if bar.y1 - bar.y0 > nm(self.template["metal1.pitch"]):
                 self.fail(f"pin {pin.name}: its net cannot reach M1.d within one track")
@@ -553,13 +554,14 @@ def build(recipe, template, rules):
 
 
 def to_gds(layout, path):
+    pin_nets = {net for _, net in layout.pins.values()} | {POWER, GROUND}
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell(layout.name)
     for shape in layout.shapes:
         layer, datatype = LAYERS[shape.layer]
         cell.add(gdstk.rectangle((shape.x0 / NM, shape.y0 / NM), (shape.x1 / NM, shape.y1 / NM),
                                  layer=layer, datatype=datatype))
-        if shape.layer == "Metal1" and (shape.net in layout.pins or shape.net in (POWER, GROUND)):
+        if shape.layer == "Metal1" and shape.net in pin_nets:
             layer, datatype = LAYERS["Metal1.pin"]
             cell.add(gdstk.rectangle((shape.x0 / NM, shape.y0 / NM), (shape.x1 / NM, shape.y1 / NM),
                                      layer=layer, datatype=datatype))

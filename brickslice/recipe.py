@@ -35,10 +35,11 @@ class Device:
 
 @dataclass(frozen=True)
 class Pin:
-    name: str
+    name: str           # the label, which is the port name
     direction: str
     track: int
     metal2: int
+    net: str            # the net whose metal the label sits on
 
 
 @dataclass(frozen=True)
@@ -180,19 +181,24 @@ def load(source):
             _fail(path, f"[tracks] {net}: a track is a whole number")
         recipe.tracks[net] = track
     for entry in data.get("pin", []):
+        unknown = set(entry) - {"name", "net", "direction", "track", "metal2"}
+        if unknown:
+            _fail(path, f"pin {entry.get('name')!r} has unknown fields {sorted(unknown)}")
         pin_name = entry.get("name")
-        if pin_name not in nets or pin_name in (POWER, GROUND):
-            _fail(path, f"pin {pin_name!r} is not a signal net of the cell")
+        net = entry.get("net", pin_name)
+        if not pin_name or net not in nets or net in (POWER, GROUND):
+            _fail(path, f"pin {pin_name!r} does not label a signal net of the cell")
         direction = entry.get("direction")
         if direction not in DIRECTIONS:
             _fail(path, f"pin {pin_name}: direction must be one of {', '.join(DIRECTIONS)}")
         for key in ("track", "metal2"):
             if not isinstance(entry.get(key), int) or isinstance(entry.get(key), bool):
                 _fail(path, f"pin {pin_name}: {key} must be a track number")
-        recipe.pins.append(Pin(pin_name, direction, entry["track"], entry["metal2"]))
-    names = [pin.name for pin in recipe.pins]
-    if len(set(names)) != len(names):
-        _fail(path, "a pin is listed twice")
+        recipe.pins.append(Pin(pin_name, direction, entry["track"], entry["metal2"], net))
+    for key in ("name", "net"):
+        values = [getattr(pin, key) for pin in recipe.pins]
+        if len(set(values)) != len(values):
+            _fail(path, f"two pins share a {key}")
 
     _check_rows(recipe)
     return recipe

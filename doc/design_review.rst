@@ -23,8 +23,9 @@ run that covers it. Where that test or run is not built yet, the row says so, an
      - The layout recipe is the layout's own description and the generator never reads the CDL. The width
        fault widens a drawn pair device by at least 2% after snapping, and the aoi21 fault swaps the pin
        labels in the recipe.
-     - Not built yet: the aoi21 and flip-flop cells and their ``lvs`` faults. ``tests/test_draw.py`` checks
-       that drawn gate widths equal the recipe's.
+     - The ``faults`` check of ``signoff run``: ``tests/faults/aoi21_pin_swap.patch`` swaps the A1 and B1
+       labels of ``bs_aoi21_x1`` in its recipe and must fail ``lvs``. ``tests/test_draw.py`` checks that drawn
+       gate widths equal the recipe's. Not built yet: the flip-flop and its widened pair device.
    * - R2
      - A contacted ntap1 needs 0.30 um of diffusion, and with NWell 0.31 um past the row edge its
        enclosure was 0.16 um against NW.e 0.24 um. pSD drawn past VDD made the ntap1 P+, and the ptap1
@@ -72,8 +73,8 @@ run that covers it. Where that test or run is not built yet, the row says so, an
      - A 0.28 um rail leaves 0.175 um between the rail and a Via1 pad on track 1, under M1.b (0.18 um).
      - serious
      - 0.26 um rails (0.185 um space), and the block's own power grid uses the same width.
-     - ``tests/test_template.py`` (the M1.b bound on the rail width, for both outer tracks). Not built yet:
-       ``drc`` on the routed block.
+     - ``tests/test_template.py`` (the M1.b bound on the rail width, for both outer tracks), and ``routed``
+       in ``signoff run``, whose kit DRC runs on the block ``rowmix`` with its 0.26 um followpins.
    * - R8
      - ``signoff extract`` writes no netlist when layout and schematic differ, so the signoff bench has
        nothing to simulate on the faulty latch. A 20 us hold would also miss the open feedback when cold,

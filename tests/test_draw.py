@@ -37,7 +37,7 @@ def test_committed_recipe_builds(cell):
 
 
 def test_every_cell_is_drawn():
-    assert draw.cell_names() == ["bs_fill_x1", "bs_inv_x1", "bs_tap"]
+    assert draw.cell_names() == ["bs_aoi21_x1", "bs_fill_x1", "bs_inv_x1", "bs_tap"]
 
 
 @pytest.mark.parametrize("row, width", [("nmos", 740), ("pmos", 1120)])
@@ -99,3 +99,40 @@ def test_main_reports_broken_recipe(tmp_path, monkeypatch, capsys):
     assert draw.main(["bs_inv_x1", "--out", str(tmp_path / "build")]) == 1
     assert "sg13_hv_nmos" in capsys.readouterr().err
     assert not (tmp_path / "build" / "gds").exists()
+
+
+# contact counts and pin labels
+
+@pytest.mark.parametrize("token", ["VDD:0", "VDD:x", ":2"])
+def test_bad_contact_count(tmp_path, token):
+    with pytest.raises(RecipeError, match="contact count"):
+        recipes.load(variant(tmp_path, 'pmos = "VDD MP0 Y"', f'pmos = "{token} MP0 Y"'))
+
+
+def test_contact_count_limits_contacts(tmp_path):
+    def contacts_on(layout, net):
+        return [s for s in layout.on("Cont") if s.net == net]
+
+    full = build(recipes.path_of("bs_inv_x1"))
+    limited = build(variant(tmp_path, 'pmos = "VDD MP0 Y"', 'pmos = "VDD:1 MP0 Y"'))
+    assert len(contacts_on(full, "VDD")) == 3
+    assert len(contacts_on(limited, "VDD")) == 1
+    # a supply contact packs towards its rail
+    top = round((BS10["pmos.top"] - TABLE["Cnt.c"]) * 1000)
+    assert contacts_on(limited, "VDD")[0].y1 == top
+
+
+def test_pin_labels_another_net(tmp_path):
+    path = variant(tmp_path, 'name = "A"\ndirection = "input"', 'name = "IN"\nnet = "A"\ndirection = "input"')
+    layout = build(path)
+    assert layout.pins["IN"] == ("input", "A")
+    assert "IN" in {text for text, _, _ in layout.labels}
+
+
+@pytest.mark.parametrize("old, new", [
+    ('name = "A"\ndirection', 'name = "A"\nnet = "Z"\ndirection'),
+    ('name = "Y"\ndirection', 'name = "Y"\nnet = "A"\ndirection'),
+], ids=["unknown net", "two pins on one net"])
+def test_bad_pin_net(tmp_path, old, new):
+    with pytest.raises(RecipeError):
+        recipes.load(variant(tmp_path, old, new))

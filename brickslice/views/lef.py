@@ -31,16 +31,17 @@ def text(layout, template, kind):
         "  SYMMETRY X Y ;",
         f"  SITE {site} ;",
     ]
-    pins = [(name, direction.upper(), "SIGNAL") for name, direction in sorted(layout.pins.items())]
-    pins += [(POWER, "INOUT", "POWER"), (GROUND, "INOUT", "GROUND")]
-    for name, direction, use in pins:
+    pins = [(name, direction.upper(), "SIGNAL", net) for name, (direction, net) in sorted(layout.pins.items())]
+    pins += [(POWER, "INOUT", "POWER", POWER), (GROUND, "INOUT", "GROUND", GROUND)]
+    for name, direction, use, net in pins:
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += _rects([s for s in metal if s.net == name], "        ")
+        lines += _rects([s for s in metal if s.net == net], "        ")
         lines += ["    END", f"  END {name}"]
-    hidden = [s for s in metal if s.net not in layout.pins and s.net not in (POWER, GROUND)]
+    pin_nets = {net for _, net in layout.pins.values()} | {POWER, GROUND}
+    hidden = [s for s in metal if s.net not in pin_nets]
     if hidden:
         lines += ["  OBS", "    LAYER Metal1 ;"] + _rects(hidden, "      ") + ["  END"]
     lines += [f"END {layout.name}", "", "END LIBRARY", ""]

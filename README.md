@@ -6,7 +6,7 @@ brickslice-synth draws a small full-custom cell library for the IHP SG13G2 proce
 
 | command | what it does |
 |---|---|
-| `make` | the main job: draws every cell, extracts it with `signoff extract`, characterises it at the twelve CI corners and writes its Liberty and Verilog views under `build/` |
+| `make` | the main job: draws every cell, extracts it with `signoff extract`, characterises it at the twelve CI corners, writes its Liberty and Verilog views, and places and routes the block, all under `build/` |
 | `make test` | unit tests, the whole build, then `signoff run signoff/brickslice.toml` |
 
 `.ci/run` does the same on a fresh clone: it installs what is missing (apt, then a virtual environment in `.venv` with the Python packages), runs `make test` and prints `signoff/pending`.
@@ -31,6 +31,7 @@ Sign-off is `signoff run signoff/brickslice.toml`. Its last line is the verdict,
 | `lib` | `python -m brickslice.characterise`: `build/lib/brickslice_CORNER.lib` for the twelve CI corners |
 | `verilog` | `python -m brickslice.views.verilog`: functional models with specify delays from the typical 1.20 V Liberty |
 | `views` | copies the built LEF, Liberty and Verilog to the committed `lef/`, `lib/` and `verilog/` |
+| `block` | places and routes `block/rowmix.v` with OpenROAD (`block/flow.tcl`) and merges our cell GDS into the routed DEF (`block/merge_gds.py`) |
 | `bench` | characterises one corner (`BENCH_CORNER`, default `ss_0p60V_m40C`) and prints CPU-seconds, transients a CPU-second and the projection for the core library |
 | `unit` | `pytest tests` |
 | `signoff` | `signoff run` on what was built |
@@ -83,12 +84,19 @@ Inputs are straight ramps whose 20% to 80% time is the table's slew, delays are 
 
 Pin capacitance is the input's charge over the swing at the middle slew and the smallest load. Internal energy is what the supply gives during a half window, less the leakage before and after the output edge and, on a rising output, less the load's CV². Leakage is the power of every source at an operating point in each input state, with gmin at 1e-15 S, because the default 1e-12 S passes as much current at 0.60 V as the cell leaks. Each run is a self-contained folder under `build/char/CELL/CORNER/ARC/` (deck, `.spiceinit`, command line and output), and a pool runs one single-threaded ngspice a core. An ngspice error, a failed measurement, an unparsed result line or an output that did not settle stops the build with the cell, corner and arc named.
 
+## Routed block
+
+`block/flow.tcl` is an OpenROAD script that builds rows of `bs_site` and makes the tracks of the template (Metal2 at 0.24 um offset, 0.48 um pitch). It places one `bs_tap` at every second bit boundary of each row (a tap pitch of 72 sites, 34.56 um), places the cells, fills the gaps with `bs_fill_x1`, and builds its own power grid: Metal1 followpins 0.26 um wide like the rails and Metal2 straps over the tap columns. The kit platform's `pdn.tcl` is not used, because its 0.44 um followpins do not fit the template. It routes on Metal2 to Metal4 with seed 1 and stops with an error if the detailed router leaves any violation. `block/merge_gds.py` reads the routed DEF in KLayout with the kit's layer map and takes every cell from our own GDS, never from its LEF abstract.
+
+The first block, `rowmix`, is a small netlist of `bs_aoi21_x1` and `bs_inv_x1` on three rows of 20 sites, with the taps and fill the flow adds, so it uses every row cell drawn so far. `signoff run` checks it with the kit's DRC and LVS under its `routed` check.
+
 ## Repository
 
 | folder | holds |
 |---|---|
 | `brickslice/` | the Python package (`rules`, `deck`, `template`, `recipe`, `draw`, `logic`, `spice`, `characterise`, `views`) |
 | `benches/` | SPICE benches that `signoff run` runs |
+| `block/` | OpenROAD flow, GDS merge script and block netlists |
 | `rules/`, `template/` | the rule table and the template |
 | `cells/NAME/` | layout recipe, CDL schematic, functional Verilog and Liberty function of each cell |
 | `lef/`, `lib/`, `verilog/` | committed views, compared with the rebuilt ones by `signoff run` |
