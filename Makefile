@@ -33,7 +33,7 @@ views: verilog
 # first routed block: every row cell drawn so far, placed and routed by OpenROAD
 KIT_REF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef
 KIT_MAP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(PYTHON)
 BLOCK := rowmix
 ROW_CELLS := bs_inv_x1 bs_aoi21_x1 bs_tap bs_fill_x1
 
