@@ -7,11 +7,10 @@ import re
 import resource
 import sys
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ROOT, logic, spice
+from . import ROOT, logic, read_toml, spice
 from .recipe import GROUND, POWER
 
 BUILD = ROOT / "build"
@@ -69,12 +68,7 @@ class Cell:
 
 def load_cell(name, netlist_folder=BUILD / "extracted"):
     path = CELLS / name / "function.toml"
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CharacteriseError(f"{path}: no function description") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, CharacteriseError, "function description")
     kind = data.get("kind")
     if kind not in KINDS:
         raise CharacteriseError(f"{path}: kind must be one of {', '.join(KINDS)}")

@@ -1,10 +1,9 @@
 """Layout recipes: the layout's own description of a cell, read apart from its schematic."""
 
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, read_toml
 
 CELLS = ROOT / "cells"
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -101,12 +100,7 @@ def load(source):
         path = path / "layout.toml"
     elif not path.suffix:
         path = path_of(str(source))
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise RecipeError(f"{path}: recipe not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RecipeError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, RecipeError, "recipe")
 
     unknown = set(data) - {"cell", "device", "rows", "tracks", "pin"}
     if unknown:

@@ -1,10 +1,9 @@
 """The rule table: SG13G2 rule values that the generator draws from."""
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, read_toml
 
 TABLE = ROOT / "rules" / "sg13g2.toml"
 
@@ -52,12 +51,7 @@ class RuleTable:
 
 def load(path=TABLE):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise RuleError(f"{path}: rule table not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RuleError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, RuleError, "rule table")
 
     rules = []
     for entry in data.get("rule", []):

@@ -4,11 +4,10 @@ import math
 import os
 import re
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, read_toml
 
 LIMITS = ROOT / "signoff" / "brickslice.limits.toml"
 RESULT = "bsres"
@@ -30,10 +29,7 @@ class Corner:
 
 def load_corners(path=LIMITS):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
-        raise SpiceError(f"{path}: cannot read the corners ({error})") from None
+    data = read_toml(path, SpiceError, "corner list")
     corners = []
     for entry in data.get("corner", []):
         try:

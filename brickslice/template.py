@@ -1,11 +1,10 @@
 """The bs10 cell template and the bounds that the rule table puts on its numbers."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, read_toml
 
 TEMPLATE = ROOT / "template" / "bs10.toml"
 
@@ -72,12 +71,7 @@ class Template:
 
 def load(path=TEMPLATE):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise TemplateError(f"{path}: template not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, TemplateError, "template")
 
     groups = {field.split(".")[0] for field in FIELDS}
     for group, entries in data.items():
