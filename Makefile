@@ -8,7 +8,7 @@ CELLS = $(notdir $(patsubst %/layout.toml,%,$(wildcard cells/*/layout.toml)))
 timed = @start=$$(date +%s.%N); $(1) || exit $$?; \
 	awk -v start=$$start -v end=$$(date +%s.%N) 'BEGIN { printf "stage $(2): %.1f s wall\n", end - start }'
 
-.PHONY: all cells extract lib verilog views bench block signoff unit test clean
+.PHONY: all cells extract lib verilog views bench block hold-check signoff unit test clean
 
 all: cells extract lib verilog block
 
@@ -35,10 +35,10 @@ KIT_REF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef
 KIT_MAP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
 KLAYOUT_PYTHON ?= $(PYTHON)
 BLOCK := rowmix
-ROW_CELLS := bs_inv_x1 bs_aoi21_x1 bs_tap bs_fill_x1
+ROW_CELLS := bs_inv_x1 bs_aoi21_x1 bs_latch_x1 bs_tap bs_fill_x1
 
 block: cells
-	$(call timed,DESIGN=$(BLOCK) NETLIST=block/$(BLOCK).v OUT=build/block ROWS=3 SITES=20 SITE_LEF=build/lef/bs_site.lef \
+	$(call timed,DESIGN=$(BLOCK) NETLIST=block/$(BLOCK).v OUT=build/block ROWS=3 SITES=24 SITE_LEF=build/lef/bs_site.lef \
 		TECH_LEF=$(KIT_REF)/sg13g2_tech.lef LIBERTY=lib/brickslice_tt_1p20V_27C.lib \
 		CELL_LEFS="$(ROW_CELLS:%=build/lef/%.lef)" \
 		openroad -no_init -exit block/flow.tcl > build/block.log 2>&1 \
@@ -47,6 +47,9 @@ block: cells
 		$(KLAYOUT_PYTHON) block/merge_gds.py build/block/$(BLOCK).def build/block/$(BLOCK).gds \
 		--tech-lef $(KIT_REF)/sg13g2_tech.lef --map $(KIT_MAP) \
 		--lef $(ROW_CELLS:%=build/lef/%.lef) --gds $(ROW_CELLS:%=build/gds/%.gds),block)
+
+hold-check: cells
+	$(call timed,$(PYTHON) -m brickslice.hold,hold-check)
 
 bench: extract
 	$(call timed,$(PYTHON) -m brickslice.characterise --bench --corner $(BENCH_CORNER),bench)

@@ -10,12 +10,12 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ROOT, logic, read_toml, spice
+from . import ROOT, constraints, logic, read_toml, sequential, spice
 from .recipe import GROUND, POWER
 
 BUILD = ROOT / "build"
 CELLS = ROOT / "cells"
-KINDS = ("combinational", "physical")
+KINDS = ("combinational", "latch", "physical")
 
 # Index grids per supply (ns and pF). Delays at 0.60 V are about thirty times longer.
 GRIDS = {
@@ -54,16 +54,25 @@ def grid_for(corner):
 class Cell:
     name: str
     kind: str
-    outputs: dict                # pin -> logic.Function
+    outputs: dict                # pin -> logic.Function, for combinational cells
     ports: list = field(default_factory=list)
     netlist: Path = None
+    data: str = ""               # latches: data input, enable and output
+    enable: str = ""
+    output: str = ""
 
     @property
     def inputs(self):
+        if self.kind == "latch":
+            return sorted((self.data, self.enable))
         names = set()
         for function in self.outputs.values():
             names.update(function.inputs)
         return sorted(names)
+
+    @property
+    def output_pins(self):
+        return [self.output] if self.kind == "latch" else sorted(self.outputs)
 
 
 def load_cell(name, netlist_folder=BUILD / "extracted"):
@@ -79,9 +88,15 @@ def load_cell(name, netlist_folder=BUILD / "extracted"):
     if kind == "combinational" and not outputs:
         raise CharacteriseError(f"{path}: a combinational cell needs an [output] function")
     cell = Cell(name, kind, outputs)
+    if kind == "latch":
+        try:
+            cell.data, cell.enable, cell.output = data["data"], data["enable"], data["latch_output"]
+        except KeyError as missing:
+            raise CharacteriseError(f"{path}: a latch needs {missing}") from None
+        cell.outputs = {}
     cell.netlist = Path(netlist_folder) / f"{name}.spice"
     cell.ports = ports_of(cell.netlist, name)
-    for pin in cell.inputs + list(outputs):
+    for pin in cell.inputs + cell.output_pins:
         if pin not in cell.ports:
             raise CharacteriseError(f"{cell.netlist}: {name} has no port {pin}")
     return cell
@@ -115,6 +130,8 @@ class Arc:
 
 
 def arcs(cell):
+    if cell.kind == "latch":
+        return [Arc(cell.data, cell.output, "positive_unate", ((cell.enable, True),))]
     found = []
     for output, function in sorted(cell.outputs.items()):
         for pin in function.inputs:
@@ -145,7 +162,7 @@ def arc_deck(cell, corner, arc, grid):
                  f"fall_at {vdd:g} {{fall_at+slew/{HIGH - LOW:g}}} 0)")
     for name, value in arc.side:
         lines.append(f"v{nodes[name]} {nodes[name]} 0 {vdd if value else 0:g}")
-    for output in cell.outputs:
+    for output in cell.output_pins:
         load = "load" if output == arc.output else "1f"
         lines.append(f"cload_{nodes[output]} {nodes[output]} 0 {{{load}}}")
     lines.append(".option reltol=1e-4 trtol=0.15 method=gear")
@@ -172,33 +189,42 @@ def arc_deck(cell, corner, arc, grid):
         ]
         for index, (edge_in, edge_out, start, end) in enumerate(
                 (("rise", first, rise_at, fall_at), ("fall", second, fall_at, stop))):
-            name = f"{edge_out}_{tag}"
-            low, high = LOW * vdd, HIGH * vdd
-            first_level, last_level = (low, high) if edge_out == "rise" else (high, low)
-            lines += [
-                f"meas tran tin_{index} when {pin}={vdd / 2:g} {edge_in}=1 from={start:.6g}n",
-                f"meas tran tout_{index} when {out}={vdd / 2:g} {edge_out}=1 from={start:.6g}n",
-                f"meas tran ta_{index} when {out}={first_level:g} {edge_out}=1 from={start:.6g}n",
-                f"meas tran tb_{index} when {out}={last_level:g} {edge_out}=1 from={start:.6g}n",
-                f"meas tran vend_{index} find {out} at={end * 0.999:.6g}n",
-                f"meas tran istart_{index} find i(vvdd) at={start * 0.999:.6g}n",
-                f"meas tran iend_{index} find i(vvdd) at={end * 0.999:.6g}n",
-                f"meas tran qdd_{index} integ i(vvdd) from={start:.6g}n to={end:.6g}n",
-                f"meas tran qin_{index} integ i({source}) from={start:.6g}n to={end:.6g}n",
-                f"let delay_{index} = tout_{index} - tin_{index}",
-                f"let slope_{index} = tb_{index} - ta_{index}",
-                f"let before_{index} = tout_{index} - {start:.6g}e-9",
-                f"let after_{index} = {end:.6g}e-9 - tout_{index}",
-            ]
-            for key, expression in (("delay", f"delay_{index}"), ("slew", f"slope_{index}"),
-                                    ("vend", f"vend_{index}"), ("istart", f"istart_{index}"),
-                                    ("iend", f"iend_{index}"), ("qdd", f"qdd_{index}"),
-                                    ("qin", f"qin_{index}"), ("before", f"before_{index}"),
-                                    ("after", f"after_{index}")):
-                lines.append(spice.echo(f"{key}_{name}", expression))
-                keys.append(f"{key}_{name}")
+            edge_lines, edge_keys = measure_edge(f"{edge_out}_{tag}", index, pin, out, edge_in, edge_out,
+                                                 start, end, source, vdd)
+            lines += edge_lines
+            keys += edge_keys
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), keys
+
+
+def measure_edge(name, index, pin, out, edge_in, edge_out, start, end, source, vdd):
+    """Control lines that measure one output edge in [start, end] ns, and the keys they print."""
+    low, high = LOW * vdd, HIGH * vdd
+    first_level, last_level = (low, high) if edge_out == "rise" else (high, low)
+    lines = [
+        f"meas tran tin_{index} when {pin}={vdd / 2:g} {edge_in}=1 from={start:.6g}n",
+        f"meas tran tout_{index} when {out}={vdd / 2:g} {edge_out}=1 from={start:.6g}n",
+        f"meas tran ta_{index} when {out}={first_level:g} {edge_out}=1 from={start:.6g}n",
+        f"meas tran tb_{index} when {out}={last_level:g} {edge_out}=1 from={start:.6g}n",
+        f"meas tran vend_{index} find {out} at={end * 0.999:.6g}n",
+        f"meas tran istart_{index} find i(vvdd) at={start * 0.999:.6g}n",
+        f"meas tran iend_{index} find i(vvdd) at={end * 0.999:.6g}n",
+        f"meas tran qdd_{index} integ i(vvdd) from={start:.6g}n to={end:.6g}n",
+        f"meas tran qin_{index} integ i({source}) from={start:.6g}n to={end:.6g}n",
+        f"let delay_{index} = tout_{index} - tin_{index}",
+        f"let slope_{index} = tb_{index} - ta_{index}",
+        f"let before_{index} = tout_{index} - {start:.6g}e-9",
+        f"let after_{index} = {end:.6g}e-9 - tout_{index}",
+    ]
+    keys = []
+    for key, expression in (("delay", f"delay_{index}"), ("slew", f"slope_{index}"),
+                            ("vend", f"vend_{index}"), ("istart", f"istart_{index}"),
+                            ("iend", f"iend_{index}"), ("qdd", f"qdd_{index}"),
+                            ("qin", f"qin_{index}"), ("before", f"before_{index}"),
+                            ("after", f"after_{index}")):
+        lines.append(spice.echo(f"{key}_{name}", expression))
+        keys.append(f"{key}_{name}")
+    return lines, keys
 
 
 @dataclass
@@ -209,9 +235,27 @@ class ArcTables:
     charge: dict = field(default_factory=dict)       # input edge -> {(i, j): pF}
 
 
+def edge_values(results, name, vdd, load_pf, edge_out, label, where):
+    """Delay, slew, internal energy and input charge of one measured output edge."""
+    keys = [f"{key}_{name}" for key in
+            ("delay", "slew", "vend", "istart", "iend", "qdd", "qin", "before", "after")]
+    delay, slope, vend, istart, iend, qdd, qin, before, after = spice.need(results, keys, label)
+    target = vdd if edge_out == "rise" else 0.0
+    if abs(vend - target) > SETTLED * vdd:
+        raise CharacteriseError(f"{label}: the output did not settle at {where} "
+                                f"({edge_out}, {vend:.3g} V); lengthen the settle window")
+    if delay <= 0 or slope <= 0:
+        raise CharacteriseError(f"{label}: negative delay or slew at {where} ({edge_out})")
+    # The supply sources current, so its charge reads negative.
+    drawn = -qdd - (-istart) * before - (-iend) * after
+    energy = vdd * drawn
+    if edge_out == "rise":
+        energy -= load_pf * 1e-12 * vdd * vdd
+    return delay * 1e9, slope * 1e9, energy * 1e12, abs(qin) / vdd * 1e12
+
+
 def arc_tables(results, cell, corner, arc, grid, label):
     """Turn one run's results into tables, checking that every output settled."""
-    vdd = corner.vdd
     tables = ArcTables()
     first, second = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
     for edge_in, edge_out in (("rise", first), ("fall", second)):
@@ -219,25 +263,10 @@ def arc_tables(results, cell, corner, arc, grid, label):
             getattr(tables, key)[edge_out] = {}
         tables.charge[edge_in] = {}
         for i, j in grid.points:
-            name = f"{edge_out}_{i}_{j}"
-            keys = [f"{key}_{name}" for key in
-                    ("delay", "slew", "vend", "istart", "iend", "qdd", "qin", "before", "after")]
-            delay, slope, vend, istart, iend, qdd, qin, before, after = spice.need(results, keys, label)
-            target = vdd if edge_out == "rise" else 0.0
-            if abs(vend - target) > SETTLED * vdd:
-                raise CharacteriseError(f"{label}: {arc.output} did not settle at point {i},{j} "
-                                        f"({edge_out}, {vend:.3g} V); lengthen the settle window")
-            if delay <= 0 or slope <= 0:
-                raise CharacteriseError(f"{label}: negative delay or slew at point {i},{j} ({edge_out})")
-            # The supply sources current, so its charge reads negative.
-            drawn = -qdd - (-istart) * before - (-iend) * after
-            energy = vdd * drawn
-            if edge_out == "rise":
-                energy -= grid.loads[j] * 1e-12 * vdd * vdd
-            tables.delay[edge_out][(i, j)] = delay * 1e9
-            tables.slew[edge_out][(i, j)] = slope * 1e9
-            tables.energy[edge_out][(i, j)] = energy * 1e12
-            tables.charge[edge_in][(i, j)] = abs(qin) / vdd * 1e12
+            values = edge_values(results, f"{edge_out}_{i}_{j}", corner.vdd, grid.loads[j], edge_out, label,
+                                 f"point {i},{j}")
+            tables.delay[edge_out][(i, j)], tables.slew[edge_out][(i, j)], \
+                tables.energy[edge_out][(i, j)], tables.charge[edge_in][(i, j)] = values
     return tables
 
 
@@ -268,7 +297,10 @@ def leakage_deck(cell, corner):
     # The default gmin of 1e-12 S passes 0.6 pA at 0.60 V, as much as the leakage itself.
     lines += [".option reltol=1e-6 abstol=1e-15 gmin=1e-15 itl1=1000", ".control"]
     keys = []
-    for state in logic.states(cell.inputs):
+    # A closed latch has two states for each input state, so its leakage is taken while open.
+    states = [state for state in logic.states(cell.inputs)
+              if cell.kind != "latch" or state[cell.enable]]
+    for state in states:
         for pin, value in state.items():
             lines.append(f"alter v{nodes[pin]} dc={corner.vdd if value else 0:g}")
         lines.append("op")
@@ -292,25 +324,60 @@ class Job:
     corner: spice.Corner
     kind: str
     arc: Arc = None
+    constraint: sequential.Constraint = None
+
+    @property
+    def what(self):
+        if self.arc:
+            return self.arc.label
+        if self.constraint:
+            return self.constraint.label
+        return self.kind
 
     @property
     def label(self):
-        what = self.arc.label if self.arc else self.kind
-        return f"{self.cell.name} {self.corner.name} {what}"
+        return f"{self.cell.name} {self.corner.name} {self.what}"
 
     @property
     def folder(self):
-        what = self.arc.label if self.arc else self.kind
-        return BUILD / "char" / self.cell.name / self.corner.name / what
+        return BUILD / "char" / self.cell.name / self.corner.name / self.what
 
 
 def run_job(job):
+    grid = grid_for(job.corner)
+    if job.kind == "enable":
+        deck, _ = sequential.enable_deck(job.cell, job.corner, grid, measure_edge)
+        results = spice.run(deck, job.folder, job.label)
+        tables = ArcTables()
+        for edge_out in ("rise", "fall"):
+            for key in ("delay", "slew", "energy"):
+                getattr(tables, key)[edge_out] = {}
+            for i, j in grid.points:
+                values = edge_values(results, f"{edge_out}_{i}_{j}", job.corner.vdd, grid.loads[j], edge_out,
+                                     job.label, f"point {i},{j}")
+                tables.delay[edge_out][(i, j)], tables.slew[edge_out][(i, j)], \
+                    tables.energy[edge_out][(i, j)], charge = values
+                # the enable opens twice, once for each output edge; the larger charge counts
+                opening = tables.charge.setdefault("rise", {})
+                opening[(i, j)] = max(opening.get((i, j), 0.0), charge)
+        for i, j in grid.points:
+            closings = spice.need(results, [f"qclose{index}_{i}_{j}" for index in (0, 1)], job.label)
+            tables.charge.setdefault("fall", {})[(i, j)] = max(abs(q) for q in closings) / job.corner.vdd * 1e12
+        return job, tables, len(grid.points)
+    if job.kind == "constraint":
+        deck = sequential.constraint_deck(job.cell, job.corner, grid, job.constraint)
+        with constraints.Session(deck, job.folder, job.label) as session:
+            run = sequential.ConstraintRun(session, job.cell, job.corner, grid, job.constraint, job.label)
+            try:
+                table = run.table()
+            except (sequential.SequentialError, constraints.BisectionError) as error:
+                raise CharacteriseError(f"{job.label}: {error}") from None
+        return job, table, run.transients
     if job.kind == "leakage":
         deck, keys = leakage_deck(job.cell, job.corner)
         results = spice.run(deck, job.folder, job.label)
         values = spice.need(results, [key for _, key in keys], job.label)
         return job, list(zip((state for state, _ in keys), values)), 1
-    grid = grid_for(job.corner)
     deck, _ = arc_deck(job.cell, job.corner, job.arc, grid)
     results = spice.run(deck, job.folder, job.label)
     return job, arc_tables(results, job.cell, job.corner, job.arc, grid, job.label), len(grid.points)
@@ -323,16 +390,23 @@ class CellResult:
     grid: Grid
     arcs: dict = field(default_factory=dict)      # (pin, output) -> (sense, ArcTables)
     leakage: list = field(default_factory=list)   # (state, watts)
+    enable: ArcTables = None                      # latches: enable to output
+    constraints: dict = field(default_factory=dict)   # "setup_rise" and the others -> {(i, j): ns}
 
 
 def jobs_for(cells, corners):
     jobs = []
     for corner in corners:
         for cell in cells:
-            if cell.kind != "combinational":
+            if cell.kind == "physical":
                 continue
             jobs += [Job(cell, corner, "arc", arc) for arc in arcs(cell)]
             jobs.append(Job(cell, corner, "leakage"))
+            if cell.kind == "latch":
+                jobs.append(Job(cell, corner, "enable"))
+                # constraint bisections run longest, so they start first
+                jobs = [Job(cell, corner, "constraint", constraint=constraint)
+                        for constraint in sequential.CONSTRAINTS] + jobs
     return jobs
 
 
@@ -343,17 +417,18 @@ def workers():
         return os.cpu_count() or 1
 
 
-def characterise(cells, corners, report=print):
+def characterise(cells, corners, report=None):
     jobs = jobs_for(cells, corners)
     results = {(cell.name, corner.name): CellResult(cell, corner, grid_for(corner))
                for cell in cells for corner in corners}
     per_arc = {}
     transients = 0
+    seconds = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
-        futures = [pool.submit(run_job, job) for job in jobs]
+        futures = [pool.submit(timed_job, job) for job in jobs]
         for future in concurrent.futures.as_completed(futures):
             try:
-                job, value, count = future.result()
+                job, value, count, spent = future.result()
             except (spice.SpiceError, CharacteriseError) as error:
                 for other in futures:
                     other.cancel()
@@ -361,13 +436,26 @@ def characterise(cells, corners, report=print):
             result = results[(job.cell.name, job.corner.name)]
             if job.kind == "leakage":
                 result.leakage = value
+            elif job.kind == "enable":
+                result.enable = value
+            elif job.kind == "constraint":
+                result.constraints[job.constraint.label] = value
             else:
                 key = (job.cell.name, job.corner.name, job.arc.pin, job.arc.output)
                 per_arc.setdefault(key, (job.arc.sense, []))[1].append(value)
             transients += count
+            seconds[job.cell.name] = seconds.get(job.cell.name, 0.0) + spent
     for (cell, corner, pin, output), (sense, tables) in per_arc.items():
         results[(cell, corner)].arcs[(pin, output)] = (sense, slowest(tables))
+    if report:
+        report(seconds)
     return results, transients
+
+
+def timed_job(job):
+    """A job and its wall time, which is its CPU time because each ngspice run has one thread and one core."""
+    start = time.monotonic()
+    return (*run_job(job), time.monotonic() - start)
 
 
 def cpu_seconds():
@@ -400,7 +488,8 @@ def main(argv=None):
             corners = corners[:1] if not arguments.corner else corners
         names = arguments.cell or draw.cell_names()
         cells = [load_cell(name) for name in names]
-        results, transients = characterise(cells, corners)
+        spent = {}
+        results, transients = characterise(cells, corners, report=spent.update)
         if not arguments.bench:
             for corner in corners:
                 liberty.write_library([results[(cell.name, corner.name)] for cell in cells], corner,
@@ -412,31 +501,38 @@ def main(argv=None):
     print(f"characterise: {len(cells)} cells at {len(corners)} corners, {transients} transients, "
           f"{used:.1f} CPU-s, {time.monotonic() - start:.1f} s wall")
     if arguments.bench:
-        bench_report(cells, corners, transients, used)
+        bench_report(cells, corners, transients, used, spent)
     return 0
 
 
-# Arc runs (an arc in one side state) of the core library; the latch and flip-flop count their
-# delay arcs only, because their setup and hold bisections are not built yet.
-CORE_ARC_RUNS = {
-    "bs_inv_x1": 1, "bs_inv_x2": 1, "bs_buf_x4": 1, "bs_nand2_x1": 2, "bs_aoi21_x1": 5,
-    "bs_mux2_x1": 6, "bs_tielo": 0, "bs_tiehi": 0, "bs_tap": 0, "bs_latch_x1": 3, "bs_dff_x1": 3,
-}
+# Arc runs (an arc in one side state) of the combinational cells of the core library that are not
+# characterised yet; the flip-flop is taken as two latches.
+PLANNED_ARC_RUNS = {"bs_inv_x2": 1, "bs_buf_x4": 1, "bs_nand2_x1": 2, "bs_mux2_x1": 6}
 BUDGET = 200.0
 
 
-def bench_report(cells, corners, transients, used):
+def bench_report(cells, corners, transients, used, seconds):
     per_corner = used / len(corners)
     rate = transients / used if used else float("inf")
-    measured_runs = sum(len(arcs(cell)) for cell in cells if cell.kind == "combinational")
-    per_run = per_corner / measured_runs if measured_runs else 0.0
-    runs = sum(CORE_ARC_RUNS.values())
-    projected = per_run * runs
-    print(f"bench: {per_corner:.2f} CPU-s a corner for {', '.join(cell.name for cell in cells)}")
-    print(f"bench: {rate:.1f} transients a CPU-s")
-    print(f"bench: {per_run:.2f} CPU-s an arc run with its share of leakage; the core library's {runs} "
-          f"arc runs project to {projected:.1f} CPU-s a corner against a budget of {BUDGET:.0f}")
-    print("bench: not projected: the setup and hold bisections of bs_latch_x1 and bs_dff_x1")
+    print(f"bench: {per_corner:.2f} CPU-s a corner for {', '.join(cell.name for cell in cells)}, "
+          f"{rate:.1f} transients a CPU-s")
+    for name, cost in sorted(seconds.items()):
+        print(f"bench:   {name}: {cost / len(corners):.2f} CPU-s a corner")
+    combinational = [cell for cell in cells if cell.kind == "combinational"]
+    runs = sum(len(arcs(cell)) for cell in combinational)
+    if not runs:
+        print("bench: no combinational cell was characterised, so nothing is projected")
+        return
+    per_run = sum(seconds.get(cell.name, 0.0) for cell in combinational) / len(corners) / runs
+    planned = {name: count * per_run for name, count in PLANNED_ARC_RUNS.items()
+               if name not in seconds}
+    latch = seconds.get("bs_latch_x1")
+    if latch is not None and "bs_dff_x1" not in seconds:
+        planned["bs_dff_x1"] = 2 * latch / len(corners)
+    projected = sum(seconds.values()) / len(corners) + sum(planned.values())
+    print(f"bench: {per_run:.2f} CPU-s a combinational arc run; with "
+          f"{', '.join(sorted(planned)) or 'nothing'} estimated from it (the flip-flop as two latches), "
+          f"the core library projects to {projected:.1f} CPU-s a corner against a budget of {BUDGET:.0f}")
 
 
 if __name__ == "__main__":

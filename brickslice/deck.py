@@ -107,8 +107,14 @@ def check_value(rule, deck):
     mismatches = []
     statements = deck.stated(rule.name)
 
+    # Rules that the JSON file leaves out are checked against the maximal deck's text alone.
+    if rule.key is None:
+        numbered = [statement for statement in statements if statement.value is not None]
+        if not numbered:
+            mismatches.append(f"{rule.name}: not stated with a value in {MAXIMAL_FILE}, and the table gives no key")
+
     # JSON value
-    if rule.key not in deck.values:
+    elif rule.key not in deck.values:
         if statements:
             mismatches.append(f"{rule.name}: {VALUES_FILE} has no key {rule.key}")
         else:

@@ -22,6 +22,8 @@ LAYERS = {
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
     "pSD": (14, 0),
     "NWell": (31, 0),
     "prBoundary": (189, 4),
@@ -45,6 +47,7 @@ class Rect:
     x1: int
     y1: int
     net: str = ""
+    column: int = -1
 
     def distance(self, other):
         dx = max(0, other.x0 - self.x1, self.x0 - other.x1)
@@ -55,11 +58,15 @@ class Rect:
         return self.y0 < high and low < self.y1
 
     def moved(self, dx):
-        return Rect(self.layer, self.x0 + dx, self.y0, self.x1 + dx, self.y1, self.net)
+        return Rect(self.layer, self.x0 + dx, self.y0, self.x1 + dx, self.y1, self.net, self.column)
 
     def grown(self, x0=None, y0=None, x1=None, y1=None):
         return Rect(self.layer, self.x0 if x0 is None else x0, self.y0 if y0 is None else y0,
-                    self.x1 if x1 is None else x1, self.y1 if y1 is None else y1, self.net)
+                    self.x1 if x1 is None else x1, self.y1 if y1 is None else y1, self.net, self.column)
+
+    @property
+    def centre(self):
+        return (self.x0 + self.x1) // 2
 
     @property
     def area(self):
@@ -238,10 +245,22 @@ class Drawer:
     def place(self, extra):
         columns = self.columns()
         reach = max(sum(self.edge_reach(token)) for token in columns[0])
+        run_gap = 2 * (self.rule("Cnt.a") // 2 + self.rule("Cnt.c")) + self.rule("Act.b")
         xs = [reach]
+        last = [0 if columns[0][row].kind != "empty" else None for row in (0, 1)]
         for index in range(1, len(columns)):
             gap = max(self.pitch(columns[index - 1][row], columns[index][row]) for row in (0, 1))
-            xs.append(xs[-1] + self.up(gap) + extra[index])
+            x = xs[-1] + self.up(gap) + extra[index]
+            for row in (0, 1):
+                token = columns[index][row]
+                # runs that an empty column separates keep Act.b between them
+                previous = last[row]
+                if token.kind == "diffusion" and previous is not None and previous < index - 1 \
+                        and columns[previous][row].kind == "diffusion":
+                    x = max(x, xs[previous] + self.up(run_gap))
+                if token.kind != "empty":
+                    last[row] = index
+            xs.append(x)
         right = xs[-1] + max(sum(self.edge_reach(token)) for token in columns[-1])
         return xs, right
 
@@ -299,47 +318,130 @@ class Drawer:
                 anchor = ("low" if towards_rail else "high") if row == "nmos" else \
                     ("high" if towards_rail else "low")
                 cuts = self.contacts_along(low, high, x - contact_half, x + contact_half, False, token.name,
-                                           token.contacts, anchor if token.contacts else None)
+                                           token.contacts or 0, anchor if token.contacts else None)
                 if not cuts:
                     self.fail(f"no contact fits on {token.name} in the {row} row")
-                shapes += cuts
+                # A count of zero keeps the column's metal and leaves out only its contacts.
+                if token.contacts != 0:
+                    shapes += cuts
                 half = max(contact_half + self.rule("M1.c"), self.rule("M1.a") // 2)
                 stripes.append(Rect("Metal1", x - half, cuts[0].y0 - self.rule("M1.c1"),
-                                    x + half, cuts[-1].y1 + self.rule("M1.c1"), token.name))
+                                    x + half, cuts[-1].y1 + self.rule("M1.c1"), token.name, index))
         return shapes, stripes
 
     def gates(self, xs):
-        """Vertical gate poly for each gate column, from end cap to end cap."""
+        """Gate poly of each gate column with the height of its contact.
+
+        A column whose two gates have one net gets one poly line and a contact on the contact
+        track. Split gates get a poly each, with the NMOS contact one track lower and the PMOS
+        contact one track higher."""
         polys = []
+        contact_track = self.template["gate.contact_track"]
+        pad_half = self.rule("Cnt.a") // 2 + self.rule("Cnt.d")
         for index, (lower, upper) in enumerate(self.columns()):
             devices = [self.recipe.devices[t.name] for t in (lower, upper) if t.kind == "gate"]
             if not devices:
                 continue
-            half = nm(devices[0].l) // 2
-            if nm(devices[0].l) < self.rule("Gat.a"):
-                self.fail(f"device {devices[0].name} is shorter than Gat.a")
-            contact_y = self.track_y(self.template["gate.contact_track"])
-            pad_half = self.rule("Cnt.a") // 2 + self.rule("Cnt.d")
-            low, high = contact_y - pad_half, contact_y + pad_half
             for device in devices:
-                span = self.finger(device.row, nm(device.w))
-                low = min(low, span[0] - self.rule("Gat.c"))
-                high = max(high, span[1] + self.rule("Gat.c"))
-            polys.append((index, Rect("GatPoly", xs[index] - half, low, xs[index] + half, high, devices[0].gate)))
+                if nm(device.l) < self.rule("Gat.a"):
+                    self.fail(f"device {device.name} is shorter than Gat.a")
+            split = len({device.gate for device in devices}) > 1
+            groups = [[device] for device in devices] if split else [devices]
+            for group in groups:
+                track = contact_track
+                if split:
+                    track += -1 if group[0].row == "nmos" else 1
+                y = self.track_y(track)
+                low, high = y - pad_half, y + pad_half
+                for device in group:
+                    span = self.finger(device.row, nm(device.w))
+                    clearance = span[0] - (y + self.rule("Cnt.a") // 2) if device.row == "pmos" \
+                        else (y - self.rule("Cnt.a") // 2) - span[1]
+                    if clearance < self.rule("Cnt.e"):
+                        self.fail(f"the gate contact of {device.name} on track {track} comes closer than "
+                                  f"Cnt.e to its diffusion; make it narrower")
+                    low = min(low, span[0] - self.rule("Gat.c"))
+                    high = max(high, span[1] + self.rule("Gat.c"))
+                half = nm(group[0].l) // 2
+                polys.append((index, Rect("GatPoly", xs[index] - half, low, xs[index] + half, high,
+                                          group[0].gate, index), y))
+        return self.poly_wires(xs, polys)
+
+    def poly_wires(self, xs, polys):
+        """Horizontal GatPoly between the diffusions joins the gates of one net in several columns."""
+        half = self.rule("Gat.a") // 2
+        for wire in self.recipe.wires:
+            if wire.layer != "GatPoly":
+                continue
+            y = self.track_y(wire.track)
+            grown = []
+            for index, poly, pad_y in polys:
+                if poly.net == wire.net and index in wire.columns:
+                    poly = poly.grown(y0=min(poly.y0, y - half), y1=max(poly.y1, y + half))
+                    if wire.contacts and index not in wire.contacts:
+                        pad_y = None
+                grown.append((index, poly, pad_y))
+            polys = grown
+            joined = {index for index, poly, _ in polys if poly.net == wire.net and index in wire.columns}
+            if joined != set(wire.columns):
+                missing = sorted(set(wire.columns) - joined)
+                self.fail(f"GatPoly wire of {wire.net}: no gate of {wire.net} in columns {missing}")
+            x0, x1 = xs[wire.columns[0]] - half, xs[wire.columns[-1]] + half
+            polys.append((wire.columns[0], Rect("GatPoly", x0, y - half, x1, y + half, wire.net,
+                                                wire.columns[0]), None))
         return polys
 
-    def pad(self, x, net):
-        """Poly landing, contact and Metal1 of one gate contact centred at x."""
-        y = self.track_y(self.template["gate.contact_track"])
+    # routes of a net: its joining track, its pin track and the wires through a column
+
+    def pin_of(self, net):
+        return next((pin for pin in self.recipe.pins if pin.net == net), None)
+
+    def join_track(self, net):
+        """The Metal1 track that joins every piece of a net, if it has one."""
+        if net in self.recipe.tracks:
+            return self.recipe.tracks[net]
+        pin = self.pin_of(net)
+        if pin and not any(wire.net == net for wire in self.recipe.wires):
+            return pin.track
+        return None
+
+    def reaches(self, net, column):
+        """(track, lands a Via1) for each track the piece of net in this column must reach."""
+        found = []
+        join = self.join_track(net)
+        if join is not None:
+            found.append((join, False))
+        for wire in self.recipe.wires:
+            if wire.net == net and column in wire.columns:
+                found.append((wire.track, wire.layer == "Metal2"))
+        return found
+
+    def extend(self, piece):
+        """A Metal1 piece grown to every track it must reach, with Via1 landings where needed."""
+        grown, landings = piece, []
+        wire_half = self.rule("M1.a") // 2
+        for track, landing in self.reaches(piece.net, piece.column):
+            y = self.track_y(track)
+            grown = grown.grown(y0=min(grown.y0, y - wire_half), y1=max(grown.y1, y + wire_half))
+            if landing:
+                half_x = self.rule("V1.a") // 2 + self.rule("V1.c1")
+                half_y = self.rule("V1.a") // 2 + self.rule("V1.c")
+                x = piece.centre
+                landings.append(Rect("Metal1", x - half_x, y - half_y, x + half_x, y + half_y,
+                                     piece.net, piece.column))
+        return [grown] + landings
+
+    def pad(self, x, net, y, column):
+        """Poly landing, contact and Metal1 of one gate contact centred at x, with its Metal1 routes."""
         half = self.rule("Cnt.a") // 2
         poly_half = half + self.rule("Cnt.d")
         metal_x = max(half + self.rule("M1.c"), self.rule("M1.a") // 2)
         metal_y = half + self.rule("M1.c1")
+        metal = Rect("Metal1", x - metal_x, y - metal_y, x + metal_x, y + metal_y, net, column)
         return [
-            Rect("GatPoly", x - poly_half, y - poly_half, x + poly_half, y + poly_half, net),
-            Rect("Cont", x - half, y - half, x + half, y + half, net),
-            Rect("Metal1", x - metal_x, y - metal_y, x + metal_x, y + metal_y, net),
-        ]
+            Rect("GatPoly", x - poly_half, y - poly_half, x + poly_half, y + poly_half, net, column),
+            Rect("Cont", x - half, y - half, x + half, y + half, net, column),
+        ] + self.extend(metal)
 
     def clear(self, candidate, obstacles):
         spacing = {"Metal1": self.rule("M1.b"), "GatPoly": self.rule("Gat.b")}
@@ -357,14 +459,16 @@ class Drawer:
 
     def place_pads(self, xs, stripes, polys):
         """Each gate contact goes as near its gate as Metal1 and GatPoly spacing allow."""
-        obstacles = list(stripes) + [poly for _, poly in polys]
+        obstacles = list(stripes) + [poly for _, poly, _ in polys]
         pads = []
         reach = self.rule("Cnt.a") + self.rule("Cnt.b") + self.rule("M1.b")
-        for index, poly in polys:
+        for index, poly, y in polys:
+            if y is None:
+                continue
             found = None
             for step in range(0, reach // self.grid + 1):
                 for offset in ((0,) if step == 0 else (-step * self.grid, step * self.grid)):
-                    candidate = self.pad(xs[index] + offset, poly.net)
+                    candidate = self.pad(xs[index] + offset, poly.net, y, index)
                     # the pad must still land on its own gate
                     if candidate[0].x0 > poly.x0 or candidate[0].x1 < poly.x1:
                         continue
@@ -384,6 +488,7 @@ class Drawer:
         extra = [0] * len(columns)
         for attempt in range(len(columns) * 40):
             xs, right = self.place(extra)
+            self.placed = xs
             active, stripes = self.diffusion(xs)
             stripes = self.route_stripes(stripes)
             polys = self.gates(xs)
@@ -413,10 +518,12 @@ class Drawer:
         raise first_error
 
     def finish(self, shift, active, stripes, polys, pads):
-        active = [shape.moved(shift) for shape in active + [poly for _, poly in polys]]
+        self.xs = [x + shift for x in self.placed]
+        active = [shape.moved(shift) for shape in active + [poly for _, poly, _ in polys]]
         stripes = [shape.moved(shift) for shape in stripes]
         pads = [shape.moved(shift) for shape in pads]
         metal, labels = self.connect(stripes, [s for s in pads if s.layer == "Metal1"])
+        metal = self.fill_area(metal)
         others = active + [s for s in pads if s.layer != "Metal1"]
         layout = Layout(self.recipe.name, self.width, self.height, self.wells() + others + metal,
                         labels + self.rail_labels(),
@@ -424,21 +531,8 @@ class Drawer:
         self.check(layout)
         return layout
 
-    def net_track(self, net):
-        pin = next((pin for pin in self.recipe.pins if pin.net == net), None)
-        track = self.recipe.tracks.get(net, pin.track if pin else None)
-        if pin and pin.track != track:
-            self.fail(f"pin {pin.name} lies on track {pin.track} but its net {net} runs on track {track}")
-        return track
-
-    def reach_track(self, shape, track):
-        if track is None:
-            return shape
-        y, half = self.track_y(track), self.rule("M1.a") // 2
-        return shape.grown(y0=min(shape.y0, y - half), y1=max(shape.y1, y + half))
-
     def route_stripes(self, stripes):
-        """Supply stripes run to their rail; other stripes join within a column and reach their track."""
+        """Supply stripes run to their rail; other stripes join within a column and reach their tracks."""
         half_rail = nm(self.template["rail.width"]) // 2
         routed, by_net = [], {}
         for shape in stripes:
@@ -448,42 +542,96 @@ class Drawer:
             for shape in by_net.pop(net, []):
                 routed.append(shape.grown(y0=min(shape.y0, rail_low), y1=max(shape.y1, rail_high)))
         for net, shapes in sorted(by_net.items()):
-            track = self.net_track(net)
-            routed += [self.reach_track(shape, track) for shape in self.join_columns(shapes)]
+            for piece in self.join_columns(shapes):
+                routed += self.extend(piece)
         return routed
 
     def connect(self, stripes, pads):
-        """Net tracks and pin bars on Metal1."""
+        """Joining tracks, wires and pin bars."""
         wire_half = self.rule("M1.a") // 2
-        result = [s for s in stripes if s.net in (POWER, GROUND)]
+        result = list(stripes) + list(pads)
         labels, by_net = [], {}
         for shape in stripes + pads:
             if shape.net not in (POWER, GROUND):
                 by_net.setdefault(shape.net, []).append(shape)
 
-        pins = {pin.net: pin for pin in self.recipe.pins}
         for net, shapes in sorted(by_net.items()):
-            pin = pins.get(net)
-            track = self.net_track(net)
-            if track is None:
-                if len(shapes) > 1:
-                    self.fail(f"net {net} has {len(shapes)} separate pieces and no track")
-                result += shapes
-                continue
-            shapes = [self.reach_track(shape, track) for shape in shapes]
-            result += shapes
-            y = self.track_y(track)
-            if len(shapes) > 1:
+            track = self.join_track(net)
+            columns = {shape.column for shape in shapes}
+            if track is not None and len(columns) > 1:
+                y = self.track_y(track)
                 x0 = min(s.x0 for s in shapes)
                 x1 = max(s.x1 for s in shapes)
                 result.append(Rect("Metal1", x0, y - wire_half, x1, y + wire_half, net))
+            pin = self.pin_of(net)
             if pin:
-                result.append(self.pin_bar(pin, y, shapes))
+                y = self.track_y(pin.track)
+                piece, grown, bar = self.pin_bar(pin, y, shapes)
+                result = [grown if shape is piece else shape for shape in result] + [bar]
                 labels.append((pin.name, nm(self.template.metal2_x(pin.metal2)), y))
+
+        for wire in self.recipe.wires:
+            if wire.layer != "GatPoly":
+                result += self.wire(wire, by_net.get(wire.net, []))
         for pin in self.recipe.pins:
             if pin.net not in by_net:
                 self.fail(f"pin {pin.name} has no metal in the cell")
         return result, labels
+
+    def wire(self, wire, shapes):
+        """A Metal1 bar, or a Metal2 jumper with a Via1 in each column, along one track."""
+        y = self.track_y(wire.track)
+        if wire.layer == "Metal1":
+            # A Metal1 bar spans its columns whether or not each column holds metal of the net.
+            half = self.rule("M1.a") // 2
+            here = [s for s in shapes if s.column in wire.columns]
+            x0 = min([self.xs[wire.columns[0]] - half] + [s.x0 for s in here])
+            x1 = max([self.xs[wire.columns[-1]] + half] + [s.x1 for s in here])
+            return [Rect("Metal1", x0, y - half, x1, y + half, wire.net)]
+        pieces = []
+        for column in wire.columns:
+            here = [s for s in shapes if s.column == column]
+            if not here:
+                self.fail(f"wire of {wire.net} on track {wire.track}: the net has no metal in column {column}")
+            pieces.append(min(here, key=lambda s: s.x1 - s.x0))
+        via_half = self.rule("V1.a") // 2
+        shapes = [Rect("Via1", p.centre - via_half, y - via_half, p.centre + via_half, y + via_half, wire.net)
+                  for p in pieces]
+        half_height = max(self.rule("M2.a") // 2, via_half + self.rule("M2.c"))
+        x0 = min(p.centre for p in pieces) - via_half - self.rule("M2.c1")
+        x1 = max(p.centre for p in pieces) + via_half + self.rule("M2.c1")
+        bar = Rect("Metal2", x0, y - half_height, x1, y + half_height, wire.net)
+        while bar.area < self.rule_area("M2.d"):
+            bar = bar.grown(x0=bar.x0 - self.grid, x1=bar.x1 + self.grid)
+        return shapes + [bar]
+
+    def fill_area(self, shapes):
+        """Grow each Metal1 island under M1.d until it meets it, in the first direction with room."""
+        metal = [s for s in shapes if s.layer == "Metal1"]
+        others = [s for s in shapes if s.layer != "Metal1"]
+        need = self.rule_area("M1.d")
+        step = self.grid
+        directions = ((0, -step, 0, step), (-step, 0, step, 0), (0, 0, 0, step), (0, -step, 0, 0),
+                      (-step, 0, 0, 0), (0, 0, step, 0))
+        for group in islands(metal):
+            if merged_area(group) >= need:
+                continue
+            rest = [s for s in metal if s not in group]
+            for piece in sorted(group, key=lambda s: s.area):
+                for dx0, dy0, dx1, dy1 in directions:
+                    grown = piece
+                    while merged_area([s for s in group if s is not piece] + [grown]) < need:
+                        grown = grown.grown(x0=grown.x0 + dx0, y0=grown.y0 + dy0, x1=grown.x1 + dx1,
+                                            y1=grown.y1 + dy1)
+                        if not self.clear([grown], rest):
+                            break
+                    else:
+                        metal = [grown if s is piece else s for s in metal]
+                        break
+                else:
+                    continue
+                break
+        return metal + others
 
     def join_columns(self, shapes):
         joined, done = [], set()
@@ -509,33 +657,90 @@ class Drawer:
         half_height = self.rule("V1.a") // 2 + self.rule("V1.c")
         half_length = self.rule("V1.a") // 2 + self.rule("V1.c1")
         x0, x1 = x - half_length, x + half_length
-        nearest = min(shapes, key=lambda s: max(0, s.x0 - x, x - s.x1))
+        piece = min(shapes, key=lambda s: (max(0, s.x0 - x, x - s.x1), max(0, s.y0 - y, y - s.y1)))
+        # the nearest piece reaches down or up to the pin's track
+        wire_half = self.rule("M1.a") // 2
+        nearest = piece.grown(y0=min(piece.y0, y - wire_half), y1=max(piece.y1, y + wire_half))
         x0, x1 = min(x0, nearest.x0), max(x1, nearest.x1)
         edge = self.up(self.rule("M1.b") // 2)
         if x0 < edge or x1 > self.width - edge:
             self.fail(f"pin {pin.name}: its Via1 pad on Metal2 track {pin.metal2} comes within "
                       f"half of M1.b of the cell side")
         bar = Rect("Metal1", x0, y - half_height, x1, y + half_height, pin.net)
-        while merged_area(shapes + [bar]) < self.rule_area("M1.d"):
+        while merged_area(shapes + [nearest, bar]) < self.rule_area("M1.d"):
             if bar.y1 - bar.y0 > nm(self.template["metal1.pitch"]):
                 self.fail(f"pin {pin.name}: its net cannot reach M1.d within one track")
             bar = bar.grown(y0=bar.y0 - self.grid, y1=bar.y1 + self.grid)
-        return bar
+        return piece, nearest, bar
 
     def rule_area(self, name):
         return int(round(self.rules[name] * NM * NM))
 
     def check(self, layout):
-        """Shorts and spacing between nets on Metal1 and GatPoly, which would be a recipe error."""
-        for layer, rule in (("Metal1", "M1.b"), ("GatPoly", "Gat.b")):
+        """Shorts, spacing and broken nets, which would all be recipe errors."""
+        for layer, rule in (("Metal1", "M1.b"), ("GatPoly", "Gat.b"), ("Metal2", "M2.b"), ("Via1", "V1.b")):
             shapes = [s for s in layout.on(layer) if s.net]
             for index, shape in enumerate(shapes):
                 for other in shapes[index + 1:]:
                     if other.net != shape.net and shape.distance(other) < self.rule(rule):
                         kind = "short" if shape.distance(other) == 0 else f"closer than {rule}"
-                        self.fail(f"{layer} of {shape.net} and {other.net}: {kind} near "
+                        first, second = sorted((shape.net, other.net))
+                        self.fail(f"{layer} of {first} and {second}: {kind} near "
                                   f"x = {shape.x0 / NM:.3f} um, y = {shape.y0 / NM:.3f} um; "
                                   f"choose another track")
+        for group in islands(layout.on("Metal1")):
+            if merged_area(group) < self.rule_area("M1.d"):
+                self.fail(f"Metal1 of {group[0].net} near x = {group[0].x0 / NM:.3f} um is under M1.d")
+        for net, count in pieces(layout).items():
+            if count > 1:
+                self.fail(f"net {net} is drawn in {count} separate pieces of metal; give it a track or a wire")
+
+
+def islands(shapes):
+    """Groups of touching Metal1 rectangles."""
+    parent = list(range(len(shapes)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for index, shape in enumerate(shapes):
+        for other_index in range(index + 1, len(shapes)):
+            other = shapes[other_index]
+            if shape.distance(other) == 0 and (shape.x0 < other.x1 and other.x0 < shape.x1
+                                               or shape.y0 < other.y1 and other.y0 < shape.y1):
+                parent[root(index)] = root(other_index)
+    groups = {}
+    for index, shape in enumerate(shapes):
+        groups.setdefault(root(index), []).append(shape)
+    return list(groups.values())
+
+
+def pieces(layout):
+    """How many separate pieces of wiring (GatPoly, Cont, Metal1, Via1, Metal2) each net has."""
+    shapes = [s for s in layout.shapes if s.layer in ("GatPoly", "Cont", "Metal1", "Metal2", "Via1") and s.net]
+    parent = list(range(len(shapes)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    layers = {"GatPoly": {"GatPoly", "Cont"}, "Cont": {"GatPoly", "Metal1"}, "Metal1": {"Metal1", "Via1", "Cont"},
+              "Metal2": {"Metal2", "Via1"}, "Via1": {"Metal1", "Metal2"}}
+    for index, shape in enumerate(shapes):
+        for other_index in range(index + 1, len(shapes)):
+            other = shapes[other_index]
+            if other.net == shape.net and other.layer in layers[shape.layer] and shape.distance(other) == 0 \
+                    and (shape.x0 < other.x1 and other.x0 < shape.x1 or shape.y0 < other.y1 and other.y0 < shape.y1):
+                parent[root(index)] = root(other_index)
+    counts = {}
+    for index, shape in enumerate(shapes):
+        counts.setdefault(shape.net, set()).add(root(index))
+    return {net: len(roots) for net, roots in counts.items()}
 
 
 def merged_area(shapes):

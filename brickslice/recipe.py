@@ -47,7 +47,16 @@ class Token:
     kind: str           # "gate", "diffusion", "break", "empty"
     name: str = ""      # device for a gate, net for a diffusion
     contacted: bool = False
-    contacts: int = 0   # at most this many contacts; 0 is as many as fit
+    contacts: int | None = None   # at most this many contacts; None is as many as fit, 0 is none
+
+
+@dataclass(frozen=True)
+class Wire:
+    net: str
+    layer: str          # "GatPoly", "Metal1" or "Metal2"
+    track: int
+    columns: tuple      # Metal2 wires drop a Via1 in each
+    contacts: tuple = ()  # GatPoly wires: the only columns whose gates keep a contact
 
 
 @dataclass
@@ -60,6 +69,7 @@ class Recipe:
     rows: dict = field(default_factory=dict)
     tracks: dict = field(default_factory=dict)
     pins: list = field(default_factory=list)
+    wires: list = field(default_factory=list)
 
     @property
     def nets(self):
@@ -88,7 +98,7 @@ def _parse_token(text, path, row):
         return Token("diffusion", text[1:], contacted=False)
     if ":" in text:
         net, _, count = text.partition(":")
-        if not net or not count.isdigit() or int(count) < 1:
+        if not net or not count.isdigit():
             _fail(path, f"{row} row: {text!r} must be a net and a contact count, such as VDD:2")
         return Token("diffusion", net, contacted=True, contacts=int(count))
     return Token("name", text)
@@ -102,7 +112,7 @@ def load(source):
         path = path_of(str(source))
     data = read_toml(path, RecipeError, "recipe")
 
-    unknown = set(data) - {"cell", "device", "rows", "tracks", "pin"}
+    unknown = set(data) - {"cell", "device", "rows", "tracks", "pin", "wire"}
     if unknown:
         _fail(path, f"unknown sections {sorted(unknown)}")
     cell = data.get("cell", {})
@@ -189,6 +199,29 @@ def load(source):
             if not isinstance(entry.get(key), int) or isinstance(entry.get(key), bool):
                 _fail(path, f"pin {pin_name}: {key} must be a track number")
         recipe.pins.append(Pin(pin_name, direction, entry["track"], entry["metal2"], net))
+    columns = len(recipe.rows.get("nmos", []))
+    for entry in data.get("wire", []):
+        unknown = set(entry) - {"net", "layer", "track", "columns", "contacts"}
+        if unknown:
+            _fail(path, f"a wire has unknown fields {sorted(unknown)}")
+        net = entry.get("net")
+        if net not in nets:
+            _fail(path, f"a wire names unknown net {net!r}")
+        if entry.get("layer") not in ("GatPoly", "Metal1", "Metal2"):
+            _fail(path, f"wire of {net}: layer must be GatPoly, Metal1 or Metal2")
+        track, places = entry.get("track"), entry.get("columns")
+        if not isinstance(track, int) or isinstance(track, bool):
+            _fail(path, f"wire of {net}: track must be a track number")
+        if not isinstance(places, list) or len(places) < 2 or not all(
+                isinstance(place, int) and 0 <= place < columns for place in places):
+            _fail(path, f"wire of {net}: columns must list two or more columns of the rows")
+        contacts = entry.get("contacts", [])
+        if contacts and entry["layer"] != "GatPoly":
+            _fail(path, f"wire of {net}: only a GatPoly wire takes contacts")
+        if not set(contacts) <= set(places):
+            _fail(path, f"wire of {net}: contacts {sorted(set(contacts) - set(places))} are not among its columns")
+        recipe.wires.append(Wire(net, entry["layer"], track, tuple(sorted(places)), tuple(sorted(contacts))))
+
     for key in ("name", "net"):
         values = [getattr(pin, key) for pin in recipe.pins]
         if len(set(values)) != len(values):
@@ -237,7 +270,5 @@ def _check_rows(recipe):
         if len(kinds) > 1:
             _fail(path, f"column {column} mixes a {lower.kind} and a {upper.kind}")
         if kinds == {"gate"} and lower.kind == upper.kind == "gate":
-            if recipe.devices[lower.name].gate != recipe.devices[upper.name].gate:
-                _fail(path, f"column {column}: split gates ({lower.name}, {upper.name}) are not drawn yet")
             if recipe.devices[lower.name].l != recipe.devices[upper.name].l:
                 _fail(path, f"column {column}: the gates of {lower.name} and {upper.name} differ in length")

@@ -67,8 +67,6 @@ def load(path=TABLE):
             raise RuleError(f"{path}: rule {name} needs exactly one of value and prohibition")
         if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))):
             raise RuleError(f"{path}: rule {name} has a value that is not a number")
-        if value is not None and not entry.get("key"):
-            raise RuleError(f"{path}: rule {name} has no deck key")
         rules.append(Rule(name, None if value is None else float(value), entry.get("key"),
                           entry.get("about", ""), prohibition))
     if not rules:

@@ -82,7 +82,10 @@ run that covers it. Where that test or run is not built yet, the row says so, an
      - serious
      - The fault has two entries, ``lvs`` and our own command that extracts the faulty GDS with the kit's
        KLayout LVS deck and runs the hold-state bench, and the hold lasts 0.1 s.
-     - Not built yet: the latch, its bench and both fault entries.
+     - The ``faults`` check of ``signoff run``: ``tests/faults/latch_feedback_contact.patch`` must fail
+       ``lvs``, and ``make hold-check`` (``brickslice.hold``) must report that the latch holds no value at
+       ``ss_0p60V_m40C`` and ``tt_1p20V_125C``. The bench ``benches/latch_hold.sp`` is judged at every CI
+       corner by the locked row ``latch_hold``.
    * - M1
      - Gat.f has no number in the deck.
      - minor

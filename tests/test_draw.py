@@ -8,7 +8,7 @@ from brickslice.recipe import RecipeError
 TABLE = rules.load()
 BS10 = template.load()
 INVERTER = recipes.path_of("bs_inv_x1").read_text()
-DRAWN = {"Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell", "prBoundary"}
+DRAWN = {"Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "pSD", "NWell", "prBoundary"}
 
 
 def crosses(a, b):
@@ -37,7 +37,7 @@ def test_committed_recipe_builds(cell):
 
 
 def test_every_cell_is_drawn():
-    assert draw.cell_names() == ["bs_aoi21_x1", "bs_fill_x1", "bs_inv_x1", "bs_tap"]
+    assert draw.cell_names() == ["bs_aoi21_x1", "bs_fill_x1", "bs_inv_x1", "bs_latch_x1", "bs_tap"]
 
 
 @pytest.mark.parametrize("row, width", [("nmos", 740), ("pmos", 1120)])
@@ -103,7 +103,7 @@ def test_main_reports_broken_recipe(tmp_path, monkeypatch, capsys):
 
 # contact counts and pin labels
 
-@pytest.mark.parametrize("token", ["VDD:0", "VDD:x", ":2"])
+@pytest.mark.parametrize("token", ["VDD:x", "VDD:-1", ":2"])
 def test_bad_contact_count(tmp_path, token):
     with pytest.raises(RecipeError, match="contact count"):
         recipes.load(variant(tmp_path, 'pmos = "VDD MP0 Y"', f'pmos = "{token} MP0 Y"'))
@@ -120,6 +120,13 @@ def test_contact_count_limits_contacts(tmp_path):
     # a supply contact packs towards its rail
     top = round((BS10["pmos.top"] - TABLE["Cnt.c"]) * 1000)
     assert contacts_on(limited, "VDD")[0].y1 == top
+
+
+def test_zero_contacts_leave_the_diffusion_bare(tmp_path):
+    layout = build(variant(tmp_path, 'nmos = "VSS MN0 Y"', 'nmos = "VSS MN0 Y:0"'))
+    full = build(recipes.path_of("bs_inv_x1"))
+    assert not [s for s in layout.on("Cont") if s.net == "Y" and s.y1 < 2000]
+    assert [s.x0 for s in layout.on("Activ")] == [s.x0 for s in full.on("Activ")]
 
 
 def test_pin_labels_another_net(tmp_path):

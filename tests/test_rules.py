@@ -89,3 +89,18 @@ def test_pdk_root_unset(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(DeckError, match="PDK_ROOT"):
         deck.read()
+
+
+# entries with no JSON key
+
+@pytest.mark.parametrize("value, agrees", [(0.122, True), (0.127, False)])
+def test_keyless_rule_checked_against_maximal_text(tmp_path, value, agrees):
+    text = f'[[rule]]\nname = "Act.d"\nvalue = {value}\nabout = "no key"\n'
+    mismatches = deck.compare(table_from(tmp_path, text), deck.read(CASES / "deck"))
+    assert (mismatches == []) == agrees
+
+
+def test_keyless_rule_not_stated(tmp_path):
+    extra = '\n[[rule]]\nname = "Zzz.q"\nvalue = 0.2\nabout = "made up, no key"\n'
+    mismatches = deck.compare(table_from(tmp_path, TABLE_TEXT + extra), deck.read(CASES / "deck"))
+    assert len(mismatches) == 1 and mismatches[0].startswith("Zzz.q:")

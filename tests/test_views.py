@@ -35,7 +35,7 @@ def test_area_without_size_raises(tmp_path):
 # delays read back
 
 def test_delays_at_centre_point():
-    assert verilog.delays(TINY, "bs_inv_x1") == [("A", "Y", "negative_unate", 0.122, 0.072)]
+    assert verilog.delays(TINY, "bs_inv_x1") == [("A", "Y", "combinational", "negative_unate", 0.122, 0.072)]
 
 
 def test_delays_of_absent_cell_raise():

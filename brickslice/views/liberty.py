@@ -5,6 +5,7 @@ from pathlib import Path
 
 from .. import ROOT, logic
 from ..recipe import GROUND, POWER
+from ..sequential import CONSTRAINT_SLEWS
 
 LEF = ROOT / "build" / "lef"
 CAPACITANCE_POINT = (2, 0)    # middle slew, smallest load
@@ -88,6 +89,12 @@ def header(corner, grid):
         f"    index_1 ({numbers(grid.slews)});",
         f"    index_2 ({numbers(grid.loads)});",
         "  }",
+        "  lu_table_template (constraint_template) {",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f"    index_1 ({numbers([grid.slews[i] for i in CONSTRAINT_SLEWS])});",
+        f"    index_2 ({numbers([grid.slews[i] for i in CONSTRAINT_SLEWS])});",
+        "  }",
         "  power_lut_template (energy_template) {",
         "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
@@ -162,6 +169,72 @@ def logic_cell(result, area):
     return lines + ["  }"]
 
 
+def constraint_table(kind, values, indent):
+    rows = [numbers([values[(i, j)] for j in CONSTRAINT_SLEWS]) for i in CONSTRAINT_SLEWS]
+    lines = [f"{indent}{kind} (constraint_template) {{", f"{indent}  values ( \\"]
+    lines += [f"{indent}    {row}" + (", \\" if index + 1 < len(rows) else " \\") for index, row in enumerate(rows)]
+    return lines + [f"{indent}  );", f"{indent}}}"]
+
+
+def input_pin(name, rise, fall, extra=()):
+    return [f"    pin ({name}) {{", "      direction : input;", *extra,
+            f"      related_power_pin : {POWER};", f"      related_ground_pin : {GROUND};",
+            f"      capacitance : {number((rise + fall) / 2)};",
+            f"      rise_capacitance : {number(rise)};", f"      fall_capacitance : {number(fall)};"]
+
+
+def output_timing(related, sense, kind, tables, grid):
+    lines = ["      timing () {", f'        related_pin : "{related}";',
+             f"        timing_sense : {sense};", f"        timing_type : {kind};"]
+    for table_kind, values in (("cell_rise", tables.delay["rise"]), ("rise_transition", tables.slew["rise"]),
+                               ("cell_fall", tables.delay["fall"]), ("fall_transition", tables.slew["fall"])):
+        lines += table(table_kind, "delay_template", values, grid, "        ")
+    lines += ["      }", "      internal_power () {", f'        related_pin : "{related}";',
+              f"        related_pg_pin : {POWER};"]
+    lines += table("rise_power", "energy_template", tables.energy["rise"], grid, "        ")
+    lines += table("fall_power", "energy_template", tables.energy["fall"], grid, "        ")
+    return lines + ["      }"]
+
+
+def latch_cell(result, area):
+    cell, grid = result.cell, result.grid
+    label = f"{cell.name} at {result.corner.name}"
+    if not result.leakage or result.enable is None or len(result.constraints) != 4:
+        raise LibertyError(f"{label}: leakage, the enable arc or a setup or hold table is missing")
+    data_arc = result.arcs.get((cell.data, cell.output))
+    if data_arc is None:
+        raise LibertyError(f"{label}: no arc from {cell.data}")
+    _, data_tables = data_arc
+    watts = [value for _, value in result.leakage]
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number(area)};",
+             f"    cell_leakage_power : {number(sum(watts) / len(watts) * 1e12)};"]
+    for state, value in result.leakage:
+        lines += ["    leakage_power () {", f'      when : "{logic.when(state)}";',
+                  f"      value : {number(value * 1e12)};", f"      related_pg_pin : {POWER};", "    }"]
+    lines += supply_pins()
+    lines += ["    latch (IQ, IQN) {", f'      enable : "{cell.enable}";', f'      data_in : "{cell.data}";', "    }"]
+
+    lines += input_pin(cell.data, data_tables.charge["rise"][CAPACITANCE_POINT],
+                       data_tables.charge["fall"][CAPACITANCE_POINT])
+    for kind in ("setup", "hold"):
+        lines += ["      timing () {", f'        related_pin : "{cell.enable}";',
+                  f"        timing_type : {kind}_falling;"]
+        lines += constraint_table("rise_constraint", result.constraints[f"{kind}_rise"], "        ")
+        lines += constraint_table("fall_constraint", result.constraints[f"{kind}_fall"], "        ")
+        lines += ["      }"]
+    lines += ["    }"]
+    lines += input_pin(cell.enable, result.enable.charge["rise"][CAPACITANCE_POINT],
+                       result.enable.charge["fall"][CAPACITANCE_POINT])
+    lines += ["    }"]
+
+    lines += [f"    pin ({cell.output}) {{", "      direction : output;", '      function : "IQ";',
+              f"      related_power_pin : {POWER};", f"      related_ground_pin : {GROUND};",
+              f"      max_capacitance : {number(max(grid.loads))};"]
+    lines += output_timing(cell.data, "positive_unate", "combinational", data_tables, grid)
+    lines += output_timing(cell.enable, "non_unate", "rising_edge", result.enable, grid)
+    return lines + ["    }", "  }"]
+
+
 def write_library(results, corner, path, lef_folder=LEF):
     if not results:
         raise LibertyError(f"{path}: no cells")
@@ -170,6 +243,8 @@ def write_library(results, corner, path, lef_folder=LEF):
         area = area_of(result.cell.name, lef_folder)
         if result.cell.kind == "physical":
             lines += physical_cell(result.cell.name, area)
+        elif result.cell.kind == "latch":
+            lines += latch_cell(result, area)
         else:
             lines += logic_cell(result, area)
     lines += ["}", ""]

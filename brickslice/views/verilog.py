@@ -51,29 +51,59 @@ def table_value(body, kind, point):
     raise VerilogError(f"no {kind} table")
 
 
+CONSTRAINT_POINT = (1, 1)     # middle of the 3 x 3 setup and hold tables
+
+
 def delays(liberty_text, cell):
-    """(related pin, output, sense, rise, fall) of every combinational arc of a cell, in ns."""
+    """(related pin, pin, timing type, sense, rise, fall) of every timing group of a cell, in ns.
+
+    Delay arcs give cell_rise and cell_fall; setup and hold give rise_constraint and fall_constraint."""
     found = []
     cell_bodies = [body for name, body in blocks(liberty_text, "cell") if name == cell]
     if not cell_bodies:
         raise VerilogError(f"no cell {cell} in the Liberty file")
-    for output, pin_body in blocks(cell_bodies[0], "pin"):
+    for pin, pin_body in blocks(cell_bodies[0], "pin"):
         for _, timing in blocks(pin_body, "timing"):
             related = attribute(timing, "related_pin")
+            kind = attribute(timing, "timing_type") or "combinational"
+            if kind.startswith(("setup", "hold")):
+                if not related:
+                    raise VerilogError(f"{cell}/{pin}: a {kind} group lacks related_pin")
+                rise = table_value(timing, "rise_constraint", CONSTRAINT_POINT)
+                fall = table_value(timing, "fall_constraint", CONSTRAINT_POINT)
+                found.append((related, pin, kind, None, rise, fall))
+                continue
             sense = attribute(timing, "timing_sense")
             if not related or not sense:
-                raise VerilogError(f"{cell}/{output}: a timing group lacks related_pin or timing_sense")
+                raise VerilogError(f"{cell}/{pin}: a timing group lacks related_pin or timing_sense")
             rise = table_value(timing, "cell_rise", SPECIFY_POINT)
             fall = table_value(timing, "cell_fall", SPECIFY_POINT)
-            found.append((related, output, sense, rise, fall))
+            found.append((related, pin, kind, sense, rise, fall))
     return found
 
 
 def specify(arcs):
     lines = ["  specify"]
-    for related, output, sense, rise, fall in arcs:
-        polarity = {"positive_unate": "+", "negative_unate": "-"}.get(sense, "")
-        lines.append(f"    ({related} {polarity}=> {output}) = ({rise:.3f}, {fall:.3f});")
+    checks = {}
+    for related, pin, kind, sense, rise, fall in arcs:
+        if kind == "combinational":
+            polarity = {"positive_unate": "+", "negative_unate": "-"}.get(sense, "")
+            lines.append(f"    ({related} {polarity}=> {pin}) = ({rise:.3f}, {fall:.3f});")
+        elif kind in ("rising_edge", "falling_edge"):
+            edge = "posedge" if kind == "rising_edge" else "negedge"
+            data = [r for r, p, k, *_ in arcs if p == pin and k == "combinational"]
+            source = f" +: {data[0]}" if data else ""
+            lines.append(f"    ({edge} {related} => ({pin}{source})) = ({rise:.3f}, {fall:.3f});")
+        else:
+            check, edge = kind.split("_")
+            checks.setdefault((related, pin, edge), {})[check] = (rise, fall)
+    for (related, pin, edge), limits in sorted(checks.items()):
+        if set(limits) != {"setup", "hold"}:
+            raise VerilogError(f"{pin} against {related}: setup and hold come in pairs")
+        clock = "posedge" if edge == "rising" else "negedge"
+        for index, data_edge in enumerate(("posedge", "negedge")):
+            lines.append(f"    $setuphold({clock} {related}, {data_edge} {pin}, "
+                         f"{limits['setup'][index]:.3f}, {limits['hold'][index]:.3f});")
     lines.append("  endspecify")
     return lines
 

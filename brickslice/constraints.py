@@ -1,0 +1,98 @@
+"""Setup and hold by bisection on the data-to-clock offset, with ngspice kept open between steps."""
+
+import os
+import subprocess
+from pathlib import Path
+
+from . import spice
+
+STEPS = 6
+SESSION_SECONDS = 600
+
+
+class BisectionError(Exception):
+    pass
+
+
+def bisect(passes, low, high, steps=STEPS):
+    """The boundary between failing and passing offsets, to within (high - low) / 2**steps.
+
+    The bracket is confirmed first: exactly one end must pass. The passing end of the final
+    bracket is returned, so the result always passes."""
+    if not low < high:
+        raise BisectionError(f"the bracket [{low:g}, {high:g}] is empty")
+    low_passes, high_passes = passes(low), passes(high)
+    if low_passes == high_passes:
+        state = "pass" if low_passes else "fail"
+        raise BisectionError(f"the bracket [{low:g}, {high:g}] does not straddle the boundary "
+                             f"(both ends {state})")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle) == low_passes:
+            low = middle
+        else:
+            high = middle
+    return low if low_passes else high
+
+
+def bracket(predicted, width):
+    """A bracket around a value predicted from the neighbouring grid point."""
+    return predicted - width, predicted + width
+
+
+class Session:
+    """One ngspice process in pipe mode, so the models load once for a whole bisection."""
+
+    def __init__(self, deck, folder, label):
+        self.label = label
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(spice.spiceinit())
+        (self.folder / "deck.sp").write_text(deck)
+        command = ["ngspice", "-p", "deck.sp"]
+        (self.folder / "command").write_text(" ".join(command) + "\n")
+        self.log = open(self.folder / "ngspice.out", "w")
+        self.count = 0
+        try:
+            self.process = subprocess.Popen(command, cwd=self.folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+        except FileNotFoundError:
+            raise spice.SpiceError(f"{label}: ngspice is not installed") from None
+        self.run([])
+
+    def run(self, commands):
+        """Send control commands and return the results they echo ('bsres key value')."""
+        self.count += 1
+        marker = f"bsdone{self.count}"
+        text = "\n".join(commands + [f"echo {marker}"]) + "\n"
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise spice.SpiceError(f"{self.label}: ngspice stopped (see {self.folder})") from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise spice.SpiceError(f"{self.label}: ngspice stopped (see {self.folder})")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        return spice.parse("".join(lines), 0, self.label, self.folder)
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=30)
+        except (BrokenPipeError, subprocess.TimeoutExpired):
+            self.process.kill()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()

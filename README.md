@@ -32,7 +32,8 @@ Sign-off is `signoff run signoff/brickslice.toml`. Its last line is the verdict,
 | `verilog` | `python -m brickslice.views.verilog`: functional models with specify delays from the typical 1.20 V Liberty |
 | `views` | copies the built LEF, Liberty and Verilog to the committed `lef/`, `lib/` and `verilog/` |
 | `block` | places and routes `block/rowmix.v` with OpenROAD (`block/flow.tcl`) and merges our cell GDS into the routed DEF (`block/merge_gds.py`) |
-| `bench` | characterises one corner (`BENCH_CORNER`, default `ss_0p60V_m40C`) and prints CPU-seconds, transients a CPU-second and the projection for the core library |
+| `bench` | characterises one corner (`BENCH_CORNER`, default `ss_0p60V_m40C`) and prints CPU-seconds a cell, transients a CPU-second and the projection for the core library |
+| `hold-check` | the latch's hold-state bench on the kit LVS deck's extraction |
 | `unit` | `pytest tests` |
 | `signoff` | `signoff run` on what was built |
 
@@ -69,7 +70,29 @@ track = 5
 metal2 = 0
 ```
 
-The two rows are read column by column. A device name is a gate, a net name is a contacted diffusion, `~net` is a diffusion with no contact, `|` breaks the diffusion and `.` leaves a row empty in that column. The generator packs the columns at the rule table's minimum pitch, places each gate contact as close to its gate as Metal1 and GatPoly spacing allow, runs supply stripes to their rail, and joins the pieces of each other net on its Metal1 track (`[tracks]`, or the pin's track). A pin gets a bar on its track that holds a Via1 pad where the named Metal2 track crosses it. Two nets whose Metal1 comes closer than M1.b stop the build with the place named, as does an unknown net, track or device.
+The two rows are read column by column. A device name is a gate, a net name is a contacted diffusion, `~net` is a diffusion with no contact, `net:2` limits the column to two contacts packed towards its rail (supplies) or towards the gate contacts (other nets), `|` breaks the diffusion and `.` leaves a row empty in that column. The generator packs the columns at the rule table's minimum pitch, places each gate contact as close to its gate as Metal1 and GatPoly spacing allow, runs supply stripes to their rail, and joins the pieces of each other net on its Metal1 track (`[tracks]`, or the pin's track). A pin gets a bar on its track that holds a Via1 pad where the named Metal2 track crosses it. Two nets whose Metal1 comes closer than M1.b stop the build with the place named, as does an unknown net, track or device, a net drawn in more than one piece, or a Metal1 island under M1.d.
+
+Larger cells need more than one track a net. A column whose two gates carry different nets (a transmission gate, say) gets a split gate, with the NMOS contact one track below the contact track and the PMOS contact one track above, so both devices must stay within Cnt.e of those tracks. `[[wire]]` entries route a net explicitly along one track:
+
+| layer | draws |
+|---|---|
+| `Metal1` | a bar from the first to the last listed column |
+| `Metal2` | a jumper with a Via1 on the net's metal in each listed column |
+| `GatPoly` | a poly bar between the diffusions that joins the gates of the listed columns; `contacts` keeps gate contacts in those columns only |
+
+The latch uses all three. Its enable G runs in poly under the storage-node stripes, and GB and SN cross the cell on Metal2 jumpers, which the LEF lists under their pins or under OBS. A contact count of zero (`SN:0`) keeps a column's metal but leaves out its contacts, which is how the latch's feedback fault is planted.
+
+## Cells
+
+| cell | function | size (sites) | nearest kit cell |
+|---|---|---|---|
+| `bs_inv_x1` | Y = !A | 3 | `sg13g2_inv_1` |
+| `bs_aoi21_x1` | Y = !((A1 & A2) \| B1) | 5 | `sg13g2_a21oi_1` |
+| `bs_latch_x1` | Q follows D while G = 1 | 13 | `sg13g2_dlhq_1` |
+| `bs_tap` | ntap1 under VDD, ptap1 under VSS | 2 | none |
+| `bs_fill_x1` | fill | 1 | `sg13g2_fill_1` |
+
+The latch is the robust latch of the lecture "Fundamentals of VLSI Design: Basic Sequential Elements" (slide "Robust Latches"): an input inverter, a transmission gate onto the storage node SN, a forward inverter, a clocked feedback inverter that drives SN while G = 0, an output inverter and a local enable inverter. No device fights another, so it writes at 0.60 V in the slow corner. The feedback drives SN through contacts of its own, apart from the transmission gate's.
 
 ## Characterisation
 
@@ -82,19 +105,25 @@ Inputs are straight ramps whose 20% to 80% time is the table's slew, delays are 
 | 1.20 V | 0.02, 0.06, 0.2, 0.6, 1.5 | 0.001, 0.004, 0.012, 0.03, 0.06 | 6 |
 | 0.60 V | 0.1, 0.4, 1.5, 5, 15 | 0.001, 0.004, 0.012, 0.03, 0.06 | 200 |
 
+The latch has three more kinds of run. D to Q is taken while G = 1, like a combinational arc. G to Q opens the latch on new data twice a grid point, once for each output edge. Setup and hold of D against the falling edge of G are found by bisection on the offset between the two 50% points, over a 3 x 3 grid of data and enable slews. A setup point passes when Q reaches the new value no later than 10% past its relaxed data-to-output delay and then stays within 10% of the rail until the end of the window. A hold point passes when Q stays within 10% of the old rail. The first grid point is bracketed by four relaxed delays either side and takes twelve steps; each later point starts from its neighbour's value, with room for the change in edge ramps, confirms that one end of its bracket fails and the other passes, and takes six steps. Each bisection keeps one ngspice process open in pipe mode (`brickslice.constraints.Session`), so the models load once.
+
 Pin capacitance is the input's charge over the swing at the middle slew and the smallest load. Internal energy is what the supply gives during a half window, less the leakage before and after the output edge and, on a rising output, less the load's CV². Leakage is the power of every source at an operating point in each input state, with gmin at 1e-15 S, because the default 1e-12 S passes as much current at 0.60 V as the cell leaks. Each run is a self-contained folder under `build/char/CELL/CORNER/ARC/` (deck, `.spiceinit`, command line and output), and a pool runs one single-threaded ngspice a core. An ngspice error, a failed measurement, an unparsed result line or an output that did not settle stops the build with the cell, corner and arc named.
+
+## Latch hold check
+
+`benches/latch_hold.sp` stores a value in two latches (one of each level), closes them, holds D at the opposite level for 0.1 s and prints `q_drift_pct`, the larger drift of Q as a share of vdd. `signoff run` judges it at every CI corner against the locked row `latch_hold` (at most 10%). Because `signoff extract` writes no netlist for a layout that does not match its schematic, `make hold-check` (`brickslice.hold`) runs the same bench on the netlist that the kit's KLayout LVS deck extracts, which it writes whatever the match, at `ss_0p60V_m40C` and `tt_1p20V_125C`. That netlist has no ties, so its transistor bodies are joined to the rails, as the taps of a row would join them. The bench integrates with Gear, because trapezoidal steps across the closing edge can throw a loop without wiring capacitance into its other state.
 
 ## Routed block
 
 `block/flow.tcl` is an OpenROAD script that builds rows of `bs_site` and makes the tracks of the template (Metal2 at 0.24 um offset, 0.48 um pitch). It places one `bs_tap` at every second bit boundary of each row (a tap pitch of 72 sites, 34.56 um), places the cells, fills the gaps with `bs_fill_x1`, and builds its own power grid: Metal1 followpins 0.26 um wide like the rails and Metal2 straps over the tap columns. The kit platform's `pdn.tcl` is not used, because its 0.44 um followpins do not fit the template. It routes on Metal2 to Metal4 with seed 1 and stops with an error if the detailed router leaves any violation. `block/merge_gds.py` reads the routed DEF in KLayout with the kit's layer map and takes every cell from our own GDS, never from its LEF abstract.
 
-The first block, `rowmix`, is a small netlist of `bs_aoi21_x1` and `bs_inv_x1` on three rows of 20 sites, with the taps and fill the flow adds, so it uses every row cell drawn so far. `signoff run` checks it with the kit's DRC and LVS under its `routed` check.
+The first block, `rowmix`, is a small netlist of `bs_aoi21_x1`, `bs_inv_x1` and `bs_latch_x1` on three rows of 24 sites, with the taps and fill the flow adds, so it uses every row cell drawn so far. `signoff run` checks it with the kit's DRC and LVS under its `routed` check.
 
 ## Repository
 
 | folder | holds |
 |---|---|
-| `brickslice/` | the Python package (`rules`, `deck`, `template`, `recipe`, `draw`, `logic`, `spice`, `characterise`, `views`) |
+| `brickslice/` | the Python package (`rules`, `deck`, `template`, `recipe`, `draw`, `logic`, `spice`, `characterise`, `constraints`, `sequential`, `hold`, `views`) |
 | `benches/` | SPICE benches that `signoff run` runs |
 | `block/` | OpenROAD flow, GDS merge script and block netlists |
 | `rules/`, `template/` | the rule table and the template |
