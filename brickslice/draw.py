@@ -696,8 +696,13 @@ class Drawer:
                 self.fail(f"net {net} is drawn in {count} separate pieces of metal; give it a track or a wire")
 
 
-def islands(shapes):
-    """Groups of touching Metal1 rectangles."""
+def touching(a, b):
+    """Rectangles that share area or an edge, not only a corner."""
+    return a.distance(b) == 0 and (a.x0 < b.x1 and b.x0 < a.x1 or a.y0 < b.y1 and b.y0 < a.y1)
+
+
+def groups(shapes, joined):
+    """Shapes gathered into groups that the relation joined links, directly or through others."""
     parent = list(range(len(shapes)))
 
     def root(index):
@@ -708,39 +713,31 @@ def islands(shapes):
 
     for index, shape in enumerate(shapes):
         for other_index in range(index + 1, len(shapes)):
-            other = shapes[other_index]
-            if shape.distance(other) == 0 and (shape.x0 < other.x1 and other.x0 < shape.x1
-                                               or shape.y0 < other.y1 and other.y0 < shape.y1):
+            if joined(shape, shapes[other_index]):
                 parent[root(index)] = root(other_index)
-    groups = {}
+    found = {}
     for index, shape in enumerate(shapes):
-        groups.setdefault(root(index), []).append(shape)
-    return list(groups.values())
+        found.setdefault(root(index), []).append(shape)
+    return list(found.values())
+
+
+def islands(shapes):
+    """Groups of touching Metal1 rectangles."""
+    return groups(shapes, touching)
+
+
+WIRING = {"GatPoly": {"GatPoly", "Cont"}, "Cont": {"GatPoly", "Metal1"}, "Metal1": {"Metal1", "Via1", "Cont"},
+          "Metal2": {"Metal2", "Via1"}, "Via1": {"Metal1", "Metal2"}}
 
 
 def pieces(layout):
     """How many separate pieces of wiring (GatPoly, Cont, Metal1, Via1, Metal2) each net has."""
-    shapes = [s for s in layout.shapes if s.layer in ("GatPoly", "Cont", "Metal1", "Metal2", "Via1") and s.net]
-    parent = list(range(len(shapes)))
-
-    def root(index):
-        while parent[index] != index:
-            parent[index] = parent[parent[index]]
-            index = parent[index]
-        return index
-
-    layers = {"GatPoly": {"GatPoly", "Cont"}, "Cont": {"GatPoly", "Metal1"}, "Metal1": {"Metal1", "Via1", "Cont"},
-              "Metal2": {"Metal2", "Via1"}, "Via1": {"Metal1", "Metal2"}}
-    for index, shape in enumerate(shapes):
-        for other_index in range(index + 1, len(shapes)):
-            other = shapes[other_index]
-            if other.net == shape.net and other.layer in layers[shape.layer] and shape.distance(other) == 0 \
-                    and (shape.x0 < other.x1 and other.x0 < shape.x1 or shape.y0 < other.y1 and other.y0 < shape.y1):
-                parent[root(index)] = root(other_index)
+    shapes = [s for s in layout.shapes if s.layer in WIRING and s.net]
+    found = groups(shapes, lambda a, b: a.net == b.net and b.layer in WIRING[a.layer] and touching(a, b))
     counts = {}
-    for index, shape in enumerate(shapes):
-        counts.setdefault(shape.net, set()).add(root(index))
-    return {net: len(roots) for net, roots in counts.items()}
+    for group in found:
+        counts[group[0].net] = counts.get(group[0].net, 0) + 1
+    return counts
 
 
 def merged_area(shapes):
