@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import threading
 from pathlib import Path
 
 from . import spice
@@ -43,8 +44,9 @@ def bracket(predicted, width):
 class Session:
     """One ngspice process in pipe mode, so the models load once for a whole bisection."""
 
-    def __init__(self, deck, folder, label):
+    def __init__(self, deck, folder, label, seconds=SESSION_SECONDS):
         self.label = label
+        self.seconds = seconds
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(spice.spiceinit())
@@ -71,15 +73,22 @@ class Session:
             self.process.stdin.flush()
         except BrokenPipeError:
             raise spice.SpiceError(f"{self.label}: ngspice stopped (see {self.folder})") from None
+        # A step that never answers is killed, so a hung run fails instead of stalling the build.
+        watchdog = threading.Timer(self.seconds, self.process.kill)
+        watchdog.start()
         lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise spice.SpiceError(f"{self.label}: ngspice stopped (see {self.folder})")
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            lines.append(line)
+        try:
+            while True:
+                line = self.process.stdout.readline()
+                if not line:
+                    reason = f"ran past {self.seconds} s" if not watchdog.is_alive() else "stopped"
+                    raise spice.SpiceError(f"{self.label}: ngspice {reason} (see {self.folder})")
+                self.log.write(line)
+                if line.strip() == marker:
+                    break
+                lines.append(line)
+        finally:
+            watchdog.cancel()
         return spice.parse("".join(lines), 0, self.label, self.folder)
 
     def close(self):

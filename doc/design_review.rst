@@ -118,7 +118,9 @@ run that covers it. Where that test or run is not built yet, the row says so, an
      - minor
      - A pass also needs Q within 10% of the rail to the end of the window, and the bracket is confirmed
        before bisecting.
-     - Not built yet.
+     - ``tests/test_constraints.py`` (synthetic pass-fail functions, brackets that do not straddle the
+       boundary raise), and the setup and hold items of the ``arcs`` check for ``bs_latch_x1``, where the cell
+       works at each value and is disturbed 30% short of it.
    * - M7
      - No Metal1 track was a legal gate-contact position between the diffusions.
      - minor
@@ -138,7 +140,7 @@ run that covers it. Where that test or run is not built yet, the row says so, an
      - Files that only ``make corners`` builds would be compared in CI.
      - minor
      - ``[[rebuilt]]`` names the twelve CI Liberty files one by one.
-     - Not built yet (no Liberty).
+     - ``rebuilt`` in ``signoff run``.
    * - M11
      - Liberty paths in the locked limits file could not follow the implementation.
      - minor

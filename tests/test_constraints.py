@@ -69,3 +69,17 @@ def test_bisect_wobbly_figure():
     result = bisect(passes, 0.0, 1.0, 12)
     assert passes(result)
     assert abs(result - 0.5) <= 1 / 4096
+
+
+# a session that never answers
+
+def test_session_times_out(tmp_path, monkeypatch):
+    import subprocess
+    from brickslice import spice
+    from brickslice.constraints import Session
+
+    monkeypatch.setattr(spice, "spiceinit", lambda: "")
+    real = subprocess.Popen
+    monkeypatch.setattr(subprocess, "Popen", lambda command, **options: real(["sleep", "30"], **options))
+    with pytest.raises(spice.SpiceError, match="ran past 1 s"):
+        Session("* deck\n.end\n", tmp_path, "hung run", seconds=1)
