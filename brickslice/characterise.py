@@ -11,7 +11,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT, constraints, logic, read_toml, sequential, spice
-from .recipe import GROUND, POWER
 
 BUILD = ROOT / "build"
 CELLS = ROOT / "cells"
@@ -143,20 +142,14 @@ def arcs(cell):
     return found
 
 
-def ramp(slew):
-    return slew / (HIGH - LOW)
-
-
 def arc_deck(cell, corner, arc, grid):
     """Every grid point of one arc in one process: input up, then down, per point."""
     vdd = corner.vdd
     lines = [spice.header(corner, f"{cell.name} {arc.label} at {corner.name}")]
     lines.append(f".include {cell.netlist}")
     lines.append(".param slew=0.1n load=1f rise_at=1n fall_at=2n stop=3n")
-    nodes = {port: port.lower() for port in cell.ports}
-    lines.append("xdut " + " ".join(nodes[port] for port in cell.ports) + f" {cell.name}")
-    lines.append(f"vvdd {nodes[POWER]} 0 {vdd:g}")
-    lines.append(f"vvss {nodes[GROUND]} 0 0")
+    nodes, placed = spice.dut(cell, vdd)
+    lines += placed
     source = f"v{nodes[arc.pin]}"
     lines.append(f"{source} {nodes[arc.pin]} 0 pwl(0 0 rise_at 0 {{rise_at+slew/{HIGH - LOW:g}}} {vdd:g} "
                  f"fall_at {vdd:g} {{fall_at+slew/{HIGH - LOW:g}}} 0)")
@@ -173,7 +166,7 @@ def arc_deck(cell, corner, arc, grid):
     keys = []
     for i, j in grid.points:
         slew_ns, load_pf = grid.slews[i], grid.loads[j]
-        edge = ramp(slew_ns)
+        edge = spice.ramp(slew_ns, LOW, HIGH)
         rise_at = 0.2 * grid.settle
         fall_at = rise_at + edge + grid.settle
         stop = fall_at + edge + grid.settle
@@ -287,11 +280,8 @@ def slowest(tables):
 
 
 def leakage_deck(cell, corner):
-    nodes = {port: port.lower() for port in cell.ports}
-    lines = [spice.header(corner, f"{cell.name} leakage at {corner.name}"), f".include {cell.netlist}"]
-    lines.append("xdut " + " ".join(nodes[port] for port in cell.ports) + f" {cell.name}")
-    lines.append(f"vvdd {nodes[POWER]} 0 {corner.vdd:g}")
-    lines.append(f"vvss {nodes[GROUND]} 0 0")
+    nodes, placed = spice.dut(cell, corner.vdd)
+    lines = [spice.header(corner, f"{cell.name} leakage at {corner.name}"), f".include {cell.netlist}"] + placed
     for pin in cell.inputs:
         lines.append(f"v{nodes[pin]} {nodes[pin]} 0 0")
     # The default gmin of 1e-12 S passes 0.6 pA at 0.60 V, as much as the leakage itself.

@@ -88,15 +88,11 @@ def drift(netlist_text, corner, folder):
     deck = "\n".join([spice.header(corner, f"{CELL} hold state on the layout's netlist at {corner.name}"),
                       netlist_text] + bench[1:] + [""])
     label = f"{CELL} hold check at {corner.name}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.spiceinit())
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=spice.RUN_SECONDS)
-    output = done.stdout + done.stderr
-    (folder / "ngspice.out").write_text(output)
-    if done.returncode != 0 or spice.ERROR.search(output.replace(f"{FIGURE} =", "")):
-        raise HoldError(f"{label}: ngspice failed (see {folder})")
+    try:
+        spice.run(deck, folder, label)
+    except spice.SpiceError as error:
+        raise HoldError(f"ngspice failed: {error}") from None
+    output = (folder / "ngspice.out").read_text()
     values = re.findall(rf"^{FIGURE} = (\S+)$", output, re.MULTILINE)
     if len(values) != 1:
         raise HoldError(f"{label}: the bench printed {len(values)} values of {FIGURE} (see {folder})")

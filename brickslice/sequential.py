@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from . import constraints, spice
-from .recipe import GROUND, POWER
+from .spice import ramp
 
 CONSTRAINT_SLEWS = (0, 2, 4)    # grid slews of the 3 x 3 setup and hold tables
 PUSHOUT = 1.10                  # a pass reaches the new value within 10% more than the relaxed delay
@@ -17,26 +17,16 @@ class SequentialError(Exception):
     pass
 
 
-def ramp(slew, low=0.2, high=0.8):
-    return slew / (high - low)
-
-
-def instance(cell):
-    nodes = {port: port.lower() for port in cell.ports}
-    return nodes, "xdut " + " ".join(nodes[port] for port in cell.ports) + f" {cell.name}"
-
-
 # enable to Q
 
 def enable_deck(cell, corner, grid, measure_edge):
     """Per grid point: close, change D, open (Q rises), close, change D back, open (Q falls)."""
     vdd, settle = corner.vdd, grid.settle
-    nodes, dut = instance(cell)
+    nodes, placed = spice.dut(cell, vdd)
     enable, data, output = nodes[cell.enable], nodes[cell.data], nodes[cell.output]
     d_edge = ramp(grid.slews[0])
     lines = [spice.header(corner, f"{cell.name} {cell.enable} to {cell.output} at {corner.name}"),
-             f".include {cell.netlist}", ".param slew=0.1n load=1f", dut,
-             f"vvdd {nodes[POWER]} 0 {vdd:g}", f"vvss {nodes[GROUND]} 0 0"]
+             f".include {cell.netlist}", ".param slew=0.1n load=1f"] + placed
     times = [settle * k for k in range(8)]
     lines.append(f"v{enable} {enable} 0 pwl(0 {vdd:g} {times[1]:g}n {vdd:g} {{{times[1]:g}n+slew/0.6}} 0 "
                  f"{times[3]:g}n 0 {{{times[3]:g}n+slew/0.6}} {vdd:g} {times[4]:g}n {vdd:g} "
@@ -85,13 +75,12 @@ CONSTRAINTS = [Constraint(kind, edge) for kind in ("setup", "hold") for edge in 
 def constraint_deck(cell, corner, grid, constraint):
     """The enable closes at 'close'; the data edge crosses 50% at 'change'."""
     vdd = corner.vdd
-    nodes, dut = instance(cell)
+    nodes, placed = spice.dut(cell, vdd)
     enable, data, output = nodes[cell.enable], nodes[cell.data], nodes[cell.output]
     before, after = (0, vdd) if constraint.edge == "rise" else (vdd, 0)
     lines = [spice.header(corner, f"{cell.name} {constraint.label} at {corner.name}"),
              f".include {cell.netlist}",
-             ".param dslew=0.1n gslew=0.1n close=10n change=5n load=4f", dut,
-             f"vvdd {nodes[POWER]} 0 {vdd:g}", f"vvss {nodes[GROUND]} 0 0",
+             ".param dslew=0.1n gslew=0.1n close=10n change=5n load=4f"] + placed + [
              f"v{enable} {enable} 0 pwl(0 {vdd:g} {{close-gslew/1.2}} {vdd:g} {{close+gslew/1.2}} 0)",
              f"v{data} {data} 0 pwl(0 {before:g} {{change-dslew/1.2}} {before:g} "
              f"{{change+dslew/1.2}} {after:g})",

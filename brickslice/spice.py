@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT, read_toml
+from .recipe import GROUND, POWER
 
 LIMITS = ROOT / "signoff" / "brickslice.limits.toml"
 RESULT = "bsres"
@@ -61,6 +62,18 @@ def header(corner, title):
         f".param vdd={corner.vdd:g}",
         "",
     ])
+
+
+def ramp(slew, low=0.2, high=0.8):
+    """Full length of a straight edge whose low-to-high threshold time is slew."""
+    return slew / (high - low)
+
+
+def dut(cell, vdd):
+    """Node names of the cell's ports, and the lines that place it between ideal supplies."""
+    nodes = {port: port.lower() for port in cell.ports}
+    return nodes, ["xdut " + " ".join(nodes[port] for port in cell.ports) + f" {cell.name}",
+                   f"vvdd {nodes[POWER]} 0 {vdd:g}", f"vvss {nodes[GROUND]} 0 0"]
 
 
 def spiceinit():
