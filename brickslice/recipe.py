@@ -1,15 +1,19 @@
 """Layout recipes: the layout's own description of a cell, read apart from its schematic."""
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT, read_toml
+from . import rules as rule_table
 
 CELLS = ROOT / "cells"
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 KINDS = ("logic", "tap", "fill")
 POWER, GROUND = "VDD", "VSS"
 DIRECTIONS = ("input", "output", "inout")
+TABLES = ("cell", "rows", "tracks")
+ARRAYS = ("device", "pin", "wire")
 
 
 class RecipeError(Exception):
@@ -87,6 +91,44 @@ def _fail(path, message):
     raise RecipeError(f"{path}: {message}")
 
 
+def _nm(value):
+    return round(value * 1000)
+
+
+def _sections(data, path):
+    for key in TABLES:
+        if not isinstance(data.get(key, {}), dict):
+            _fail(path, f"[{key}] must be a table, written [{key}]")
+    for key in ARRAYS:
+        entries = data.get(key, [])
+        if isinstance(entries, dict):
+            label = entries.get("name", entries.get("net"))
+            named = f" ({key} {label})" if isinstance(label, str) else ""
+            _fail(path, f"[{key}] is a single table{named}, but each {key} must be an array entry, "
+                        f"written [[{key}]]")
+        if not isinstance(entries, list):
+            _fail(path, f"{key} must be an array of tables, written [[{key}]]")
+        for index, entry in enumerate(entries, 1):
+            if not isinstance(entry, dict):
+                _fail(path, f"{key} entry {index} is not a table (write each {key} as [[{key}]])")
+
+
+def _length(path, device, key, value, rules, least):
+    """A drawn width or length in um, on the manufacturing grid and no less than the rule least."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        _fail(path, f"device {device}: {key} must be a number in um, not {value!r}")
+    if value <= 0:
+        _fail(path, f"device {device}: {key} = {value} um must be positive")
+
+    # allow a millionth of a step, because TOML floats such as 0.74 sit a few ulps off the grid
+    steps = value / rules.grid
+    if abs(steps - round(steps)) > 1e-6:
+        _fail(path, f"device {device}: {key} = {value} um is off the {_nm(rules.grid)} nm grid")
+    if _nm(value) < _nm(rules[least]):
+        _fail(path, f"device {device}: {key} = {value} um is below {least} ({rules[least]} um)")
+    return float(value)
+
+
 def _parse_token(text, path, row):
     if text == "|":
         return Token("break")
@@ -104,17 +146,23 @@ def _parse_token(text, path, row):
     return Token("name", text)
 
 
-def load(source):
+def load(source, rules=None):
+    """Read the recipe of a cell from its name, folder or layout file.
+
+    Widths and lengths are checked against rules, the rule table, which is loaded when not given."""
     path = Path(source)
     if path.is_dir():
         path = path / "layout.toml"
     elif not path.suffix:
         path = path_of(str(source))
     data = read_toml(path, RecipeError, "recipe")
+    if rules is None:
+        rules = rule_table.load()
 
     unknown = set(data) - {"cell", "device", "rows", "tracks", "pin", "wire"}
     if unknown:
         _fail(path, f"unknown sections {sorted(unknown)}")
+    _sections(data, path)
     cell = data.get("cell", {})
     name = cell.get("name")
     if not name:
@@ -138,13 +186,16 @@ def load(source):
         if entry["model"] not in MODELS:
             _fail(path, f"device {device_name}: unknown device {entry['model']!r} "
                         f"(only {', '.join(MODELS)} are drawn)")
+        width = _length(path, device_name, "w", entry["w"], rules, "Act.a")
+        length = _length(path, device_name, "l", entry["l"], rules, "Gat.a")
         fingers = entry.get("fingers", 1)
-        if not isinstance(fingers, int) or fingers < 1:
-            _fail(path, f"device {device_name}: fingers must be a whole number")
+        if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+            _fail(path, f"device {device_name}: fingers must be a whole number of one or more, "
+                        f"not {fingers!r}")
         if device_name in recipe.devices:
             _fail(path, f"device {device_name} is listed twice")
         recipe.devices[device_name] = Device(
-            device_name, entry["model"], float(entry["w"]), float(entry["l"]), fingers,
+            device_name, entry["model"], width, length, fingers,
             entry["gate"], entry["source"], entry["drain"])
     if kind != "logic" and recipe.devices:
         _fail(path, f"a {kind} cell has no devices")
