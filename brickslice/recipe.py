@@ -14,6 +14,7 @@ POWER, GROUND = "VDD", "VSS"
 DIRECTIONS = ("input", "output", "inout")
 TABLES = ("cell", "rows", "tracks")
 ARRAYS = ("device", "pin", "wire")
+DEVICE_FIELDS = {"name", "model", "w", "l", "fingers", "gate", "source", "drain"}
 
 
 class RecipeError(Exception):
@@ -129,6 +130,10 @@ def _length(path, device, key, value, rules, least):
     return float(value)
 
 
+def _column(place, columns):
+    return isinstance(place, int) and not isinstance(place, bool) and 0 <= place < columns
+
+
 def _parse_token(text, path, row):
     if text == "|":
         return Token("break")
@@ -140,7 +145,7 @@ def _parse_token(text, path, row):
         return Token("diffusion", text[1:], contacted=False)
     if ":" in text:
         net, _, count = text.partition(":")
-        if not net or not count.isdigit():
+        if not net or not (count.isascii() and count.isdigit()):
             _fail(path, f"{row} row: {text!r} must be a net and a contact count, such as VDD:2")
         return Token("diffusion", net, contacted=True, contacts=int(count))
     return Token("name", text)
@@ -165,7 +170,7 @@ def load(source, rules=None):
     _sections(data, path)
     cell = data.get("cell", {})
     name = cell.get("name")
-    if not name:
+    if not name or not isinstance(name, str):
         _fail(path, "[cell] has no name")
     kind = cell.get("kind", "logic")
     if kind not in KINDS:
@@ -180,9 +185,17 @@ def load(source, rules=None):
         device_name = entry.get("name")
         if not device_name:
             _fail(path, "a device has no name")
+        if not isinstance(device_name, str):
+            _fail(path, f"device {device_name!r}: name must be a name in quotes")
         missing = {"model", "w", "l", "gate", "source", "drain"} - set(entry)
         if missing:
             _fail(path, f"device {device_name} lacks {sorted(missing)}")
+        unknown = set(entry) - DEVICE_FIELDS
+        if unknown:
+            _fail(path, f"device {device_name} has unknown fields {sorted(unknown)}")
+        for key in ("model", "gate", "source", "drain"):
+            if not isinstance(entry[key], str) or not entry[key]:
+                _fail(path, f"device {device_name}: {key} must be a name in quotes, not {entry[key]!r}")
         if entry["model"] not in MODELS:
             _fail(path, f"device {device_name}: unknown device {entry['model']!r} "
                         f"(only {', '.join(MODELS)} are drawn)")
@@ -206,6 +219,8 @@ def load(source, rules=None):
         for row in ("nmos", "pmos"):
             if row not in rows:
                 _fail(path, f"[rows] has no {row} row")
+            if not isinstance(rows[row], str):
+                _fail(path, f"[rows] {row} must be one string of places, not {rows[row]!r}")
         texts = {row: rows[row].split() for row in ("nmos", "pmos")}
         if len(texts["nmos"]) != len(texts["pmos"]):
             _fail(path, "the nmos and pmos rows must have the same number of places, one a column")
@@ -241,6 +256,8 @@ def load(source, rules=None):
             _fail(path, f"pin {entry.get('name')!r} has unknown fields {sorted(unknown)}")
         pin_name = entry.get("name")
         net = entry.get("net", pin_name)
+        if not isinstance(pin_name, str) or not isinstance(net, str):
+            _fail(path, f"pin {pin_name!r}: name and net must be names in quotes")
         if not pin_name or net not in nets or net in (POWER, GROUND):
             _fail(path, f"pin {pin_name!r} does not label a signal net of the cell")
         direction = entry.get("direction")
@@ -256,7 +273,7 @@ def load(source, rules=None):
         if unknown:
             _fail(path, f"a wire has unknown fields {sorted(unknown)}")
         net = entry.get("net")
-        if net not in nets:
+        if not isinstance(net, str) or net not in nets:
             _fail(path, f"a wire names unknown net {net!r}")
         if entry.get("layer") not in ("GatPoly", "Metal1", "Metal2"):
             _fail(path, f"wire of {net}: layer must be GatPoly, Metal1 or Metal2")
@@ -264,9 +281,11 @@ def load(source, rules=None):
         if not isinstance(track, int) or isinstance(track, bool):
             _fail(path, f"wire of {net}: track must be a track number")
         if not isinstance(places, list) or len(places) < 2 or not all(
-                isinstance(place, int) and 0 <= place < columns for place in places):
+                _column(place, columns) for place in places):
             _fail(path, f"wire of {net}: columns must list two or more columns of the rows")
         contacts = entry.get("contacts", [])
+        if not isinstance(contacts, list) or not all(_column(place, columns) for place in contacts):
+            _fail(path, f"wire of {net}: contacts must list columns of the rows")
         if contacts and entry["layer"] != "GatPoly":
             _fail(path, f"wire of {net}: only a GatPoly wire takes contacts")
         if not set(contacts) <= set(places):

@@ -115,6 +115,20 @@ def test_one_finger_loads(tmp_path):
     assert recipe.devices["MN0"].fingers == 1
 
 
+# other device fields
+
+@pytest.mark.parametrize("old, new, named", [
+    ('model = "sg13_lv_nmos"', 'model = ["sg13_lv_nmos"]', "device MN0: model"),
+    ('gate = "A"', "gate = 1", "device MN0: gate"),
+    ('source = "VSS"', "source = true", "device MN0: source"),
+    ('name = "MN0"', "name = 3", "device 3"),
+    ('name = "MN0"', 'name = "MN0"\nfinger = 2', "device MN0 has unknown fields ['finger']"),
+    ("w = 0.74\n", "", "device MN0 lacks ['w']"),
+], ids=["model", "gate", "source", "name", "unknown-field", "missing-w"])
+def test_bad_device_field(tmp_path, old, new, named):
+    refused(variant(tmp_path, (old, new)), named)
+
+
 # section shapes
 
 @pytest.mark.parametrize("replacements, named", [
@@ -135,11 +149,28 @@ def test_one_finger_loads(tmp_path):
     ([(ROWS, ""), ("[cell]", 'rows = "VSS MN0 Y"\n\n[cell]')], "[rows] must be a table"),
     ([("[rows]", "[[tracks]]\nA = 5\n\n[rows]")], "[tracks] must be a table"),
     ([("[rows]", "[[tracks]]\nA = 5\n\n[[tracks]]\nY = 5\n\n[rows]")], "[tracks] must be a table"),
+    ([(ROWS, '[rows]\nnmos = ["VSS", "MN0", "Y"]\npmos = "VDD MP0 Y"\n')], "[rows] nmos must be one string"),
+    ([('name = "A"', 'name = ["A"]')], "pin ['A']"),
 ], ids=["device-table", "device-keyed-tables", "device-scalar", "device-entry-scalar", "pin-table",
         "pin-entry-scalar", "wire-table", "wire-scalar", "rows-array", "cell-array", "cell-scalar",
-        "rows-scalar", "tracks-array", "tracks-two-entries"])
+        "rows-scalar", "tracks-array", "tracks-two-entries", "row-list", "pin-name-list"])
 def test_bad_shape(tmp_path, replacements, named):
     refused(variant(tmp_path, *replacements), named)
+
+
+@pytest.mark.parametrize("entry, named", [
+    ('net = "A"\nlayer = "Metal1"\ntrack = 5\ncolumns = [true, false]', "columns must list"),
+    ('net = "A"\nlayer = "GatPoly"\ntrack = 5\ncolumns = [0, 2]\ncontacts = 1', "contacts must list"),
+    ('net = "A"\nlayer = "GatPoly"\ntrack = 5\ncolumns = [0, 2]\ncontacts = [true]', "contacts must list"),
+    ('net = ["A"]\nlayer = "Metal1"\ntrack = 5\ncolumns = [0, 2]', "unknown net ['A']"),
+], ids=["columns-bool", "contacts-scalar", "contacts-bool", "net-list"])
+def test_bad_wire_field(tmp_path, entry, named):
+    refused(variant(tmp_path, ("[rows]", f"[[wire]]\n{entry}\n\n[rows]")), "wire", named)
+
+
+@pytest.mark.parametrize("token", ["VDD:²", "VDD:٣", "VDD:1.5"])
+def test_contact_count_is_ascii_digits(tmp_path, token):
+    refused(variant(tmp_path, ('pmos = "VDD MP0 Y"', f'pmos = "{token} MP0 Y"')), "contact count")
 
 
 # the rule table
