@@ -1,15 +1,20 @@
 """Layout recipes: the layout's own description of a cell, read apart from its schematic."""
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT, read_toml
+from . import rules as rule_table
 
 CELLS = ROOT / "cells"
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 KINDS = ("logic", "tap", "fill")
 POWER, GROUND = "VDD", "VSS"
 DIRECTIONS = ("input", "output", "inout")
+TABLES = ("cell", "rows", "tracks")
+ARRAYS = ("device", "pin", "wire")
+DEVICE_FIELDS = {"name", "model", "w", "l", "fingers", "gate", "source", "drain"}
 
 
 class RecipeError(Exception):
@@ -87,6 +92,48 @@ def _fail(path, message):
     raise RecipeError(f"{path}: {message}")
 
 
+def _nm(value):
+    return round(value * 1000)
+
+
+def _sections(data, path):
+    for key in TABLES:
+        if not isinstance(data.get(key, {}), dict):
+            _fail(path, f"[{key}] must be a table, written [{key}]")
+    for key in ARRAYS:
+        entries = data.get(key, [])
+        if isinstance(entries, dict):
+            label = entries.get("name", entries.get("net"))
+            named = f" ({key} {label})" if isinstance(label, str) else ""
+            _fail(path, f"[{key}] is a single table{named}, but each {key} must be an array entry, "
+                        f"written [[{key}]]")
+        if not isinstance(entries, list):
+            _fail(path, f"{key} must be an array of tables, written [[{key}]]")
+        for index, entry in enumerate(entries, 1):
+            if not isinstance(entry, dict):
+                _fail(path, f"{key} entry {index} is not a table (write each {key} as [[{key}]])")
+
+
+def _length(path, device, key, value, rules, least):
+    """A drawn width or length in um, on the manufacturing grid and no less than the rule least."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        _fail(path, f"device {device}: {key} must be a number in um, not {value!r}")
+    if value <= 0:
+        _fail(path, f"device {device}: {key} = {value} um must be positive")
+
+    # allow a millionth of a step, because TOML floats such as 0.74 sit a few ulps off the grid
+    steps = value / rules.grid
+    if abs(steps - round(steps)) > 1e-6:
+        _fail(path, f"device {device}: {key} = {value} um is off the {_nm(rules.grid)} nm grid")
+    if _nm(value) < _nm(rules[least]):
+        _fail(path, f"device {device}: {key} = {value} um is below {least} ({rules[least]} um)")
+    return float(value)
+
+
+def _column(place, columns):
+    return isinstance(place, int) and not isinstance(place, bool) and 0 <= place < columns
+
+
 def _parse_token(text, path, row):
     if text == "|":
         return Token("break")
@@ -98,26 +145,32 @@ def _parse_token(text, path, row):
         return Token("diffusion", text[1:], contacted=False)
     if ":" in text:
         net, _, count = text.partition(":")
-        if not net or not count.isdigit():
+        if not net or not (count.isascii() and count.isdigit()):
             _fail(path, f"{row} row: {text!r} must be a net and a contact count, such as VDD:2")
         return Token("diffusion", net, contacted=True, contacts=int(count))
     return Token("name", text)
 
 
-def load(source):
+def load(source, rules=None):
+    """Read the recipe of a cell from its name, folder or layout file.
+
+    Widths and lengths are checked against rules, the rule table, which is loaded when not given."""
     path = Path(source)
     if path.is_dir():
         path = path / "layout.toml"
     elif not path.suffix:
         path = path_of(str(source))
     data = read_toml(path, RecipeError, "recipe")
+    if rules is None:
+        rules = rule_table.load()
 
     unknown = set(data) - {"cell", "device", "rows", "tracks", "pin", "wire"}
     if unknown:
         _fail(path, f"unknown sections {sorted(unknown)}")
+    _sections(data, path)
     cell = data.get("cell", {})
     name = cell.get("name")
-    if not name:
+    if not name or not isinstance(name, str):
         _fail(path, "[cell] has no name")
     kind = cell.get("kind", "logic")
     if kind not in KINDS:
@@ -132,19 +185,30 @@ def load(source):
         device_name = entry.get("name")
         if not device_name:
             _fail(path, "a device has no name")
+        if not isinstance(device_name, str):
+            _fail(path, f"device {device_name!r}: name must be a name in quotes")
         missing = {"model", "w", "l", "gate", "source", "drain"} - set(entry)
         if missing:
             _fail(path, f"device {device_name} lacks {sorted(missing)}")
+        unknown = set(entry) - DEVICE_FIELDS
+        if unknown:
+            _fail(path, f"device {device_name} has unknown fields {sorted(unknown)}")
+        for key in ("model", "gate", "source", "drain"):
+            if not isinstance(entry[key], str) or not entry[key]:
+                _fail(path, f"device {device_name}: {key} must be a name in quotes, not {entry[key]!r}")
         if entry["model"] not in MODELS:
             _fail(path, f"device {device_name}: unknown device {entry['model']!r} "
                         f"(only {', '.join(MODELS)} are drawn)")
+        width = _length(path, device_name, "w", entry["w"], rules, "Act.a")
+        length = _length(path, device_name, "l", entry["l"], rules, "Gat.a")
         fingers = entry.get("fingers", 1)
-        if not isinstance(fingers, int) or fingers < 1:
-            _fail(path, f"device {device_name}: fingers must be a whole number")
+        if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+            _fail(path, f"device {device_name}: fingers must be a whole number of one or more, "
+                        f"not {fingers!r}")
         if device_name in recipe.devices:
             _fail(path, f"device {device_name} is listed twice")
         recipe.devices[device_name] = Device(
-            device_name, entry["model"], float(entry["w"]), float(entry["l"]), fingers,
+            device_name, entry["model"], width, length, fingers,
             entry["gate"], entry["source"], entry["drain"])
     if kind != "logic" and recipe.devices:
         _fail(path, f"a {kind} cell has no devices")
@@ -155,6 +219,8 @@ def load(source):
         for row in ("nmos", "pmos"):
             if row not in rows:
                 _fail(path, f"[rows] has no {row} row")
+            if not isinstance(rows[row], str):
+                _fail(path, f"[rows] {row} must be one string of places, not {rows[row]!r}")
         texts = {row: rows[row].split() for row in ("nmos", "pmos")}
         if len(texts["nmos"]) != len(texts["pmos"]):
             _fail(path, "the nmos and pmos rows must have the same number of places, one a column")
@@ -190,6 +256,8 @@ def load(source):
             _fail(path, f"pin {entry.get('name')!r} has unknown fields {sorted(unknown)}")
         pin_name = entry.get("name")
         net = entry.get("net", pin_name)
+        if not isinstance(pin_name, str) or not isinstance(net, str):
+            _fail(path, f"pin {pin_name!r}: name and net must be names in quotes")
         if not pin_name or net not in nets or net in (POWER, GROUND):
             _fail(path, f"pin {pin_name!r} does not label a signal net of the cell")
         direction = entry.get("direction")
@@ -205,7 +273,7 @@ def load(source):
         if unknown:
             _fail(path, f"a wire has unknown fields {sorted(unknown)}")
         net = entry.get("net")
-        if net not in nets:
+        if not isinstance(net, str) or net not in nets:
             _fail(path, f"a wire names unknown net {net!r}")
         if entry.get("layer") not in ("GatPoly", "Metal1", "Metal2"):
             _fail(path, f"wire of {net}: layer must be GatPoly, Metal1 or Metal2")
@@ -213,9 +281,11 @@ def load(source):
         if not isinstance(track, int) or isinstance(track, bool):
             _fail(path, f"wire of {net}: track must be a track number")
         if not isinstance(places, list) or len(places) < 2 or not all(
-                isinstance(place, int) and 0 <= place < columns for place in places):
+                _column(place, columns) for place in places):
             _fail(path, f"wire of {net}: columns must list two or more columns of the rows")
         contacts = entry.get("contacts", [])
+        if not isinstance(contacts, list) or not all(_column(place, columns) for place in contacts):
+            _fail(path, f"wire of {net}: contacts must list columns of the rows")
         if contacts and entry["layer"] != "GatPoly":
             _fail(path, f"wire of {net}: only a GatPoly wire takes contacts")
         if not set(contacts) <= set(places):
