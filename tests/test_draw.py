@@ -1,8 +1,12 @@
+import struct
+
 import gdstk
 import pytest
 
 from brickslice import draw, recipe as recipes, rules, template
-from brickslice.draw import DrawError, Rect
+from brickslice.generator.context import DrawError
+from brickslice.generator import gds
+from brickslice.generator.geometry import Instance, Layout, Rect, nm
 from brickslice.recipe import RecipeError
 
 TABLE = rules.load()
@@ -48,7 +52,7 @@ def test_inverter_gate_width(row, width):
     spans = [min(active.y1, poly.y1) - max(active.y0, poly.y0)
              for poly in layout.on("GatPoly") if crosses(poly, active)]
     assert spans == [width]
-    assert [draw.nm(device.w) for device in recipe.devices.values() if device.row == row] == [width]
+    assert [nm(device.w) for device in recipe.devices.values() if device.row == row] == [width]
 
 
 def test_inverter_contact_to_gate_at_minimum():
@@ -56,7 +60,7 @@ def test_inverter_contact_to_gate_at_minimum():
     active = layout.on("Activ")
     cuts = [cut for cut in layout.on("Cont") if any(crosses(cut, area) for area in active)]
     gates = [poly for poly in layout.on("GatPoly") if any(crosses(poly, area) for area in active)]
-    assert min(cut.distance(gate) for cut in cuts for gate in gates) == draw.nm(TABLE["Cnt.f"])
+    assert min(cut.distance(gate) for cut in cuts for gate in gates) == nm(TABLE["Cnt.f"])
 
 
 @pytest.mark.parametrize("old, new, named", [
@@ -143,3 +147,80 @@ def test_pin_labels_another_net(tmp_path):
 def test_bad_pin_net(tmp_path, old, new):
     with pytest.raises(RecipeError):
         recipes.load(variant(tmp_path, old, new))
+
+
+# reproducible and never stale
+
+def stamps(path):
+    """The dates of the library and cell headers (BGNLIB and BGNSTR records) of a GDS file."""
+    data, found, index = path.read_bytes(), set(), 0
+    while index < len(data):
+        length, kind = struct.unpack(">HH", data[index:index + 4])
+        if kind in (0x0102, 0x0502):
+            found.add(struct.unpack(">12h", data[index + 4:index + 28]))
+        if length == 0:
+            break
+        index += length
+    return found
+
+
+def test_two_builds_are_byte_identical(tmp_path):
+    for folder in ("first", "second"):
+        assert draw.main(["bs_inv_x1", "bs_latch_x1", "--out", str(tmp_path / folder)]) == 0
+    for name in ("gds/bs_inv_x1.gds", "gds/bs_latch_x1.gds", "lef/bs_latch_x1.lef", "lef/bs_site.lef"):
+        assert (tmp_path / "first" / name).read_bytes() == (tmp_path / "second" / name).read_bytes(), name
+
+    # Builds within one second match whatever the stamp, so the stamp itself is checked too.
+    fixed = gds.TIMESTAMP
+    date = (fixed.year - 1900, fixed.month, fixed.day, fixed.hour, fixed.minute, fixed.second)
+    assert stamps(tmp_path / "first" / "gds" / "bs_latch_x1.gds") == {date + date}
+
+
+def test_failed_run_leaves_no_stale_views(tmp_path, monkeypatch):
+    cells = tmp_path / "cells"
+    for name in ("bs_aoi21_x1", "bs_inv_x1"):
+        (cells / name).mkdir(parents=True)
+        (cells / name / "layout.toml").write_text(recipes.path_of(name).read_text())
+    broken = cells / "bs_aoi21_x1" / "layout.toml"
+    broken.write_text(broken.read_text().replace("sg13_lv_nmos", "sg13_hv_nmos", 1))
+    monkeypatch.setattr(recipes, "CELLS", cells)
+    out = tmp_path / "build"
+    stale = [out / "gds" / "bs_aoi21_x1.gds", out / "lef" / "bs_aoi21_x1.lef",
+             out / "gds" / "bs_inv_x1.gds", out / "lef" / "bs_inv_x1.lef", out / "lef" / "bs_site.lef"]
+    for path in stale:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("stale")
+
+    assert draw.main(["--out", str(out)]) == 1
+    assert [path for path in stale if path.exists()] == []
+    assert not list(out.rglob("*.part"))
+
+
+def test_instances_become_references(tmp_path):
+    inverter = build(recipes.path_of("bs_inv_x1"))
+    pitch = BS10.bit_pitch * 1000
+    row = Layout("inverter_pair", 2 * round(pitch), inverter.height, [], [], {},
+                 [Instance("bit0", inverter, 0, 0), Instance("bit1", inverter, round(pitch), 0, flipped=True)])
+    path = tmp_path / "pair.gds"
+    gds.write(row, path)
+
+    library = gdstk.read_gds(str(path))
+    (top,) = library.top_level()
+    assert top.name == "inverter_pair"
+    assert sorted(cell.name for cell in library.cells) == ["bs_inv_x1", "inverter_pair"]
+    origins = sorted((round(ref.origin[0], 3), round(ref.origin[1], 3), ref.x_reflection)
+                     for ref in top.references)
+    assert origins == [(0, 0, False), (round(pitch / 1000, 3), 4.2, True)]
+    # the flipped copy turns NWell, 0.39 um past the top edge, 0.39 um below the bottom edge
+    (_, y0), (_, y1) = top.bounding_box()
+    top_edge = max(s.y1 for s in inverter.shapes)
+    assert (round(y0 * 1000), round(y1 * 1000)) == (inverter.height - top_edge, top_edge)
+
+
+def test_two_layouts_of_one_name_refused(tmp_path):
+    inverter = build(recipes.path_of("bs_inv_x1"))
+    other = build(recipes.path_of("bs_aoi21_x1"))
+    clash = Layout(inverter.name, other.width, other.height, other.shapes, [], {})
+    row = Layout("row", 4800, 4200, [], [], {}, [Instance("a", inverter, 0, 0), Instance("b", clash, 1440, 0)])
+    with pytest.raises(ValueError, match="bs_inv_x1"):
+        gds.write(row, tmp_path / "row.gds")

@@ -1,6 +1,7 @@
 import pytest
 
 from brickslice import draw, recipe as recipes, rules, template
+from brickslice.generator.geometry import nm
 from brickslice.recipe import RecipeError
 from brickslice.rules import RuleError, RuleTable
 
@@ -71,7 +72,7 @@ def test_pmos_width_checked_too(tmp_path):
 ], ids=["Act.a", "one-step-over-Act.a", "committed", "on-grid", "integer"])
 def test_width_on_grid_loads(tmp_path, text, nanometres):
     recipe = recipes.load(variant(tmp_path, ("w = 0.74", f"w = {text}")), TABLE)
-    assert draw.nm(recipe.devices["MN0"].w) == nanometres
+    assert nm(recipe.devices["MN0"].w) == nanometres
 
 
 def test_width_on_grid_draws(tmp_path):
@@ -99,7 +100,7 @@ def test_length_under_gat_a_is_named(tmp_path):
 def test_length_on_grid_loads(tmp_path, value):
     path = variant(tmp_path, (NMOS_SIZE, f"w = 0.74\nl = {um(value)}"), (PMOS_SIZE, f"w = 1.12\nl = {um(value)}"))
     recipe = recipes.load(path, TABLE)
-    assert {draw.nm(device.l) for device in recipe.devices.values()} == {draw.nm(value)}
+    assert {nm(device.l) for device in recipe.devices.values()} == {nm(value)}
 
 
 # fingers

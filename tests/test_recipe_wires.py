@@ -1,7 +1,9 @@
 import pytest
 
 from brickslice import ROOT, draw, recipe as recipes, rules, template
-from brickslice.draw import DrawError
+from brickslice.generator import checks
+from brickslice.generator.context import DrawError
+from brickslice.generator.geometry import islands, merged_area, nm
 from brickslice.recipe import RecipeError
 
 TABLE = rules.load()
@@ -25,7 +27,7 @@ def build(source):
 
 
 def on_track(shape, track):
-    return (shape.y0 + shape.y1) // 2 == draw.nm(BS10.track_y(track))
+    return (shape.y0 + shape.y1) // 2 == nm(BS10.track_y(track))
 
 
 @pytest.fixture(scope="module")
@@ -42,12 +44,12 @@ def test_latch_has_metal2_jumpers(latch):
 def test_latch_nets_are_one_piece(latch):
     # x and y are the uncontacted diffusions between the feedback gates
     nets = recipes.load(recipes.path_of("bs_latch_x1")).nets - {"x", "y"}
-    assert draw.pieces(latch) == {net: 1 for net in nets}
+    assert checks.pieces(latch) == {net: 1 for net in nets}
 
 
 def test_latch_metal1_area(latch):
     need = TABLE["M1.d"] * 1e6
-    assert all(draw.merged_area(group) >= need for group in draw.islands(latch.on("Metal1")))
+    assert all(merged_area(group) >= need for group in islands(latch.on("Metal1")))
 
 
 # split gates
@@ -57,7 +59,7 @@ def test_split_gates_do_not_touch(latch):
     assert {shape.net for shape in polys} == {"G", "GB"}
     lower = [shape for shape in polys if shape.net == "G"]
     upper = [shape for shape in polys if shape.net == "GB"]
-    assert min(a.distance(b) for a in lower for b in upper) >= draw.nm(TABLE["Gat.b"])
+    assert min(a.distance(b) for a in lower for b in upper) >= nm(TABLE["Gat.b"])
 
 
 def test_split_gate_contacts_straddle_contact_track(tmp_path):
@@ -94,7 +96,7 @@ def test_fault_token_keeps_metal(tmp_path, latch):
     assert lost and {shape.centre for shape in lost} == {column}
     assert not [shape for shape in sn(bare, "Cont") if shape.centre == column]
     assert sn(bare, "Metal1") == sn(latch, "Metal1")
-    assert draw.pieces(bare)["SN"] == 1
+    assert checks.pieces(bare)["SN"] == 1
 
 
 # recipe errors

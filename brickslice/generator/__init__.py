@@ -1,0 +1,1 @@
+"""Cell generator: layout recipe, template and rule table in, rectangles out."""

@@ -1,0 +1,52 @@
+"""Spacing, shorts, broken nets and small islands, which would all be recipe errors."""
+
+from .geometry import NM, groups, islands, merged_area, touching
+
+SPACINGS = (("Metal1", "M1.b"), ("GatPoly", "Gat.b"), ("Metal2", "M2.b"), ("Via1", "V1.b"))
+WIRING = {"GatPoly": {"GatPoly", "Cont"}, "Cont": {"GatPoly", "Metal1"}, "Metal1": {"Metal1", "Via1", "Cont"},
+          "Metal2": {"Metal2", "Via1"}, "Via1": {"Metal1", "Metal2"}}
+
+
+def clear(ctx, candidate, obstacles):
+    """Whether candidate Metal1 and GatPoly keep their spacing to other nets and to the cell sides."""
+    spacing = {"Metal1": ctx.rule("M1.b"), "GatPoly": ctx.rule("Gat.b")}
+    edge = {layer: ctx.up(value // 2) for layer, value in spacing.items()}
+    for shape in candidate:
+        if shape.layer not in spacing:
+            continue
+        if shape.x0 < edge[shape.layer] or shape.x1 > ctx.width - edge[shape.layer]:
+            return False
+        for other in obstacles:
+            if other.layer == shape.layer and other.net != shape.net \
+                    and shape.distance(other) < spacing[shape.layer]:
+                return False
+    return True
+
+
+def check(ctx, layout):
+    for layer, rule in SPACINGS:
+        shapes = [s for s in layout.on(layer) if s.net]
+        for index, shape in enumerate(shapes):
+            for other in shapes[index + 1:]:
+                if other.net != shape.net and shape.distance(other) < ctx.rule(rule):
+                    kind = "short" if shape.distance(other) == 0 else f"closer than {rule}"
+                    first, second = sorted((shape.net, other.net))
+                    ctx.fail(f"{layer} of {first} and {second}: {kind} near "
+                             f"x = {shape.x0 / NM:.3f} um, y = {shape.y0 / NM:.3f} um; "
+                             f"choose another track")
+    for group in islands(layout.on("Metal1")):
+        if merged_area(group) < ctx.rule_area("M1.d"):
+            ctx.fail(f"Metal1 of {group[0].net} near x = {group[0].x0 / NM:.3f} um is under M1.d")
+    for net, count in pieces(layout).items():
+        if count > 1:
+            ctx.fail(f"net {net} is drawn in {count} separate pieces of metal; give it a track or a wire")
+
+
+def pieces(layout):
+    """How many separate pieces of wiring (GatPoly, Cont, Metal1, Via1, Metal2) each net has."""
+    shapes = [s for s in layout.shapes if s.layer in WIRING and s.net]
+    found = groups(shapes, lambda a, b: a.net == b.net and b.layer in WIRING[a.layer] and touching(a, b))
+    counts = {}
+    for group in found:
+        counts[group[0].net] = counts.get(group[0].net, 0) + 1
+    return counts
