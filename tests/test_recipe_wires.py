@@ -43,7 +43,7 @@ def test_latch_has_metal2_jumpers(latch):
 
 def test_latch_nets_are_one_piece(latch):
     # x and y are the uncontacted diffusions between the feedback gates
-    nets = recipes.load(recipes.path_of("bs_latch_x1")).nets - {"x", "y"}
+    nets = recipes.load(recipes.path_of("bs_latch_x1")).nets - {"PX", "NY"}
     assert checks.pieces(latch) == {net: 1 for net in nets}
 
 

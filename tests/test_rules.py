@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from brickslice import deck, rules
-from brickslice.deck import DeckError
+from brickslice import rule_check, rules
+from brickslice.rule_check import DeckError
 
 CASES = Path(__file__).parent / "cases" / "rules"
 TABLE_TEXT = (CASES / "table.toml").read_text()
@@ -26,28 +26,28 @@ def table_from(tmp_path, text):
 
 def test_committed_table_agrees_with_kit():
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT must point at the installed PDK"
-    assert deck.compare(rules.load(), deck.read()) == []
+    assert rule_check.compare(rules.load(), rule_check.read()) == []
 
 
 def test_small_table_agrees_with_small_deck(tmp_path, capsys):
-    assert deck.compare(table_from(tmp_path, TABLE_TEXT), deck.read(CASES / "deck")) == []
-    assert deck.main(["--table", str(CASES / "table.toml"), "--deck", str(CASES / "deck")]) == 0
+    assert rule_check.compare(table_from(tmp_path, TABLE_TEXT), rule_check.read(CASES / "deck")) == []
+    assert rule_check.main(["--table", str(CASES / "table.toml"), "--deck", str(CASES / "deck")]) == 0
     assert capsys.readouterr().out == "4 rules agree with the deck\n"
 
 
 @pytest.mark.parametrize("value", [0.175, 0.185])
 def test_value_one_grid_step_off(tmp_path, value):
     table = table_from(tmp_path, TABLE_TEXT.replace("value = 0.18\n", f"value = {value}\n"))
-    mismatches = deck.compare(table, deck.read(CASES / "deck"))
+    mismatches = rule_check.compare(table, rule_check.read(CASES / "deck"))
     assert mismatches
     assert all(message.startswith("Gat.c:") for message in mismatches)
 
 
 def test_maximal_text_off(tmp_path):
     folder = small_deck(tmp_path)
-    maximal = folder / deck.MAXIMAL_FILE
+    maximal = folder / rule_check.MAXIMAL_FILE
     maximal.write_text(maximal.read_text().replace("(µm²) = 0.122", "(µm²) = 0.127"))
-    mismatches = deck.compare(table_from(tmp_path, TABLE_TEXT), deck.read(folder))
+    mismatches = rule_check.compare(table_from(tmp_path, TABLE_TEXT), rule_check.read(folder))
     assert len(mismatches) == 1
     assert mismatches[0].startswith("Act.d:") and "0.127" in mismatches[0]
 
@@ -55,25 +55,25 @@ def test_maximal_text_off(tmp_path):
 def test_rule_not_stated(tmp_path, capsys):
     extra = '\n[[rule]]\nname = "Zzz.q"\nvalue = 0.2\nkey = "Zzz_q"\nabout = "made up"\n'
     table = table_from(tmp_path, TABLE_TEXT + extra)
-    mismatches = deck.compare(table, deck.read(CASES / "deck"))
+    mismatches = rule_check.compare(table, rule_check.read(CASES / "deck"))
     assert len(mismatches) == 1 and mismatches[0].startswith("Zzz.q:")
 
-    assert deck.main(["--table", str(tmp_path / "table.toml"), "--deck", str(CASES / "deck")]) == 1
+    assert rule_check.main(["--table", str(tmp_path / "table.toml"), "--deck", str(CASES / "deck")]) == 1
     assert "Zzz.q" in capsys.readouterr().out
 
 
 def test_prohibition_text_differs(tmp_path):
     table = table_from(tmp_path, TABLE_TEXT.replace("45-degree and 90-degree", "45-degree"))
-    mismatches = deck.compare(table, deck.read(CASES / "deck"))
+    mismatches = rule_check.compare(table, rule_check.read(CASES / "deck"))
     assert len(mismatches) == 1 and mismatches[0].startswith("Gat.f:")
 
 
 @pytest.mark.parametrize("name, text", [
-    (deck.VALUES_FILE, None),
-    (deck.MAXIMAL_FILE, None),
-    (deck.VALUES_FILE, '{"drc_rules": {"grid": 0.005,'),
-    (deck.VALUES_FILE, '{"rules": {"grid": 0.005}}'),
-    (deck.MAXIMAL_FILE, 'end.().output("Gat.c")\n'),
+    (rule_check.VALUES_FILE, None),
+    (rule_check.MAXIMAL_FILE, None),
+    (rule_check.VALUES_FILE, '{"drc_rules": {"grid": 0.005,'),
+    (rule_check.VALUES_FILE, '{"rules": {"grid": 0.005}}'),
+    (rule_check.MAXIMAL_FILE, 'end.().output("Gat.c")\n'),
 ])
 def test_broken_deck_names_file(tmp_path, name, text):
     path = small_deck(tmp_path) / name
@@ -82,13 +82,13 @@ def test_broken_deck_names_file(tmp_path, name, text):
     else:
         path.write_text(text)
     with pytest.raises(DeckError, match=re.escape(str(path))):
-        deck.read(path.parent)
+        rule_check.read(path.parent)
 
 
 def test_pdk_root_unset(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(DeckError, match="PDK_ROOT"):
-        deck.read()
+        rule_check.read()
 
 
 # entries with no JSON key
@@ -96,11 +96,11 @@ def test_pdk_root_unset(monkeypatch):
 @pytest.mark.parametrize("value, agrees", [(0.122, True), (0.127, False)])
 def test_keyless_rule_checked_against_maximal_text(tmp_path, value, agrees):
     text = f'[[rule]]\nname = "Act.d"\nvalue = {value}\nabout = "no key"\n'
-    mismatches = deck.compare(table_from(tmp_path, text), deck.read(CASES / "deck"))
+    mismatches = rule_check.compare(table_from(tmp_path, text), rule_check.read(CASES / "deck"))
     assert (mismatches == []) == agrees
 
 
 def test_keyless_rule_not_stated(tmp_path):
     extra = '\n[[rule]]\nname = "Zzz.q"\nvalue = 0.2\nabout = "made up, no key"\n'
-    mismatches = deck.compare(table_from(tmp_path, TABLE_TEXT + extra), deck.read(CASES / "deck"))
+    mismatches = rule_check.compare(table_from(tmp_path, TABLE_TEXT + extra), rule_check.read(CASES / "deck"))
     assert len(mismatches) == 1 and mismatches[0].startswith("Zzz.q:")

@@ -1,6 +1,4 @@
 * bs_latch_x1 schematic: transparent while G = 1
-* input inverter D -> DB, transmission gate DB -> SN, forward inverter SN -> FB,
-* clocked feedback inverter FB -> SN (on while G = 0), output inverter SN -> Q, enable inverter G -> GB
 .SUBCKT bs_latch_x1 D G Q VDD VSS
 *.PININFO D:I G:I Q:O VDD:B VSS:B
 MNI DB D VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1

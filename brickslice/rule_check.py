@@ -157,7 +157,7 @@ def compare(table, deck):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m brickslice.deck",
+    parser = argparse.ArgumentParser(prog="python -m brickslice.rule_check",
                                      description="Compare the rule table with the kit's DRC deck.")
     parser.add_argument("--table", default=rules.TABLE, help="rule table (default: rules/sg13g2.toml)")
     parser.add_argument("--deck", default=None, help="deck folder (default: $PDK_ROOT/" + str(DECK_FOLDER) + ")")
