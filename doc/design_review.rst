@@ -43,7 +43,10 @@ run that covers it. Where that test or run is not built yet, the row says so, an
        one model load a process, both edges in one run, steps from the slew, six bisection steps from a
        predicted bracket and leakage from operating points. The sweep and the kit comparison leave CI.
      - ``make bench`` (one corner, CPU-seconds and the projection for the core library) and the stage
-       times that ``make`` prints. Not built yet: the setup and hold bisection and its share of the budget.
+       times that ``make`` prints. The setup and hold bisection is built, and ``make bench`` at
+       ``ss_0p60V_m40C`` gives the latch 78 of the 101 CPU-s a corner, most of it in its four
+       bisections. The projection for the core library is over the budget and is listed in
+       ``signoff/pending`` (``budget:characterisation_cpu``).
    * - R4
      - A 28-site bit pitch less four tap sites leaves 24, while a flip-flop of about 24 devices needs about
        21 sites and a mux2 about 10.
