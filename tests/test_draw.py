@@ -224,3 +224,9 @@ def test_two_layouts_of_one_name_refused(tmp_path):
     row = Layout("row", 4800, 4200, [], [], {}, [Instance("a", inverter, 0, 0), Instance("b", clash, 1440, 0)])
     with pytest.raises(ValueError, match="bs_inv_x1"):
         gds.write(row, tmp_path / "row.gds")
+
+
+def test_narrowest_finger_names_its_device(tmp_path):
+    with pytest.raises(DrawError, match=r"no contact fits on VSS in the nmos row beside MN0; .* \(0\.3 um\)"):
+        build(variant(tmp_path, "w = 0.74", "w = 0.15"))
+    assert build(variant(tmp_path, "w = 0.74", "w = 0.3")).on("Activ")

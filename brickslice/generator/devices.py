@@ -90,7 +90,11 @@ def diffusion(ctx, placement):
             cuts = contacts_along(ctx, low, high, x - contact_half, x + contact_half, False, token.name,
                                   token.contacts or 0, anchor if token.contacts else None)
             if not cuts:
-                ctx.fail(f"no contact fits on {token.name} in the {row} row")
+                beside = [tokens[i].name for i in (index - 1, index + 1)
+                          if 0 <= i < len(tokens) and tokens[i].kind == "gate"]
+                ctx.fail(f"no contact fits on {token.name} in the {row} row beside {' and '.join(beside)}; "
+                         f"a contacted finger needs W of at least Cnt.a + 2 Cnt.c "
+                         f"({(ctx.rule('Cnt.a') + 2 * ctx.rule('Cnt.c')) / 1000:g} um)")
             # A count of zero keeps the column's metal and leaves out only its contacts.
             if token.contacts != 0:
                 shapes += cuts
