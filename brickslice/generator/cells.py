@@ -5,7 +5,7 @@ from . import checks, devices, placement, routing
 from .context import Context, DrawError
 from .geometry import Layout, Rect
 
-PLACEMENT_TRIES = 40        # grid steps of widening a column may take, on average
+PLACEMENT_TRIES = 40        # placement attempts a column
 
 
 def wells(ctx):
@@ -55,7 +55,7 @@ def tie_contacts(ctx, x0, x1, y0, y1, net):
     """Tie contacts sit on site boundaries only.
 
     Taps of the rows above and below share these rails at any site offset and in either
-    flip, so their contacts either coincide or stay a site apart; anywhere else they
+    flip, so their contacts either coincide or stay a site apart. Anywhere else they
     would merge into contact bars."""
     site = ctx.tpl("site.width")
     half = ctx.rule("Cnt.a") // 2

@@ -55,7 +55,7 @@ def place(ctx, extra):
         x = xs[-1] + ctx.up(gap) + extra[index]
         for row in (0, 1):
             token = columns[index][row]
-            # runs that an empty column separates keep Act.b between them
+            # Runs that an empty column separates keep Act.b between them.
             previous = last[row]
             if token.kind == "diffusion" and previous is not None and previous < index - 1 \
                     and columns[previous][row].kind == "diffusion":

@@ -44,7 +44,7 @@ def extend(ctx, piece):
 
 
 def route_stripes(ctx, stripes):
-    """Supply stripes run to their rail; other stripes join within a column and reach their tracks."""
+    """Supply stripes run to their rail, and other stripes join within a column and reach their tracks."""
     half_rail = ctx.tpl("rail.width") // 2
     routed, by_net = [], {}
     for shape in stripes:
