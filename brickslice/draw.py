@@ -779,7 +779,7 @@ def cell_names():
 
 
 def main(argv=None):
-    from .views import lef
+    from .views import lef, tcl
 
     parser = argparse.ArgumentParser(prog="python -m brickslice.draw")
     parser.add_argument("cells", nargs="*", help="cells to draw (default: every recipe)")
@@ -797,6 +797,7 @@ def main(argv=None):
             lef.write(layout, template, arguments.out / "lef" / f"{name}.lef", recipe.kind)
             print(f"drew {name}: {layout.width / NM:.2f} x {layout.height / NM:.2f} um")
         lef.write_site(template, arguments.out / "lef" / "bs_site.lef")
+        tcl.write_template(template, arguments.out / "template.tcl")
     except (DrawError, recipes.RecipeError, rule_table.RuleError, templates.TemplateError) as error:
         print(f"draw: {error}", file=sys.stderr)
         return 1
