@@ -30,16 +30,16 @@ views: verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-# first routed block: every row cell drawn so far, placed and routed by OpenROAD
+# first routed block
 KIT_REF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef
 KIT_MAP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
 KLAYOUT_PYTHON ?= $(PYTHON)
 BLOCK := rowmix
-ROW_CELLS := bs_inv_x1 bs_aoi21_x1 bs_latch_x1 bs_tap bs_fill_x1
+ROW_CELLS = $(CELLS)
 
-block: cells
+block: lib
 	$(call timed,DESIGN=$(BLOCK) NETLIST=block/$(BLOCK).v OUT=build/block ROWS=3 SITES=24 SITE_LEF=build/lef/bs_site.lef \
-		TECH_LEF=$(KIT_REF)/sg13g2_tech.lef LIBERTY=lib/brickslice_tt_1p20V_27C.lib \
+		TEMPLATE_TCL=build/template.tcl TECH_LEF=$(KIT_REF)/sg13g2_tech.lef LIBERTY=build/lib/brickslice_tt_1p20V_27C.lib \
 		CELL_LEFS="$(ROW_CELLS:%=build/lef/%.lef)" \
 		openroad -no_init -exit block/flow.tcl > build/block.log 2>&1 \
 		|| { tail -20 build/block.log; exit 1; }; \

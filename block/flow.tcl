@@ -1,45 +1,49 @@
-# Place and route a block of brickslice row cells on the bs10 template.
-# Called from the Makefile with DESIGN, NETLIST, OUT, TECH_LEF, LIBERTY and CELL_LEFS in the environment.
+# OpenROAD place and route of a brickslice block
 
+# from the Makefile
 set design $::env(DESIGN)
+set netlist $::env(NETLIST)
 set out $::env(OUT)
+set tech_lef $::env(TECH_LEF)
+set site_lef $::env(SITE_LEF)
+set cell_lefs $::env(CELL_LEFS)
+set liberty $::env(LIBERTY)
+set rows $::env(ROWS)
+set sites $::env(SITES)
+source $::env(TEMPLATE_TCL)
 file mkdir $out
 
 # inputs
-read_lef $::env(TECH_LEF)
-read_lef $::env(SITE_LEF)
-foreach lef $::env(CELL_LEFS) {
+read_lef $tech_lef
+read_lef $site_lef
+foreach lef $cell_lefs {
     read_lef $lef
 }
-read_liberty $::env(LIBERTY)
-read_verilog $::env(NETLIST)
+read_liberty $liberty
+read_verilog $netlist
 link_design $design
 
-# template numbers
-set site_width 0.48
-set row_height 4.2
-set rail_width 0.26
-set bit_pitch [expr {36 * $site_width}]
-set tap_pitch [expr {2 * $bit_pitch}]
+# slice pitches
+set bit_pitch [expr {$bit_pitch_sites * $site_width}]
+set tap_pitch [expr {$tap_every_bits * $bit_pitch}]
 
-# floorplan: margins of whole sites and rows keep every track on the template grid
-set rows $::env(ROWS)
-set sites $::env(SITES)
+# floorplan
+# The margins are whole sites and rows, so every track stays on the template grid.
 set margin_x [expr {4 * $site_width}]
 set margin_y $row_height
 set core_width [expr {$sites * $site_width}]
 set core_height [expr {$rows * $row_height}]
-initialize_floorplan -site bs_site \
+initialize_floorplan -site $site_name \
     -die_area [list 0 0 [expr {$core_width + 2 * $margin_x}] [expr {$core_height + 2 * $margin_y}]] \
     -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
 
-# tracks as the template states them
-make_tracks Metal1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks Metal3 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
+# tracks
+foreach layer {Metal1 Metal2 Metal3 Metal4} {
+    make_tracks $layer -x_offset $metal2_offset -x_pitch $metal2_pitch \
+        -y_offset $metal1_offset -y_pitch $metal1_pitch
+}
 
-# taps: one bs_tap at every second bit boundary of each row
+# taps on the tap pitch of every row
 set block [ord::get_db_block]
 set tap_master [[ord::get_db] findMaster bs_tap]
 set count 0
@@ -59,7 +63,7 @@ foreach row [$block getRows] {
 }
 puts "placed $count taps"
 
-# pins on Metal2 and Metal3 at the die edge
+# pins at the die edge
 place_pins -hor_layers Metal3 -ver_layers Metal2
 
 # placement
@@ -68,15 +72,17 @@ detailed_placement
 filler_placement bs_fill_x1
 check_placement -verbose
 
-# power grid: Metal1 followpins as wide as the rails, Metal2 straps over the tap columns
+# power grid
+# The followpins are as wide as the cell rails, because the kit's own grid would draw them wider.
+set strap_width 0.2
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -power VDD -ground VSS
 define_pdn_grid -name core -pins {Metal2}
 add_pdn_stripe -grid core -layer Metal1 -width $rail_width -followpins
-add_pdn_stripe -grid core -layer Metal2 -width 0.2 -spacing 0.28 -pitch $tap_pitch \
-    -offset [expr {$site_width / 2 - 0.1}] -extend_to_core_ring
+add_pdn_stripe -grid core -layer Metal2 -width $strap_width -spacing [expr {$metal2_pitch - $strap_width}] \
+    -pitch $tap_pitch -offset [expr {$metal2_offset - $strap_width / 2}] -extend_to_core_ring
 add_pdn_connect -grid core -layers {Metal1 Metal2}
 pdngen
 

@@ -31,7 +31,7 @@ Sign-off is `signoff run signoff/brickslice.toml`. Its last line is the verdict,
 | `lib` | `python -m brickslice.characterise`: `build/lib/brickslice_CORNER.lib` for the twelve CI corners |
 | `verilog` | `python -m brickslice.views.verilog`: functional models with specify delays from the typical 1.20 V Liberty |
 | `views` | copies the built LEF, Liberty and Verilog to the committed `lef/`, `lib/` and `verilog/` |
-| `block` | places and routes `block/rowmix.v` with OpenROAD (`block/flow.tcl`) and merges our cell GDS into the routed DEF (`block/merge_gds.py`) |
+| `block` | runs after `lib`, places and routes `block/rowmix.v` with OpenROAD (`block/flow.tcl`) on the built LEF, the built typical 1.20 V Liberty and `build/template.tcl`, and merges our cell GDS into the routed DEF (`block/merge_gds.py`) |
 | `bench` | characterises one corner (`BENCH_CORNER`, default `ss_0p60V_m40C`) and prints CPU-seconds a cell, transients a CPU-second and the projection for the core library |
 | `hold-check` | the latch's hold-state bench on the kit LVS deck's extraction |
 | `unit` | `pytest tests` |
@@ -115,9 +115,24 @@ Pin capacitance is the input's charge over the swing at the middle slew and the 
 
 ## Routed block
 
-`block/flow.tcl` is an OpenROAD script that builds rows of `bs_site` and makes the tracks of the template (Metal2 at 0.24 um offset, 0.48 um pitch). It places one `bs_tap` at every second bit boundary of each row (a tap pitch of 72 sites, 34.56 um), places the cells, fills the gaps with `bs_fill_x1`, and builds its own power grid: Metal1 followpins 0.26 um wide like the rails and Metal2 straps over the tap columns. The kit platform's `pdn.tcl` is not used, because its 0.44 um followpins do not fit the template. It routes on Metal2 to Metal4 with seed 1 and stops with an error if the detailed router leaves any violation. `block/merge_gds.py` reads the routed DEF in KLayout with the kit's layer map and takes every cell from our own GDS, never from its LEF abstract.
+`block/flow.tcl` is an OpenROAD script that places and routes a block netlist on our template. It reads the views of the same build, never the committed ones, which is why `make block` depends on `lib`. The Makefile passes its inputs in the environment:
 
-The first block, `rowmix`, is a small netlist of `bs_aoi21_x1`, `bs_inv_x1` and `bs_latch_x1` on three rows of 24 sites, with the taps and fill the flow adds, so it uses every row cell drawn so far. `signoff run` checks it with the kit's DRC and LVS under its `routed` check.
+| variable | value |
+|---|---|
+| `DESIGN`, `NETLIST` | `rowmix`, `block/rowmix.v` |
+| `ROWS`, `SITES` | 3 rows of 24 sites |
+| `TECH_LEF` | the kit's `sg13g2_tech.lef` |
+| `SITE_LEF` | `build/lef/bs_site.lef` |
+| `CELL_LEFS` | `build/lef/CELL.lef` for every folder under `cells/` |
+| `LIBERTY` | `build/lib/brickslice_tt_1p20V_27C.lib` |
+| `TEMPLATE_TCL` | `build/template.tcl` |
+| `OUT` | `build/block` |
+
+Every cell folder holds a row cell today, and the Makefile takes the cell list from `cells/`. `make cells` writes `build/template.tcl` (`brickslice.views.tcl`) from `template/bs10.toml`, with the site name and size, the rail width, the Metal1 and Metal2 track pitches and offsets, the bit pitch in sites and the tap spacing in bits. The script holds no template number of its own.
+
+The flow builds rows of `bs_site` and makes the template's tracks on Metal1 to Metal4. It places one `bs_tap` at every second bit boundary of each row (34.56 um apart in bs10), places the cells, fills the gaps with `bs_fill_x1`, and builds its own power grid with Metal1 followpins as wide as the rails and a pair of Metal2 straps over each tap column. The kit platform's `pdn.tcl` is not used, because its 0.44 um followpins do not fit the template. It routes on Metal2 to Metal4 with seed 1 and stops with an error if the detailed router leaves any violation. `block/merge_gds.py` reads the routed DEF in KLayout with the kit's layer map and takes every cell from our own GDS, never from its LEF abstract.
+
+The first block, `rowmix`, is a small netlist of `bs_aoi21_x1`, `bs_inv_x1` and `bs_latch_x1`, with the taps and fill the flow adds, so it uses every row cell drawn so far. `signoff run` checks it with the kit's DRC and LVS under its `routed` check.
 
 ## Repository
 
