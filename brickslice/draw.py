@@ -20,7 +20,7 @@ def cell_names():
 
 
 def outputs(names, out):
-    paths = [out / "lef" / "bs_site.lef"]
+    paths = [out / "lef" / "bs_site.lef", out / "template.tcl"]
     for name in names:
         paths += [out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef"]
     return paths
@@ -37,7 +37,7 @@ def replace(path, write):
 
 
 def main(argv=None):
-    from .views import lef
+    from .views import lef, tcl
 
     parser = argparse.ArgumentParser(prog="python -m brickslice.draw")
     parser.add_argument("cells", nargs="*", help="cells to draw (default: every recipe)")
@@ -62,6 +62,7 @@ def main(argv=None):
                     lambda path: lef.write(layout, template, path, recipe.kind))
             print(f"drew {name}: {layout.width / NM:.2f} x {layout.height / NM:.2f} um")
         replace(arguments.out / "lef" / "bs_site.lef", lambda path: lef.write_site(template, path))
+        replace(arguments.out / "template.tcl", lambda path: tcl.write_template(template, path))
     except (DrawError, recipes.RecipeError, rule_table.RuleError, templates.TemplateError) as error:
         print(f"draw: {error}", file=sys.stderr)
         return 1

@@ -186,7 +186,8 @@ def test_failed_run_leaves_no_stale_views(tmp_path, monkeypatch):
     monkeypatch.setattr(recipes, "CELLS", cells)
     out = tmp_path / "build"
     stale = [out / "gds" / "bs_aoi21_x1.gds", out / "lef" / "bs_aoi21_x1.lef",
-             out / "gds" / "bs_inv_x1.gds", out / "lef" / "bs_inv_x1.lef", out / "lef" / "bs_site.lef"]
+             out / "gds" / "bs_inv_x1.gds", out / "lef" / "bs_inv_x1.lef", out / "lef" / "bs_site.lef",
+             out / "template.tcl"]
     for path in stale:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("stale")
