@@ -74,6 +74,7 @@ check_placement -verbose
 
 # power grid
 # The followpins are as wide as the cell rails, because the kit's own grid would draw them wider.
+# pdngen takes a strap's offset at its centre line, so the straps sit on the tap's Metal2 tracks.
 set strap_width 0.2
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
@@ -82,7 +83,7 @@ set_voltage_domain -power VDD -ground VSS
 define_pdn_grid -name core -pins {Metal2}
 add_pdn_stripe -grid core -layer Metal1 -width $rail_width -followpins
 add_pdn_stripe -grid core -layer Metal2 -width $strap_width -spacing [expr {$metal2_pitch - $strap_width}] \
-    -pitch $tap_pitch -offset [expr {$metal2_offset - $strap_width / 2}] -extend_to_core_ring
+    -pitch $tap_pitch -offset $metal2_offset -extend_to_core_ring
 add_pdn_connect -grid core -layers {Metal1 Metal2}
 pdngen
 

@@ -26,7 +26,7 @@ Sign-off is `signoff run signoff/brickslice.toml`. Its last line is the verdict,
 
 | target | stage |
 |---|---|
-| `cells` | `python -m brickslice.draw`: GDS and LEF of every recipe under `cells/` |
+| `cells` | `python -m brickslice.draw`: GDS and LEF of every recipe under `cells/`, `bs_site.lef` and `build/template.tcl` |
 | `extract` | `signoff extract`: flat extracted netlists in `build/extracted/`, the ones we characterise |
 | `lib` | `python -m brickslice.characterise`: `build/lib/brickslice_CORNER.lib` for the twelve CI corners |
 | `verilog` | `python -m brickslice.views.verilog`: functional models with specify delays from the typical 1.20 V Liberty |
@@ -72,6 +72,8 @@ metal2 = 0
 
 The two rows are read column by column. A device name is a gate, a net name is a contacted diffusion, `~net` is a diffusion with no contact, `net:2` limits the column to two contacts packed towards its rail (supplies) or towards the gate contacts (other nets), `|` breaks the diffusion and `.` leaves a row empty in that column. The generator packs the columns at the rule table's minimum pitch, places each gate contact as close to its gate as Metal1 and GatPoly spacing allow, runs supply stripes to their rail, and joins the pieces of each other net on its Metal1 track (`[tracks]`, or the pin's track). A pin gets a bar on its track that holds a Via1 pad where the named Metal2 track crosses it. Two nets whose Metal1 comes closer than M1.b stop the build with the place named, as does an unknown net, track or device, a net drawn in more than one piece, or a Metal1 island under M1.d.
 
+The reader (`brickslice.recipe`) stops with the file and the device named when a section has the wrong TOML shape (`[device]` for `[[device]]`, say), a field is unknown or of the wrong type, W or L is text, a boolean, zero or negative, off the 5 nm grid, or under the rule table's Act.a (W) or Gat.a (L), or `fingers` is not a whole number of one or more. A W that passes the reader can still be too narrow for a contacted finger (Cnt.a + 2 Cnt.c, 0.30 um), which the generator reports with the device named.
+
 Larger cells need more than one track a net. A column whose two gates carry different nets (a transmission gate, say) gets a split gate, with the NMOS contact one track below the contact track and the PMOS contact one track above, so both devices must stay within Cnt.e of those tracks. `[[wire]]` entries route a net explicitly along one track:
 
 | layer | draws |
@@ -81,6 +83,26 @@ Larger cells need more than one track a net. A column whose two gates carry diff
 | `GatPoly` | a poly bar between the diffusions that joins the gates of the listed columns; `contacts` keeps gate contacts in those columns only |
 
 The latch uses all three. Its enable G runs in poly under the storage-node stripes, and GB and SN cross the cell on Metal2 jumpers, which the LEF lists under their pins or under OBS. A contact count of zero (`SN:0`) keeps a column's metal but leaves out its contacts, which is how the latch's feedback fault is planted.
+
+## Generator
+
+`brickslice.draw` is the command, and `brickslice/generator/` holds the steps, one module a responsibility. Every step reads the recipe, template and rule table through one `Context`, in nanometres, and the column placement is a value (`Placement`) handed from step to step.
+
+| module | does |
+|---|---|
+| `geometry` | rectangles, layouts with their instances, islands and merged areas |
+| `context` | rule and template values in nanometres, track positions, the diffusion bands |
+| `placement` | column x positions at the rule table's minimum pitch |
+| `devices` | Activ, diffusion contacts and their stripes, gate poly and gate contacts |
+| `routing` | supply stripes to the rails, nets joined on their tracks, `[[wire]]` entries, M1.d growth |
+| `pins` | the pin bar with its Via1 pad, and the label |
+| `checks` | spacing, shorts, broken nets and small islands |
+| `gds` | the GDS writer, with instances as references |
+| `cells` | wells and rails, the fill and tap cells, and the order of the steps for logic cells |
+
+A layout can hold instances of other layouts, written to GDS as references (flipped copies upside down in their own box), so an array is references at a pitch. GDS files carry a fixed timestamp, so two builds of one cell are byte-identical, and `make cells` deletes the old views of every cell it is asked to draw before it draws the first, so a run that stops part-way leaves nothing stale in `build/`. Views are written under a temporary name and renamed.
+
+`tests/cases/layout/digest.txt` lists every drawn shape and label of every cell, sorted, and `tests/test_layout_digest.py` compares the generator's output with it. A change that moves geometry on purpose regenerates it with `python tests/layout_digest.py --write`.
 
 ## Cells
 
@@ -138,7 +160,7 @@ The first block, `rowmix`, is a small netlist of `bs_aoi21_x1`, `bs_inv_x1` and 
 
 | folder | holds |
 |---|---|
-| `brickslice/` | the Python package (`rules`, `deck`, `template`, `recipe`, `draw`, `logic`, `spice`, `characterise`, `constraints`, `sequential`, `hold`, `views`) |
+| `brickslice/` | the Python package (`rules`, `rule_check`, `template`, `recipe`, `draw` with `generator/`, `logic`, `spice`, `characterise`, `constraints`, `sequential`, `hold`, `views`) |
 | `benches/` | SPICE benches that `signoff run` runs |
 | `block/` | OpenROAD flow, GDS merge script and block netlists |
 | `rules/`, `template/` | the rule table and the template |
