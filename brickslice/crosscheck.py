@@ -1,0 +1,517 @@
+"""Second simulations of internal energy and latch setup, and their comparison with the Liberty tables."""
+
+import io
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import constraints, spice
+from .recipe import GROUND, POWER
+
+EDGES = ("rise", "fall")
+UNITS = {"time_unit": "1ns", "voltage_unit": "1V"}
+LOAD_UNIT = ["1", "pf"]
+
+
+class CrosscheckError(Exception):
+    pass
+
+
+# comparison
+
+def compare_edges(what, reported, measured, allowance):
+    """Raise unless both edges of reported lie within allowance of measured.
+
+    The two measured edges must also differ by more than twice the allowance, because otherwise a
+    pair with its edges swapped could pass."""
+    if not (isinstance(allowance, (int, float)) and math.isfinite(allowance) and allowance > 0):
+        raise CrosscheckError(f"{what}: the allowance must be a positive number, not {allowance!r}")
+    for name, pair in (("reported", reported), ("measured", measured)):
+        if not isinstance(pair, dict) or set(pair) != set(EDGES):
+            raise CrosscheckError(f"{what}: the {name} values must be a rise and a fall, not {pair!r}")
+        for edge in EDGES:
+            value = pair[edge]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise CrosscheckError(f"{what}: the {name} {edge} value {value!r} is not a number")
+
+    separation = abs(measured["rise"] - measured["fall"])
+    if separation <= 2 * allowance:
+        raise CrosscheckError(f"{what}: the measured edges differ by {separation:.4g}, not more than twice the "
+                              f"allowance of {allowance:.4g}, so a swapped pair would pass")
+    misses = [f"{edge} reported {reported[edge]:.6g}, measured {measured[edge]:.6g}"
+              for edge in EDGES if abs(reported[edge] - measured[edge]) > allowance]
+    if misses:
+        raise CrosscheckError(f"{what}: " + "; ".join(misses) + f" (allowance {allowance:.4g})")
+
+
+# Liberty reader
+
+TOKEN = re.compile(r'(?P<skip>\s+|/\*.*?\*/|\\\r?\n)|(?P<string>"(?:[^"\\\n]|\\.)*")|(?P<mark>[(){}:;,])'
+                   r'|(?P<word>[^\s(){}:;,"\\]+)', re.DOTALL)
+
+
+class Group:
+    def __init__(self, kind, args):
+        self.kind, self.args = kind, args
+        self.attributes = {}        # name -> values, each a string (name : value) or a list (name (a, b))
+        self.groups = []
+
+    def one(self, kind, args, where):
+        found = [group for group in self.groups if group.kind == kind and group.args == args]
+        if len(found) != 1:
+            raise CrosscheckError(f"{where}: {len(found)} groups {kind} ({', '.join(args)}), expected one")
+        return found[0]
+
+    def only(self, kind, where):
+        found = [group for group in self.groups if group.kind == kind]
+        if len(found) != 1:
+            raise CrosscheckError(f"{where}: {len(found)} {kind} groups, expected one")
+        return found[0]
+
+    def attribute(self, name, where):
+        values = self.attributes.get(name, [])
+        if len(values) != 1:
+            raise CrosscheckError(f"{where}: {len(values)} attributes {name}, expected one")
+        return values[0]
+
+    def has(self, name, value, where):
+        return name in self.attributes and self.attribute(name, where) == value
+
+
+def tokens(text, source):
+    """(kind, text, line) of each token; strings lose their quotes."""
+    found, position = [], 0
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        line = text.count("\n", 0, position) + 1
+        if not match:
+            raise CrosscheckError(f"{source}:{line}: unreadable text {text[position:position + 20]!r}")
+        if match.lastgroup == "string":
+            found.append(("string", match.group()[1:-1], line))
+        elif match.lastgroup != "skip":
+            found.append((match.lastgroup, match.group(), line))
+        position = match.end()
+    return found
+
+
+class Reader:
+    def __init__(self, text, source):
+        self.items, self.index, self.source = tokens(text, source), 0, source
+
+    def take(self):
+        if self.index == len(self.items):
+            raise CrosscheckError(f"{self.source}: the text ends inside a statement")
+        self.index += 1
+        return self.items[self.index - 1]
+
+    def fail(self, line, message):
+        raise CrosscheckError(f"{self.source}:{line}: {message}")
+
+    def body(self, group, closed):
+        while True:
+            if self.index == len(self.items):
+                if closed:
+                    raise CrosscheckError(f"{self.source}: group {group.kind} is not closed")
+                return
+            kind, name, line = self.take()
+            if closed and (kind, name) == ("mark", "}"):
+                return
+            if kind == "mark":
+                self.fail(line, f"expected a name, found {name!r}")
+            kind, mark, line = self.take()
+            if (kind, mark) == ("mark", ":"):
+                group.attributes.setdefault(name, []).append(self.value(name, line))
+            elif (kind, mark) == ("mark", "("):
+                args = self.arguments(name)
+                kind, after, line = self.take()
+                if (kind, after) == ("mark", "{"):
+                    child = Group(name, args)
+                    self.body(child, True)
+                    group.groups.append(child)
+                elif (kind, after) == ("mark", ";"):
+                    group.attributes.setdefault(name, []).append(args)
+                else:
+                    self.fail(line, f"expected '{{' or ';' after {name} (...), found {after!r}")
+            else:
+                self.fail(line, f"expected ':' or '(' after {name}, found {mark!r}")
+
+    def value(self, name, line):
+        words = []
+        while True:
+            kind, word, at = self.take()
+            if (kind, word) == ("mark", ";"):
+                break
+            if kind == "mark":
+                self.fail(at, f"{word!r} in the value of {name}")
+            words.append(word)
+        if not words:
+            self.fail(line, f"attribute {name} has no value")
+        return " ".join(words)
+
+    def arguments(self, name):
+        args, current = [], []
+        while True:
+            kind, word, line = self.take()
+            if (kind, word) in (("mark", ","), ("mark", ")")):
+                if current:
+                    args.append(" ".join(current))
+                elif word == "," or args:
+                    self.fail(line, f"an empty argument of {name}")
+                if word == ")":
+                    return args
+                current = []
+            elif kind == "mark":
+                self.fail(line, f"{word!r} among the arguments of {name}")
+            else:
+                current.append(word)
+
+
+def parse_liberty(text, source="Liberty"):
+    """The library group of a Liberty file, with its units checked."""
+    root = Group("file", [])
+    Reader(text, source).body(root, False)
+    if len(root.groups) != 1 or root.groups[0].kind != "library" or root.attributes:
+        raise CrosscheckError(f"{source}: expected exactly one library group")
+    library = root.groups[0]
+    for name, unit in UNITS.items():
+        if library.attribute(name, source) != unit:
+            raise CrosscheckError(f"{source}: {name} is {library.attribute(name, source)!r}, expected {unit!r}")
+    load_unit = library.attribute("capacitive_load_unit", source)
+    if not isinstance(load_unit, list) or [word.lower() for word in load_unit] != LOAD_UNIT:
+        raise CrosscheckError(f"{source}: capacitive_load_unit is {load_unit!r}, expected (1, pf)")
+    return library
+
+
+def read_liberty(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise CrosscheckError(f"{path}: no Liberty file") from None
+    return parse_liberty(text, str(path))
+
+
+def numbers(texts, where):
+    """The numbers of a complex attribute such as index_1 ("0.02, 0.06") or one row of values."""
+    if not isinstance(texts, list):
+        raise CrosscheckError(f"{where}: expected a list in parentheses, found {texts!r}")
+    values = []
+    for text in texts:
+        for word in text.split(","):
+            try:
+                value = float(word)
+            except ValueError:
+                raise CrosscheckError(f"{where}: {word.strip()!r} is not a number") from None
+            if not math.isfinite(value):
+                raise CrosscheckError(f"{where}: {word.strip()!r} is not a finite number")
+            values.append(value)
+    return values
+
+
+def table_value(library, table, wanted, where):
+    """The entry of a two-dimensional table at the index values in wanted, {variable: value}."""
+    if len(table.args) != 1:
+        raise CrosscheckError(f"{where}: the table names {len(table.args)} templates")
+    templates = [group for group in library.groups if group.kind in ("lu_table_template", "power_lut_template")
+                 and group.args == table.args]
+    if len(templates) != 1:
+        raise CrosscheckError(f"{where}: {len(templates)} templates {table.args[0]}, expected one")
+    template = templates[0]
+    variables = [template.attribute(f"variable_{axis}", where) for axis in (1, 2)]
+    if sorted(variables) != sorted(wanted):
+        raise CrosscheckError(f"{where}: template {table.args[0]} indexes {', '.join(variables)}, "
+                              f"expected {', '.join(sorted(wanted))}")
+    positions = []
+    lengths = []
+    for axis, variable in zip((1, 2), variables):
+        source = table if f"index_{axis}" in table.attributes else template
+        index = numbers(source.attribute(f"index_{axis}", where), f"{where} index_{axis}")
+        hits = [k for k, value in enumerate(index) if math.isclose(value, wanted[variable], rel_tol=1e-6)]
+        if len(hits) != 1:
+            raise CrosscheckError(f"{where}: index_{axis} ({variable}) holds {wanted[variable]:g} "
+                                  f"{len(hits)} times, expected once")
+        positions.append(hits[0])
+        lengths.append(len(index))
+    rows = table.attribute("values", where)
+    if not isinstance(rows, list) or len(rows) != lengths[0]:
+        raise CrosscheckError(f"{where}: the values have {len(rows) if isinstance(rows, list) else 0} rows, "
+                              f"expected {lengths[0]}")
+    parsed = [numbers([row], f"{where} values") for row in rows]
+    if any(len(row) != lengths[1] for row in parsed):
+        raise CrosscheckError(f"{where}: a row of values does not have {lengths[1]} entries")
+    return parsed[positions[0]][positions[1]]
+
+
+def liberty_energy(library, cell, output, pin, slew, load):
+    """rise_power and fall_power (pJ) of output for edges on pin, at one slew (ns) and load (pF)."""
+    where = f"{cell}/{output} internal_power from {pin}"
+    pin_group = library.one("cell", [cell], cell).one("pin", [output], f"{cell}/{output}")
+    found = [group for group in pin_group.groups
+             if group.kind == "internal_power" and group.has("related_pin", pin, where)]
+    if len(found) != 1:
+        raise CrosscheckError(f"{where}: {len(found)} groups, expected one")
+    wanted = {"input_transition_time": slew, "total_output_net_capacitance": load}
+    return {edge: table_value(library, found[0].only(f"{edge}_power", where), wanted, f"{where} {edge}_power")
+            for edge in EDGES}
+
+
+def liberty_constraint(library, cell, pin, enable, timing_type, data_slew, enable_slew):
+    """rise_constraint and fall_constraint (ns) of pin against enable at one pair of slews (ns)."""
+    where = f"{cell}/{pin} {timing_type} against {enable}"
+    pin_group = library.one("cell", [cell], cell).one("pin", [pin], f"{cell}/{pin}")
+    found = [group for group in pin_group.groups if group.kind == "timing"
+             and group.has("related_pin", enable, where) and group.has("timing_type", timing_type, where)]
+    if len(found) != 1:
+        raise CrosscheckError(f"{where}: {len(found)} timing groups, expected one")
+    wanted = {"constrained_pin_transition": data_slew, "related_pin_transition": enable_slew}
+    return {edge: table_value(library, found[0].only(f"{edge}_constraint", where), wanted,
+                              f"{where} {edge}_constraint") for edge in EDGES}
+
+
+# decks
+
+def subckt_ports(netlist, cell):
+    try:
+        text = Path(netlist).read_text()
+    except FileNotFoundError:
+        raise CrosscheckError(f"{netlist}: no netlist") from None
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise CrosscheckError(f"{netlist}: no .subckt {cell}")
+    return match.group(1).split()
+
+
+def instance(netlist, cell, nodes):
+    """The cell's instance line, with every port given a node in nodes."""
+    ports = subckt_ports(netlist, cell)
+    missing = [port for port in ports if port not in nodes]
+    unused = [port for port in nodes if port not in ports]
+    if missing or unused:
+        raise CrosscheckError(f"{netlist}: {cell} ports {ports}, but nodes are given for {sorted(nodes)}")
+    return f"xcell {' '.join(nodes[port] for port in ports)} {cell}"
+
+
+# internal energy
+
+def energy_deck(netlist, cell, corner, pin, output, input_edge, slew, load, settle):
+    """One input edge from the operating point of the old state, with the load behind a current probe."""
+    vdd = corner.vdd
+    old, new = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+    edge = slew / 0.6
+    start, stop = 0.1, 0.1 + edge + settle
+    nodes = {POWER: "supply", GROUND: "0", pin: "in", output: "out"}
+    lines = [spice.header(corner, f"{cell} own energy bench, {pin} {input_edge} at {corner.name}"),
+             f".include {netlist}", instance(netlist, cell, nodes), f"vsupply supply 0 {vdd:g}",
+             f"vin in 0 pwl(0 {old:g} {start:g}n {old:g} {start + edge:.6g}n {new:g})",
+             "vprobe out probe 0", f"cload probe 0 {load:g}p"]
+    lines += [".option gmin=1e-15 reltol=1e-5", ".control"]
+    for state, level in (("old", old), ("new", new)):
+        lines += [f"alter vin dc={level:g}", "op", spice.echo(f"ileak_{state}", "i(vsupply)"),
+                  spice.echo(f"vout_{state}", "v(out)")]
+    lines += [f"tran 0.1p {stop:.6g}n 0 {min(edge / 20, settle / 500):.4g}n",
+              f"meas tran qsupply integ i(vsupply) from={start:g}n to={stop:.6g}n",
+              f"meas tran qload integ i(vprobe) from={start:g}n to={stop:.6g}n",
+              f"meas tran tout when v(out)={vdd / 2:g} cross=1",
+              f"meas tran vstop find v(out) at={stop * 0.999:.6g}n"]
+    lines += [spice.echo(key, key) for key in ("qsupply", "qload", "tout", "vstop")]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), (start, stop)
+
+
+ENERGY_KEYS = ("ileak_old", "vout_old", "ileak_new", "vout_new", "qsupply", "qload", "tout", "vstop")
+
+
+def edge_energy(results, vdd, window, label):
+    """The output edge and its internal energy (pJ) from one energy run.
+
+    The supply's charge over the window, less each state's leakage on its side of the output's 50%
+    crossing, is what the cell drew. On a rising output the probe's charge times vdd is the load's share."""
+    values = dict(zip(ENERGY_KEYS, spice.need(results, ENERGY_KEYS, label)))
+    before, after = values["vout_old"], values["vout_new"]
+    if before < 0.1 * vdd and after > 0.9 * vdd:
+        edge = "rise"
+    elif before > 0.9 * vdd and after < 0.1 * vdd:
+        edge = "fall"
+    else:
+        raise CrosscheckError(f"{label}: the output goes from {before:.3g} V to {after:.3g} V, "
+                              "not from rail to rail")
+    target = vdd if edge == "rise" else 0.0
+    if abs(values["vstop"] - target) > 0.02 * vdd:
+        raise CrosscheckError(f"{label}: the output is at {values['vstop']:.3g} V at the end of the window")
+    start, stop = (time * 1e-9 for time in window)
+    crossing = values["tout"]
+    if not start < crossing < stop:
+        raise CrosscheckError(f"{label}: the output crosses 50% outside the window")
+
+    # ngspice counts the charge and current of a sourcing supply as negative
+    leaked = -values["ileak_old"] * (crossing - start) - values["ileak_new"] * (stop - crossing)
+    drawn = -values["qsupply"] - leaked
+    energy = vdd * drawn
+    if edge == "rise":
+        energy -= vdd * values["qload"]
+    return edge, energy * 1e12
+
+
+def own_energy(netlist, cell, corner, pin, output, slew, load, settle, folder):
+    """Rise and fall internal energy (pJ) of a single-input cell, one run an input edge."""
+    energies = {}
+    for input_edge in EDGES:
+        label = f"{cell} {corner.name} own energy {pin} {input_edge}"
+        deck, window = energy_deck(netlist, cell, corner, pin, output, input_edge, slew, load, settle)
+        results = spice.run(deck, Path(folder) / input_edge, label)
+        edge, energy = edge_energy(results, corner.vdd, window, label)
+        if edge in energies:
+            raise CrosscheckError(f"{label}: both input edges give an output {edge}")
+        energies[edge] = energy
+    return energies
+
+
+# latch setup
+
+PUSHOUT = 1.10
+RAIL = 0.10
+
+
+def setup_deck(netlist, cell, corner, data, enable, output, data_edge, load):
+    """The data edge crosses 50% at 'change' and the enable's falling edge at 'close'."""
+    vdd = corner.vdd
+    old, new = (0.0, vdd) if data_edge == "rise" else (vdd, 0.0)
+    nodes = {POWER: "supply", GROUND: "0", data: "data", enable: "enable", output: "out"}
+    return "\n".join([
+        spice.header(corner, f"{cell} own setup bench, {data} {data_edge} at {corner.name}"),
+        f".include {netlist}",
+        ".param change=1n close=2n dramp=0.1n gramp=0.1n",
+        instance(netlist, cell, nodes),
+        f"vsupply supply 0 {vdd:g}",
+        f"vdata data 0 pwl(0 {old:g} {{change-dramp/2}} {old:g} {{change+dramp/2}} {new:g})",
+        f"venable enable 0 pwl(0 {vdd:g} {{close-gramp/2}} {vdd:g} {{close+gramp/2}} 0)",
+        f"cload out 0 {load:g}p",
+        ".option reltol=1e-5",
+        ".end", "",
+    ])
+
+
+def arrival(times, values, vdd, rising):
+    """Time of the last 50% crossing towards the new value, or None if the output ends on the old side."""
+    new = np.asarray(values) if rising else vdd - np.asarray(values)
+    times = np.asarray(times)
+    if new[-1] < vdd / 2:
+        return None
+    below = np.nonzero(new < vdd / 2)[0]
+    if not len(below):
+        raise CrosscheckError("the output is at its new value from the start")
+    k = below[-1]
+    return times[k] + (vdd / 2 - new[k]) * (times[k + 1] - times[k]) / (new[k + 1] - new[k])
+
+
+def setup_passes(times, values, vdd, rising, change, relaxed):
+    """Q reaches the new value (50%) no later than PUSHOUT x relaxed after the data's 50% point, and once
+    within RAIL of the new rail it stays there to the end of the window."""
+    reached = arrival(times, values, vdd, rising)
+    if reached is None or reached > change + PUSHOUT * relaxed:
+        return False
+    new = np.asarray(values) if rising else vdd - np.asarray(values)
+    later = np.nonzero(np.asarray(times) > reached)[0]
+    inside = later[new[later] >= (1 - RAIL) * vdd]
+    if not len(inside):
+        return False
+    return bool(np.all(new[inside[0]:] >= (1 - RAIL) * vdd))
+
+
+def boundary(passes, failing, passing, resolution, limit=40):
+    """The offset between failing and passing, by halving the bracket until it is resolution wide.
+
+    Both ends are tried first and must fail and pass. The middle of the last bracket is returned."""
+    if not resolution > 0 or failing == passing:
+        raise CrosscheckError(f"no bracket: {failing:g} to {passing:g} at a resolution of {resolution!r}")
+    if passes(failing):
+        raise CrosscheckError(f"the failing end {failing:.4g} of the bracket passes")
+    if not passes(passing):
+        raise CrosscheckError(f"the passing end {passing:.4g} of the bracket fails")
+    for _ in range(limit):
+        if abs(passing - failing) <= resolution:
+            return (failing + passing) / 2
+        middle = (failing + passing) / 2
+        if passes(middle):
+            passing = middle
+        else:
+            failing = middle
+    raise CrosscheckError(f"the bracket is still {abs(passing - failing):.3g} wide after {limit} halvings")
+
+
+def read_wave(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CrosscheckError(f"{path}: no readable waveform ({error.strerror})") from None
+    if not text.strip():
+        raise CrosscheckError(f"{path}: the waveform is empty")
+    try:
+        data = np.loadtxt(io.StringIO(text), ndmin=2)
+    except ValueError as error:
+        raise CrosscheckError(f"{path}: no readable waveform ({error})") from None
+    if data.shape[1] != 2 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise CrosscheckError(f"{path}: expected two finite columns of at least ten rows, got {data.shape}")
+    return data[:, 0] * 1e9, data[:, 1]
+
+
+class SetupRun:
+    """Relaxed delay and setup boundary of one data edge at one pair of slews, in one ngspice session."""
+
+    def __init__(self, session, corner, data_edge, data_slew, enable_slew, settle):
+        self.session, self.vdd, self.rising = session, corner.vdd, data_edge == "rise"
+        self.dramp, self.gramp = data_slew / 0.6, enable_slew / 0.6
+        self.settle = settle
+
+    def wave(self, offset):
+        """Q against time (ns) with the data's 50% point offset ns ahead of the enable's, or with the
+        enable held open when offset is None, and the data's 50% time."""
+        change = self.dramp + self.gramp + max(0.0, -(offset or 0.0))
+        if offset is None:
+            close, end = 1e6, change + self.dramp / 2
+        else:
+            close = change + offset
+            end = max(change + self.dramp / 2, close + self.gramp / 2)
+        stop = end + self.settle
+        step = min(self.dramp, self.gramp, self.settle / 50) / 5
+
+        # a step that writes no waveform must not leave the previous one to be read
+        wave = self.session.folder / "wave.txt"
+        wave.unlink(missing_ok=True)
+        self.session.run([f"alterparam dramp={self.dramp:.6g}n", f"alterparam gramp={self.gramp:.6g}n",
+                          f"alterparam change={change:.6g}n", f"alterparam close={close:.6g}n", "reset",
+                          f"tran {step:.4g}n {stop:.6g}n 0 {step:.4g}n", "wrdata wave.txt v(out)"])
+        times, values = read_wave(wave)
+        return times, values, change
+
+    def relaxed(self):
+        times, values, change = self.wave(None)
+        reached = arrival(times, values, self.vdd, self.rising)
+        if reached is None or reached <= change:
+            raise CrosscheckError(f"{self.session.label}: no data-to-output delay with the enable open")
+        return float(reached - change)
+
+    def setup(self, resolution):
+        delay = self.relaxed()
+
+        def passes(offset):
+            times, values, change = self.wave(offset)
+            return setup_passes(times, values, self.vdd, self.rising, change, delay)
+        reach = (self.dramp + self.gramp) / 2
+        return float(boundary(passes, -reach, reach + 3 * delay, resolution)), delay
+
+
+def own_setup(netlist, cell, corner, data, enable, output, data_slew, enable_slew, load, settle,
+              resolution, folder):
+    """Setup time (ns) of data rising and falling against the falling enable, and the relaxed delays."""
+    values, delays = {}, {}
+    for edge in EDGES:
+        label = f"{cell} {corner.name} own setup {data} {edge}"
+        deck = setup_deck(netlist, cell, corner, data, enable, output, edge, load)
+        with constraints.Session(deck, Path(folder) / edge, label) as session:
+            run = SetupRun(session, corner, edge, data_slew, enable_slew, settle)
+            values[edge], delays[edge] = run.setup(resolution)
+    return values, delays
