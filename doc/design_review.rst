@@ -86,6 +86,21 @@ run that covers it. Where that test or run is not built yet, the row says so, an
        ``lvs``, and ``make hold-check`` (``brickslice.hold``) must report that the latch holds no value at
        ``ss_0p60V_m40C`` and ``tt_1p20V_125C``. The bench ``benches/latch_hold.sp`` is judged at every CI
        corner by the locked row ``latch_hold``.
+   * - R9
+     - The latch's setup tables do not follow the stated pass criterion, which our own bisection applies.
+       The characteriser checks that Q stays within 10% of the rail from 1.1 relaxed delays on, so with a
+       fast enable Q must reach 90% by then, and at the first point of ``ss_1p20V_27C`` the table holds
+       0.1440 ns (D rising) and 0.1965 ns (D falling) against 0.1067 ns and 0.1223 ns. Its relaxed delay
+       is taken with the data four delays and one data ramp ahead of the enable's 50% point, which a slow
+       enable ramp overlaps. At ``tt_1p20V_27C`` with slews of 0.02 ns (D) and 1.5 ns (G), D rising, our
+       deck with that lead reads 0.184 ns where the open latch gives 0.104 ns. The table holds 0.398 ns
+       there, where D to Q takes 1.92 relaxed delays, and the stated criterion gives 1.044 ns.
+     - serious
+     - Not fixed yet. The stay check should start where Q first comes within 10% of the rail after its 50%
+       point, and the relaxed delay should be taken with the enable held open. Both change every setup
+       table, so the twelve Liberty files and the Verilog views are to be rebuilt with the fix.
+     - ``tests/test_crosscheck.py::test_latch_setup_matches_own_bisection`` (strict xfail) at the first
+       point of ``ss_1p20V_27C``. The slow-enable figures come from a run outside the tests.
    * - M1
      - Gat.f has no number in the deck.
      - minor
