@@ -7,7 +7,7 @@ from .spice import ramp
 
 CONSTRAINT_SLEWS = (0, 2, 4)    # grid slews of the 3 x 3 setup and hold tables
 PUSHOUT = 1.10                  # a pass reaches the new value within 10% more than the relaxed delay
-RAIL = 0.10                     # and then stays within 10% of the rail
+RAIL = 0.10                     # and, once within 10% of the rail, stays there
 FIRST_STEPS = 12                # the first grid point has no neighbour to predict its bracket
 WIDENINGS = 3
 RETRIES = 3
@@ -80,8 +80,8 @@ def constraint_deck(cell, corner, grid, constraint):
     before, after = (0, vdd) if constraint.edge == "rise" else (vdd, 0)
     lines = [spice.header(corner, f"{cell.name} {constraint.label} at {corner.name}"),
              f".include {cell.netlist}",
-             ".param dslew=0.1n gslew=0.1n close=10n change=5n load=4f"] + placed + [
-             f"v{enable} {enable} 0 pwl(0 {vdd:g} {{close-gslew/1.2}} {vdd:g} {{close+gslew/1.2}} 0)",
+             ".param dslew=0.1n gslew=0.1n close=10n change=5n load=4f closed=0"] + placed + [
+             f"v{enable} {enable} 0 pwl(0 {vdd:g} {{close-gslew/1.2}} {vdd:g} {{close+gslew/1.2}} {{closed}})",
              f"v{data} {data} 0 pwl(0 {before:g} {{change-dslew/1.2}} {before:g} "
              f"{{change+dslew/1.2}} {after:g})",
              f"cload_{output} {output} 0 {{load}}",
@@ -110,22 +110,34 @@ class ConstraintRun:
         stop = max(close, change) + ramp(dslew) + ramp(gslew) + self.WINDOW * scale
         return close, change, stop
 
-    def simulate(self, dslew, gslew, scale, lead, measures):
+    def simulate(self, dslew, gslew, scale, lead, measures, closing=True):
+        """One transient and its measurements. Without closing, the enable stays open throughout."""
         close, change, stop = self.frame(dslew, gslew, scale, lead)
-        step = max(min(ramp(dslew), ramp(gslew)) / 5, stop / 150)
+        step = self.step(dslew, gslew, stop)
         commands = [f"alterparam dslew={dslew:.6g}n", f"alterparam gslew={gslew:.6g}n",
                     f"alterparam close={close:.6g}n", f"alterparam change={change:.6g}n",
-                    f"alterparam load={self.grid.loads[1] * 1000:.6g}f", "reset",
+                    f"alterparam load={self.grid.loads[1] * 1000:.6g}f",
+                    f"alterparam closed={0 if closing else self.corner.vdd:g}", "reset",
                     f"tran {step:.4g}n {stop:.6g}n 0 {step:.4g}n"]
-        listed = measures(close, change, stop)
-        for key, line in listed:
-            commands += [f"meas tran {key} {line}", spice.echo(key, key)]
         self.transients += 1
+        return self.measure(commands, measures(close, change, stop))
+
+    @staticmethod
+    def step(dslew, gslew, stop):
+        return max(min(ramp(dslew), ramp(gslew)) / 5, stop / 150)
+
+    def measure(self, commands, listed):
+        """Measurements on the last transient, after any commands that come first."""
+        for key, line in listed:
+            commands = commands + [f"meas tran {key} {line}", spice.echo(key, key)]
         results = self.session.run(commands)
         return spice.need(results, [key for key, _ in listed], self.label)
 
     def relaxed_delay(self, dslew, gslew, guess):
-        """Data-to-output delay with the data well ahead of the closing edge.
+        """Data-to-output delay with the enable held open.
+
+        An enable that closes a few delays after the data would overlap a slow closing ramp and
+        stretch the delay that the pass criterion is measured against, so it never closes here.
 
         A window guessed from the neighbouring point can be too short for a slower edge, so a
         measurement that falls outside it is repeated in a window four times as long."""
@@ -143,7 +155,7 @@ class ConstraintRun:
 
         def measures(close, change, stop):
             return [("tq", f"when {output}={half:g} {self.constraint.edge}=1 from={change - ramp(dslew):.6g}n")]
-        (when,) = self.simulate(dslew, gslew, guess, lead, measures)
+        (when,) = self.simulate(dslew, gslew, guess, lead, measures, closing=False)
         _, change, _ = self.frame(dslew, gslew, guess, lead)
         delay = when * 1e9 - change
         if delay <= 0:
@@ -151,19 +163,32 @@ class ConstraintRun:
         return delay
 
     def passes(self, offset, dslew, gslew, relaxed):
-        """Setup: the new value arrives in time and stays. Hold: the old value stays."""
+        """Setup: the new value arrives in time and, once within RAIL of its rail, stays. Hold: the old value stays."""
         vdd, output = self.corner.vdd, f"v({self.cell.output.lower()})"
         rise = self.constraint.edge == "rise"
         if self.constraint.kind == "setup":
+            band = (1 - RAIL) * vdd if rise else RAIL * vdd
+            _, change, stop = self.frame(dslew, gslew, relaxed, offset)
+
             def measures(close, change, stop):
-                deadline = change + PUSHOUT * relaxed
-                late = max(deadline, close + ramp(gslew) / 2)
-                return [("vdead", f"find {output} at={deadline:.6g}n"),
-                        ("vext", f"{'min' if rise else 'max'} {output} from={late:.6g}n to={stop * 0.999:.6g}n")]
-            at_deadline, extreme = self.simulate(dslew, gslew, relaxed, offset, measures)
+                return [("vdead", f"find {output} at={change + PUSHOUT * relaxed:.6g}n"),
+                        ("vpeak", f"{'max' if rise else 'min'} {output} from={change:.6g}n to={stop * 0.999:.6g}n")]
+            at_deadline, peak = self.simulate(dslew, gslew, relaxed, offset, measures)
             arrived = at_deadline >= vdd / 2 if rise else at_deadline <= vdd / 2
-            stays = extreme >= (1 - RAIL) * vdd if rise else extreme <= RAIL * vdd
-            return arrived and stays
+            entered = peak >= band if rise else peak <= band
+            if not (arrived and entered):
+                return False
+
+            # An extreme taken from the band crossing itself reads a hair outside the band, so the
+            # stay window opens one time step after the output enters it.
+            (inside,) = self.measure([], [("tband", f"when {output}={band:g} {self.constraint.edge}=1 "
+                                                    f"from={change:.6g}n")])
+            opens, end = inside * 1e9 + self.step(dslew, gslew, stop), stop * 0.999
+            if opens >= end:
+                return False
+            (extreme,) = self.measure([], [("vext", f"{'min' if rise else 'max'} {output} from={opens:.9g}n "
+                                                    f"to={end:.6g}n")])
+            return extreme >= band if rise else extreme <= band
 
         def measures(close, change, stop):
             return [("vext", f"{'max' if rise else 'min'} {output} from={min(close, change) - ramp(gslew):.6g}n "

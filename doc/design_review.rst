@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the requirements and the plan.
 Each row gives the failing case they showed, its severity, the fix now in the design, and the test or
 run that covers it. Where that test or run is not built yet, the row says so, and the part is listed in
-``signoff/pending``.
+``signoff/pending``. Row R9 was found later, by the second simulations of ``tests/test_crosscheck.py``,
+and is kept here in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -90,20 +91,21 @@ run that covers it. Where that test or run is not built yet, the row says so, an
        ``ss_0p60V_m40C`` and ``tt_1p20V_125C``. The bench ``benches/latch_hold.sp`` is judged at every CI
        corner by the locked row ``latch_hold``.
    * - R9
-     - The latch's setup tables do not follow the stated pass criterion, which our own bisection applies.
-       The characteriser checks that Q stays within 10% of the rail from 1.1 relaxed delays on, so with a
-       fast enable Q must reach 90% by then, and at the first point of ``ss_1p20V_27C`` the table holds
-       0.1440 ns (D rising) and 0.1965 ns (D falling) against 0.1067 ns and 0.1223 ns. Its relaxed delay
-       is taken with the data four delays and one data ramp ahead of the enable's 50% point, which a slow
-       enable ramp overlaps. At ``tt_1p20V_27C`` with slews of 0.02 ns (D) and 1.5 ns (G), D rising, our
-       deck with that lead reads 0.184 ns where the open latch gives 0.104 ns. The table holds 0.398 ns
-       there, where D to Q takes 1.92 relaxed delays, and the stated criterion gives 1.044 ns.
+     - The latch's setup tables did not follow the stated pass criterion. The characteriser checked that
+       Q stays within 10% of the rail from 1.1 relaxed delays on, so with a fast enable Q had to reach 90%
+       by then, and at the first point of ``ss_1p20V_27C`` the table held 0.1440 ns (D rising) and
+       0.1965 ns (D falling) where an independent bisection gives 0.1067 ns and 0.1223 ns. Its relaxed
+       delay was taken with the data four delays and one data ramp ahead of the enable's 50% point, which a
+       slow enable ramp overlaps. At ``tt_1p20V_27C`` with slews of 0.02 ns (D) and 1.5 ns (G), D rising,
+       the table held 0.398 ns where the stated criterion gives 1.044 ns, so that entry was optimistic.
      - serious
-     - Not fixed yet. The stay check should start where Q first comes within 10% of the rail after its 50%
-       point, and the relaxed delay should be taken with the enable held open. Both change every setup
-       table, so the twelve Liberty files and the Verilog views are to be rebuilt with the fix.
-     - ``tests/test_crosscheck.py::test_latch_setup_matches_own_bisection`` (strict xfail) at the first
-       point of ``ss_1p20V_27C``. The slow-enable figures come from a run outside the tests.
+     - The relaxed delay is taken with the enable held open, and the stay window opens one time step
+       after Q first comes within 10% of the new rail. The twelve Liberty files were rebuilt with the fix
+       (``make lib views``). The first point of ``ss_1p20V_27C`` now holds 0.1064 ns and 0.1220 ns, and the
+       slow-enable entry of ``tt_1p20V_27C`` holds 1.074 ns.
+     - ``tests/test_crosscheck.py::test_latch_setup_matches_own_bisection`` at the first point of
+       ``ss_1p20V_27C`` (within 0.0043 ns), and ``test_latch_setup_swapped_fails``. The slow-enable entry is
+       compared with a run outside the tests only.
    * - M1
      - Gat.f has no number in the deck.
      - minor

@@ -430,16 +430,12 @@ def latch_setup(extracted_latch, tmp_path_factory):
     measured, relaxed = crosscheck.own_setup(extracted_latch, "bs_latch_x1", corner, "D", "G", "Q",
                                              SETUP_SLEW, SETUP_SLEW, SETUP_LOAD, 0.8, OWN_RESOLUTION,
                                              tmp_path_factory.mktemp("setup"))
-    # The characteriser takes its relaxed delay another way, so twice ours bounds its bracket.
-    bracket = sequential.ConstraintRun.WINDOW * 2 * max(relaxed.values())
+    # The characteriser bisects its first point over a bracket of WINDOW relaxed delays.
+    bracket = sequential.ConstraintRun.WINDOW * max(relaxed.values())
     reported_resolution = bracket / 2 ** sequential.FIRST_STEPS
     return reported, measured, SETUP_TOLERANCE + OWN_RESOLUTION + reported_resolution
 
 
-@pytest.mark.xfail(strict=True, reason="the characteriser's setup pass needs Q within 10% of the rail from "
-                   "1.1 relaxed delays on, not only its 50% point, so with a fast enable the table holds "
-                   "0.1440 ns (D rising) and 0.1965 ns (D falling) where the stated criterion gives "
-                   "0.1067 ns and 0.1223 ns")
 def test_latch_setup_matches_own_bisection(latch_setup):
     reported, measured, allowance = latch_setup
     compare_edges("bs_latch_x1 setup against G falling", reported, measured, allowance)

@@ -127,7 +127,17 @@ Inputs are straight ramps whose 20% to 80% time is the table's slew, delays are 
 | 1.20 V | 0.02, 0.06, 0.2, 0.6, 1.5 | 0.001, 0.004, 0.012, 0.03, 0.06 | 6 |
 | 0.60 V | 0.1, 0.4, 1.5, 5, 15 | 0.001, 0.004, 0.012, 0.03, 0.06 | 200 |
 
-The latch has three more kinds of run. D to Q is taken while G = 1, like a combinational arc. G to Q opens the latch on new data twice a grid point, once for each output edge. Setup and hold of D against the falling edge of G are found by bisection on the offset between the two 50% points, over a 3 x 3 grid of data and enable slews. A setup point passes when Q reaches the new value no later than 10% past its relaxed data-to-output delay and then stays within 10% of the rail until the end of the window. A hold point passes when Q stays within 10% of the old rail. The first grid point is bracketed by four relaxed delays either side and takes twelve steps; each later point starts from its neighbour's value, with room for the change in edge ramps, confirms that one end of its bracket fails and the other passes, and takes six steps. Each bisection keeps one ngspice process open in pipe mode (`brickslice.constraints.Session`), so the models load once.
+The latch has three more kinds of run. D to Q is taken while G = 1, like a combinational arc. G to Q opens the latch on new data twice a grid point, once for each output edge. Setup and hold of D against the falling edge of G are found by bisection on the offset between the two 50% points, over a 3 x 3 grid of data and enable slews. The relaxed data-to-output delay of a point is taken with G held open. A setup point passes when Q crosses 50% no later than 10% past that delay after the data's 50% point, and, once it comes within 10% of the new rail, stays there until the end of the window. The stay window opens one time step after Q enters the band, because an extreme read from the crossing itself comes out a hair outside it. A hold point passes when Q stays within 10% of the old rail. The first grid point is bracketed by four relaxed delays either side and takes twelve steps. Each later point starts from its neighbour's value, with room for the change in edge ramps, confirms that one end of its bracket fails and the other passes, and takes six steps. Each bisection keeps one ngspice process open in pipe mode (`brickslice.constraints.Session`), so the models load once.
+
+`signoff run` compares only the sum of a pin's rise and fall energy and checks setup and hold by working at the value and failing 30% short of it, so a swap of the two edges would pass it. `tests/test_crosscheck.py` compares the committed Liberty with simulations of our own, at one point each, and fails when the two edges are swapped:
+
+| figure | point | Liberty (rise, fall) | own simulation (rise, fall) | allowance |
+|---|---|---|---|---|
+| `bs_inv_x1` internal energy (pJ) | `tt_1p20V_27C`, slew and load index 2 | 0.0039547, -0.000493209 | 0.0039813, -0.0004949 | 0.0001 |
+| `bs_inv_x1` internal energy (pJ) | `tt_0p60V_125C`, slew and load index 2 | 0.000947967, -0.000110506 | 0.0009584, -0.0001097 | 0.00003 |
+| `bs_latch_x1` setup of D against G falling (ns) | `ss_1p20V_27C`, both slews 0.02 ns | 0.106392, 0.121985 | 0.10668, 0.12233 | 0.0043 |
+
+The own energy bench takes leakage from an operating point in each state and the load's share from a current probe in series with the load. The own setup bisection reads the waveform of Q and applies the criterion above in Python. The check also demands that the two measured edges differ by more than twice the allowance, so a swap cannot pass unseen. The hot 0.60 V corner is there because leakage over the 200 ns window outweighs the falling edge's energy there.
 
 Pin capacitance is the input's charge over the swing at the middle slew and the smallest load. Internal energy is what the supply gives during a half window, less the leakage before and after the output edge and, on a rising output, less the load's CV². Leakage is the power of every source at an operating point in each input state, with gmin at 1e-15 S, because the default 1e-12 S passes as much current at 0.60 V as the cell leaks. Each run is a self-contained folder under `build/char/CELL/CORNER/ARC/` (deck, `.spiceinit`, command line and output), and a pool runs one single-threaded ngspice a core. An ngspice error, a failed measurement, an unparsed result line or an output that did not settle stops the build with the cell, corner and arc named.
 
