@@ -1,15 +1,11 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from brickslice import ROOT, crosscheck, sequential, spice
 from brickslice.crosscheck import EDGES, CrosscheckError, compare_edges
-
-CASES = Path(__file__).parent / "cases" / "crosscheck"
-SMALL = (CASES / "small.lib").read_text()
-
+from brickslice.views import liberty_reader
 
 # comparison
 
@@ -70,115 +66,6 @@ def test_garbled_values_fail(reported):
 def test_bad_allowance_fails(allowance):
     with pytest.raises(CrosscheckError, match="allowance"):
         compare_edges("allowance", REPORTED, REPORTED, allowance)
-
-
-# Liberty reader
-
-def library(text=SMALL):
-    return crosscheck.parse_liberty(text, "small.lib")
-
-
-def test_energy_at_point():
-    assert crosscheck.liberty_energy(library(), "bs_inv_x1", "Y", "A", 0.2, 0.012) == \
-        {"rise": 0.0111, "fall": -0.0211}
-
-
-def test_constraint_at_point():
-    found = library()
-    assert crosscheck.liberty_constraint(found, "bs_latch_x1", "D", "G", "setup_falling", 0.2, 1.5) == \
-        {"rise": 0.312, "fall": 0.412}
-    assert crosscheck.liberty_constraint(found, "bs_latch_x1", "D", "G", "hold_falling", 1.5, 0.02) == \
-        {"rise": -0.520, "fall": -0.620}
-
-
-def test_template_with_variables_in_other_order():
-    text = SMALL.replace("""    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.2, 1.5");
-    index_2 ("0.001, 0.012, 0.06");""", """    variable_1 : total_output_net_capacitance;
-    variable_2 : input_transition_time;
-    index_1 ("0.001, 0.012, 0.06");
-    index_2 ("0.02, 0.2, 1.5");""")
-    text = text.replace('"0.0100, 0.0101, 0.0102", \\\n            "0.0110, 0.0111, 0.0112", \\\n'
-                        '            "0.0120, 0.0121, 0.0122"',
-                        '"0.0100, 0.0110, 0.0120", \\\n"0.0101, 0.0111, 0.0121", \\\n"0.0102, 0.0112, 0.0122"')
-    assert text.count("variable_1 : total_output_net_capacitance") == 1 and "0.0100, 0.0110" in text
-    energy = crosscheck.liberty_energy(library(text), "bs_inv_x1", "Y", "A", 1.5, 0.001)
-    assert energy["rise"] == 0.0120
-
-
-def test_index_in_table_overrides_template():
-    text = SMALL.replace("_power (energy_template) {", '_power (energy_template) {\n index_1 ("0.03, 0.3, 3");')
-    assert crosscheck.liberty_energy(library(text), "bs_inv_x1", "Y", "A", 0.3, 0.012)["rise"] == 0.0111
-    with pytest.raises(CrosscheckError, match="index_1"):
-        crosscheck.liberty_energy(library(text), "bs_inv_x1", "Y", "A", 0.2, 0.012)
-
-
-def energy_of(text, cell="bs_inv_x1", output="Y", pin="A", slew=0.2, load=0.012):
-    return crosscheck.liberty_energy(library(text), cell, output, pin, slew, load)
-
-
-@pytest.mark.parametrize("old, new, named", [
-    ("cell (bs_inv_x1)", "cell (bs_inv_x2)", "0 groups cell"),
-    ("pin (Y)", "pin (Z)", "0 groups pin"),
-    ('related_pin : "A";\n        related_pg_pin', 'related_pin : "B";\n        related_pg_pin', "0 groups"),
-    ("fall_power (energy_template)", "fall_powr (energy_template)", "0 fall_power"),
-    ("power_lut_template (energy_template)", "power_lut_template (power_template)", "0 templates"),
-    ('input_transition_time;\n    variable_2 : total_output_net_capacitance;\n    index_1 ("0.02, 0.2,',
-     'input_transition_time;\n    variable_2 : total_output_net_capacitance;\n    index_1 ("0.02, 0.21,',
-     "holds 0.2 0 times"),
-    ('"0.0110, 0.0111, 0.0112"', '"0.0110, 0.01l1, 0.0112"', "'0.01l1' is not a number"),
-    ('"0.0110, 0.0111, 0.0112"', '"0.0110, 0.0111"', "does not have 3 entries"),
-    ('"0.0110, 0.0111, 0.0112"', '"0.0110, 0.0111, nan"', "not a finite number"),
-    ('"0.0110, 0.0111, 0.0112"', '"0.0110, , 0.0112"', "'' is not a number"),
-    ('"0.0110, 0.0111, 0.0112", \\\n', "", "2 rows, expected 3"),
-    ('voltage_unit : "1V";', 'voltage_unit : "1mV";', "voltage_unit"),
-    ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);", "capacitive_load_unit"),
-    ("variable_1 : input_transition_time;", "variable_1 : input_net_transition;", "indexes"),
-], ids=["cell", "pin", "arc", "table", "template", "index point", "garbled number", "short row", "nan",
-        "empty entry", "missing row", "voltage unit", "load unit", "variable"])
-def test_missing_or_garbled_liberty_raises(old, new, named):
-    assert SMALL.count(old) >= 1
-    with pytest.raises(CrosscheckError, match=named):
-        energy_of(SMALL.replace(old, new, 1))
-
-
-@pytest.mark.parametrize("old, new, named", [
-    ("timing_type : setup_falling;", "timing_type : setup_rising;", "0 timing groups"),
-    ("rise_constraint (constraint_template)", "rise_constraint (delay_template)", "indexes"),
-    ('related_pin : "G";\n        timing_type : setup', 'related_pin : "D";\n        timing_type : setup',
-     "0 timing groups"),
-], ids=["timing type", "template", "related pin"])
-def test_missing_constraint_raises(old, new, named):
-    with pytest.raises(CrosscheckError, match=named):
-        crosscheck.liberty_constraint(library(SMALL.replace(old, new, 1)), "bs_latch_x1", "D", "G",
-                                      "setup_falling", 0.02, 0.02)
-
-
-@pytest.mark.parametrize("text, named", [
-    pytest.param(SMALL.rstrip().rstrip("}"), "not closed", id="unclosed"),
-    pytest.param(SMALL.replace("area : 6.048;", "area : 6.048", 1), "in the value of area", id="no semicolon"),
-    pytest.param(SMALL.replace("area : 6.048;", "area 6.048;", 1), "expected ':' or", id="no colon"),
-    pytest.param(SMALL.replace('index_1 ("0.02', 'index_1 (, "0.02', 1), "empty argument", id="empty argument"),
-    pytest.param(SMALL.replace('"!A"', '"!A', 1), "unreadable", id="open string"),
-    pytest.param(SMALL + SMALL, "exactly one library", id="two libraries"),
-    pytest.param("", "exactly one library", id="empty"),
-    pytest.param(SMALL.replace("cell (bs_latch_x1)", "cell (bs_inv_x1)", 1), "2 groups cell", id="two cells"),
-])
-def test_unreadable_liberty_raises(text, named):
-    with pytest.raises(CrosscheckError, match=named):
-        energy_of(text)
-
-
-def test_missing_liberty_file_raises(tmp_path):
-    with pytest.raises(CrosscheckError, match="no Liberty file"):
-        crosscheck.read_liberty(tmp_path / "brickslice_nokit.lib")
-
-
-def test_every_committed_liberty_reads():
-    for path in sorted((ROOT / "lib").glob("brickslice_*.lib")):
-        found = crosscheck.read_liberty(path)
-        assert found.one("cell", ["bs_inv_x1"], path.name)
 
 
 # energy arithmetic
@@ -392,8 +279,8 @@ ENERGY_POINTS = {
 def inverter_energy(request, extracted_inverter, tmp_path_factory):
     corner = corner_named(request.param)
     slew, load, settle, tolerance = ENERGY_POINTS[corner.name]
-    found = crosscheck.read_liberty(ROOT / "lib" / f"brickslice_{corner.name}.lib")
-    reported = crosscheck.liberty_energy(found, "bs_inv_x1", "Y", "A", slew, load)
+    found = liberty_reader.read_liberty(ROOT / "lib" / f"brickslice_{corner.name}.lib")
+    reported = liberty_reader.liberty_energy(found, "bs_inv_x1", "Y", "A", slew, load)
     measured = crosscheck.own_energy(extracted_inverter, "bs_inv_x1", corner, "A", "Y", slew, load, settle,
                                      tmp_path_factory.mktemp("energy"))
     return reported, measured, tolerance
@@ -424,8 +311,8 @@ OWN_RESOLUTION = 0.001
 @pytest.fixture(scope="module")
 def latch_setup(extracted_latch, tmp_path_factory):
     corner = corner_named(SETUP_CORNER)
-    found = crosscheck.read_liberty(ROOT / "lib" / f"brickslice_{corner.name}.lib")
-    reported = crosscheck.liberty_constraint(found, "bs_latch_x1", "D", "G", "setup_falling",
+    found = liberty_reader.read_liberty(ROOT / "lib" / f"brickslice_{corner.name}.lib")
+    reported = liberty_reader.liberty_constraint(found, "bs_latch_x1", "D", "G", "setup_falling",
                                              SETUP_SLEW, SETUP_SLEW)
     measured, relaxed = crosscheck.own_setup(extracted_latch, "bs_latch_x1", corner, "D", "G", "Q",
                                              SETUP_SLEW, SETUP_SLEW, SETUP_LOAD, 0.8, OWN_RESOLUTION,

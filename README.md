@@ -170,7 +170,7 @@ The first block, `rowmix`, is a small netlist of `bs_aoi21_x1`, `bs_inv_x1` and 
 
 | folder | holds |
 |---|---|
-| `brickslice/` | the Python package (`rules`, `rule_check`, `template`, `recipe`, `draw` with `generator/`, `logic`, `spice`, `characterise`, `constraints`, `sequential`, `hold`, `views`) |
+| `brickslice/` | the Python package (`rules`, `rule_check`, `template`, `recipe`, `draw` with `generator/`, `logic`, `spice`, `characterise`, `constraints`, `sequential`, `hold`, `crosscheck`, `views` with the Liberty reader) |
 | `benches/` | SPICE benches that `signoff run` runs |
 | `block/` | OpenROAD flow, GDS merge script and block netlists |
 | `rules/`, `template/` | the rule table and the template |
