@@ -45,9 +45,9 @@ and is kept here in the same form.
        predicted bracket and leakage from operating points. The sweep and the kit comparison leave CI.
      - ``make bench`` (one corner, CPU-seconds and the projection for the core library) and the stage
        times that ``make`` prints. The setup and hold bisection is built, and ``make bench`` at
-       ``ss_0p60V_m40C`` gives the latch 78 of the 101 CPU-s a corner, most of it in its four
-       bisections. The projection for the core library is over the budget and is listed in
-       ``signoff/pending`` (``budget:characterisation_cpu``).
+       ``ss_0p60V_m40C`` gives the latch 67.5 of the 85.9 CPU-s a corner, most of it in its four
+       bisections. The projection for the core library (about 251 CPU-s a corner) is over the budget
+       and is listed in ``signoff/pending`` (``budget:characterisation_cpu``).
    * - R4
      - A 28-site bit pitch less four tap sites leaves 24, while a flip-flop of about 24 devices needs about
        21 sites and a mux2 about 10.
