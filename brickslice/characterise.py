@@ -3,7 +3,6 @@
 import argparse
 import concurrent.futures
 import os
-import re
 import resource
 import sys
 import time
@@ -106,10 +105,10 @@ def ports_of(netlist, name):
         text = Path(netlist).read_text()
     except FileNotFoundError:
         raise CharacteriseError(f"{netlist}: no extracted netlist (run make extract)") from None
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise CharacteriseError(f"{netlist}: no .subckt {name}")
-    return match.group(1).split()
+    try:
+        return spice.subckt_ports(text, name, netlist)
+    except spice.SpiceError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 # arcs

@@ -2,7 +2,6 @@
 
 import io
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -50,11 +49,10 @@ def subckt_ports(netlist, cell):
         text = Path(netlist).read_text()
     except FileNotFoundError:
         raise CrosscheckError(f"{netlist}: no netlist") from None
-    text = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise CrosscheckError(f"{netlist}: no .subckt {cell}")
-    return match.group(1).split()
+    try:
+        return spice.subckt_ports(text, cell, netlist)
+    except spice.SpiceError as error:
+        raise CrosscheckError(str(error)) from None
 
 
 def instance(netlist, cell, nodes):

@@ -48,11 +48,10 @@ DEVICE = re.compile(r"^M(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos
 
 
 def ports(text, source):
-    text = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"^\.subckt\s+{CELL}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise HoldError(f"{source}: no .SUBCKT {CELL}")
-    return match.group(1).split()
+    try:
+        return spice.subckt_ports(text, CELL, source)
+    except spice.SpiceError as error:
+        raise HoldError(str(error)) from None
 
 
 def simulable(text, order):

@@ -76,6 +76,15 @@ def dut(cell, vdd):
                    f"vvdd {nodes[POWER]} 0 {vdd:g}", f"vvss {nodes[GROUND]} 0 0"]
 
 
+def subckt_ports(text, name, source):
+    """Port names of .subckt name, with a port list that runs on over '+' lines."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise SpiceError(f"{source}: no .subckt {name}")
+    return match.group(1).split()
+
+
 def spiceinit():
     osdi = kit() / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]

@@ -229,3 +229,24 @@ def test_rc_delay_and_slew_match_closed_form(rc_tables, point, edge):
     delay, transition = rc_expected(slew, load)
     assert rc_tables.delay[edge][point] == pytest.approx(delay * 1e9, rel=0.02)
     assert rc_tables.slew[edge][point] == pytest.approx(transition * 1e9, rel=0.02)
+
+
+# port lists
+
+WRAPPED = ".subckt bs_wide_x1 A B\n+ Y VDD\n+ VSS\nr1 A Y 1k\n.ends bs_wide_x1\n"
+
+
+def test_port_list_on_continuation_lines(tmp_path):
+    assert spice.subckt_ports(WRAPPED, "bs_wide_x1", "wide") == ["A", "B", "Y", "VDD", "VSS"]
+    netlist = tmp_path / "bs_wide_x1.spice"
+    netlist.write_text(WRAPPED)
+    assert characterise.ports_of(netlist, "bs_wide_x1") == ["A", "B", "Y", "VDD", "VSS"]
+
+
+def test_missing_subckt_named(tmp_path):
+    with pytest.raises(SpiceError, match="wide: no .subckt bs_other_x1"):
+        spice.subckt_ports(WRAPPED, "bs_other_x1", "wide")
+    netlist = tmp_path / "bs_wide_x1.spice"
+    netlist.write_text(WRAPPED)
+    with pytest.raises(CharacteriseError, match="no .subckt bs_other_x1"):
+        characterise.ports_of(netlist, "bs_other_x1")

@@ -51,7 +51,7 @@ def test_simulable(order):
 @pytest.mark.parametrize("old, new, named", [
     ("VSS Q D G VDD", "VSS Q D G VDD EN", "has ports"),
     ("VSS Q D G VDD", "VSS Q D VDD", "has ports"),
-    (".SUBCKT bs_latch_x1 VSS Q D G VDD\n", "", "no .SUBCKT"),
+    (".SUBCKT bs_latch_x1 VSS Q D G VDD\n", "", "no .subckt"),
 ], ids=["extra-port", "missing-port", "no-subckt"])
 def test_simulable_rejects(order, old, new, named):
     with pytest.raises(HoldError, match=named):
