@@ -13,7 +13,7 @@ timed = @start=$$(date +%s.%N); $(1) || exit $$?; \
 all: cells extract lib verilog block
 
 cells:
-	$(call timed,$(PYTHON) -m brickslice.draw,cells)
+	$(call timed,$(PYTHON) -m brickslice.draw && $(PYTHON) -m brickslice.slices,cells)
 
 extract: cells
 	$(call timed,signoff extract $(CONFIG),extract)
@@ -29,6 +29,7 @@ views: verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/slices/signoff.toml signoff/slices.toml
 
 # first routed block
 KIT_REF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef

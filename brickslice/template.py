@@ -69,28 +69,6 @@ class Template:
         return round(self["slice.bit_pitch_sites"] * self.site_width, 6)
 
 
-# register bits of the slices: slice 0 loads through a mux, slice 1 is the second synchroniser stage
-REGISTER_BITS = {"slice 0": ("bs_mux2_x1", "bs_dff_x1"), "slice 1": ("bs_dff_x1",)}
-TAP = "bs_tap"
-
-
-def bit_sites(cells, widths):
-    """Sites a bit needs: its cells, and room for a whole tap.
-
-    Every bit of a slice is the same and sits in the same column, and a tap stands at every second bit
-    boundary, so each bit keeps a tap's width free at one side; at the other boundaries fill takes it."""
-    missing = [cell for cell in (*cells, TAP) if cell not in widths]
-    if missing:
-        raise TemplateError(f"no drawn width for {', '.join(missing)}")
-    return sum(widths[cell] for cell in cells) + widths[TAP]
-
-
-def bit_misses(template, widths, bits=REGISTER_BITS):
-    """The register bits that do not fit the template's bit pitch, with their sites."""
-    pitch = template["slice.bit_pitch_sites"]
-    return {name: bit_sites(cells, widths) for name, cells in bits.items() if bit_sites(cells, widths) > pitch}
-
-
 def load(path=TEMPLATE):
     path = Path(path)
     data = read_toml(path, TemplateError, "template")

@@ -67,8 +67,11 @@ reviewer with the requirements and the changed plan.
      - A 36-site (17.28 um) bit pitch and a tap every second bit, 34.56 um apart, inside LU.a and LU.b.
      - ``tests/test_template.py`` bounds the tap spacing by LU.a and LU.b. ``tests/test_register_bit.py``
        adds the drawn cells of each register bit and a whole tap: 29 sites for slice 0 (``bs_mux2_x1`` 9,
-       ``bs_dff_x1`` 18, tap 2) and 20 for slice 1, and a pitch one site below the widest bit fails.
-       Not built yet: the slice arrays, on which the kit deck checks LU.a and LU.b.
+       ``bs_dff_x1`` 18, tap 2) and 20 for slice 1, and a pitch one site below either bit fails.
+       ``brickslice.slices`` stops on ties farther apart than LU.a or LU.b allow (``tests/test_slices.py``
+       has 84 sites between taps, 19.82 um, passing and 85 sites, 20.06 um, failing), and ``signoff run``
+       runs the kit deck on the slice arrays ``bs_slice0_x8``, ``bs_slice1_x8``, ``bs_slices_x8`` and
+       ``bs_central_x2`` (``drc``).
    * - R5
      - Bisection to 1 fs lies below the numerical floor of ngspice (t_meta moved 7.6 fs at 1.2 V and 38 fs
        at 0.60 V with the time step alone), and at ``ss_0p60V_m40C`` points near t_meta never resolved in
@@ -193,8 +196,11 @@ reviewer with the requirements and the changed plan.
    * - M8
      - The slice array had no LEF for signoff to check.
      - minor
-     - The slice generator writes a LEF of CLASS BLOCK.
-     - Not built yet.
+     - The slice generator writes a LEF of CLASS BLOCK for each slice array (``build/lef/NAME.lef``,
+       committed in ``lef/``), with a pin for every pin of every cell, the rails as VDD and VSS, and the
+       other metal as OBS.
+     - The ``lef`` check of ``signoff run`` on the four arrays (size, pins on their own nets, all metal
+       under a PIN or OBS), and ``rebuilt`` for the committed copies.
    * - M9
      - The loosened-spacing fault would be stopped by the rule unit test before DRC saw it.
      - minor

@@ -1,45 +1,54 @@
 import pytest
 
-from brickslice import recipe, template
-from brickslice.template import REGISTER_BITS, TemplateError, bit_misses, bit_sites
+from brickslice import recipe, slices, template
+from brickslice.slices import SliceError, bit_sites
 
 BS10 = template.load()
+REGISTER_SLICES = ("slice0.toml", "slice1.toml")
+
+
+def register_bits():
+    return {name: slices.load(slices.SLICES / name, BS10).rows[0].cells for name in REGISTER_SLICES}
 
 
 def drawn():
-    names = {cell for cells in REGISTER_BITS.values() for cell in cells} | {template.TAP}
+    names = {cell for cells in register_bits().values() for cell in cells} | {slices.TAP}
     return {name: recipe.load(name).sites for name in names}
 
 
 def test_register_bits_fit_the_pitch():
-    assert bit_misses(BS10, drawn()) == {}
-
-
-def test_one_site_less_fails():
     widths = drawn()
-    widest = max(bit_sites(cells, widths) for cells in REGISTER_BITS.values())
-    narrow = BS10.replaced("slice.bit_pitch_sites", widest - 1)
-    assert bit_misses(narrow, widths) == {name: sites for name, cells in REGISTER_BITS.items()
-                                          if (sites := bit_sites(cells, widths)) == widest}
-    assert bit_misses(BS10.replaced("slice.bit_pitch_sites", widest), widths) == {}
+    assert {name: bit_sites(cells, widths) for name, cells in register_bits().items()} == {
+        "slice0.toml": 29, "slice1.toml": 20}
+    assert all(bit_sites(cells, widths) <= BS10["slice.bit_pitch_sites"] for cells in register_bits().values())
+
+
+@pytest.mark.parametrize("name", REGISTER_SLICES)
+def test_one_site_less_than_the_bit_fails(tmp_path, name):
+    cells = register_bits()[name]
+    sites = bit_sites(cells, drawn())
+    text = (slices.SLICES / name).read_text()
+    for pitch, fails in ((sites, False), (sites - 1, True)):
+        path = tmp_path / f"pitch_{pitch}.toml"
+        path.write_text(text + f"bit_pitch_sites = {pitch}\n")
+        if fails:
+            with pytest.raises(SliceError, match=f"needs {sites} sites, more than the pitch of {pitch}"):
+                slices.load(path, BS10)
+        else:
+            assert slices.load(path, BS10).rows[0].pitch == pitch
 
 
 def test_each_bit_counts_a_whole_tap():
     widths = {"bs_mux2_x1": 10, "bs_dff_x1": 18, "bs_tap": 2}
-    assert bit_sites(REGISTER_BITS["slice 0"], widths) == 30
-    assert bit_sites(REGISTER_BITS["slice 1"], widths) == 20
+    assert bit_sites(("bs_mux2_x1", "bs_dff_x1"), widths) == 30
+    assert bit_sites(("bs_dff_x1",), widths) == 20
 
 
-@pytest.mark.parametrize("wider, sites", [("bs_mux2_x1", {"slice 0": 37}), ("bs_dff_x1", {"slice 0": 37})])
-def test_the_wider_cell_of_either_kind_is_seen(wider, sites):
+@pytest.mark.parametrize("wider", ["bs_mux2_x1", "bs_dff_x1"])
+def test_the_wider_cell_of_either_kind_is_counted(wider):
     widths = {"bs_mux2_x1": 16, "bs_dff_x1": 18, "bs_tap": 2}
     widths[wider] += 1
-    assert bit_misses(BS10, widths) == sites
-
-
-def test_missing_width_fails():
-    with pytest.raises(TemplateError, match="no drawn width for bs_tap"):
-        bit_sites(("bs_dff_x1",), {"bs_dff_x1": 18})
+    assert bit_sites(("bs_mux2_x1", "bs_dff_x1"), widths) == 37
 
 
 def test_missing_recipe_fails():

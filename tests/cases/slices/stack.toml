@@ -1,0 +1,3 @@
+# a normal row under a flipped one
+name = "bs_case_stack"
+stack = ["normal.toml", "flipped.toml"]

@@ -26,11 +26,11 @@ Sign-off is `signoff run signoff/brickslice.toml`. Its last line is the verdict,
 
 | target | stage |
 |---|---|
-| `cells` | `python -m brickslice.draw`: GDS and LEF of every recipe under `cells/`, `bs_site.lef` and `build/template.tcl` |
+| `cells` | `python -m brickslice.draw`: GDS and LEF of every recipe under `cells/`, `bs_site.lef` and `build/template.tcl`; then `python -m brickslice.slices`: the slice arrays of `block/slices/` |
 | `extract` | `signoff extract`: flat extracted netlists in `build/extracted/`, the ones we characterise |
 | `lib` | `python -m brickslice.characterise`: `build/lib/brickslice_CORNER.lib` for the twelve CI corners |
 | `verilog` | `python -m brickslice.views.verilog`: functional models with specify delays from the typical 1.20 V Liberty |
-| `views` | copies the built LEF, Liberty and Verilog to the committed `lef/`, `lib/` and `verilog/` |
+| `views` | copies the built LEF, Liberty and Verilog to the committed `lef/`, `lib/` and `verilog/`, and the arrays' signoff entries to `signoff/slices.toml` |
 | `block` | runs after `lib`, places and routes `block/rowmix.v` with OpenROAD (`block/flow.tcl`) on the built LEF, the built typical 1.20 V Liberty and `build/template.tcl`, and merges our cell GDS into the routed DEF (`block/merge_gds.py`) |
 | `bench` | characterises one corner (`BENCH_CORNER`, default `ss_0p60V_m40C`) and prints the measured CPU-seconds a corner, a cell and a kind of run, transients a CPU-second, and the total against the budget of 200 CPU-s a corner |
 | `hold-check` | the latch's hold-state bench on the kit LVS deck's extraction |
@@ -45,12 +45,32 @@ The template is ours and is not the kit's 3.78 um CoreSite. A site (`bs_site`) i
 
 Logic cells carry no ties. `bs_tap` holds an ntap1 under VDD and a ptap1 under VSS. Its tie contacts sit on site boundaries only, because the taps of the rows above and below share those rails at any site offset, and contacts off that lattice would merge into contact bars. `tests/test_template.py` derives a bound for each template number from the rule table, so a template that breaks a rule fails before anything is drawn.
 
-A slice is a row of equal bits, 36 sites (17.28 um) wide each, with a `bs_tap` at every second bit boundary. Because every bit of a slice is the same and sits in the same column, each bit keeps a tap's width free at one side, and fill takes that room at the boundaries without a tap. `tests/test_register_bit.py` adds the drawn widths of each register bit and a whole tap, and fails when a bit does not fit the pitch of `template/bs10.toml` (`template.bit_misses`):
+## Slices
 
-| bit | cells | sites |
-|---|---|---|
-| slice 0 | `bs_mux2_x1` (9), `bs_dff_x1` (18), tap (2) | 29 |
-| slice 1 | `bs_dff_x1` (18), tap (2) | 20 |
+A slice is a row of equal bits, 36 sites (17.28 um) wide each, with a `bs_tap` at every second bit boundary and one more at the row's end. Every bit of a slice is the same and sits in the same column, so each bit keeps a tap's width free at its left, and fill takes that room at the boundaries without a tap. Fill also runs from the bit's last cell to the next bit. Slices stack with alternate rows flipped, so two stacked rows share a rail and bit i of every row lies in the same column.
+
+A slice description (`block/slices/NAME.toml`) gives the array's name, an instance prefix, the number of bits, the bit's cells from left to right and whether the row is flipped. The bit pitch and the tap policy come from `template/bs10.toml` unless the description sets `bit_pitch_sites` or `tap_every_bits`. A stack names its slice files, bottom row first:
+
+```toml
+name = "bs_slice0_x8"
+prefix = "s0"
+bits = 8
+cells = ["bs_mux2_x1", "bs_dff_x1"]
+flipped = false
+```
+
+`python -m brickslice.slices` (part of `make cells`) reads every description in `block/slices/` and writes the abutted array as a GDS of references to our cells (`build/gds/NAME.gds`), a LEF of CLASS BLOCK with a pin for every pin of every cell (`build/lef/NAME.lef`), a CDL that instantiates the cells' subcircuits (`build/slices/NAME.cdl`), a structural Verilog model, the placement (`build/slices/NAME.place`, instance, cell, row, site and orientation) and the array's `[[cell]]` entry for `signoff run` (`build/slices/signoff.toml`, committed as `signoff/slices.toml`). The CDL and the Verilog come from the description and the cells' own schematics and models, never from the layout. Ports are named after the instance and the pin (`s0_b3_dff_D`), because the array draws no wire between its cells.
+
+The generator stops with the file and key named on a bit wider than its pitch, an unknown cell, a tap or fill cell among the bit's cells, stacked rows that would not share a rail or keep their columns, and ties too far apart. The last is the farthest that any drawn device diffusion lies from a tie of its own row, against LU.a (PMOS to the ntap1) and LU.b (NMOS to the ptap1) of the rule table. The logic check runs each array through six vectors of our own (`slices.VECTORS`), in which every output takes both levels and neighbouring bits and rows hold opposite values.
+
+| array | rows | bit | size (um) |
+|---|---|---|---|
+| `bs_slice0_x8` | slice 0 | `bs_mux2_x1` (9 sites), `bs_dff_x1` (18), tap (2): 29 of 36 sites | 139.20 x 4.20 |
+| `bs_slice1_x8` | slice 1, flipped | `bs_dff_x1` (18), tap (2): 20 of 36 sites | 139.20 x 4.20 |
+| `bs_slices_x8` | slice 0 under slice 1, sharing VDD | as above | 139.20 x 8.40 |
+| `bs_central_x2` | two bits, normal under flipped | `bs_inv_x1`, `bs_aoi21_x1`, `bs_latch_x1`, `bs_dff_x1`, tap: 41 sites, a tap at every bit | 40.32 x 8.40 |
+
+Each array is a `[[cell]]` of signoff with `row = false`, so drc, lvs, pex, lef, original and logic judge it as a block.
 
 ## Recipes
 
@@ -233,12 +253,12 @@ The first block, `rowmix`, is a small netlist of `bs_aoi21_x1`, `bs_inv_x1`, `bs
 
 | folder | holds |
 |---|---|
-| `brickslice/` | the Python package (`rules`, `rule_check`, `template`, `recipe`, `draw` with `generator/`, `logic`, `spice`, `kinds`, `testbench`, `characterise`, `arcs`, `sequential`, `constraints`, `passive`, `leakage`, `hold`, `crosscheck`, `sizing`, `metastability`, `views` with the Liberty reader) |
+| `brickslice/` | the Python package (`rules`, `rule_check`, `template`, `recipe`, `draw` with `generator/`, `logic`, `spice`, `kinds`, `testbench`, `characterise`, `arcs`, `sequential`, `constraints`, `passive`, `leakage`, `hold`, `crosscheck`, `sizing`, `metastability`, `slices`, `views` with the Liberty reader) |
 | `benches/` | SPICE benches that `signoff run` runs |
-| `block/` | OpenROAD flow, GDS merge script and block netlists |
+| `block/` | slice descriptions (`slices/`), OpenROAD flow, GDS merge script and block netlists |
 | `rules/`, `template/` | the rule table and the template |
 | `cells/NAME/` | layout recipe, CDL schematic, functional Verilog and Liberty function of each cell |
 | `lef/`, `lib/`, `verilog/` | committed views, compared with the rebuilt ones by `signoff run` |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configuration, locked limits, the slice arrays' generated entries and the pending list |
 | `doc/` | the design review table |
 | `tests/` | unit tests, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted bugs |
