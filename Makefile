@@ -8,7 +8,7 @@ CELLS = $(notdir $(patsubst %/layout.toml,%,$(wildcard cells/*/layout.toml)))
 timed = @start=$$(date +%s.%N); $(1) || exit $$?; \
 	awk -v start=$$start -v end=$$(date +%s.%N) 'BEGIN { printf "stage $(2): %.1f s wall\n", end - start }'
 
-.PHONY: all cells extract lib verilog views bench block hold-check signoff unit test clean
+.PHONY: all cells extract lib verilog views bench block timing hold-check signoff unit test clean
 
 all: cells extract lib verilog block
 
@@ -47,6 +47,20 @@ block: lib
 		$(KLAYOUT_PYTHON) block/merge_gds.py build/block/$(BLOCK).def build/block/$(BLOCK).gds \
 		--tech-lef $(KIT_REF)/sg13g2_tech.lef --map $(KIT_MAP) \
 		--lef $(ROW_CELLS:%=build/lef/%.lef) --gds $(ROW_CELLS:%=build/gds/%.gds),block)
+
+# block timing
+# It takes the routed block and the built Liberty as files, so it never runs lib or block again.
+TIMING_CORNERS := tt_1p20V_27C ss_0p60V_m40C
+RCX_RULES := $(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
+
+timing: build/block/$(BLOCK).odb $(TIMING_CORNERS:%=build/lib/brickslice_%.lib)
+	$(call timed,{ echo "command: make timing"; echo "date: $$(date -u)"; \
+		echo "commit: $$(git describe --always --dirty --abbrev=12)"; \
+		for corner in $(TIMING_CORNERS); do \
+			DESIGN=$(BLOCK) ODB=build/block/$(BLOCK).odb SDC=block/$(BLOCK).sdc OUT=build/block RCX_RULES=$(RCX_RULES) \
+			LIBERTY=build/lib/brickslice_$$corner.lib CORNER=$$corner openroad -no_init -exit block/timing.tcl || exit 1; \
+		done; } > build/timing.log 2>&1 || { tail -20 build/timing.log; exit 1; }; \
+		$(PYTHON) -m brickslice.block_timing build/timing.log doc/block_timing.md --corners $(TIMING_CORNERS),timing)
 
 hold-check: cells
 	$(call timed,$(PYTHON) -m brickslice.hold,hold-check)

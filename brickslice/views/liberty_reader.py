@@ -175,8 +175,8 @@ def numbers(texts, where):
     return values
 
 
-def table_value(library, table, wanted, where):
-    """The entry of a two-dimensional table at the index values in wanted, {variable: value}."""
+def table_grid(library, table, where):
+    """The variables, index values and rows of values of a two-dimensional table."""
     if len(table.args) != 1:
         raise LibertyReadError(f"{where}: the table names {len(table.args)} templates")
     templates = [group for group in library.groups if group.kind in ("lu_table_template", "power_lut_template")
@@ -185,28 +185,34 @@ def table_value(library, table, wanted, where):
         raise LibertyReadError(f"{where}: {len(templates)} templates {table.args[0]}, expected one")
     template = templates[0]
     variables = [template.attribute(f"variable_{axis}", where) for axis in (1, 2)]
+    indexes = []
+    for axis in (1, 2):
+        source = table if f"index_{axis}" in table.attributes else template
+        indexes.append(numbers(source.attribute(f"index_{axis}", where), f"{where} index_{axis}"))
+    rows = table.attribute("values", where)
+    if not isinstance(rows, list) or len(rows) != len(indexes[0]):
+        raise LibertyReadError(f"{where}: the values have {len(rows) if isinstance(rows, list) else 0} rows, "
+                              f"expected {len(indexes[0])}")
+    parsed = [numbers([row], f"{where} values") for row in rows]
+    if any(len(row) != len(indexes[1]) for row in parsed):
+        raise LibertyReadError(f"{where}: a row of values does not have {len(indexes[1])} entries")
+    return variables, indexes, parsed
+
+
+def table_value(library, table, wanted, where):
+    """The entry of a two-dimensional table at the index values in wanted, {variable: value}."""
+    variables, indexes, rows = table_grid(library, table, where)
     if sorted(variables) != sorted(wanted):
         raise LibertyReadError(f"{where}: template {table.args[0]} indexes {', '.join(variables)}, "
                               f"expected {', '.join(sorted(wanted))}")
     positions = []
-    lengths = []
-    for axis, variable in zip((1, 2), variables):
-        source = table if f"index_{axis}" in table.attributes else template
-        index = numbers(source.attribute(f"index_{axis}", where), f"{where} index_{axis}")
+    for axis, variable, index in zip((1, 2), variables, indexes):
         hits = [k for k, value in enumerate(index) if math.isclose(value, wanted[variable], rel_tol=1e-6)]
         if len(hits) != 1:
             raise LibertyReadError(f"{where}: index_{axis} ({variable}) holds {wanted[variable]:g} "
                                   f"{len(hits)} times, expected once")
         positions.append(hits[0])
-        lengths.append(len(index))
-    rows = table.attribute("values", where)
-    if not isinstance(rows, list) or len(rows) != lengths[0]:
-        raise LibertyReadError(f"{where}: the values have {len(rows) if isinstance(rows, list) else 0} rows, "
-                              f"expected {lengths[0]}")
-    parsed = [numbers([row], f"{where} values") for row in rows]
-    if any(len(row) != lengths[1] for row in parsed):
-        raise LibertyReadError(f"{where}: a row of values does not have {lengths[1]} entries")
-    return parsed[positions[0]][positions[1]]
+    return rows[positions[0]][positions[1]]
 
 
 def liberty_energy(library, cell, output, pin, slew, load):

@@ -32,6 +32,7 @@ Sign-off is `signoff run signoff/brickslice.toml`. Its last line is the verdict,
 | `verilog` | `python -m brickslice.views.verilog`: functional models with specify delays from the typical 1.20 V Liberty |
 | `views` | copies the built LEF, Liberty and Verilog to the committed `lef/`, `lib/` and `verilog/` |
 | `block` | runs after `lib`, places and routes `block/rowmix.v` with OpenROAD (`block/flow.tcl`) on the built LEF, the built typical 1.20 V Liberty and `build/template.tcl`, and merges our cell GDS into the routed DEF (`block/merge_gds.py`) |
+| `timing` | runs after `block`, extracts the routed block with OpenRCX, times it with OpenSTA at `tt_1p20V_27C` and `ss_0p60V_m40C` (`block/timing.tcl`) and writes `doc/block_timing.md` |
 | `bench` | characterises one corner (`BENCH_CORNER`, default `ss_0p60V_m40C`) and prints the measured CPU-seconds a corner, a cell and a kind of run, transients a CPU-second, and the total against the budget of 200 CPU-s a corner |
 | `hold-check` | the latch's hold-state bench on the kit LVS deck's extraction |
 | `unit` | `pytest tests` |
@@ -229,16 +230,31 @@ The flow builds rows of `bs_site` and makes the template's tracks on Metal1 to M
 
 The first block, `rowmix`, is a small netlist of `bs_aoi21_x1`, `bs_inv_x1`, `bs_inv_x2`, `bs_nand2_x1`, `bs_buf_x4`, `bs_mux2_x1`, `bs_latch_x1` and `bs_dff_x1`, and of a `bs_tielo` and a `bs_tiehi` that drive two AOI inputs. With the taps and fill that the flow adds, it uses every row cell drawn so far. `signoff run` checks it with the kit's DRC and LVS under its `routed` check.
 
+## Block timing
+
+`make timing` takes the routed ODB and the built Liberty as they are, so it never runs `lib` or `block` again. For each corner of `TIMING_CORNERS` it runs `block/timing.tcl` once in OpenROAD. The script extracts the block with OpenRCX and the rules that the kit platform's `config.mk` names (`rcx_patterns.rules`, a link to `IHP_rcx_patterns.rules`), writes `build/block/BLOCK_CORNER.spef`, reads it with our Liberty of the corner and the block's SDC, and reports the worst setup and hold paths, the unannotated nets and the constraint warnings. It also writes every setup endpoint's worst path in full to `build/block/BLOCK_CORNER_setup.rpt`. The OpenSTA in this OpenROAD has modes, which could hold both corners in one run, but its `set_mode` does not switch back to a mode once another has been made, so we run one corner at a time. Extraction takes well under a second, so each run extracts again.
+
+The SDC (`block/rowmix.sdc`) picks its clock period from the variable `corner`:
+
+| corner | period (ns) | clock and input edge (ns) |
+|---|---|---|
+| `tt_1p20V_27C` | 2.0 | 0.06 |
+| `ss_0p60V_m40C` | 80.0 | 2.4 |
+
+The clock is on port `c`, the other inputs and all outputs have 20% of the period as external delay, each input is driven by a `bs_inv_x1` and each output carries 4 fF. The edge of 3% of the period keeps the clocked table lookups inside our Liberty grid, because an ideal clock otherwise has no slew. Note that `c` also feeds `u2` as data, so the worst setup path launches on the falling clock edge and has half a period, and that the latch `u7` is enabled by `d`, which is no clock, so its input and `y2` are not timed.
+
+`python -m brickslice.block_timing` reads the log (`build/timing.log`) and writes the table of `doc/block_timing.md`: per corner and clock, the period, the worst setup slack, the period reached (the period less that slack), the worst hold slack and the paths that give them, with the warnings and the run (command, `date -u`, commit). It stops without writing when a corner is missing or not closed, a slack line does not parse or does not equal the required less the arrival time, a clock has no setup or hold path, or any driver is reported without parasitics. `tests/test_block_timing.py` checks one capture path and one launch path of the typical report against our Liberty tables by hand, because `rowmix` has no path from one register to another.
+
 ## Repository
 
 | folder | holds |
 |---|---|
-| `brickslice/` | the Python package (`rules`, `rule_check`, `template`, `recipe`, `draw` with `generator/`, `logic`, `spice`, `kinds`, `testbench`, `characterise`, `arcs`, `sequential`, `constraints`, `passive`, `leakage`, `hold`, `crosscheck`, `sizing`, `metastability`, `views` with the Liberty reader) |
+| `brickslice/` | the Python package (`rules`, `rule_check`, `template`, `recipe`, `draw` with `generator/`, `logic`, `spice`, `kinds`, `testbench`, `characterise`, `arcs`, `sequential`, `constraints`, `passive`, `leakage`, `hold`, `crosscheck`, `sizing`, `metastability`, `block_timing`, `views` with the Liberty reader) |
 | `benches/` | SPICE benches that `signoff run` runs |
-| `block/` | OpenROAD flow, GDS merge script and block netlists |
+| `block/` | OpenROAD flow and timing scripts, GDS merge script, block netlists and their SDC |
 | `rules/`, `template/` | the rule table and the template |
 | `cells/NAME/` | layout recipe, CDL schematic, functional Verilog and Liberty function of each cell |
 | `lef/`, `lib/`, `verilog/` | committed views, compared with the rebuilt ones by `signoff run` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the generated block timing report |
 | `tests/` | unit tests, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted bugs |
