@@ -269,7 +269,7 @@ The clock is on port `c`, the other inputs and all outputs have 20% of the perio
 
 | folder | holds |
 |---|---|
-| `brickslice/` | the Python package (`rules`, `rule_check`, `template`, `recipe`, `draw` with `generator/`, `logic`, `spice`, `kinds`, `testbench`, `characterise`, `arcs`, `sequential`, `constraints`, `passive`, `leakage`, `hold`, `crosscheck`, `sizing`, `metastability`, `block_timing`, `views` with the Liberty reader) |
+| `brickslice/` | the Python package (`rules`, `rule_check`, `template`, `recipe`, `draw` with `generator/`, `logic`, `spice`, `kinds`, `testbench`, `characterise`, `arcs`, `sequential`, `constraints`, `passive`, `leakage`, `hold`, `crosscheck`, `sizing`, `metastability`, `slices`, `block_timing`, `views` with the Liberty reader) |
 | `benches/` | SPICE benches that `signoff run` runs |
 | `block/` | slice descriptions (`slices/`), OpenROAD flow and timing scripts, GDS merge script, block netlists and their SDC |
 | `rules/`, `template/` | the rule table and the template |
