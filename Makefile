@@ -31,20 +31,26 @@ views: verilog
 	cp build/verilog/*.v verilog/
 	cp build/slices/signoff.toml signoff/slices.toml
 
-# first routed block
+# routed block
+# The core holds the two slice rows, 290 sites each, and a control column of 40 sites beside them.
 KIT_REF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef
 KIT_MAP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
 KLAYOUT_PYTHON ?= $(PYTHON)
-BLOCK := rowmix
+BLOCK := sync2x8
+BLOCK_ROWS := 2
+BLOCK_SITES := 330
+SLICES := bs_slices_x8
 ROW_CELLS = $(CELLS)
 
 block: lib
-	$(call timed,DESIGN=$(BLOCK) NETLIST=block/$(BLOCK).v OUT=build/block ROWS=4 SITES=36 SITE_LEF=build/lef/bs_site.lef \
+	$(call timed,DESIGN=$(BLOCK) NETLISTS="block/$(BLOCK).v build/slices/$(BLOCK)_slices.v" \
+		PLACEMENT=build/slices/$(SLICES).place SLICE_PATH=slices OUT=build/block \
+		ROWS=$(BLOCK_ROWS) SITES=$(BLOCK_SITES) SITE_LEF=build/lef/bs_site.lef \
 		TEMPLATE_TCL=build/template.tcl TECH_LEF=$(KIT_REF)/sg13g2_tech.lef LIBERTY=build/lib/brickslice_tt_1p20V_27C.lib \
 		CELL_LEFS="$(ROW_CELLS:%=build/lef/%.lef)" \
 		openroad -no_init -exit block/flow.tcl > build/block.log 2>&1 \
 		|| { tail -20 build/block.log; exit 1; }; \
-		grep -E "^(placed|detailed route)" build/block.log; \
+		grep -E "^(fixed|placed|detailed route)" build/block.log; \
 		$(KLAYOUT_PYTHON) block/merge_gds.py build/block/$(BLOCK).def build/block/$(BLOCK).gds \
 		--tech-lef $(KIT_REF)/sg13g2_tech.lef --map $(KIT_MAP) \
 		--lef $(ROW_CELLS:%=build/lef/%.lef) --gds $(ROW_CELLS:%=build/gds/%.gds),block)

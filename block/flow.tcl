@@ -1,8 +1,11 @@
-# OpenROAD place and route of a brickslice block
+# OpenROAD place and route of a brickslice block: the slices fixed where the slice generator puts them,
+# the control column placed beside them
 
 # from the Makefile
 set design $::env(DESIGN)
-set netlist $::env(NETLIST)
+set netlists $::env(NETLISTS)
+set placement $::env(PLACEMENT)
+set slice_path $::env(SLICE_PATH)
 set out $::env(OUT)
 set tech_lef $::env(TECH_LEF)
 set site_lef $::env(SITE_LEF)
@@ -20,7 +23,9 @@ foreach lef $cell_lefs {
     read_lef $lef
 }
 read_liberty $liberty
-read_verilog $netlist
+foreach netlist $netlists {
+    read_verilog $netlist
+}
 link_design $design
 
 # slice pitches
@@ -43,20 +48,86 @@ foreach layer {Metal1 Metal2 Metal3 Metal4} {
         -y_offset $metal1_offset -y_pitch $metal1_pitch
 }
 
-# taps on the tap pitch of every row
+set db [ord::get_db]
 set block [ord::get_db_block]
-set tap_master [[ord::get_db] findMaster bs_tap]
+set dbu [$block getDbUnitsPerMicron]
+set site_dbu [expr {round($site_width * $dbu)}]
+set row_dbu [expr {round($row_height * $dbu)}]
+set core [$block getCoreArea]
+set core_x [$core xMin]
+set core_y [$core yMin]
+set block_rows [lsort -command {apply {{a b} {expr {[lindex [$a getOrigin] 1] - [lindex [$b getOrigin] 1]}}}} \
+    [$block getRows]]
+
+# slices
+# Taps and fill of the slices are in no netlist, so they are made here under the slice's name.
+set fixed 0
+set source [open $placement]
+while {[gets $source line] >= 0} {
+    if {[string match "#*" $line] || [string trim $line] eq ""} {
+        continue
+    }
+    if {[llength $line] != 5} {
+        error "$placement: unread line '$line'"
+    }
+    lassign $line instance cell row site orient
+    if {$row >= $rows} {
+        error "$placement: $instance lies in row $row of a core of $rows rows"
+    }
+    set row_orient [[lindex $block_rows $row] getOrient]
+    if {$orient ne $row_orient} {
+        error "$placement: $instance is $orient in row $row, whose orientation is $row_orient"
+    }
+    set name $slice_path/$instance
+    set inst [$block findInst $name]
+    if {$inst eq "NULL"} {
+        if {![regexp {^bs_(tap|fill_x[0-9]+)$} $cell]} {
+            error "$placement: the netlist has no instance $name"
+        }
+        set master [$db findMaster $cell]
+        if {$master eq "NULL"} {
+            error "$placement: no LEF for $cell"
+        }
+        set inst [odb::dbInst_create $block $master $name]
+    } elseif {[[$inst getMaster] getName] ne $cell} {
+        error "$placement: $name is a [[$inst getMaster] getName] in the netlist, not a $cell"
+    }
+    $inst setOrient $orient
+    $inst setLocation [expr {$core_x + $site * $site_dbu}] [expr {$core_y + $row * $row_dbu}]
+    $inst setPlacementStatus FIRM
+    incr fixed
+}
+close $source
+puts "fixed $fixed slice cells"
+
+# taps beside the slices
+# A row gets a tap on each tap pitch and at its end, wherever the slices leave room.
+set tap_master [$db findMaster bs_tap]
+set tap_width [$tap_master getWidth]
 set count 0
-foreach row [$block getRows] {
-    set origin [$row getOrigin]
-    set row_x [lindex $origin 0]
-    set row_y [lindex $origin 1]
-    set row_end [[$row getBBox] xMax]
-    set dbu [$block getDbUnitsPerMicron]
-    for {set x $row_x} {$x + [$tap_master getWidth] <= $row_end} {set x [expr {$x + round($tap_pitch * $dbu)}]} {
+foreach row $block_rows {
+    set row_box [$row getBBox]
+    set places {}
+    for {set x [$row_box xMin]} {$x + $tap_width <= [$row_box xMax]} {set x [expr {$x + round($tap_pitch * $dbu)}]} {
+        lappend places $x
+    }
+    lappend places [expr {[$row_box xMax] - $tap_width}]
+    foreach x [lsort -integer -unique $places] {
+        set taken 0
+        foreach inst [$block getInsts] {
+            set box [$inst getBBox]
+            if {[$inst isPlaced] && [$box yMin] == [$row_box yMin] \
+                    && [$box xMin] < $x + $tap_width && $x < [$box xMax]} {
+                set taken 1
+                break
+            }
+        }
+        if {$taken} {
+            continue
+        }
         set tap [odb::dbInst_create $block $tap_master "tap_$count"]
         $tap setOrient [$row getOrient]
-        $tap setLocation $x $row_y
+        $tap setLocation $x [$row_box yMin]
         $tap setPlacementStatus FIRM
         incr count
     }
@@ -66,7 +137,7 @@ puts "placed $count taps"
 # pins at the die edge
 place_pins -hor_layers Metal3 -ver_layers Metal2
 
-# placement
+# control column
 global_placement -density 0.7
 detailed_placement
 filler_placement {bs_fill_x4 bs_fill_x2 bs_fill_x1}

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import shutil
 import sys
 import time
@@ -23,8 +24,10 @@ from .views import lef
 SLICES = ROOT / "block" / "slices"
 TAP = "bs_tap"
 FILLS = ("bs_fill_x4", "bs_fill_x2", "bs_fill_x1")
-SLICE_KEYS = {"name", "prefix", "bits", "cells", "flipped", "bit_pitch_sites", "tap_every_bits"}
-STACK_KEYS = {"name", "stack"}
+SLICE_KEYS = {"name", "prefix", "bits", "cells", "flipped", "bit_pitch_sites", "tap_every_bits", "nets",
+              "module", "wires"}
+STACK_KEYS = {"name", "stack", "module", "wires"}
+NET = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)(\[\])?$")
 
 
 # Each cell's inputs over the six vectors of an array's logic run, where p is the bit's parity and q its
@@ -58,6 +61,7 @@ class Slice:
     flipped: bool
     pitch: int          # sites a bit
     tap_every: int      # bits from one tap to the next
+    nets: tuple = ()    # (instance stem, pin, net), where a net ending in [] is one bit of a bus
 
 
 @dataclass(frozen=True)
@@ -65,6 +69,8 @@ class Array:
     path: Path
     name: str
     rows: tuple         # slices, bottom row first
+    module: str = ""    # the block netlist's module, from the rows' nets
+    wires: tuple = ()   # nets of that module that are no port
 
 
 @dataclass(frozen=True)
@@ -97,6 +103,42 @@ def _name(path, data, key):
     if not isinstance(value, str) or not value or not value.replace("_", "").isalnum():
         _fail(path, key, f"must be a name of letters, digits and underscores, not {value!r}")
     return value
+
+
+def stems(cells):
+    """Instance names of a bit's cells within the bit: the cell name without bs_ and drive, numbered
+    where a cell repeats."""
+    short = [cell.removeprefix("bs_").rsplit("_x", 1)[0] for cell in cells]
+    return [stem + (str(short[:order].count(stem)) if short.count(stem) > 1 else "")
+            for order, stem in enumerate(short)]
+
+
+def _nets(path, data, cells):
+    table = data.get("nets", {})
+    if not isinstance(table, dict):
+        _fail(path, "nets", "must be a table of instance.pin = net")
+    known = stems(cells)
+    found = []
+    for key, net in table.items():
+        stem, dot, pin = key.partition(".")
+        if not dot or stem not in known or not pin:
+            _fail(path, f"nets.{key}", f"names no pin of the bit's cells ({', '.join(known)})")
+        if not isinstance(net, str) or not NET.match(net):
+            _fail(path, f"nets.{key}", f"must be a net name, or a bus name ending in [], not {net!r}")
+        found.append((stem, pin, net))
+    return tuple(found)
+
+
+def _module(path, data):
+    module = data.get("module", "")
+    if module:
+        module = _name(path, data, "module")
+    wires = data.get("wires", [])
+    if not isinstance(wires, list) or not all(isinstance(wire, str) and NET.match(wire) for wire in wires):
+        _fail(path, "wires", "must list net names")
+    if wires and not module:
+        _fail(path, "wires", "names wires of no module")
+    return module, tuple(wires)
 
 
 def bit_sites(cells, widths):
@@ -145,7 +187,7 @@ def load_slice(path, template, widths=None):
     if need > pitch:
         _fail(path, "bit_pitch_sites", f"a bit of {', '.join(cells)} and a tap needs {need} sites, "
                                        f"more than the pitch of {pitch}")
-    return Slice(path, name, prefix, bits, tuple(cells), flipped, pitch, tap_every)
+    return Slice(path, name, prefix, bits, tuple(cells), flipped, pitch, tap_every, _nets(path, data, cells))
 
 
 def load(path, template=None, widths=None):
@@ -155,7 +197,7 @@ def load(path, template=None, widths=None):
     data = read_toml(path, SliceError, "slice description")
     if "stack" not in data:
         row = load_slice(path, template, widths)
-        return Array(path, row.name, (row,))
+        return Array(path, row.name, (row,), *_module(path, data))
 
     unknown = sorted(set(data) - STACK_KEYS)
     if unknown:
@@ -186,7 +228,7 @@ def load(path, template=None, widths=None):
     prefixes = [row.prefix for row in rows]
     if len(set(prefixes)) != len(prefixes):
         _fail(path, "stack", f"two rows share a prefix ({', '.join(prefixes)})")
-    return Array(path, name, tuple(rows))
+    return Array(path, name, tuple(rows), *_module(path, data))
 
 
 # placement
@@ -231,11 +273,8 @@ def place(array, widths):
             else:
                 fill(site, widths[TAP])
             site += widths[TAP]
-            stems = [cell.removeprefix("bs_").rsplit("_x", 1)[0] for cell in row.cells]
-            for order, (cell, stem) in enumerate(zip(row.cells, stems)):
-                repeated = stems.count(stem) > 1
-                add(f"{row.prefix}_b{bit}_{stem}" + (str(stems[:order].count(stem)) if repeated else ""),
-                    cell, site, bit)
+            for cell, stem in zip(row.cells, stems(row.cells)):
+                add(f"{row.prefix}_b{bit}_{stem}", cell, site, bit)
                 site += widths[cell]
             fill(site, (bit + 1) * row.pitch - site)
         add(f"{row.prefix}_tap{taps}", TAP, row.bits * row.pitch)
@@ -409,6 +448,74 @@ def vectors(placed, layouts):
     return ["? " + " ".join(steps[0])] + [" ".join(step) for step in steps[1:]]
 
 
+def block_verilog(array, placed, layouts):
+    """The array as a module of the block, its cells joined by the rows' nets.
+
+    Every input pin must have a net; an output without one is left open. A net is a port unless the
+    description lists it among the wires, and a port is an output where a cell drives it."""
+    rows = {index: row for index, row in enumerate(array.rows)}
+    buses, scalars, drivers, lines = {}, set(), {}, []
+    for item in placed:
+        if item.bit < 0:
+            continue
+        row = rows[item.row]
+        stem = item.instance.removeprefix(f"{row.prefix}_b{item.bit}_")
+        named = {pin: net for net_stem, pin, net in row.nets if net_stem == stem}
+        pins = layouts[item.cell].pins
+        unknown = sorted(set(named) - set(pins))
+        if unknown:
+            raise SliceError(f"{row.path}: nets.{stem}.{unknown[0]}: {item.cell} has no pin {unknown[0]}")
+        connections = []
+        for pin in sorted(pins):
+            direction = pins[pin][0]
+            if pin not in named:
+                if direction == "input":
+                    raise SliceError(f"{row.path}: nets: no net for input {stem}.{pin}")
+                continue
+            name, bus = NET.match(named[pin]).groups()
+            if bus:
+                buses[name] = row.bits
+                net = f"{name}[{item.bit}]"
+            else:
+                scalars.add(name)
+                net = name
+            if direction == "output":
+                if net in drivers:
+                    raise SliceError(f"{row.path}: nets.{stem}.{pin}: {net} is driven by {drivers[net]} "
+                                     f"and {item.instance}")
+                drivers[net] = item.instance
+            connections.append(f".{pin}({net})")
+        lines.append(f"  {item.cell} {item.instance} ({', '.join(connections)});")
+
+    clash = sorted(set(buses) & scalars)
+    if clash:
+        raise SliceError(f"{array.path}: {clash[0]} is both a bus and a single net")
+    names = sorted(buses) + sorted(scalars)
+    unknown = sorted(set(array.wires) - set(names))
+    if unknown:
+        raise SliceError(f"{array.path}: wires: {unknown[0]} is no net of the rows")
+
+    def driven(name):
+        bits = [f"{name}[{bit}]" for bit in range(buses[name])] if name in buses else [name]
+        found = [bit in drivers for bit in bits]
+        if any(found) and not all(found):
+            raise SliceError(f"{array.path}: only some bits of {name} have a driver")
+        return all(found)
+
+    header = [f"// Generated by brickslice.slices from {_shown(array.path)}.",
+              f"module {array.module} ({', '.join(name for name in names if name not in array.wires)});"]
+    for name in names:
+        width = f"[{buses[name] - 1}:0] " if name in buses else ""
+        if name in array.wires:
+            if not driven(name):
+                raise SliceError(f"{array.path}: wires: {name} has no driver")
+            kind = "wire"
+        else:
+            kind = "output" if driven(name) else "input"
+        header.append(f"  {kind} {width}{name};")
+    return "\n".join(header + [""] + lines + ["endmodule", ""])
+
+
 def signoff_entry(array, placed, layouts, step_ns):
     """The array's [[cell]] entry for signoff run: a block, with its own vectors for the logic check."""
     lines = ["[[cell]]", f'name = "{array.name}"', "row = false",
@@ -464,6 +571,8 @@ def build(paths, out, template, rules, layouts=None):
         (out / "slices" / f"{array.name}.cdl").write_text(cdl(array, placed, layouts))
         (out / "slices" / f"{array.name}.place").write_text(placement(array, placed))
         (out / "slices" / f"{array.name}.v").write_text(verilog(array, placed, layouts))
+        if array.module:
+            (out / "slices" / f"{array.module}.v").write_text(block_verilog(array, placed, layouts))
         lef.write_block(layout, ports(placed, layouts), out / "lef" / f"{array.name}.lef", _shown(array.path))
         entries.append(signoff_entry(array, placed, layouts, STEP_NS))
         print(f"sliced {array.name}: {len(array.rows)} x {layout.width / NM:.2f} um rows, "

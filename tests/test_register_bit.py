@@ -30,7 +30,7 @@ def test_one_site_less_than_the_bit_fails(tmp_path, name):
     text = (slices.SLICES / name).read_text()
     for pitch, fails in ((sites, False), (sites - 1, True)):
         path = tmp_path / f"pitch_{pitch}.toml"
-        path.write_text(text + f"bit_pitch_sites = {pitch}\n")
+        path.write_text(f"bit_pitch_sites = {pitch}\n" + text)
         if fails:
             with pytest.raises(SliceError, match=f"needs {sites} sites, more than the pitch of {pitch}"):
                 slices.load(path, BS10)
