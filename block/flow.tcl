@@ -135,6 +135,21 @@ foreach row $block_rows {
 puts "placed $count taps"
 
 # pins at the die edge
+# Bit i of a bus enters at the bottom edge under the middle of bit column i, or leaves at the top edge
+# above it, so the data wires of the slices stay short and straight. The other pins go where the placer
+# puts them.
+# The pins are as large as those that place_pins makes, 0.2 um by 0.72 um, and lie inside the die.
+set pin_size {0.2 0.72}
+foreach port [$block getBTerms] {
+    if {![regexp {^(.+)\[([0-9]+)\]$} [$port getName] -> bus bit]} {
+        continue
+    }
+    set track [expr {int(($bit + 0.5) * $bit_pitch_sites)}]
+    set x [expr {[$core xMin] / double($dbu) + $metal2_offset + $track * $metal2_pitch}]
+    set half [expr {[lindex $pin_size 1] / 2.0}]
+    set y [expr {[$port getIoType] eq "OUTPUT" ? [[$block getDieArea] yMax] / double($dbu) - $half : $half}]
+    place_pin -pin_name [$port getName] -layer Metal2 -location [list $x $y] -pin_size $pin_size
+}
 place_pins -hor_layers Metal3 -ver_layers Metal2
 
 # control column

@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
 Each row gives the failing case they showed, its severity, the fix now in the design, and the test or
 run that covers it. Where that test or run is not built yet, the row says so, and the part is listed in
 ``signoff/pending``. Row R9 was found later, by the second simulations of ``tests/test_crosscheck.py``,
-and is kept here in the same form. Rows C1 to C3 come from the change review of the flip-flop's master
+and is kept here in the same form, as is row B1, found by the first timing run of the routed block. Rows C1 to C3 come from the change review of the flip-flop's master
 loop, which was measured against the alternatives before the flip-flop was built and then went to one
 reviewer with the requirements and the changed plan.
 
@@ -95,7 +95,7 @@ reviewer with the requirements and the changed plan.
      - serious
      - 0.26 um rails (0.185 um space), and the block's own power grid uses the same width.
      - ``tests/test_template.py`` (the M1.b bound on the rail width, for both outer tracks), and ``routed``
-       in ``signoff run``, whose kit DRC runs on the block ``rowmix`` with its 0.26 um followpins.
+       in ``signoff run``, whose kit DRC runs on the block ``sync2x8`` with its 0.26 um followpins.
    * - R8
      - ``signoff extract`` writes no netlist when layout and schematic differ, so the signoff bench has
        nothing to simulate on the faulty latch. A 20 us hold would also miss the open feedback when cold,
@@ -217,6 +217,14 @@ reviewer with the requirements and the changed plan.
      - The locked file holds the corners' process, supply and temperature, and the paths stay in
        ``signoff/brickslice.toml``.
      - ``lock`` in ``signoff run``.
+   * - B1
+     - The first control column of ``sync2x8`` gated slice 1's clock from ``clk0``, after the buffer to
+       slice 0, so slice 1 clocked 0.155 ns after slice 0 at ``tt_1p20V_27C`` and the path from slice 0 to
+       slice 1 missed its hold by 2.3 ps (``make timing`` on that netlist, which was not committed).
+     - serious
+     - The clock gate takes ``clk_p``, where the buffer to slice 0 starts, and the latch takes ``clk_n``, so
+       both slices get their clock after two stages.
+     - ``make timing``, whose worst hold slack at both corners is in ``doc/block_timing.md``.
 
 Two suggested findings were not taken. Verilog specify delays from the 1.20 V Liberty were expected to
 fail the liberty check at 0.60 V, but the measurement recorded with the review (signoff on kit cells at two

@@ -266,3 +266,60 @@ def test_command_stops_on_a_bad_description(tmp_path, capsys):
     assert slices.main([str(CASES / "pitch_28.toml"), "--out", str(tmp_path)]) == 1
     assert "pitch_28.toml: bit_pitch_sites" in capsys.readouterr().err
     assert not (tmp_path / "slices").exists()
+
+
+# block netlist
+
+def block_text(tmp_path, layouts, replace=(), stack="wires = [\"m\", \"r\"]"):
+    for name in ("nets_lower.toml", "nets_upper.toml", "nets_stack.toml"):
+        text = (CASES / name).read_text()
+        for old, new in replace:
+            text = text.replace(old, new)
+        (tmp_path / name).write_text(text.replace('wires = ["m", "r"]', stack))
+    array, items = placed(tmp_path / "nets_stack.toml", layouts)
+    return slices.block_verilog(array, items, layouts)
+
+
+def test_block_module_joins_the_rows(tmp_path, layouts):
+    text = block_text(tmp_path, layouts)
+    assert text.splitlines()[1] == "module case_slices (d, q, clk, load);"
+    assert "  wire [1:0] r;" in text and "  output [1:0] q;" in text and "  input clk;" in text
+    assert "  bs_mux2_x1 l_b1_mux2 (.A0(r[1]), .A1(d[1]), .S(load), .X(m[1]));" in text
+    assert "  bs_dff_x1 u_b1_dff (.CLK(clk), .D(r[1]), .Q(q[1]));" in text
+
+
+def test_a_net_that_is_no_wire_becomes_an_output_port(tmp_path, layouts):
+    text = block_text(tmp_path, layouts, stack='wires = ["m"]')
+    assert text.splitlines()[1] == "module case_slices (d, q, r, clk, load);"
+    assert "  output [1:0] r;" in text
+
+
+@pytest.mark.parametrize("replace, message", [
+    ((('"mux2.S" = "load"\n', ""),), r"nets_lower\.toml: nets: no net for input mux2\.S"),
+    ((('"dff.Q" = "q[]"', '"dff.Q" = "r[]"'),), r"nets_upper\.toml: nets\.dff\.Q: r\[0\] is driven by l_b0_dff and u_b0_dff"),
+    ((('"dff.CLK" = "clk"\n"dff.Q"', '"dff.CLK" = "clk"\n"dff.QN" = "x"\n"dff.Q"'),), r"nets\.dff\.QN: bs_dff_x1 has no pin QN"),
+    ((('"mux2.X" = "m[]"\n', ""),), r"nets_stack\.toml: wires: m has no driver"),
+    ((('"mux2.S" = "load"', '"mux2.S" = "d"'),), r"nets_stack\.toml: d is both a bus and a single net"),
+])
+def test_bad_nets_fail(tmp_path, layouts, replace, message):
+    with pytest.raises(SliceError, match=message):
+        block_text(tmp_path, layouts, replace)
+
+
+@pytest.mark.parametrize("line, message", [
+    ('"nand2.A" = "x"', r"nets\.nand2\.A: names no pin of the bit's cells \(mux2, dff\)"),
+    ('"mux2.S" = "load[3]"', r"nets\.mux2\.S: must be a net name, or a bus name ending in \[\]"),
+])
+def test_bad_net_names_fail(tmp_path, line, message):
+    text = (CASES / "nets_lower.toml").read_text().replace('"mux2.S" = "load"', line)
+    (tmp_path / "lower.toml").write_text(text)
+    with pytest.raises(SliceError, match=message):
+        slices.load(tmp_path / "lower.toml", BS10)
+
+
+def test_wires_without_a_module_fail(tmp_path):
+    (tmp_path / "stack.toml").write_text((CASES / "nets_stack.toml").read_text().replace('module = "case_slices"\n', ""))
+    for name in ("nets_lower.toml", "nets_upper.toml"):
+        (tmp_path / name).write_text((CASES / name).read_text())
+    with pytest.raises(SliceError, match=r"stack\.toml: wires: names wires of no module"):
+        slices.load(tmp_path / "stack.toml", BS10)

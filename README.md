@@ -31,7 +31,7 @@ Sign-off is `signoff run signoff/brickslice.toml`. Its last line is the verdict,
 | `lib` | `python -m brickslice.characterise`: `build/lib/brickslice_CORNER.lib` for the twelve CI corners |
 | `verilog` | `python -m brickslice.views.verilog`: functional models with specify delays from the typical 1.20 V Liberty |
 | `views` | copies the built LEF, Liberty and Verilog to the committed `lef/`, `lib/` and `verilog/`, and the arrays' signoff entries to `signoff/slices.toml` |
-| `block` | runs after `lib`, places and routes `block/rowmix.v` with OpenROAD (`block/flow.tcl`) on the built LEF, the built typical 1.20 V Liberty and `build/template.tcl`, and merges our cell GDS into the routed DEF (`block/merge_gds.py`) |
+| `block` | runs after `lib`, places and routes `sync2x8` with OpenROAD (`block/flow.tcl`) on the slice placement, the built LEF, the built typical 1.20 V Liberty and `build/template.tcl`, and merges our cell GDS into the routed DEF (`block/merge_gds.py`) |
 | `timing` | runs after `block`, extracts the routed block with OpenRCX, times it with OpenSTA at `tt_1p20V_27C` and `ss_0p60V_m40C` (`block/timing.tcl`) and writes `doc/block_timing.md` |
 | `bench` | characterises one corner (`BENCH_CORNER`, default `ss_0p60V_m40C`) and prints the measured CPU-seconds a corner, a cell and a kind of run, transients a CPU-second, and the total against the budget of 200 CPU-s a corner |
 | `hold-check` | the latch's hold-state bench on the kit LVS deck's extraction |
@@ -231,12 +231,33 @@ The kit's schematic netlist was converted for ngspice into `build/kit/` (instanc
 
 ## Routed block
 
-`block/flow.tcl` is an OpenROAD script that places and routes a block netlist on our template. It reads the views of the same build, never the committed ones, which is why `make block` depends on `lib`. The Makefile passes its inputs in the environment:
+The routed block is `sync2x8`, the specification's register with a two-stage synchroniser. Slice 0 is an 8-bit register with load enable, a `bs_mux2_x1` and a `bs_dff_x1` a bit, on `clk0`. Slice 1 is a second `bs_dff_x1` a bit on the gated clock `gclk1`, and takes bit i of slice 0 from the row below it. A control column beside the slices holds the rest:
+
+| port | direction | function |
+|---|---|---|
+| `clk` | input | clock of both slices |
+| `load` | input | slice 0 takes `d` at the next rising edge while high and holds otherwise |
+| `hold` | input | stops the clock of slice 1 while high |
+| `d[7:0]` | input | data, at the bottom edge under its bit column |
+| `q[7:0]` | output | slice 1, at the top edge above its bit column |
+
+| instance | cell | function |
+|---|---|---|
+| `clk_inv`, `clk_drv`, `clk_buf` | `bs_inv_x1`, `bs_inv_x2`, `bs_buf_x4` | clock buffer: `clk` to `clk_n`, `clk_p` and `clk0` |
+| `run_aoi`, `tie_hi`, `tie_lo` | `bs_aoi21_x1`, `bs_tiehi`, `bs_tielo` | `run = !hold`; the AOI's second AND input and its OR input are tied |
+| `gate_latch`, `gate_nand`, `gate_drv` | `bs_latch_x1`, `bs_nand2_x1`, `bs_inv_x1` | clock gate: the latch holds `run` while `clk` is high, and `gclk1 = clk_p & run_held` |
+
+The clock gate takes `clk_p`, where the buffer to slice 0 starts, so that both slices get their clock after two stages. With the gate on `clk0`, slice 1 clocked 0.155 ns after slice 0 at `tt_1p20V_27C`, and the path between the slices missed its hold by 2.3 ps (design review row B1).
+
+`block/sync2x8.v` is the top, written by hand. `python -m brickslice.slices` writes the slices' module (`build/slices/sync2x8_slices.v`) from the `[nets]` tables of `block/slices/slice0.toml` and `slice1.toml` and the `module` and `wires` of `block/sync2x8.toml`, and the placement of every slice cell, tap and fill (`build/slices/bs_slices_x8.place`).
+
+`block/flow.tcl` is an OpenROAD script. It reads the views of the same build, never the committed ones, which is why `make block` depends on `lib`. The Makefile passes its inputs in the environment:
 
 | variable | value |
 |---|---|
-| `DESIGN`, `NETLIST` | `rowmix`, `block/rowmix.v` |
-| `ROWS`, `SITES` | 4 rows of 36 sites (one bit pitch) |
+| `DESIGN`, `NETLISTS` | `sync2x8`, `block/sync2x8.v` and `build/slices/sync2x8_slices.v` |
+| `PLACEMENT`, `SLICE_PATH` | `build/slices/bs_slices_x8.place`, and `slices`, the slices' instance in the top |
+| `ROWS`, `SITES` | 2 rows of 330 sites: the slices' 290 and a control column of 40 |
 | `TECH_LEF` | the kit's `sg13g2_tech.lef` |
 | `SITE_LEF` | `build/lef/bs_site.lef` |
 | `CELL_LEFS` | `build/lef/CELL.lef` for every folder under `cells/` |
@@ -244,11 +265,11 @@ The kit's schematic netlist was converted for ngspice into `build/kit/` (instanc
 | `TEMPLATE_TCL` | `build/template.tcl` |
 | `OUT` | `build/block` |
 
-Every cell folder holds a row cell today, and the Makefile takes the cell list from `cells/`. `make cells` writes `build/template.tcl` (`brickslice.views.tcl`) from `template/bs10.toml`, with the site name and size, the rail width, the Metal1 and Metal2 track pitches and offsets, the bit pitch in sites and the tap spacing in bits. The script holds no template number of its own.
+`make cells` writes `build/template.tcl` (`brickslice.views.tcl`) from `template/bs10.toml`, with the site name and size, the rail width, the Metal1 and Metal2 track pitches and offsets, the bit pitch in sites and the tap spacing in bits. The script holds no template number of its own.
 
-The flow builds rows of `bs_site` and makes the template's tracks on Metal1 to Metal4. It places one `bs_tap` at every second bit boundary of each row (34.56 um apart in bs10), places the cells, fills the gaps with `bs_fill_x4`, `bs_fill_x2` and `bs_fill_x1` (largest first), and builds its own power grid with Metal1 followpins as wide as the rails and a pair of Metal2 straps over each tap column. The kit platform's `pdn.tcl` is not used, because its 0.44 um followpins do not fit the template. It routes on Metal2 to Metal4 with seed 1 and stops with an error if the detailed router leaves any violation. `block/merge_gds.py` reads the routed DEF in KLayout with the kit's layer map and takes every cell from our own GDS, never from its LEF abstract.
+The flow builds rows of `bs_site` and makes the template's tracks on Metal1 to Metal4. It places every cell of the slice placement at its site and orientation, with status FIRM, and makes the slices' taps and fill, which no netlist holds. It stops on a line it cannot read, an instance that the netlist lacks or holds as another cell, or an orientation that differs from its row's. It adds a `bs_tap` on each tap pitch and at each row's end where the slices leave room, pins the bus bits at their bit columns, places the control column, fills the gaps with `bs_fill_x4`, `bs_fill_x2` and `bs_fill_x1` (largest first), and builds its own power grid with Metal1 followpins as wide as the rails and a pair of Metal2 straps over each tap column. The kit platform's `pdn.tcl` is not used, because its 0.44 um followpins do not fit the template. It routes on Metal2 to Metal4 with seed 1 and stops with an error if the detailed router leaves any violation. `block/merge_gds.py` reads the routed DEF in KLayout with the kit's layer map and takes every cell from our own GDS, never from its LEF abstract.
 
-The first block, `rowmix`, is a small netlist of `bs_aoi21_x1`, `bs_inv_x1`, `bs_inv_x2`, `bs_nand2_x1`, `bs_buf_x4`, `bs_mux2_x1`, `bs_latch_x1` and `bs_dff_x1`, and of a `bs_tielo` and a `bs_tiehi` that drive two AOI inputs. With the taps and fill that the flow adds, it uses every row cell drawn so far. `signoff run` checks it with the kit's DRC and LVS under its `routed` check.
+The core is 158.40 x 8.40 um (1330.56 um2), of which the slices take 139.20 x 8.40 um (1169.28 um2, 87.9%). `signoff run` checks the block with the kit's DRC and LVS and checks that it uses every row cell, under its `routed` check.
 
 ## Block timing
 
