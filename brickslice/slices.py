@@ -289,6 +289,7 @@ def tie_reach(array, placed, layouts, template, rules):
     site = nm(template.site_width)
     worst = None
     for index, row in enumerate(array.rows):
+        # the ntap1 and the ptap1 of bs_tap span the same columns
         ties = sorted((item.site * site + s.x0, item.site * site + s.x1)
                       for item in placed if item.row == index and item.cell == TAP
                       for s in layouts[TAP].on("Activ") if s.net == GROUND)
