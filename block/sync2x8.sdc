@@ -1,12 +1,17 @@
-# sync2x8 constraints, read once a corner by block/timing.tcl with corner set
+# sync2x8 constraints, read by block/timing.tcl with corner set
 
 # clock period (ns)
-# The 0.60 V slow corner is about 40 times slower than the typical 1.20 V one.
+# The 0.60 V slow corner is about 40 times slower than the typical 1.20 V one. block/timing.tcl sets
+# trial_period while it searches for the least period that the block meets.
 set periods {
     tt_1p20V_27C 2.0
     ss_0p60V_m40C 80.0
 }
-set clock_period [dict get $periods $corner]
+if {[info exists trial_period]} {
+    set clock_period $trial_period
+} else {
+    set clock_period [dict get $periods $corner]
+}
 
 # An ideal clock edge has no slew, so the port clock and the input drivers get an edge of 3% of the
 # period to keep the clocked table lookups inside our Liberty grid.

@@ -26,8 +26,13 @@ extract_parasitics -ext_model_file $rcx_rules
 write_spef $spef
 read_spef -corner $corner $spef
 
-# The SDC takes its clock period from the corner variable.
+# The SDC takes its clock period from the corner variable, or from trial_period once that is set.
 read_sdc $sdc
+if {[llength [all_clocks]] != 1} {
+    error "the SDC makes [llength [all_clocks]] clocks, and the period search takes one"
+}
+set search_clock [lindex [all_clocks] 0]
+set sdc_period [get_property $search_clock period]
 
 # reports
 foreach clock [all_clocks] {
@@ -39,4 +44,70 @@ report_checks -corner $corner -path_delay min -digits 4
 check_setup -verbose
 report_checks -corner $corner -path_delay max -group_path_count 100 -endpoint_path_count 1 \
     -format full_clock_expanded -fields {slew cap input_pins} -digits 4 > $out/${design}_${corner}_setup.rpt
+report_checks -corner $corner -path_delay max -from [all_registers -clock_pins] -to [all_registers -data_pins] \
+    -group_path_count 100 -endpoint_path_count 1 \
+    -format full_clock_expanded -fields {slew cap input_pins} -digits 4 > $out/${design}_${corner}_registers.rpt
+
+# period reached
+# Slack does not follow the period one for one, because a half-cycle or latch path gets only half of a
+# change and the port delays scale with the period, so the SDC period less the worst slack is not the
+# least period that meets. We bisect on the period instead and read the SDC again at each trial.
+set search_steps 16
+set widenings 3
+set low_share 0.1
+
+# The slack property of a path end is rounded to 1e-6 ns, so the slack is read from the path end itself.
+proc worst_setup_slack {period} {
+    set ::trial_period $period
+    read_sdc $::sdc
+    set least {}
+    foreach path [find_timing_paths -corner $::corner -path_delay max -group_path_count 1 -endpoint_path_count 1] {
+        set slack [sta::time_sta_ui [$path slack]]
+        if {$least eq {} || $slack < $least} {
+            set least $slack
+        }
+    }
+    if {$least eq {}} {
+        error "no setup path at a period of $period ns"
+    }
+    return $least
+}
+
+set high $sdc_period
+set high_slack [worst_setup_slack $high]
+set widened 0
+while {$high_slack < 0} {
+    if {$widened == $widenings} {
+        error [format "the period search finds no period up to %.6f ns that meets setup" $high]
+    }
+    set high [expr {2 * $high}]
+    set high_slack [worst_setup_slack $high]
+    incr widened
+}
+set low [expr {$low_share * $sdc_period}]
+set low_slack [worst_setup_slack $low]
+if {$low_slack >= 0} {
+    error [format "the period search meets setup at %.6f ns, the low end of its bracket" $low]
+}
+puts [format "period bracket %s high %.9f slack %.9f low %.9f slack %.9f widened %d" \
+    [get_name $search_clock] $high $high_slack $low $low_slack $widened]
+
+for {set step 0} {$step < $search_steps} {incr step} {
+    set middle [expr {($low + $high) / 2.0}]
+    set slack [worst_setup_slack $middle]
+    if {$slack >= 0} {
+        set high $middle
+        set high_slack $slack
+    } else {
+        set low $middle
+        set low_slack $slack
+    }
+}
+puts [format "period reached %s %.9f slack %.9f below %.9f slack %.9f steps %d" \
+    [get_name $search_clock] $high $high_slack $low $low_slack $search_steps]
+
+# worst paths at the period reached
+worst_setup_slack $high
+report_checks -corner $corner -path_delay max -group_path_count 1 -endpoint_path_count 1 \
+    -format full_clock_expanded -fields {slew cap input_pins} -digits 4 > $out/${design}_${corner}_reached.rpt
 puts "end of corner $corner"

@@ -1,4 +1,5 @@
-"""Block timing report: worst setup and hold slack of each corner from the output of block/timing.tcl."""
+"""Block timing report: worst setup and hold slack and the period reached of each corner, from the output of
+block/timing.tcl."""
 
 import argparse
 import re
@@ -9,6 +10,8 @@ from pathlib import Path
 RUN_KEYS = ("command", "date", "commit")
 SETTINGS = ("block", "sdc", "rules")
 ROUNDING = 2e-4
+SEARCH_ROUNDING = 1e-8
+GATED_GROUP = "gated clock"
 
 CORNER_START = re.compile(r"^corner (\S+)$")
 CORNER_END = re.compile(r"^end of corner (\S+)$")
@@ -16,12 +19,27 @@ SETTING = re.compile(r"^(block|sdc|rules) (\S+)$")
 CLOCK = re.compile(r"^clock (\S+) period (\S+)$")
 ANNOTATION = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 POINT = re.compile(r"^(Startpoint|Endpoint): (\S+)( \(.*\))?$")
-PATH_GROUP = re.compile(r"^Path Group: (\S+)$")
+PATH_GROUP = re.compile(r"^Path Group: (\S(?:.*\S)?)$")
 PATH_TYPE = re.compile(r"^Path Type: (max|min)$")
-EDGE = re.compile(r"^\s+(?:\S+\s+)*clock (\S+) \((rise|fall) edge\)$")
+EDGE = re.compile(r"^\s+(?:\S+\s+)*clock (\S+?)(')? \((rise|fall) edge\)$")
 SUMMARY = re.compile(r"^\s+(\S+)\s+data (arrival|required) time$")
 SLACK = re.compile(r"^\s+(\S+)\s+slack \((MET|VIOLATED)\)$")
+BORROWED = re.compile(r"^\s+(\S+)\s+\S+\s+time borrowed from endpoint$")
 SKIPPED = re.compile(r"^\[INFO ")
+
+# time borrowing block after a latch path
+BORROWING = "Time Borrowing Information"
+BORROW_LINE = re.compile(r"^(\S.*?)\s+(\S+)$")
+DASHES = re.compile(r"^-+$")
+PULSE_WIDTH = re.compile(r"^(\S+?)(')? (?:nominal )?pulse width$")
+BORROW_TERMS = ("clock latency difference", "library setup time", "CRPR difference")
+BORROW_TOTALS = ("max time borrow", "user max time borrow", "actual time borrow", "open edge uncertainty",
+                 "open edge CRPR", "time given to startpoint")
+
+# period search
+BRACKET = re.compile(r"^period bracket (\S+) high (\S+) slack (\S+) low (\S+) slack (\S+) widened (\d+)$")
+REACHED = re.compile(r"^period reached (\S+) (\S+) slack (\S+) below (\S+) slack (\S+) steps (\d+)$")
+FLIPPED = {"rise": "fall", "fall": "rise"}
 
 
 class TimingReportError(Exception):
@@ -35,7 +53,29 @@ class TimingPath:
     group: str
     kind: str               # max (setup) or min (hold)
     clock: str              # capture clock
+    edge: str               # capture edge of that clock
+    launch: tuple           # launch clock and edge
     slack: float
+    borrow: float = None    # time borrowed at a latch endpoint
+    clocks: frozenset = frozenset()
+
+
+@dataclass
+class Bracket:
+    high: float
+    high_slack: float
+    low: float
+    low_slack: float
+    widened: int
+
+
+@dataclass
+class Reached:
+    period: float
+    slack: float
+    below: float
+    below_slack: float
+    steps: int
 
 
 @dataclass
@@ -45,6 +85,8 @@ class Corner:
     periods: dict
     paths: list
     warnings: list
+    brackets: dict = None
+    reached: dict = None
 
 
 @dataclass
@@ -54,6 +96,8 @@ class Row:
     period: float
     setup: TimingPath
     reached: float
+    resolution: float
+    steps: int
     hold: TimingPath
 
 
@@ -64,15 +108,63 @@ def number(text, where):
         raise TimingReportError(f"{where}: {text!r} is not a number") from None
 
 
+def clock_edge(name, inverted, edge):
+    """The clock and its own edge behind an OpenSTA clock name, where clk' is clk inverted."""
+    return name, FLIPPED[edge] if inverted else edge
+
+
+def read_borrowing(lines, start, where):
+    """The time borrowed at a latch from the block that starts at lines[start], its clocks, and the index after it."""
+    terms, totals, clocks = [], {}, []
+    index = start + 1
+    while index < len(lines) and lines[index].strip():
+        line = lines[index]
+        at = f"{where}, line {index + 1}"
+        index += 1
+        if DASHES.match(line):
+            continue
+        match = BORROW_LINE.match(line)
+        if not match:
+            raise TimingReportError(f"{at}: unparsed time borrowing line {line!r}")
+        label, value = match.group(1), number(match.group(2), at)
+        width = PULSE_WIDTH.match(label)
+        if (width or label in BORROW_TERMS) and not totals:
+            terms.append(value)
+            if width:
+                clocks.append(width.group(1))
+        elif label in BORROW_TOTALS and label not in totals:
+            totals[label] = value
+        else:
+            raise TimingReportError(f"{at}: unparsed time borrowing line {line!r}")
+
+    at = f"{where}, line {start + 1}"
+    if "actual time borrow" not in totals:
+        raise TimingReportError(f"{at}: the time borrowing block gives no actual time borrow")
+    if "user max time borrow" in totals:
+        limit = totals["user max time borrow"]
+    elif "max time borrow" in totals and len(clocks) == 1:
+        limit = totals["max time borrow"]
+        if abs(sum(terms) - limit) > ROUNDING:
+            raise TimingReportError(f"{at}: a max time borrow of {limit:g} is not the sum of its terms "
+                                    f"({sum(terms):g})")
+    else:
+        raise TimingReportError(f"{at}: the time borrowing block lacks its pulse width or max time borrow")
+    borrow = totals["actual time borrow"]
+    if not 0 <= borrow <= limit + ROUNDING:
+        raise TimingReportError(f"{at}: an actual time borrow of {borrow:g} lies outside 0 to {limit:g}")
+    return borrow, clocks, index
+
+
 def read_path(lines, start, where):
-    """The path report that starts at lines[start], and the index after its slack line."""
-    group = kind = clock = None
-    points, summary = {}, {}
+    """The path report that starts at lines[start], and the index after its slack line and any time borrowing
+    block."""
+    group = kind = launch = capture = borrowed = None
+    points, summary, clocks = {}, {}, set()
     arrived = False
     for index in range(start, len(lines)):
         line = lines[index]
         at = f"{where}, line {index + 1}"
-        if index > start and line.startswith(("Startpoint:", "corner ", "end of corner ")):
+        if index > start and line.startswith(("Startpoint:", "corner ", "end of corner ", BORROWING)):
             break
         if line.startswith(("Startpoint:", "Endpoint:")):
             match = POINT.match(line)
@@ -94,9 +186,9 @@ def read_path(lines, start, where):
             if not match:
                 raise TimingReportError(f"{at}: unparsed slack line {line!r}")
             slack = number(match.group(1), at)
-            if None in (group, kind, clock) or len(summary) != 2 or len(points) != 2:
+            if None in (group, kind, launch, capture) or len(summary) != 2 or len(points) != 2:
                 raise TimingReportError(f"{at}: the path report lacks its start or end point, group, type, "
-                                        "capture clock, arrival or required time")
+                                        "launch or capture clock, arrival or required time")
             if (match.group(2) == "MET") != (slack >= 0):
                 raise TimingReportError(f"{at}: a slack of {slack:g} is not {match.group(2)}")
             arrival = -summary["arrival"]
@@ -104,7 +196,26 @@ def read_path(lines, start, where):
             if abs(expected - slack) > ROUNDING:
                 raise TimingReportError(f"{at}: a slack of {slack:g} does not match the arrival and required "
                                         f"times ({expected:g})")
-            return TimingPath(points["Startpoint"], points["Endpoint"], group, kind, clock, slack), index + 1
+
+            # A latch endpoint's path is followed by its time borrowing block.
+            after = index + 1
+            while after < len(lines) and not lines[after].strip():
+                after += 1
+            if after < len(lines) and lines[after] == BORROWING:
+                if borrowed is None:
+                    raise TimingReportError(f"{where}, line {after + 1}: time borrowing information after a "
+                                            "path that borrows no time")
+                borrow, width_clocks, after = read_borrowing(lines, after, where)
+                if abs(borrow - borrowed) > ROUNDING:
+                    raise TimingReportError(f"{where}, line {after}: an actual time borrow of {borrow:g} is not the "
+                                            f"{borrowed:g} that the path takes")
+                clocks.update(width_clocks)
+            elif borrowed is not None:
+                raise TimingReportError(f"{at}: a latch path without its time borrowing information")
+            else:
+                after = index + 1
+            return TimingPath(points["Startpoint"], points["Endpoint"], group, kind, *capture, launch, slack,
+                              borrowed, frozenset(clocks)), after
         elif "data arrival time" in line or "data required time" in line:
             match = SUMMARY.match(line)
             if not match:
@@ -113,11 +224,21 @@ def read_path(lines, start, where):
                 arrived = True
             # The last pair before the slack line is the summary, with the arrival time negated.
             summary[match.group(2)] = number(match.group(1), at)
-        elif arrived and clock is None and "clock" in line and "edge)" in line:
+        elif "time borrowed" in line:
+            match = BORROWED.match(line)
+            if not match or borrowed is not None:
+                raise TimingReportError(f"{at}: unparsed time borrowing line {line!r}")
+            borrowed = number(match.group(1), at)
+        elif "clock" in line and "edge)" in line and (capture if arrived else launch) is None:
             match = EDGE.match(line)
             if not match:
                 raise TimingReportError(f"{at}: unparsed clock edge {line!r}")
-            clock = match.group(1)
+            edge = clock_edge(*match.groups())
+            clocks.add(edge[0])
+            if arrived:
+                capture = edge
+            else:
+                launch = edge
     raise TimingReportError(f"{where}, line {start + 1}: a path report without a slack line")
 
 
@@ -131,9 +252,24 @@ def items(lines, start):
     return found, index
 
 
+def read_search(line, brackets, reached, at):
+    """Record a line of the period search in brackets or reached, by clock."""
+    if match := BRACKET.match(line):
+        found, record = brackets, Bracket(*(number(value, at) for value in match.group(2, 3, 4, 5)),
+                                          int(match.group(6)))
+    elif match := REACHED.match(line):
+        found, record = reached, Reached(*(number(value, at) for value in match.group(2, 3, 4, 5)),
+                                         int(match.group(6)))
+    else:
+        raise TimingReportError(f"{at}: unparsed period search line {line!r}")
+    if match.group(1) in found:
+        raise TimingReportError(f"{at}: a second {' '.join(line.split()[:2])} line of clock {match.group(1)}")
+    found[match.group(1)] = record
+
+
 def read_corner(name, lines, start, end, where):
     settings, periods, paths, warnings = {}, {}, [], []
-    annotation = {}
+    annotation, brackets, reached = {}, {}, {}
     index = start
     while index < end:
         line = lines[index]
@@ -164,6 +300,9 @@ def read_corner(name, lines, start, end, where):
                 raise TimingReportError(f"{at}: clock {match.group(1)} has a period of {period:g}")
             periods[match.group(1)] = period
             index += 1
+        elif line.startswith("period "):
+            read_search(line, brackets, reached, at)
+            index += 1
         elif match := ANNOTATION.match(line):
             listed, index = items(lines[:end], index + 1)
             count = int(match.group(1))
@@ -184,7 +323,7 @@ def read_corner(name, lines, start, end, where):
                                 f"{', '.join(unannotated)}")
     if not periods:
         raise TimingReportError(f"{where}: corner {name} lists no clock")
-    return Corner(name, settings, periods, paths, warnings)
+    return Corner(name, settings, periods, paths, warnings, brackets, reached)
 
 
 def read_log(text, corners, where="timing log"):
@@ -239,17 +378,59 @@ def worst(corner, clock, kind, where):
     return min(paths, key=lambda path: path.slack)
 
 
+def period_reached(corner, clock, period, setup, where):
+    """The period reached by the search for clock, and its resolution, checked against the SDC period's report."""
+    at = f"{where}: corner {corner.name} clock {clock}"
+    bracket, reached = corner.brackets.get(clock), corner.reached.get(clock)
+    if bracket is None or reached is None:
+        raise TimingReportError(f"{at}: no period {'bracket' if bracket is None else 'reached'} line")
+
+    if not 0 < bracket.low < bracket.high:
+        raise TimingReportError(f"{at}: a bracket from {bracket.low:g} to {bracket.high:g} ns")
+    if bracket.high_slack < 0 or bracket.low_slack >= 0:
+        raise TimingReportError(f"{at}: the bracket does not straddle, with a slack of {bracket.high_slack:g} ns "
+                                f"at {bracket.high:g} ns and {bracket.low_slack:g} ns at {bracket.low:g} ns")
+    scale = 2 ** bracket.widened
+    if abs(bracket.high - scale * period) > scale * ROUNDING:
+        raise TimingReportError(f"{at}: the bracket's high end of {bracket.high:g} ns is not the SDC period "
+                                f"widened {bracket.widened} times")
+    if bracket.widened == 0 and abs(bracket.high_slack - setup.slack) > ROUNDING:
+        raise TimingReportError(f"{at}: the search has a slack of {bracket.high_slack:g} ns at the SDC period, "
+                                f"and the report {setup.slack:g} ns")
+    if bracket.widened and setup.slack >= 0:
+        raise TimingReportError(f"{at}: the search widened its bracket, and the SDC period meets")
+
+    if not bracket.low <= reached.below < reached.period <= bracket.high:
+        raise TimingReportError(f"{at}: the period reached ({reached.period:g} ns, failing at {reached.below:g} ns) "
+                                "lies outside its bracket")
+    if reached.slack < 0 or reached.below_slack >= 0:
+        raise TimingReportError(f"{at}: a slack of {reached.slack:g} ns at the period reached and "
+                                f"{reached.below_slack:g} ns below it")
+    resolution = reached.period - reached.below
+    expected = (bracket.high - bracket.low) / 2 ** reached.steps
+    if abs(resolution - expected) > SEARCH_ROUNDING:
+        raise TimingReportError(f"{at}: the last bracket is {resolution:g} ns wide, not {expected:g} ns "
+                                f"after {reached.steps} steps")
+    return reached.period, resolution, reached.steps
+
+
 def rows(corners, where="timing log"):
     """One Row a corner and clock, its setup and hold slack the least of the paths that clock captures."""
     found = []
     for corner in corners:
-        strangers = sorted({path.clock for path in corner.paths} - set(corner.periods))
+        named = {name for path in corner.paths for name in path.clocks} | set(corner.brackets) | set(corner.reached)
+        strangers = sorted(named - set(corner.periods))
         if strangers:
-            raise TimingReportError(f"{where}: corner {corner.name} reports paths of unlisted clock "
+            raise TimingReportError(f"{where}: corner {corner.name} names unlisted clock "
                                     f"{', '.join(strangers)}")
+        groups = sorted({path.group for path in corner.paths} - set(corner.periods) - {GATED_GROUP})
+        if groups:
+            raise TimingReportError(f"{where}: corner {corner.name} reports unknown path group "
+                                    f"{', '.join(groups)}")
         for clock, period in corner.periods.items():
             setup = worst(corner, clock, "max", where)
-            found.append(Row(corner.name, clock, period, setup, period - setup.slack,
+            reached, resolution, steps = period_reached(corner, clock, period, setup, where)
+            found.append(Row(corner.name, clock, period, setup, reached, resolution, steps,
                              worst(corner, clock, "min", where)))
     return found
 
@@ -257,6 +438,8 @@ def rows(corners, where="timing log"):
 def markdown(run, corners):
     settings = corners[0].settings
     block, sdc, rules = settings["block"], settings["sdc"], Path(settings["rules"]).name
+    table = rows(corners)
+    steps = " or ".join(str(count) for count in sorted({row.steps for row in table}))
     lines = [
         f"Generated by `python -m brickslice.block_timing` from the output of `{run['command']}`. Do not edit.",
         "",
@@ -264,17 +447,31 @@ def markdown(run, corners):
         "",
         f"The routed `{block}` block is extracted with OpenRCX and the kit platform's `{rules}`. OpenSTA then "
         f"times it at each corner with our own Liberty of that corner, the extracted SPEF and `{sdc}`. "
-        "Every net carries parasitics at every corner. "
-        "The period reached is the SDC period less the worst setup slack of the clock.",
+        "Every net carries parasitics at every corner.",
         "",
-        "| corner | clock | SDC period (ns) | worst setup slack (ns) | period reached (ns) | worst setup path "
-        "| worst hold slack (ns) | worst hold path |",
+        "## Setup",
+        "",
+        "The worst setup slack is the least of every path group at the SDC period, the clock gating checks "
+        "included. The period reached is the least period at which every setup check meets. "
+        "`block/timing.tcl` finds it by bisection and reads the SDC again for each trial period, so the port "
+        "delays and the clock edge scale with the period as the SDC sets them. The search starts from a "
+        f"bracket that meets at its upper end and fails at its lower end and halves it {steps} times. "
+        "The table gives the upper end of the last bracket, which meets, and the width of that bracket as "
+        "the resolution.",
+        "",
+        "| corner | clock | SDC period (ns) | worst setup slack (ns) | path group | worst setup path "
+        "| period reached (ns) | resolution (ns) |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for row in rows(corners):
+    for row in table:
         lines.append(f"| `{row.corner}` | `{row.clock}` | {row.period:.4f} | {row.setup.slack:.4f} "
-                     f"| {row.reached:.4f} | `{row.setup.start}` to `{row.setup.end}` "
-                     f"| {row.hold.slack:.4f} | `{row.hold.start}` to `{row.hold.end}` |")
+                     f"| {row.setup.group} | `{row.setup.start}` to `{row.setup.end}` "
+                     f"| {row.reached:.6f} | {row.resolution:.6f} |")
+    lines += ["", "## Hold", "", "The hold checks are made at the SDC period.", "",
+              "| corner | clock | worst hold slack (ns) | path group | worst hold path |", "|---|---|---|---|---|"]
+    for row in table:
+        lines.append(f"| `{row.corner}` | `{row.clock}` | {row.hold.slack:.4f} | {row.hold.group} "
+                     f"| `{row.hold.start}` to `{row.hold.end}` |")
     lines += ["", "## Warnings", ""]
     warned = [(corner.name, text) for corner in corners for text in corner.warnings]
     if warned:
@@ -305,8 +502,9 @@ def main(argv=None):
     arguments.report.write_text(document)
     for row in rows(corners):
         print(f"block timing: {row.corner} {row.clock}: period {row.period:.4f} ns, "
-              f"setup slack {row.setup.slack:.4f} ns, period reached {row.reached:.4f} ns, "
-              f"hold slack {row.hold.slack:.4f} ns")
+              f"setup slack {row.setup.slack:.4f} ns ({row.setup.group}), "
+              f"period reached {row.reached:.6f} ns (resolution {row.resolution:.6f} ns), "
+              f"hold slack {row.hold.slack:.4f} ns ({row.hold.group})")
     return 0
 
 

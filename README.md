@@ -252,18 +252,50 @@ The first block, `rowmix`, is a small netlist of `bs_aoi21_x1`, `bs_inv_x1`, `bs
 
 ## Block timing
 
-`make timing` takes the routed ODB and the built Liberty as they are, so it never runs `lib` or `block` again. For each corner of `TIMING_CORNERS` it runs `block/timing.tcl` once in OpenROAD. The script extracts the block with OpenRCX and the rules that the kit platform's `config.mk` names (`rcx_patterns.rules`, a link to `IHP_rcx_patterns.rules`), writes `build/block/BLOCK_CORNER.spef`, reads it with our Liberty of the corner and the block's SDC, and reports the worst setup and hold paths, the unannotated nets and the constraint warnings. It also writes every setup endpoint's worst path in full to `build/block/BLOCK_CORNER_setup.rpt`. The OpenSTA in this OpenROAD has modes, which could hold both corners in one run, but its `set_mode` does not switch back to a mode once another has been made, so we run one corner at a time. Extraction takes well under a second, so each run extracts again.
+`make timing` takes the routed ODB and the built Liberty as they are, so it never runs `lib` or `block` again. For each corner of `TIMING_CORNERS` it runs `block/timing.tcl` once in OpenROAD. The script extracts the block with OpenRCX and the rules that the kit platform's `config.mk` names (`rcx_patterns.rules`, a link to `IHP_rcx_patterns.rules`), writes `build/block/BLOCK_CORNER.spef`, reads it with our Liberty of the corner and the block's SDC, and reports the worst setup and hold path of each path group, the unannotated nets and the constraint warnings. The OpenSTA in this OpenROAD has modes, which could hold both corners in one run, but its `set_mode` does not switch back to a mode once another has been made, so we run one corner at a time. Extraction takes well under a second, so each run extracts again.
 
-The SDC (`block/rowmix.sdc`) picks its clock period from the variable `corner`:
+The script also writes three full reports to `build/block/`:
+
+| report | holds |
+|---|---|
+| `BLOCK_CORNER_setup.rpt` | the worst setup path of every endpoint at the SDC period |
+| `BLOCK_CORNER_registers.rpt` | the worst setup path of every register data pin from a register clock pin, at the SDC period |
+| `BLOCK_CORNER_reached.rpt` | the worst setup path of each path group at the period reached |
+
+The SDC (`block/sync2x8.sdc`) picks its clock period from the variable `corner`:
 
 | corner | period (ns) | clock and input edge (ns) |
 |---|---|---|
 | `tt_1p20V_27C` | 2.0 | 0.06 |
 | `ss_0p60V_m40C` | 80.0 | 2.4 |
 
-The clock is on port `c`, the other inputs and all outputs have 20% of the period as external delay, each input is driven by a `bs_inv_x1` and each output carries 4 fF. The edge of 3% of the period keeps the clocked table lookups inside our Liberty grid, because an ideal clock otherwise has no slew. Note that `c` also feeds `u2` as data, so the worst setup path launches on the falling clock edge and has half a period, and that the latch `u7` is enabled by `d`, which is no clock, so its input and `y2` are not timed.
+The clock is on port `clk` and is propagated, so the delays of the control column's clock buffer and clock gate are timed as they are. The other inputs and all outputs have 20% of the period as external delay, each input is driven by a `bs_inv_x1` and each output carries 4 fF. The edge of 3% of the period keeps the clocked table lookups inside our Liberty grid, because an ideal clock otherwise has no slew.
 
-`python -m brickslice.block_timing` reads the log (`build/timing.log`) and writes the table of `doc/block_timing.md`: per corner and clock, the period, the worst setup slack, the period reached (the period less that slack), the worst hold slack and the paths that give them, with the warnings and the run (command, `date -u`, commit). It stops without writing when a corner is missing or not closed, a slack line does not parse or does not equal the required less the arrival time, a clock has no setup or hold path, or any driver is reported without parasitics. `tests/test_block_timing.py` checks one capture path and one launch path of the typical report against our Liberty tables by hand, because `rowmix` has no path from one register to another.
+The clock gate of slice 1 gives OpenSTA a clock gating check at `gate_nand`, whose paths fall in the path group `gated clock`. The latch `gate_latch` is transparent while `clk` is low, so OpenSTA clocks it by the inverted clock, which it names `clk'`. The paths into and out of the latch are therefore half-cycle paths, and the report of a path that ends at the latch is followed by its time borrowing.
+
+### Period reached
+
+The SDC period less the worst setup slack is not the least period that the block meets. A half-cycle path with a slack s at the period P needs P - 2s, and the port delays and the clock edge scale with the period. After its reports, `block/timing.tcl` therefore bisects on the period. For each trial period it sets the Tcl variable `trial_period`, which the SDC takes in place of its own period, reads the SDC again and takes the worst setup slack of all path groups, the gating checks included. The search starts with the SDC period as the upper end, which must meet, and a tenth of it as the lower end, which must fail. If the SDC period fails, the upper end is doubled, at most three times. An upper end that never meets or a lower end that meets stops the script with an error. Sixteen halvings follow, and the period reached is the upper end of the last bracket, which meets. The width of that bracket is the resolution, 1/65536 of the first bracket, and `doc/block_timing.md` gives it for each corner. The script prints the first bracket and the result as two lines, for example:
+
+```
+period bracket clk high 2.000000000 slack 0.598544398 low 0.200000000 slack -0.400052974 widened 0
+period reached clk 0.702871704 slack 0.000001721 below 0.702844238 slack -0.000020095 steps 16
+```
+
+Slack is taken from the path ends in full, because their `slack` property is rounded to 1e-6 ns. Note that bisection assumes the worst slack rises with the period. The period reached covers setup checks only, and our Liberty has no minimum pulse width.
+
+### Report
+
+`python -m brickslice.block_timing` reads the log (`build/timing.log`) and writes `doc/block_timing.md`: per corner and clock, the SDC period, the worst setup slack with its path group and path, the period reached and its resolution, and the worst hold slack with its group and path, followed by the warnings and the run (command, `date -u`, commit). A path counts for the clock that captures it, and `clk'` counts as `clk` on its other edge. The script stops without writing when:
+
+- a corner is missing or not closed, or a line of the log does not parse,
+- a slack does not equal the required less the arrival time,
+- a path group is neither a clock nor `gated clock`, or a path names a clock that is not listed,
+- a latch path lacks its time borrowing, or the borrowing's terms do not add up to its limit,
+- a clock has no setup or hold path, or any driver is reported without parasitics,
+- the search lines are missing, the bracket does not straddle, its upper end does not give the reported worst setup slack at the SDC period, or the last bracket is not as wide as its halvings leave it.
+
+`tests/test_block_timing.py` checks one register path of `sync2x8` at `tt_1p20V_27C` by hand against our Liberty tables, from slice 0's bit 0 flip-flop through its `bs_mux2_x1` back to its own D, and the period reached at the same corner against the terms of its worst path. It keeps the two `rowmix` checks of a capture and a launch path, which cover the port driver and the falling-edge launch.
 
 ## Repository
 
