@@ -99,6 +99,12 @@ def test_captured_log_warnings_and_run():
     assert corners[0].settings["block"] == "sync2x8"
 
 
+def test_listed_warnings_are_kept():
+    _, corners = block_timing.read_log(ROWMIX_LOG, CORNERS)
+    assert corners[1].warnings == ["There is 1 unclocked register/latch pin (u7/G)",
+                                   "There are 2 unconstrained endpoints (y2, u7/D)"]
+
+
 def test_report_says_it_is_generated(tmp_path):
     report = tmp_path / "block_timing.md"
     log = tmp_path / "timing.log"
