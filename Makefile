@@ -10,7 +10,7 @@ timed = @start=$$(date +%s.%N); $(1) || exit $$?; \
 
 .PHONY: all cells extract lib verilog views bench block timing hold-check signoff unit test clean
 
-all: cells extract lib verilog block
+all: cells extract lib verilog block timing
 
 cells:
 	$(call timed,$(PYTHON) -m brickslice.draw && $(PYTHON) -m brickslice.slices,cells)
@@ -30,6 +30,7 @@ views: verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/slices/signoff.toml signoff/slices.toml
+	cp build/block_timing.md doc/block_timing.md
 
 # routed block
 # The core holds the two slice rows, 290 sites each, and a control column of 40 sites beside them.
@@ -67,7 +68,7 @@ timing: build/block/$(BLOCK).odb $(TIMING_CORNERS:%=build/lib/brickslice_%.lib)
 			DESIGN=$(BLOCK) ODB=build/block/$(BLOCK).odb SDC=block/$(BLOCK).sdc OUT=build/block RCX_RULES=$(RCX_RULES) \
 			LIBERTY=build/lib/brickslice_$$corner.lib CORNER=$$corner openroad -no_init -exit block/timing.tcl || exit 1; \
 		done; } > build/timing.log 2>&1 || { tail -20 build/timing.log; exit 1; }; \
-		$(PYTHON) -m brickslice.block_timing build/timing.log doc/block_timing.md --corners $(TIMING_CORNERS),timing)
+		$(PYTHON) -m brickslice.block_timing build/timing.log build/block_timing.md --corners $(TIMING_CORNERS),timing)
 
 hold-check: cells
 	$(call timed,$(PYTHON) -m brickslice.hold,hold-check)

@@ -39,6 +39,9 @@ foreach clock [all_clocks] {
     puts [format "clock %s period %.4f" [get_name $clock] [get_property $clock period]]
 }
 report_parasitic_annotation -report_unannotated
+puts "electrical checks"
+report_check_types -max_capacitance -max_slew -max_fanout -digits 4
+puts "end of electrical checks"
 report_checks -corner $corner -path_delay max -digits 4
 report_checks -corner $corner -path_delay min -digits 4
 check_setup -verbose

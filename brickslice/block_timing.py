@@ -40,6 +40,10 @@ BORROW_TOTALS = ("max time borrow", "user max time borrow", "actual time borrow"
 BRACKET = re.compile(r"^period bracket (\S+) high (\S+) slack (\S+) low (\S+) slack (\S+) widened (\d+)$")
 REACHED = re.compile(r"^period reached (\S+) (\S+) slack (\S+) below (\S+) slack (\S+) steps (\d+)$")
 FLIPPED = {"rise": "fall", "fall": "rise"}
+ELECTRICAL_START, ELECTRICAL_END = "electrical checks", "end of electrical checks"
+ELECTRICAL = ("max slew", "max capacitance")      # our Liberty sets no fanout limit
+LIMIT_HEADER = re.compile(r"^Pin\s+Limit\s+(Slew|Cap|Fanout)\s+Slack$")
+LIMIT_ROW = re.compile(r"^(\S+)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)$")
 
 
 class TimingReportError(Exception):
@@ -79,6 +83,14 @@ class Reached:
 
 
 @dataclass
+class Limit:
+    pin: str
+    limit: float
+    value: float
+    slack: float
+
+
+@dataclass
 class Corner:
     name: str
     settings: dict
@@ -87,6 +99,7 @@ class Corner:
     warnings: list
     brackets: dict = None
     reached: dict = None
+    electrical: dict = None     # check name -> Limit of its worst pin
 
 
 @dataclass
@@ -267,9 +280,43 @@ def read_search(line, brackets, reached, at):
     found[match.group(1)] = record
 
 
+def read_electrical(lines, start, where):
+    """The worst pin of each electrical check, from the lines after ELECTRICAL_START, and the index after
+    ELECTRICAL_END. A violation stops the report."""
+    found = {}
+    check = None
+    for index in range(start, len(lines)):
+        line = lines[index]
+        at = f"{where}, line {index + 1}"
+        if line == ELECTRICAL_END:
+            missing = [name for name in ELECTRICAL if name not in found]
+            if missing:
+                raise TimingReportError(f"{at}: no {' or '.join(missing)} check")
+            return found, index + 1
+        if not line.strip() or DASHES.match(line) or LIMIT_HEADER.match(line):
+            continue
+        if line in ELECTRICAL or line == "max fanout":
+            if line in found or check is not None:
+                raise TimingReportError(f"{at}: garbled electrical check {line!r}")
+            check = line
+            continue
+        match = LIMIT_ROW.match(line)
+        if not match or check is None:
+            raise TimingReportError(f"{at}: unparsed electrical check line {line!r}")
+        pin, limit, value, slack = match.group(1), *(number(match.group(k), at) for k in (2, 3, 4))
+        if abs(limit - value - slack) > ROUNDING or (match.group(5) == "MET") != (slack >= 0):
+            raise TimingReportError(f"{at}: the {check} line does not add up: {line!r}")
+        if slack < 0:
+            raise TimingReportError(f"{at}: {pin} breaks its {check} ({value:g} against {limit:g})")
+        if check in ELECTRICAL:
+            found[check] = Limit(pin, limit, value, slack)
+        check = None
+    raise TimingReportError(f"{where}, line {start}: the electrical checks are not closed")
+
+
 def read_corner(name, lines, start, end, where):
     settings, periods, paths, warnings = {}, {}, [], []
-    annotation, brackets, reached = {}, {}, {}
+    annotation, brackets, reached, electrical = {}, {}, {}, None
     index = start
     while index < end:
         line = lines[index]
@@ -303,6 +350,10 @@ def read_corner(name, lines, start, end, where):
         elif line.startswith("period "):
             read_search(line, brackets, reached, at)
             index += 1
+        elif line == ELECTRICAL_START:
+            if electrical is not None:
+                raise TimingReportError(f"{at}: a second report of electrical checks")
+            electrical, index = read_electrical(lines[:end], index + 1, where)
         elif match := ANNOTATION.match(line):
             listed, index = items(lines[:end], index + 1)
             count = int(match.group(1))
@@ -323,7 +374,9 @@ def read_corner(name, lines, start, end, where):
                                 f"{', '.join(unannotated)}")
     if not periods:
         raise TimingReportError(f"{where}: corner {name} lists no clock")
-    return Corner(name, settings, periods, paths, warnings, brackets, reached)
+    if electrical is None:
+        raise TimingReportError(f"{where}: corner {name} has no report of electrical checks")
+    return Corner(name, settings, periods, paths, warnings, brackets, reached, electrical)
 
 
 def read_log(text, corners, where="timing log"):
@@ -472,6 +525,16 @@ def markdown(run, corners):
     for row in table:
         lines.append(f"| `{row.corner}` | `{row.clock}` | {row.hold.slack:.4f} | {row.hold.group} "
                      f"| `{row.hold.start}` to `{row.hold.end}` |")
+    lines += ["", "## Electrical checks", "",
+              "Each check gives its pin with the least slack against our Liberty's limits. Our Liberty sets no "
+              "fanout limit.", "",
+              "| corner | check | pin | limit | value | slack |", "|---|---|---|---|---|---|"]
+    units = {"max slew": "ns", "max capacitance": "pF"}
+    for corner in corners:
+        for check in ELECTRICAL:
+            limit = corner.electrical[check]
+            lines.append(f"| `{corner.name}` | {check} | `{limit.pin}` | {limit.limit:g} {units[check]} "
+                         f"| {limit.value:.4f} {units[check]} | {limit.slack:.4f} {units[check]} |")
     lines += ["", "## Warnings", ""]
     warned = [(corner.name, text) for corner in corners for text in corner.warnings]
     if warned:

@@ -32,7 +32,7 @@ Sign-off is `signoff run signoff/brickslice.toml`. Its last line is the verdict,
 | `verilog` | `python -m brickslice.views.verilog`: functional models with specify delays from the typical 1.20 V Liberty |
 | `views` | copies the built LEF, Liberty and Verilog to the committed `lef/`, `lib/` and `verilog/`, and the arrays' signoff entries to `signoff/slices.toml` |
 | `block` | runs after `lib`, places and routes `sync2x8` with OpenROAD (`block/flow.tcl`) on the slice placement, the built LEF, the built typical 1.20 V Liberty and `build/template.tcl`, and merges our cell GDS into the routed DEF (`block/merge_gds.py`) |
-| `timing` | runs after `block`, extracts the routed block with OpenRCX, times it with OpenSTA at `tt_1p20V_27C` and `ss_0p60V_m40C` (`block/timing.tcl`) and writes `doc/block_timing.md` |
+| `timing` | runs after `block` (and is part of `make`), extracts the routed block with OpenRCX, times it with OpenSTA at `tt_1p20V_27C` and `ss_0p60V_m40C` (`block/timing.tcl`) and writes `build/block_timing.md`, which `make views` copies to `doc/block_timing.md` |
 | `bench` | characterises one corner (`BENCH_CORNER`, default `ss_0p60V_m40C`) and prints the measured CPU-seconds a corner, a cell and a kind of run, transients a CPU-second, and the total against the budget of 200 CPU-s a corner |
 | `hold-check` | the latch's hold-state bench on the kit LVS deck's extraction |
 | `unit` | `pytest tests` |
@@ -307,14 +307,17 @@ Slack is taken from the path ends in full, because their `slack` property is rou
 
 ### Report
 
-`python -m brickslice.block_timing` reads the log (`build/timing.log`) and writes `doc/block_timing.md`: per corner and clock, the SDC period, the worst setup slack with its path group and path, the period reached and its resolution, and the worst hold slack with its group and path, followed by the warnings and the run (command, `date -u`, commit). A path counts for the clock that captures it, and `clk'` counts as `clk` on its other edge. The script stops without writing when:
+`python -m brickslice.block_timing` reads the log (`build/timing.log`) and writes `build/block_timing.md`, the committed `doc/block_timing.md` after `make views`: per corner and clock, the SDC period, the worst setup slack with its path group and path, the period reached and its resolution, and the worst hold slack with its group and path, followed by the warnings and the run (command, `date -u`, commit). A path counts for the clock that captures it, and `clk'` counts as `clk` on its other edge. The script stops without writing when:
 
 - a corner is missing or not closed, or a line of the log does not parse,
 - a slack does not equal the required less the arrival time,
 - a path group is neither a clock nor `gated clock`, or a path names a clock that is not listed,
 - a latch path lacks its time borrowing, or the borrowing's terms do not add up to its limit,
 - a clock has no setup or hold path, or any driver is reported without parasitics,
-- the search lines are missing, the bracket does not straddle, its upper end does not give the reported worst setup slack at the SDC period, or the last bracket is not as wide as its halvings leave it.
+- the search lines are missing, the bracket does not straddle, its upper end does not give the reported worst setup slack at the SDC period, or the last bracket is not as wide as its halvings leave it,
+- the electrical checks (`report_check_types`, max slew and max capacitance against our Liberty) are missing or garbled, or any pin breaks one of them.
+
+The doc gives the pin with the least slack of each electrical check. Our Liberty sets every output's max capacitance at the largest load of its tables (0.06 pF) and no fanout limit.
 
 `tests/test_block_timing.py` checks one register path of `sync2x8` at `tt_1p20V_27C` by hand against our Liberty tables, from slice 0's bit 0 flip-flop through its `bs_mux2_x1` back to its own D, and the period reached at the same corner against the terms of its worst path. It keeps the two `rowmix` checks of a capture and a launch path, which cover the port driver and the falling-edge launch.
 
