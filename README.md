@@ -244,6 +244,7 @@ The routed block is `sync2x8`, the specification's register with a two-stage syn
 | instance | cell | function |
 |---|---|---|
 | `clk_inv`, `clk_drv`, `clk_buf` | `bs_inv_x1`, `bs_inv_x2`, `bs_buf_x4` | clock buffer: `clk` to `clk_n`, `clk_p` and `clk0` |
+| `load_lo`, `load_hi` | `bs_buf_x4` | `load` to the select pins of bits 0 to 3 and 4 to 7, because all eight and the wire across the slice come to about 70 fF, past the 0.06 pF to which a cell is characterised |
 | `run_aoi`, `tie_hi`, `tie_lo` | `bs_aoi21_x1`, `bs_tiehi`, `bs_tielo` | `run = !hold`; the AOI's second AND input and its OR input are tied |
 | `gate_latch`, `gate_nand`, `gate_drv` | `bs_latch_x1`, `bs_nand2_x1`, `bs_inv_x1` | clock gate: the latch holds `run` while `clk` is high, and `gclk1 = clk_p & run_held` |
 
