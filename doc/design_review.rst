@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
 Each row gives the failing case they showed, its severity, the fix now in the design, and the test or
 run that covers it. Where that test or run is not built yet, the row says so, and the part is listed in
 ``signoff/pending``. Row R9 was found later, by the second simulations of ``tests/test_crosscheck.py``,
-and is kept here in the same form, as is row B1, found by the first timing run of the routed block. Rows C1 to C3 come from the change review of the flip-flop's master
+and is kept here in the same form, as are rows B1 and B2, found by the first timing runs of the routed block. Rows C1 to C3 come from the change review of the flip-flop's master
 loop, which was measured against the alternatives before the flip-flop was built and then went to one
 reviewer with the requirements and the changed plan.
 
@@ -225,6 +225,14 @@ reviewer with the requirements and the changed plan.
      - The clock gate takes ``clk_p``, where the buffer to slice 0 starts, and the latch takes ``clk_n``, so
        both slices get their clock after two stages.
      - ``make timing``, whose worst hold slack at both corners is in ``doc/block_timing.md``.
+   * - B2
+     - The eight select pins of slice 0 (6 fF each) and the wire across the slice made a 70 fF net on the
+       ``load`` port, past the 0.06 pF max capacitance of its assumed ``bs_inv_x1`` driver at both corners
+       (``report_check_types`` on that netlist, which the timing stage did not run then).
+     - minor
+     - Two ``bs_buf_x4`` in the control column drive the select pins of bits 0 to 3 and 4 to 7 (about 49
+       and 39 fF), and the timing stage stops on any max slew or max capacitance violation.
+     - ``make timing`` (the electrical checks of ``doc/block_timing.md``).
 
 Two suggested findings were not taken. Verilog specify delays from the 1.20 V Liberty were expected to
 fail the liberty check at 0.60 V, but the measurement recorded with the review (signoff on kit cells at two
