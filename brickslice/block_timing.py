@@ -2,6 +2,7 @@
 block/timing.tcl."""
 
 import argparse
+import math
 import re
 import sys
 from dataclasses import dataclass
@@ -42,6 +43,7 @@ REACHED = re.compile(r"^period reached (\S+) (\S+) slack (\S+) below (\S+) slack
 FLIPPED = {"rise": "fall", "fall": "rise"}
 ELECTRICAL_START, ELECTRICAL_END = "electrical checks", "end of electrical checks"
 ELECTRICAL = ("max slew", "max capacitance")      # our Liberty sets no fanout limit
+LIMIT_COLUMNS = {"max slew": "Slew", "max capacitance": "Cap", "max fanout": "Fanout"}
 LIMIT_HEADER = re.compile(r"^Pin\s+Limit\s+(Slew|Cap|Fanout)\s+Slack$")
 LIMIT_ROW = re.compile(r"^(\S+)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)$")
 
@@ -116,9 +118,14 @@ class Row:
 
 def number(text, where):
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
-        raise TimingReportError(f"{where}: {text!r} is not a number") from None
+        value = None
+
+    # float() also reads nan and inf. A nan passes every tolerance test here, so both are refused.
+    if value is None or not math.isfinite(value):
+        raise TimingReportError(f"{where}: {text!r} is not a number")
+    return value
 
 
 def clock_edge(name, inverted, edge):
@@ -283,31 +290,42 @@ def read_search(line, brackets, reached, at):
 def read_electrical(lines, start, where):
     """The worst pin of each electrical check, from the lines after ELECTRICAL_START, and the index after
     ELECTRICAL_END. A violation stops the report."""
-    found = {}
+    found, seen = {}, set()
     check = None
     for index in range(start, len(lines)):
         line = lines[index]
         at = f"{where}, line {index + 1}"
         if line == ELECTRICAL_END:
+            if check is not None:
+                raise TimingReportError(f"{at}: the {check} check gives no pin")
             missing = [name for name in ELECTRICAL if name not in found]
             if missing:
                 raise TimingReportError(f"{at}: no {' or '.join(missing)} check")
             return found, index + 1
-        if not line.strip() or DASHES.match(line) or LIMIT_HEADER.match(line):
+        if not line.strip() or DASHES.match(line):
             continue
-        if line in ELECTRICAL or line == "max fanout":
-            if line in found or check is not None:
+        if match := LIMIT_HEADER.match(line):
+            if check is None or match.group(1) != LIMIT_COLUMNS[check]:
+                raise TimingReportError(f"{at}: garbled electrical check header {line!r}")
+            continue
+        if line in LIMIT_COLUMNS:
+            if line in seen or check is not None:
                 raise TimingReportError(f"{at}: garbled electrical check {line!r}")
+            seen.add(line)
             check = line
             continue
+
+        # OpenSTA gives one row a check, the pin of least slack.
         match = LIMIT_ROW.match(line)
         if not match or check is None:
             raise TimingReportError(f"{at}: unparsed electrical check line {line!r}")
         pin, limit, value, slack = match.group(1), *(number(match.group(k), at) for k in (2, 3, 4))
-        if abs(limit - value - slack) > ROUNDING or (match.group(5) == "MET") != (slack >= 0):
+        if abs(limit - value - slack) > ROUNDING:
             raise TimingReportError(f"{at}: the {check} line does not add up: {line!r}")
-        if slack < 0:
+        if match.group(5) == "VIOLATED":
             raise TimingReportError(f"{at}: {pin} breaks its {check} ({value:g} against {limit:g})")
+        if slack < 0:
+            raise TimingReportError(f"{at}: {pin} has a {check} slack of {slack:g} marked MET")
         if check in ELECTRICAL:
             found[check] = Limit(pin, limit, value, slack)
         check = None

@@ -300,8 +300,8 @@ The clock gate of slice 1 gives OpenSTA a clock gating check at `gate_nand`, who
 The SDC period less the worst setup slack is not the least period that the block meets. A half-cycle path with a slack s at the period P needs P - 2s, and the port delays and the clock edge scale with the period. After its reports, `block/timing.tcl` therefore bisects on the period. For each trial period it sets the Tcl variable `trial_period`, which the SDC takes in place of its own period, reads the SDC again and takes the worst setup slack of all path groups, the gating checks included. The search starts with the SDC period as the upper end, which must meet, and a tenth of it as the lower end, which must fail. If the SDC period fails, the upper end is doubled, at most three times. An upper end that never meets or a lower end that meets stops the script with an error. Sixteen halvings follow, and the period reached is the upper end of the last bracket, which meets. The width of that bracket is the resolution, 1/65536 of the first bracket, and `doc/block_timing.md` gives it for each corner. The script prints the first bracket and the result as two lines, for example:
 
 ```
-period bracket clk high 2.000000000 slack 0.598544398 low 0.200000000 slack -0.400052974 widened 0
-period reached clk 0.702871704 slack 0.000001721 below 0.702844238 slack -0.000020095 steps 16
+period bracket clk high 2.000000000 slack 0.614014801 low 0.200000000 slack -0.388702775 widened 0
+period reached clk 0.688589478 slack 0.000016764 below 0.688562012 slack -0.000005052 steps 16
 ```
 
 Slack is taken from the path ends in full, because their `slack` property is rounded to 1e-6 ns. Note that bisection assumes the worst slack rises with the period. The period reached covers setup checks only, and our Liberty has no minimum pulse width.
