@@ -41,4 +41,4 @@ OpenSTA gave no warning.
 
 | command | date | commit |
 |---|---|---|
-| `make timing` | Sun Dec 20 08:33:34 UTC 2026 | `d29d4089656d-dirty` |
+| `make timing` | Sun Dec 20 08:38:09 UTC 2026 | `f19262844a20` |
