@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from brickslice import ROOT
-from brickslice import block_timing
-from brickslice.block_timing import Limit, TimingReportError
+from brickslice import block_timing, timing_log
+from brickslice.timing_log import Limit, TimingReportError
 from brickslice.views import liberty_reader
 
 CASES = Path(__file__).parent / "cases" / "block_timing"
@@ -26,12 +26,12 @@ ELECTRICAL_END = "end of electrical checks\n"
 
 
 def figures(text=LOG, corners=CORNERS):
-    _, found = block_timing.read_log(text, corners, "timing.log")
+    _, found = timing_log.read_log(text, corners, "timing.log")
     return block_timing.rows(found, "timing.log")
 
 
 def corner_paths(text=LOG, corner=TT):
-    _, found = block_timing.read_log(text, CORNERS, "timing.log")
+    _, found = timing_log.read_log(text, CORNERS, "timing.log")
     return next(item for item in found if item.name == corner).paths
 
 
@@ -115,14 +115,14 @@ def test_captured_log_figures():
 
 
 def test_captured_log_warnings_and_run():
-    run, corners = block_timing.read_log(LOG, CORNERS)
+    run, corners = timing_log.read_log(LOG, CORNERS)
     assert run["command"] == "make timing" and "UTC" in run["date"] and run["commit"]
     assert [corner.warnings for corner in corners] == [[], []]
     assert corners[0].settings["block"] == "sync2x8"
 
 
 def test_listed_warnings_are_kept():
-    _, corners = block_timing.read_log(with_electrical(ROWMIX_LOG), CORNERS)
+    _, corners = timing_log.read_log(with_electrical(ROWMIX_LOG), CORNERS)
     assert corners[1].warnings == ["There is 1 unclocked register/latch pin (u7/G)",
                                    "There are 2 unconstrained endpoints (y2, u7/D)"]
 
@@ -367,7 +367,7 @@ def test_slack_just_past_its_limits_fails(slack, message):
 
 def test_tool_warning_is_kept():
     text = replaced(LOG, "block sync2x8\n", "block sync2x8\n[WARNING STA-0441] set_input_delay on a clock port\n")
-    _, corners = block_timing.read_log(text, CORNERS)
+    _, corners = timing_log.read_log(text, CORNERS)
     assert corners[0].warnings[0] == "set_input_delay on a clock port"
 
 
@@ -404,7 +404,7 @@ def test_path_without_slack_fails():
 # electrical checks
 
 def test_captured_electrical_checks():
-    _, (tt, ss) = block_timing.read_log(LOG, CORNERS)
+    _, (tt, ss) = timing_log.read_log(LOG, CORNERS)
     assert tt.electrical == {"max slew": Limit("gate_drv/Y", 1.5, 0.1478, 1.3522),
                              "max capacitance": Limit("load_lo/X", 0.06, 0.0493, 0.0107)}
     assert ss.electrical == {"max slew": Limit("gate_drv/Y", 15.0, 4.758, 10.242),
@@ -460,7 +460,7 @@ def test_electrical_checks_at_the_end_of_a_corner_must_be_closed():
     with pytest.raises(TimingReportError, match="the electrical checks are not closed"):
         figures(text)
     closed = replaced(text, opened, opened + ELECTRICAL_END)
-    assert block_timing.read_log(closed, CORNERS)[1][0].electrical["max slew"].pin == "gate_drv/Y"
+    assert timing_log.read_log(closed, CORNERS)[1][0].electrical["max slew"].pin == "gate_drv/Y"
 
 
 @pytest.mark.parametrize("row, slack", [
@@ -469,12 +469,12 @@ def test_electrical_checks_at_the_end_of_a_corner_must_be_closed():
     (limit_row("load_lo/X", "0.0600", "0.0493", "0.0106"), 0.0106),
 ], ids=["zero slack", "sum above", "sum below"])
 def test_electrical_checks_just_inside_their_limits_pass(row, slack):
-    _, corners = block_timing.read_log(replaced(LOG, TT_CAP, row), CORNERS)
+    _, corners = timing_log.read_log(replaced(LOG, TT_CAP, row), CORNERS)
     assert corners[0].electrical["max capacitance"].slack == slack
 
 
 def test_fanout_check_is_read_and_left_out():
-    _, corners = block_timing.read_log(replaced(LOG, ELECTRICAL_END, FANOUT_CHECK + ELECTRICAL_END), CORNERS)
+    _, corners = timing_log.read_log(replaced(LOG, ELECTRICAL_END, FANOUT_CHECK + ELECTRICAL_END), CORNERS)
     assert sorted(corners[0].electrical) == ["max capacitance", "max slew"]
 
 

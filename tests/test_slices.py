@@ -3,6 +3,7 @@ import math
 import pytest
 
 from brickslice import recipe, rules, slices, template
+from brickslice.views import arrays
 from brickslice.generator.cells import build
 from brickslice.slices import SliceError
 
@@ -70,7 +71,7 @@ def test_row_of_taps_cells_and_fill(layouts):
 def test_flipped_rows_are_placed_upside_down(layouts):
     _, items = placed(CASES / "stack.toml", layouts)
     assert {item.row: item.flipped for item in items} == {0: False, 1: True}
-    text = slices.placement(slices.load(CASES / "stack.toml", BS10), items)
+    text = arrays.placement(slices.load(CASES / "stack.toml", BS10), items)
     assert "n_b0_dff bs_dff_x1 0 2 R0" in text.splitlines()
     assert "f_b0_dff bs_dff_x1 1 2 MX" in text.splitlines()
 
@@ -188,7 +189,7 @@ def test_missing_name_fails(tmp_path):
 
 def test_schematic_comes_from_the_description(layouts):
     array, items = placed(CASES / "stack.toml", layouts)
-    text = slices.cdl(array, items, layouts)
+    text = arrays.cdl(array, items, layouts)
     lines = text.splitlines()
     assert lines[1].split()[:5] == [".SUBCKT", "bs_case_stack", "n_b0_dff_CLK", "n_b0_dff_D", "n_b0_dff_Q"]
     assert lines[1].split()[-2:] == ["VDD", "VSS"]
@@ -201,7 +202,7 @@ def test_flipped_labels_and_pins_turn_with_their_row(layouts):
     from brickslice.views import lef
 
     array, items = placed(CASES / "stack.toml", layouts)
-    layout = slices.array_layout(array, items, layouts, BS10)
+    layout = arrays.array_layout(array, items, layouts, BS10)
     labels = {text: (x, y) for text, x, y in layout.labels if text.endswith("_b0_dff_D")}
     (_, cell_x, cell_y), = [label for label in layouts["bs_dff_x1"].labels if label[0] == "D"]
     assert labels["n_b0_dff_D"] == (2 * 480 + cell_x, cell_y)
@@ -209,14 +210,14 @@ def test_flipped_labels_and_pins_turn_with_their_row(layouts):
     assert [(text, y) for text, _, y in layout.labels if text in ("VDD", "VSS")] == [
         ("VSS", 0), ("VDD", 4200), ("VSS", 8400)]
 
-    text = lef.block_text(layout, slices.ports(items, layouts), "stack.toml")
+    text = lef.block_text(layout, arrays.ports(items, layouts), "stack.toml")
     assert "  CLASS BLOCK ;" in text and "  SIZE 70.08 BY 8.4 ;" in text
-    assert text.count("\n  PIN ") == len(slices.ports(items, layouts)) + 2
+    assert text.count("\n  PIN ") == len(arrays.ports(items, layouts)) + 2
 
 
 def test_verilog_model_holds_every_instance_and_model(layouts):
     array, items = placed(CASES / "stack.toml", layouts)
-    text = slices.verilog(array, items, layouts)
+    text = arrays.verilog(array, items, layouts)
     assert "  bs_dff_x1 f_b3_dff (.CLK(f_b3_dff_CLK), .D(f_b3_dff_D), .Q(f_b3_dff_Q));" in text
     assert text.count("module bs_dff_x1 (CLK, D, Q);") == 1
 
@@ -226,14 +227,14 @@ def test_vectors_name_every_input_of_every_logic_cell():
         cell = recipe.load(path, RULES)
         inputs = sorted(pin.name for pin in cell.pins if pin.direction == "input")
         if inputs:
-            assert sorted(slices.VECTORS.get(cell.name, {})) == inputs, cell.name
-            assert all(len(code) == slices.STEPS for code in slices.VECTORS[cell.name].values())
+            assert sorted(arrays.VECTORS.get(cell.name, {})) == inputs, cell.name
+            assert all(len(code) == arrays.STEPS for code in arrays.VECTORS[cell.name].values())
 
 
 def test_vectors_set_neighbours_apart(layouts):
     _, items = placed(CASES / "stack.toml", layouts)
-    steps = slices.vectors(items, layouts)
-    assert len(steps) == slices.STEPS and steps[0].startswith("? ")
+    steps = arrays.vectors(items, layouts)
+    assert len(steps) == arrays.STEPS and steps[0].startswith("? ")
     first = dict(word.split("=") for word in steps[0][2:].split())
     assert (first["n_b0_dff_D"], first["n_b1_dff_D"], first["f_b0_dff_D"]) == ("0", "1", "1")
     assert steps[1].split() == [f"{row}_b{bit}_dff_CLK=1" for row in "nf" for bit in range(4)]
@@ -247,7 +248,7 @@ def test_a_cell_without_vectors_fails(layouts):
     other["bs_dff_x1"] = type(flop)(flop.name, flop.width, flop.height, flop.shapes, flop.labels,
                                     {**flop.pins, "RN": ("input", "RN")})
     with pytest.raises(SliceError, match=r"no vectors for the inputs of bs_dff_x1 \(CLK, D, RN\)"):
-        slices.vectors(items, other)
+        arrays.vectors(items, other)
 
 
 def test_command_writes_every_view(tmp_path, capsys):
@@ -277,7 +278,7 @@ def block_text(tmp_path, layouts, replace=(), stack="wires = [\"m\", \"r\"]"):
             text = text.replace(old, new)
         (tmp_path / name).write_text(text.replace('wires = ["m", "r"]', stack))
     array, items = placed(tmp_path / "nets_stack.toml", layouts)
-    return slices.block_verilog(array, items, layouts)
+    return arrays.block_verilog(array, items, layouts)
 
 
 def test_block_module_joins_the_rows(tmp_path, layouts):
