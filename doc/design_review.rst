@@ -59,7 +59,8 @@ reviewer with the requirements and the changed plan.
        (``budget:characterisation_cpu``). With the seven further core cells, ``make bench`` gave 283.0
        CPU-s a corner for thirteen cells, of which the new ones took 18.7, and with ``bs_mux2_x1`` 378.2
        for the whole core library (the mux 62.7, the flip-flop 191.4). ``make lib`` took 4226 CPU-s for
-       the twelve CI corners, about 35 minutes on two cores.
+       the twelve CI corners while other work shared the machine. In the fresh-clone ``.ci/run`` held to
+       two cores (``taskset``) at 4005284 it took 2181.3 CPU-s and 1092.9 s, and the whole run 1570 s.
    * - R4
      - A 28-site bit pitch less four tap sites leaves 24, while a flip-flop of about 24 devices needs about
        21 sites and a mux2 about 10.
