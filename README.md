@@ -320,7 +320,7 @@ Slack is taken from the path ends in full, because their `slack` property is rou
 
 The doc gives the pin with the least slack of each electrical check. Our Liberty sets every output's max capacitance at the largest load of its tables (0.06 pF) and no fanout limit.
 
-`tests/test_block_timing.py` checks one register path of `sync2x8` at `tt_1p20V_27C` by hand against our Liberty tables, from slice 0's bit 0 flip-flop through its `bs_mux2_x1` back to its own D, and the period reached at the same corner against the terms of its worst path. It keeps the two `rowmix` checks of a capture and a launch path, which cover the port driver and the falling-edge launch.
+`tests/test_block_timing_hand.py` checks one register path of `sync2x8` at `tt_1p20V_27C` by hand against our Liberty tables, from slice 0's bit 0 flip-flop through its `bs_mux2_x1` back to its own D, and the period reached at the same corner against the terms of its worst path. It keeps the two `rowmix` checks of a capture and a launch path, which cover the port driver and the falling-edge launch.
 
 ## Repository
 
