@@ -1,6 +1,7 @@
 """Master loop widths of the flip-flop: the sizing file against the schematic and the layout recipe."""
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -8,7 +9,11 @@ from pathlib import Path
 from . import ROOT, read_toml, recipe, spice
 
 CELL = "bs_dff_x1"
-GROUPS = ("forward", "feedback", "load")
+GROUPS = {
+    "forward": ("MNF", "MPF"),
+    "feedback": ("MNB1", "MNB2", "MPB1", "MPB2"),
+    "load": ("MNT", "MPT", "MNS", "MPS"),
+}
 UNITS = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
 
 
@@ -32,11 +37,19 @@ def read_sizing(path):
         if not isinstance(entries, dict) or not entries:
             raise SizingError(f"{path}: no [{group}] widths")
         for name, width in entries.items():
-            if isinstance(width, bool) or not isinstance(width, (int, float)) or width <= 0:
+            if name not in GROUPS[group]:
+                home = next((other for other, names in GROUPS.items() if name in names), None)
+                where = f"belongs under [{home}]" if home else "is no device of the master loop or its load"
+                raise SizingError(f"{path}: {group}.{name} {where}")
+            if (isinstance(width, bool) or not isinstance(width, (int, float)) or not math.isfinite(width)
+                    or width <= 0):
                 raise SizingError(f"{path}: {group}.{name} must be a width in um, not {width!r}")
-            if name in widths:
-                raise SizingError(f"{path}: {name} is listed twice")
             widths[name] = float(width)
+
+    for group, names in GROUPS.items():
+        missing = [name for name in names if name not in widths]
+        if missing:
+            raise SizingError(f"{path}: {group}.{missing[0]} is missing")
     return widths
 
 

@@ -71,13 +71,26 @@ def test_multiplier_counts(tmp_path):
 
 
 def test_sized_device_missing_from_schematic(tmp_path):
-    folder = variant(tmp_path, "sizing.toml", "MNS = 0.64", "MNS = 0.64\nMNX = 0.64")
-    assert sorted(sizing.check(folder)) == ["MNX: not in the recipe", "MNX: not in the schematic"]
+    folder = variant(tmp_path, "bs_dff_x1.cdl", "MNS SX CP MF VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1\n", "")
+    assert sizing.check(folder) == ["MNS: not in the schematic"]
+
+
+def test_sized_device_missing_from_both_views():
+    widths = {"MNX": 0.64}
+    assert sizing.mismatches(widths, {}, {}) == ["MNX: not in the schematic", "MNX: not in the recipe"]
 
 
 @pytest.mark.parametrize("name, old, new, message", [
     ("sizing.toml", "MNF = 0.64", 'MNF = "wide"', "must be a width"),
     ("sizing.toml", "MNF = 0.64", "MNF = -0.64", "must be a width"),
+    ("sizing.toml", "MNF = 0.64", "MNF = 0", "must be a width"),
+    ("sizing.toml", "MNF = 0.64", "MNF = inf", "forward.MNF must be a width in um, not inf"),
+    ("sizing.toml", "MNF = 0.64", "MNF = nan", "forward.MNF must be a width in um, not nan"),
+    ("sizing.toml", "MPF = 0.84\n", "", "forward.MPF is missing"),
+    ("sizing.toml", "MNB2 = 0.64\n", "", "feedback.MNB2 is missing"),
+    ("sizing.toml", "MNF = 0.64\n", "", "forward.MNF is missing"),
+    ("sizing.toml", "MPS = 0.84", "MPS = 0.84\nMNF = 0.64", r"load.MNF belongs under \[forward\]"),
+    ("sizing.toml", "MNS = 0.64", "MNS = 0.64\nMNX = 0.64", "load.MNX is no device of the master loop"),
     ("sizing.toml", "[forward]", "[forwards]", "unknown entries"),
     ("sizing.toml", "MNF = 0.64", "MNF = 0.64\nMNF = 0.64", "not valid TOML"),
     ("bs_dff_x1.cdl", "w=0.64u l=0.13u ng=1\nMPCN", "w=0.64q l=0.13u ng=1\nMPCN", "unreadable size"),
@@ -90,6 +103,14 @@ def test_garbled_input_fails(tmp_path, name, old, new, message):
         sizing.check(variant(tmp_path, name, old, new))
 
 
+def test_device_moved_to_another_group_fails(tmp_path):
+    folder = variant(tmp_path, "sizing.toml", "MNF = 0.64\n", "")
+    path = folder / "sizing.toml"
+    path.write_text(path.read_text().replace("MNT = 0.64", "MNT = 0.64\nMNF = 0.64"))
+    with pytest.raises(sizing.SizingError, match=r"load.MNF belongs under \[forward\]"):
+        sizing.check(folder)
+
+
 @pytest.mark.parametrize("name", ["sizing.toml", "bs_dff_x1.cdl", "layout.toml"])
 def test_missing_file_fails(tmp_path, name):
     folder = tmp_path / "bs_dff_x1"
@@ -97,6 +118,20 @@ def test_missing_file_fails(tmp_path, name):
     (folder / name).unlink()
     with pytest.raises(sizing.SizingError, match="not found"):
         sizing.check(folder)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("MPF = 0.84\n", "", "forward.MPF is missing"),
+    ("MNF = 0.64\n", "", "forward.MNF is missing"),
+    ("MNF = 0.64", "MNF = nan", "forward.MNF must be a width"),
+    ("MNF = 0.64", "MNF = inf", "forward.MNF must be a width"),
+])
+def test_command_names_the_file_and_key(tmp_path, capsys, old, new, message):
+    folder = variant(tmp_path, "sizing.toml", old, new)
+    assert sizing.main([str(folder)]) == 1
+    error = capsys.readouterr().err
+    assert f"{folder / 'sizing.toml'}: {message}" in error
+    assert "Traceback" not in error
 
 
 def test_command_fails_on_mismatch(tmp_path, capsys):

@@ -162,7 +162,7 @@ The multiplexer drives an inner node MB from two clocked inverters, one of A0 th
 
 Each tie cell is a cross-coupled pair of two devices, so no gate sits on a rail. In `bs_tielo` the PMOS MP0 takes its gate from L_LO and pulls the inner node X to VDD, and X holds the NMOS MN0 on, which pulls L_LO to VSS. `bs_tiehi` is the mirror, with MN0 holding X at VSS and X holding MP0 on. Both devices of a tie are on with no voltage across them, so no channel leaks from rail to rail, and a tie leaks far less than the inverter when hot (50 pW against 2.4 nW at `tt_1p20V_125C`). The two gates of the tie's only gate column carry different nets, so the column is split, with X on track 4 and L_LO on track 6 in `bs_tielo` (the other way round in `bs_tiehi`).
 
-The widths that set the master loop's tau are named in `cells/bs_dff_x1/sizing.toml`: the forward inverter (MNF, MPF), the clocked feedback inverter (MNB1, MNB2, MPB1, MPB2) and the devices whose diffusion loads MX and MF (the input gate MNT, MPT and the slave's input gate MNS, MPS). They are the latch's widths for now, a starting point until the sizing study picks a point. Both the CDL and the recipe carry them, and `python -m brickslice.sizing` (run by `tests/test_sizing.py`) stops when either file differs from the sizing file by a nanometre or more.
+The widths that set the master loop's tau are named in `cells/bs_dff_x1/sizing.toml`: the forward inverter (MNF, MPF), the clocked feedback inverter (MNB1, MNB2, MPB1, MPB2) and the devices whose diffusion loads MX and MF (the input gate MNT, MPT and the slave's input gate MNS, MPS). They are the latch's widths for now, a starting point until the sizing study picks a point. Both the CDL and the recipe carry them, and `python -m brickslice.sizing` (run by `tests/test_sizing.py`) stops when either file differs from the sizing file by a nanometre or more. It also stops when the sizing file lacks one of these ten devices, names one under another group or names any other device, or gives a width that is not a finite positive number, with the file and the group and device named.
 
 ## Characterisation
 
