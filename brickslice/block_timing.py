@@ -144,6 +144,34 @@ def markdown(run, corners):
     return "\n".join(lines)
 
 
+def read_text(path, what):
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise TimingReportError(f"{path}: no {what}") from None
+    except IsADirectoryError:
+        raise TimingReportError(f"{path}: {what} is a folder, not a file") from None
+    except UnicodeDecodeError as error:
+        raise TimingReportError(f"{path}: {what} is not text (byte {error.start} is not UTF-8)") from None
+    except OSError as error:
+        raise TimingReportError(f"{path}: {what} cannot be read ({error.strerror})") from None
+
+
+def write_report(path, document):
+    """Write under a temporary name and rename, so a reader never sees half a report."""
+    if not path.parent.is_dir():
+        raise TimingReportError(f"{path}: report: no folder {path.parent}")
+    if path.is_dir():
+        raise TimingReportError(f"{path}: report is a folder, not a file")
+    partial = path.with_name(path.name + ".partial")
+    try:
+        partial.write_text(document)
+        partial.replace(path)
+    except OSError as error:
+        partial.unlink(missing_ok=True)
+        raise TimingReportError(f"{path}: report cannot be written ({error.strerror})") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m brickslice.block_timing")
     parser.add_argument("log", type=Path)
@@ -151,16 +179,16 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", required=True)
     arguments = parser.parse_args(argv)
     try:
-        try:
-            text = arguments.log.read_text()
-        except FileNotFoundError:
-            raise TimingReportError(f"{arguments.log}: no timing log") from None
+        # An earlier report must not outlive a failed run and pass for its result.
+        if arguments.report.is_file():
+            arguments.report.unlink()
+        text = read_text(arguments.log, "timing log")
         run, corners = read_log(text, arguments.corners, str(arguments.log))
         document = markdown(run, corners)
+        write_report(arguments.report, document)
     except TimingReportError as error:
         print(f"block timing: {error}", file=sys.stderr)
         return 1
-    arguments.report.write_text(document)
     for row in rows(corners):
         print(f"block timing: {row.corner} {row.clock}: period {row.period:.4f} ns, "
               f"setup slack {row.setup.slack:.4f} ns ({row.setup.group}), "

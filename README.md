@@ -308,7 +308,7 @@ Slack is taken from the path ends in full, because their `slack` property is rou
 
 ### Report
 
-`python -m brickslice.block_timing` reads the log (`build/timing.log`) and writes `build/block_timing.md`, the committed `doc/block_timing.md` after `make views`: per corner and clock, the SDC period, the worst setup slack with its path group and path, the period reached and its resolution, and the worst hold slack with its group and path, followed by the warnings and the run (command, `date -u`, commit). A path counts for the clock that captures it, and `clk'` counts as `clk` on its other edge. The script stops without writing when:
+`python -m brickslice.block_timing` reads the log (`build/timing.log`) and writes `build/block_timing.md`, the committed `doc/block_timing.md` after `make views`: per corner and clock, the SDC period, the worst setup slack with its path group and path, the period reached and its resolution, and the worst hold slack with its group and path, followed by the warnings and the run (command, `date -u`, commit). A path counts for the clock that captures it, and `clk'` counts as `clk` on its other edge. It deletes an earlier report before it reads the log, so a failed run never leaves an old report in place, and writes the new one under a temporary name that it renames at the end. The script stops without writing when the log is missing, is a folder or is not UTF-8 text, when the report's folder does not exist, and when:
 
 - a corner is missing or not closed, or a line of the log does not parse,
 - a slack does not equal the required less the arrival time,
