@@ -113,13 +113,31 @@ def workers():
         return os.cpu_count() or 1
 
 
-def characterise(cells, corners, report=None):
+def announce(line):
+    print(line, flush=True)
+
+
+def characterise(cells, corners, report=None, progress=announce):
     jobs = jobs_for(cells, corners)
     results = {(cell.name, corner.name): CellResult(cell, corner, grid_for(corner))
                for cell in cells for corner in corners}
     per_arc = {}
     transients = 0
     seconds, widenings = {}, {}
+    corner_jobs = {corner.name: 0 for corner in corners}
+    for job in jobs:
+        corner_jobs[job.corner.name] += 1
+    corner_runs = {corner.name: [0, 0.0] for corner in corners}
+    start = time.monotonic()
+
+    def corner_done(name):
+        finished = len(corners) - sum(1 for left in corner_jobs.values() if left)
+        count, spent = corner_runs[name]
+        progress(f"characterise: corner {name} done ({finished} of {len(corners)}): {len(cells)} cells, "
+                 f"{count} transients, {spent:.1f} CPU-s, {time.monotonic() - start:.1f} s wall so far")
+
+    for name in [name for name, left in corner_jobs.items() if not left]:
+        corner_done(name)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = [pool.submit(timed_job, job) for job in jobs]
         for future in concurrent.futures.as_completed(futures):
@@ -145,6 +163,11 @@ def characterise(cells, corners, report=None):
                 per_arc.setdefault(key, (job.arc.sense, []))[1].append(value)
             transients += count
             seconds[(job.cell.name, job.kind)] = seconds.get((job.cell.name, job.kind), 0.0) + spent
+            corner_runs[job.corner.name][0] += count
+            corner_runs[job.corner.name][1] += spent
+            corner_jobs[job.corner.name] -= 1
+            if not corner_jobs[job.corner.name]:
+                corner_done(job.corner.name)
     for (cell, corner, pin, output), (sense, tables) in per_arc.items():
         merged = arcs.slowest(tables, f"{cell} {corner} {pin}_{output}")
         results[(cell, corner)].arcs[(pin, output)] = (sense, merged)
@@ -170,7 +193,9 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(prog="python -m brickslice.characterise")
     parser.add_argument("--corner", action="append", help="corner name (default: every locked corner)")
-    parser.add_argument("--cell", action="append", help="cell name (default: every cell under cells/)")
+    parser.add_argument("--cell", action="append",
+                        help="cell name (default: every cell under cells/); each named cell gets a Liberty file "
+                             "of its own, OUT/cells/CELL_CORNER.lib")
     parser.add_argument("--bench", action="store_true", help="time one corner of the library")
     parser.add_argument("--out", type=Path, default=BUILD / "lib")
     arguments = parser.parse_args(argv)
@@ -186,7 +211,7 @@ def main(argv=None):
             corners = [known[name] for name in arguments.corner]
         if arguments.bench:
             corners = corners[:1] if not arguments.corner else corners
-        names = arguments.cell or cell_names()
+        names = list(dict.fromkeys(arguments.cell)) if arguments.cell else cell_names()
         cells = [load_cell(name) for name in names]
         spent, widenings = {}, {}
 
@@ -196,8 +221,15 @@ def main(argv=None):
         results, transients = characterise(cells, corners, report=keep)
         if not arguments.bench:
             for corner in corners:
-                liberty.write_library([results[(cell.name, corner.name)] for cell in cells], corner,
-                                      arguments.out / f"brickslice_{corner.name}.lib")
+                if arguments.cell:
+                    # a library of some cells never takes the whole library's name
+                    for cell in cells:
+                        name = f"{cell.name}_{corner.name}"
+                        liberty.write_library([results[(cell.name, corner.name)]], corner,
+                                              arguments.out / "cells" / f"{name}.lib", name=name)
+                else:
+                    liberty.write_library([results[(cell.name, corner.name)] for cell in cells], corner,
+                                          arguments.out / f"brickslice_{corner.name}.lib")
     except (CharacteriseError, spice.SpiceError, liberty.LibertyError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

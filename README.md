@@ -209,6 +209,8 @@ The own energy bench takes leakage from an operating point in each state and the
 
 Pin capacitance is the input's charge over the swing at the middle slew and the smallest load. Internal energy is what the supply gives during a half window, less the leakage before and after the output edge and, on a rising output, less the load's CV². Leakage is the power of every source at an operating point in each input state, with gmin at 1e-15 S, because the default 1e-12 S passes as much current at 0.60 V as the cell leaks. Each output of a combinational cell must sit within 10% of the rail that its function gives at every one of those operating points. A tie has no inputs, so it gets one operating point, its output's constant function and no timing arcs, and its Verilog view no specify block. A flip-flop's leakage is taken in all eight states of CLK, D and the stored value. An operating point can land in either stored value, so a transient first writes each state into its own copy of the cell, and one operating point of all eight copies then starts each net from the value that its write left (`.nodeset` on every inner net). A state whose Q is not within 10% of its rail after the write or at the operating point stops the build. A DC sweep through the capture edge cannot write a state, because at a static mid-rail clock both latches conduct, and at `tt_1p20V_m40C` the slave's old value won against the master's new one. Each run is a self-contained folder under `build/char/CELL/CORNER/ARC/` (deck, `.spiceinit`, command line and output), and a pool runs one single-threaded ngspice a core. Every folder under `cells/` is characterised, so a cell without an extracted netlist stops `make lib`. The bench counts the CPU time of each ngspice process as the operating system reports it when the process ends. An ngspice error, a failed measurement, an unparsed result line or an output that did not settle stops the build with the cell, corner and arc named.
 
+`make lib` prints a line as each corner finishes, with the corner, the number of cells, the transients and ngspice CPU-seconds of that corner, and the wall time since the runs started. Corners finish out of order, because the pool takes every corner's constraint runs first. `python -m brickslice.characterise --cell NAME --corner CORNER` characterises some cells alone and writes each into a Liberty file of its own, `build/lib/cells/NAME_CORNER.lib` with the library named `NAME_CORNER`, so the whole library's files are never replaced by one that holds a few cells.
+
 ## Latch hold check
 
 `benches/latch_hold.sp` stores a value in two latches (one of each level), closes them, holds D at the opposite level for 0.1 s and prints `q_drift_pct`, the larger drift of Q as a share of vdd. `signoff run` judges it at every CI corner against the locked row `latch_hold` (at most 10%). Because `signoff extract` writes no netlist for a layout that does not match its schematic, `make hold-check` (`brickslice.hold`) runs the same bench on the netlist that the kit's KLayout LVS deck extracts, which it writes whatever the match, at `ss_0p60V_m40C` and `tt_1p20V_125C`. That netlist has no ties, so its transistor bodies are joined to the rails, as the taps of a row would join them. The bench integrates with Gear, because trapezoidal steps across the closing edge can throw a loop without wiring capacitance into its other state.
