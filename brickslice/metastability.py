@@ -239,6 +239,16 @@ def diverge(bench, bias, sign, window=WINDOW, points=POINTS):
 
 # command
 
+def window_ns(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number of ns") from None
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{text!r} must be a positive length in ns")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m brickslice.metastability")
     parser.add_argument("--corner", required=True)
@@ -248,7 +258,7 @@ def main(argv=None):
     parser.add_argument("--forward", default=FORWARD)
     parser.add_argument("--high", action="append", default=[], metavar="PORT",
                         help="another input to hold at vdd (RESET_B of a kit flip-flop)")
-    parser.add_argument("--window", type=float, default=WINDOW * 1e9, metavar="NS",
+    parser.add_argument("--window", type=window_ns, default=WINDOW * 1e9, metavar="NS",
                         help=f"transient length; the maximum step is a {POINTS}th of it")
     arguments = parser.parse_args(argv)
     try:

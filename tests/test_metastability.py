@@ -106,6 +106,21 @@ def test_missing_netlist(tmp_path, capsys):
     assert "none.spice: no netlist" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("window", ["0", "-5", "nan", "inf", "long"])
+def test_window_must_be_a_positive_length(tmp_path, capsys, window):
+    with pytest.raises(SystemExit) as stop:
+        metastability.main(["--corner", CORNER.name, "--netlist", str(tmp_path / "none.spice"),
+                            f"--window={window}"])
+    assert stop.value.code == 2
+    error = capsys.readouterr().err
+    assert f"argument --window: {window!r}" in error
+    assert "ngspice" not in error
+
+
+def test_shortest_window_is_read():
+    assert metastability.window_ns("1e-6") == 1e-6
+
+
 # bias and divergence runs, with ngspice replaced by synthetic answers
 
 @pytest.fixture

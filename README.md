@@ -219,7 +219,7 @@ Pin capacitance is the input's charge over the swing at the middle slew and the 
 
 `python -m brickslice.metastability --corner tt_0p60V_27C` measures tau of the flip-flop's master loop on the netlist that `signoff extract` writes (`build/extracted/bs_dff_x1.spice`). CLK is held high and D low, so the clocked feedback closes the loop of the critical node `mx` and the forward node `mf`, and the slave hangs on `mf` through its open transmission gate. The metastable bias is found first. A DC source forces `mx`, and a bisection over 10% to 90% of vdd finds the voltage at which that source carries no current, so the feedback inverter returns what it is given. `mf` takes its bias from the same operating point. The transient then starts `mx` 0.5 mV above its bias and `mf` 0.5 mV below (and the other way round), and tau is the time in which the imbalance (`mx` less its bias, minus `mf` less its bias) grows from 10 to 100 mV, divided by ln 10.
 
-The transient runs with reltol 1e-6 and a maximum step of a 4000th of its window (100 ns unless `--window` says otherwise). A run whose imbalance shrinks, changes sign or stays under 100 mV in the window stops with an error, as does a tau shorter than 20 maximum steps. Because ngspice cannot connect a source to a net inside a subcircuit, the bench simulates a copy of the netlist with the two nodes added as ports, written next to its runs under `build/metastability/CELL/CORNER/`. Another cell can be measured with `--netlist`, `--cell`, `--critical` and `--forward`, and any input other than CLK and D must be held high with `--high` (RESET_B of the kit's `sg13g2_dfrbpq_1`, say).
+The transient runs with reltol 1e-6 and a maximum step of a 4000th of its window (100 ns unless `--window` says otherwise, which must be a positive number of ns). A run whose imbalance shrinks, changes sign or stays under 100 mV in the window stops with an error, as does a tau shorter than 20 maximum steps. Because ngspice cannot connect a source to a net inside a subcircuit, the bench simulates a copy of the netlist with the two nodes added as ports, written next to its runs under `build/metastability/CELL/CORNER/`. Another cell can be measured with `--netlist`, `--cell`, `--critical` and `--forward`, and any input other than CLK and D must be held high with `--high` (RESET_B of the kit's `sg13g2_dfrbpq_1`, say).
 
 The first figures, from this command at `tt_0p60V_27C` (window 100 ns) and at `ss_0p60V_m40C` (`--window 8000`):
 
