@@ -21,7 +21,7 @@ FIELDS = {
     "psd.bottom": float, "psd.top": float,
     "ntap.bottom": float, "ntap.top": float,
     "ptap.bottom": float, "ptap.top": float,
-    "slice.bit_pitch_sites": int, "slice.tap_every_bits": int,
+    "slice.bit_pitch_sites": int, "slice.tap_every_bits": int, "slice.max_row_sites": int,
 }
 
 

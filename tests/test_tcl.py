@@ -16,6 +16,7 @@ FLOW = {
     "metal1_pitch": "metal1.pitch", "metal1_offset": "metal1.offset",
     "metal2_pitch": "metal2.pitch", "metal2_offset": "metal2.offset",
     "bit_pitch_sites": "slice.bit_pitch_sites", "tap_every_bits": "slice.tap_every_bits",
+    "max_row_sites": "slice.max_row_sites",
 }
 
 

@@ -56,7 +56,9 @@ def test_missing_file(tmp_path):
     ("[site]\n", "[site\n", "not valid TOML"),
     ("last_track = 9\n", "", "metal1.last_track is missing"),
     ('name = "bs_site"\n', 'name = "bs_site"\ncolour = "red"\n', "unknown field site.colour"),
-], ids=["garbled", "missing", "unknown"])
+    ("max_row_sites = 4096\n", "", "slice.max_row_sites is missing"),
+    ("max_row_sites = 4096\n", "max_row_sites = 4096.5\n", "slice.max_row_sites must be a whole number"),
+], ids=["garbled", "missing", "unknown", "row-missing", "row-fraction"])
 def test_bad_file(tmp_path, old, new, what):
     path = write_template(tmp_path, TEMPLATE_TEXT.replace(old, new, 1))
     with pytest.raises(TemplateError, match=re.escape(str(path))) as error:

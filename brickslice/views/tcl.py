@@ -17,6 +17,7 @@ VARIABLES = {
     "metal2_offset": "metal2.offset",
     "bit_pitch_sites": "slice.bit_pitch_sites",
     "tap_every_bits": "slice.tap_every_bits",
+    "max_row_sites": "slice.max_row_sites",
 }
 WORD = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
