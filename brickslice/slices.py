@@ -95,7 +95,7 @@ def stems(cells):
             for order, stem in enumerate(short)]
 
 
-def _nets(path, data, cells):
+def _nets(path, data, cells, pins):
     table = data.get("nets", {})
     if not isinstance(table, dict):
         _fail(path, "nets", "must be a table of instance.pin = net")
@@ -105,6 +105,9 @@ def _nets(path, data, cells):
         stem, dot, pin = key.partition(".")
         if not dot or stem not in known or not pin:
             _fail(path, f"nets.{key}", f"names no pin of the bit's cells ({', '.join(known)})")
+        cell = cells[known.index(stem)]
+        if pin not in pins[cell]:
+            _fail(path, f"nets.{key}", f"{cell} has no pin {pin}")
         if not isinstance(net, str) or not NET.match(net):
             _fail(path, f"nets.{key}", f"must be a net name, or a bus name ending in [], not {net!r}")
         found.append((stem, pin, net))
@@ -146,22 +149,21 @@ def load_slice(path, template, widths=None):
     cells = data.get("cells")
     if not isinstance(cells, list) or not cells:
         _fail(path, "cells", "must list the bit's cells from left to right")
-    widths = dict(widths or {})
+    widths, pins = dict(widths or {}), {}
     for index, cell in enumerate(cells):
         place = f"cells[{index}]"
         if not isinstance(cell, str):
             _fail(path, place, f"{cell!r} is not a cell name")
         if cell == TAP or cell in FILLS:
             _fail(path, place, f"{cell} is a tap or fill cell, which the tap policy places")
-        if cell in widths:
-            continue
         try:
             recipe = recipes.load(cell)
         except recipes.RecipeError:
             _fail(path, place, f"unknown cell {cell}")
         if recipe.kind != "logic":
             _fail(path, place, f"{cell} is a {recipe.kind} cell, which the tap policy places")
-        widths[cell] = recipe.sites
+        widths.setdefault(cell, recipe.sites)
+        pins[cell] = {pin.name for pin in recipe.pins}
     if TAP not in widths:
         widths[TAP] = recipes.load(TAP).sites
 
@@ -169,7 +171,13 @@ def load_slice(path, template, widths=None):
     if need > pitch:
         _fail(path, "bit_pitch_sites", f"a bit of {', '.join(cells)} and a tap needs {need} sites, "
                                        f"more than the pitch of {pitch}")
-    return Slice(path, name, prefix, bits, tuple(cells), flipped, pitch, tap_every, _nets(path, data, cells))
+    row = Slice(path, name, prefix, bits, tuple(cells), flipped, pitch, tap_every, _nets(path, data, cells, pins))
+    sites, limit = row_sites(row, widths), template["slice.max_row_sites"]
+    if sites > limit:
+        key = "bit_pitch_sites" if pitch + widths[TAP] > limit else "bits"
+        _fail(path, key, f"{bits} bits of {pitch} sites and the closing tap make a row of {sites} sites, "
+                         f"more than slice.max_row_sites ({limit})")
+    return row
 
 
 def load(path, template=None, widths=None):
@@ -188,6 +196,8 @@ def load(path, template=None, widths=None):
     stack = data["stack"]
     if not isinstance(stack, list) or not stack or not all(isinstance(entry, str) for entry in stack):
         _fail(path, "stack", "must list slice description files, bottom row first")
+    if len(stack) < 2:
+        _fail(path, "stack", "lists one row only, and a single row is a slice description of its own")
     rows = []
     for index, entry in enumerate(stack):
         row_path = path.parent / entry
