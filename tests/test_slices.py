@@ -263,10 +263,11 @@ def test_command_writes_every_view(tmp_path, capsys):
 
 def test_command_stops_on_a_bad_description(tmp_path, capsys):
     (tmp_path / "slices").mkdir()
-    (tmp_path / "slices" / "old.cdl").write_text("stale")
+    for name in ("bs_case_pitch.cdl", "signoff.toml"):
+        (tmp_path / "slices" / name).write_text("stale")
     assert slices.main([str(CASES / "pitch_28.toml"), "--out", str(tmp_path)]) == 1
     assert "pitch_28.toml: bit_pitch_sites" in capsys.readouterr().err
-    assert not (tmp_path / "slices").exists()
+    assert not any((tmp_path / "slices" / name).exists() for name in ("bs_case_pitch.cdl", "signoff.toml"))
 
 
 # block netlist

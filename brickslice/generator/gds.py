@@ -52,8 +52,17 @@ def gds_cell(layout, library, written):
     return cell
 
 
-def write(layout, path):
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    gds_cell(layout, library, {})
+def library(layout):
+    """The layout and every master below it, as a GDS library in memory."""
+    found = gdstk.Library(unit=1e-6, precision=1e-9)
+    gds_cell(layout, found, {})
+    return found
+
+
+def save(found, path):
     path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path), timestamp=TIMESTAMP)
+    found.write_gds(str(path), timestamp=TIMESTAMP)
+
+
+def write(layout, path):
+    save(library(layout), path)

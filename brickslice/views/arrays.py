@@ -1,10 +1,14 @@
 """Views of a slice array: its layout, schematic, Verilog models, logic vectors, signoff entry and placement."""
 
+from pathlib import Path
+
 from .. import recipe as recipes
 from .. import spice
+from ..generator import gds
 from ..generator.geometry import Instance, Layout, nm
 from ..recipe import GROUND, POWER
 from ..slices import NET, SliceError, shown
+from . import lef
 
 # Each cell's inputs over the six vectors of an array's logic run, where p is the bit's parity and q its
 # complement and a dot leaves the pin as it was. Vector 0 sets every cell up and is not judged; the flip-flops
@@ -230,3 +234,22 @@ def placement(array, placed):
     lines += [f"{item.instance} {item.cell} {item.row} {item.site} {'MX' if item.flipped else 'R0'}"
               for item in placed]
     return "\n".join(lines) + "\n"
+
+
+def view_paths(name, module=""):
+    """An array's files below the out folder: GDS, LEF, CDL, placement, Verilog model and block module."""
+    paths = [Path("gds", f"{name}.gds"), Path("lef", f"{name}.lef"), Path("slices", f"{name}.cdl"),
+             Path("slices", f"{name}.place"), Path("slices", f"{name}.v")]
+    return paths + [Path("slices", f"{module}.v")] if module else paths
+
+
+def views(array, placed, layouts, template):
+    """The array's layout and every one of its files, made in memory: text, or a writer for the GDS."""
+    layout = array_layout(array, placed, layouts, template)
+    library = gds.library(layout)
+    contents = [lambda path: gds.save(library, path),
+                lef.block_text(layout, ports(placed, layouts), shown(array.path)),
+                cdl(array, placed, layouts), placement(array, placed), verilog(array, placed, layouts)]
+    if array.module:
+        contents.append(block_verilog(array, placed, layouts))
+    return layout, dict(zip(view_paths(array.name, array.module), contents))

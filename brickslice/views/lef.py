@@ -147,8 +147,3 @@ def block_text(layout, ports, source):
         lines.append("  END")
     lines += [f"END {layout.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
-
-
-def write_block(layout, ports, path, source):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(block_text(layout, ports, source))
