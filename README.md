@@ -62,7 +62,9 @@ flipped = false
 
 `python -m brickslice.slices` (part of `make cells`) reads every description in `block/slices/` and writes the abutted array as a GDS of references to our cells (`build/gds/NAME.gds`), a LEF of CLASS BLOCK with a pin for every pin of every cell (`build/lef/NAME.lef`), a CDL that instantiates the cells' subcircuits (`build/slices/NAME.cdl`), a structural Verilog model, the placement (`build/slices/NAME.place`, instance, cell, row, site and orientation) and the array's `[[cell]]` entry for `signoff run` (`build/slices/signoff.toml`, committed as `signoff/slices.toml`). The CDL and the Verilog come from the description and the cells' own schematics and models, never from the layout. Ports are named after the instance and the pin (`s0_b3_dff_D`), because the array draws no wire between its cells.
 
-The generator stops with the file and key named on a bit wider than its pitch, an unknown cell, a tap or fill cell among the bit's cells, stacked rows that would not share a rail or keep their columns, and ties too far apart. The last is the farthest that any drawn device diffusion lies from a tie of its own row, against LU.a (PMOS to the ntap1) and LU.b (NMOS to the ptap1) of the rule table. The logic check runs each array through six vectors of our own (`VECTORS` in `brickslice/views/arrays.py`), in which every output takes both levels and neighbouring bits and rows hold opposite values.
+A run can also name some descriptions (`python -m brickslice.slices block/slices/slice0.toml`). It then rebuilds only those arrays and leaves the files of every other array as they were. The out folder keeps a record of the array and module that each description built last (`build/slices/manifest.json`). Every view of each array named in a run is deleted before anything is built, by the record and by the description as it stands, so a run that stops leaves no view of those arrays even when a description can no longer be read. The views are made in memory and written under temporary names, which are renamed only once every file has been written. `signoff.toml` lists the arrays of every description in `block/slices/` (in another `--out` folder, of every description built into it). It is written only while each of them is current, which means its files are all there and its description and rows are unchanged since it was built. Otherwise the run deletes it and names the descriptions to build again.
+
+The generator stops with the file and key named on a bit wider than its pitch, an unknown cell, a tap or fill cell among the bit's cells, a net on a pin that its cell lacks, a stack of one row (a single row is a slice description), stacked rows that would not share a rail or keep their columns, a row longer than `slice.max_row_sites` of the template, and ties too far apart. A row may hold 4096 sites (1966.08 um), the closing tap included, which leaves room over a 64-bit register row of 2306 sites. A description that is not UTF-8 text or is a folder is refused with the file named, and `--out` must name a folder. The tie check takes the farthest that any drawn device diffusion lies from a tie of its own row, against LU.a (PMOS to the ntap1) and LU.b (NMOS to the ptap1) of the rule table. The logic check runs each array through six vectors of our own (`VECTORS` in `brickslice/views/arrays.py`), in which every output takes both levels and neighbouring bits and rows hold opposite values.
 
 | array | rows | bit | size (um) |
 |---|---|---|---|
@@ -326,7 +328,7 @@ The doc gives the pin with the least slack of each electrical check. Our Liberty
 
 | folder | holds |
 |---|---|
-| `brickslice/` | the Python package (`rules`, `rule_check`, `template`, `recipe`, `draw` with `generator/`, `logic`, `spice`, `kinds`, `testbench`, `characterise`, `arcs`, `sequential`, `constraints`, `passive`, `leakage`, `hold`, `crosscheck`, `sizing`, `metastability`, `slices`, `timing_log`, `block_timing`, `views` with the Liberty reader and the slice arrays' writers) |
+| `brickslice/` | the Python package (`rules`, `rule_check`, `template`, `recipe`, `draw` with `generator/`, `logic`, `spice`, `kinds`, `testbench`, `characterise`, `arcs`, `sequential`, `constraints`, `passive`, `leakage`, `hold`, `crosscheck`, `sizing`, `metastability`, `slices`, `timing_log`, `block_timing`, `views` with the Liberty reader, the slice arrays' writers and the out folder's record of them) |
 | `benches/` | SPICE benches that `signoff run` runs |
 | `block/` | slice descriptions (`slices/`), OpenROAD flow and timing scripts, GDS merge script, block netlists and their SDC |
 | `rules/`, `template/` | the rule table and the template |
