@@ -28,6 +28,12 @@ def sources(array):
     return {shown(path): digest(path) for path in (array.path, *(row.path for row in array.rows))}
 
 
+def _valid(item):
+    if not isinstance(item, dict):
+        return False
+    return not item or set(item) == set(FIELDS) and all(isinstance(item[key], kind) for key, kind in FIELDS.items())
+
+
 def read(folder):
     """Each description built into this folder, as shown, with its array's record.
 
@@ -40,10 +46,7 @@ def read(folder):
     except (OSError, ValueError) as reason:
         raise SliceError(f"{path}: not a record of slice arrays ({reason}), so their views cannot be "
                          "cleared (make clean starts afresh)") from None
-    if not isinstance(record, dict) or not all(
-            isinstance(item, dict) and (not item or set(item) == set(FIELDS) and all(
-                isinstance(item[key], kind) for key, kind in FIELDS.items()))
-            for item in record.values()):
+    if not isinstance(record, dict) or not all(_valid(item) for item in record.values()):
         raise SliceError(f"{path}: not a record of slice arrays, so their views cannot be cleared "
                          "(make clean starts afresh)")
     return record
