@@ -3,7 +3,6 @@
 import argparse
 import math
 import re
-import shutil
 import sys
 import time
 from dataclasses import dataclass
@@ -95,7 +94,7 @@ def stems(cells):
             for order, stem in enumerate(short)]
 
 
-def _nets(path, data, cells):
+def _nets(path, data, cells, pins):
     table = data.get("nets", {})
     if not isinstance(table, dict):
         _fail(path, "nets", "must be a table of instance.pin = net")
@@ -105,6 +104,9 @@ def _nets(path, data, cells):
         stem, dot, pin = key.partition(".")
         if not dot or stem not in known or not pin:
             _fail(path, f"nets.{key}", f"names no pin of the bit's cells ({', '.join(known)})")
+        cell = cells[known.index(stem)]
+        if pin not in pins[cell]:
+            _fail(path, f"nets.{key}", f"{cell} has no pin {pin}")
         if not isinstance(net, str) or not NET.match(net):
             _fail(path, f"nets.{key}", f"must be a net name, or a bus name ending in [], not {net!r}")
         found.append((stem, pin, net))
@@ -146,22 +148,21 @@ def load_slice(path, template, widths=None):
     cells = data.get("cells")
     if not isinstance(cells, list) or not cells:
         _fail(path, "cells", "must list the bit's cells from left to right")
-    widths = dict(widths or {})
+    widths, pins = dict(widths or {}), {}
     for index, cell in enumerate(cells):
         place = f"cells[{index}]"
         if not isinstance(cell, str):
             _fail(path, place, f"{cell!r} is not a cell name")
         if cell == TAP or cell in FILLS:
             _fail(path, place, f"{cell} is a tap or fill cell, which the tap policy places")
-        if cell in widths:
-            continue
         try:
             recipe = recipes.load(cell)
         except recipes.RecipeError:
             _fail(path, place, f"unknown cell {cell}")
         if recipe.kind != "logic":
             _fail(path, place, f"{cell} is a {recipe.kind} cell, which the tap policy places")
-        widths[cell] = recipe.sites
+        widths.setdefault(cell, recipe.sites)
+        pins[cell] = {pin.name for pin in recipe.pins}
     if TAP not in widths:
         widths[TAP] = recipes.load(TAP).sites
 
@@ -169,7 +170,13 @@ def load_slice(path, template, widths=None):
     if need > pitch:
         _fail(path, "bit_pitch_sites", f"a bit of {', '.join(cells)} and a tap needs {need} sites, "
                                        f"more than the pitch of {pitch}")
-    return Slice(path, name, prefix, bits, tuple(cells), flipped, pitch, tap_every, _nets(path, data, cells))
+    row = Slice(path, name, prefix, bits, tuple(cells), flipped, pitch, tap_every, _nets(path, data, cells, pins))
+    sites, limit = row_sites(row, widths), template["slice.max_row_sites"]
+    if sites > limit:
+        key = "bit_pitch_sites" if pitch + widths[TAP] > limit else "bits"
+        _fail(path, key, f"{bits} bits of {pitch} sites and the closing tap make a row of {sites} sites, "
+                         f"more than slice.max_row_sites ({limit})")
+    return row
 
 
 def load(path, template=None, widths=None):
@@ -188,6 +195,8 @@ def load(path, template=None, widths=None):
     stack = data["stack"]
     if not isinstance(stack, list) or not stack or not all(isinstance(entry, str) for entry in stack):
         _fail(path, "stack", "must list slice description files, bottom row first")
+    if len(stack) < 2:
+        _fail(path, "stack", "lists one row only, and a single row is a slice description of its own")
     rows = []
     for index, entry in enumerate(stack):
         row_path = path.parent / entry
@@ -319,16 +328,77 @@ def descriptions():
     return sorted(SLICES.glob("*.toml"))
 
 
+def members(out, record):
+    """The descriptions whose arrays signoff.toml lists: those of block/slices in the default out folder,
+    and every description built into any other."""
+    if out.resolve() == (ROOT / "build").resolve():
+        return [shown(path) for path in descriptions()]
+    return sorted(record)
+
+
+def given_names(path):
+    """The array and module that a description names, as far as it can be read, or None."""
+    try:
+        data = read_toml(path, SliceError, "slice description")
+    except SliceError:
+        return None
+    name, module = data.get("name"), data.get("module", "")
+
+    # A name becomes part of a path to delete, so it must be a plain name.
+    def plain(value):
+        return isinstance(value, str) and value.replace("_", "").isalnum()
+    return (name, module if plain(module) else "") if plain(name) else None
+
+
+def clear(paths, names, out, record):
+    """Delete every view of the arrays named here, as the record knows them and as they are described now."""
+    from .views import manifest
+
+    known = [record.get(shown(path)) for path in paths]
+    arrays = {(item["name"], item["module"]) for item in known if item} | set(names)
+    gone = {path for name, module in arrays for path in manifest.files(out, name, module)}
+    for path in sorted(gone):
+        path.unlink(missing_ok=True)
+
+    # another description that shares a file with these no longer has all of its views
+    for key, item in record.items():
+        if item and gone & set(manifest.files(out, item["name"], item["module"])):
+            record[key] = {}
+    record.update({shown(path): {} for path in paths})
+    manifest.save(out / "slices", record)
+
+
 def build(paths, out, template, rules, layouts=None):
-    from .views import arrays
+    from .views import arrays, manifest
 
     layouts = layouts if layouts is not None else {}
-    shutil.rmtree(out / "slices", ignore_errors=True)
-    entries = [f"# Generated by brickslice.slices from {shown(SLICES)}: the slice arrays, signed off as blocks.", ""]
-    described = [load(path, template) for path in paths]
-    names = [array.name for array in described]
-    if len(set(names)) != len(names):
-        raise SliceError(f"two descriptions name one array ({', '.join(sorted(names))})")
+    signoff = out / "slices" / "signoff.toml"
+    signoff.unlink(missing_ok=True)
+    record = manifest.read(out / "slices")
+
+    # Descriptions past one that fails are still read, so that their arrays' names are known to clear.
+    described, names, failure = [], [], None
+    for path in paths:
+        try:
+            described.append(load(path, template))
+            names.append((described[-1].name, described[-1].module))
+        except (SliceError, recipes.RecipeError) as error:
+            failure = failure or error
+            given = given_names(path)
+            if given:
+                names.append(given)
+    clear(paths, names, out, record)
+    if failure:
+        raise failure
+    owners = {}
+    for array in described:
+        for path in arrays.view_paths(array.name, array.module):
+            if path in owners:
+                raise SliceError(f"{shown(owners[path].path)} and {shown(array.path)} both make {path}")
+            owners[path] = array
+
+    # every view in memory first
+    contents, built, lines = {}, {}, []
     for array in described:
         cells = {TAP, *FILLS, *(cell for row in array.rows for cell in row.cells)}
         for cell in sorted(cells - set(layouts)):
@@ -336,22 +406,28 @@ def build(paths, out, template, rules, layouts=None):
         widths = {cell: layout.width // nm(template.site_width) for cell, layout in layouts.items()}
         placed = place(array, widths)
         reach = check_ties(array, placed, layouts, template, rules)
-        layout = arrays.array_layout(array, placed, layouts, template)
-        for path in (out / "gds" / f"{array.name}.gds", out / "lef" / f"{array.name}.lef"):
-            path.unlink(missing_ok=True)
+        layout, views = arrays.views(array, placed, layouts, template)
+        contents.update({out / path: content for path, content in views.items()})
+        built[shown(array.path)] = {"name": array.name, "module": array.module, "sources": manifest.sources(array),
+                                    "entry": arrays.signoff_entry(array, placed, layouts, arrays.STEP_NS)}
+        lines.append(f"sliced {array.name}: {len(array.rows)} x {layout.width / NM:.2f} um rows, "
+                     f"{sum(1 for item in placed if item.bit >= 0)} cells, ties within {reach:.2f} um")
+    manifest.replace_all(contents)
+    record.update(built)
+    manifest.save(out / "slices", record)
+    for line in lines:
+        print(line)
 
-        gds.write(layout, out / "gds" / f"{array.name}.gds")
-        (out / "slices").mkdir(parents=True, exist_ok=True)
-        (out / "slices" / f"{array.name}.cdl").write_text(arrays.cdl(array, placed, layouts))
-        (out / "slices" / f"{array.name}.place").write_text(arrays.placement(array, placed))
-        (out / "slices" / f"{array.name}.v").write_text(arrays.verilog(array, placed, layouts))
-        if array.module:
-            (out / "slices" / f"{array.module}.v").write_text(arrays.block_verilog(array, placed, layouts))
-        lef.write_block(layout, arrays.ports(placed, layouts), out / "lef" / f"{array.name}.lef", shown(array.path))
-        entries.append(arrays.signoff_entry(array, placed, layouts, arrays.STEP_NS))
-        print(f"sliced {array.name}: {len(array.rows)} x {layout.width / NM:.2f} um rows, "
-              f"{sum(1 for item in placed if item.bit >= 0)} cells, ties within {reach:.2f} um")
-    (out / "slices" / "signoff.toml").write_text("\n".join(entries))
+    # signoff.toml only when every array it lists is current
+    listed = members(out, record)
+    stale = [key for key in listed if not manifest.current(out, record.get(key))]
+    if stale:
+        print(f"slices: no {shown(signoff)}, because these descriptions have no current array: "
+              f"{', '.join(stale)} (run python -m brickslice.slices on them)")
+    else:
+        entries = [f"# Generated by brickslice.slices from {shown(SLICES)}: the slice arrays, signed off as blocks.",
+                   ""] + [record[key]["entry"] for key in listed]
+        manifest.replace_all({signoff: "\n".join(entries)})
     return described
 
 
@@ -360,6 +436,9 @@ def main(argv=None):
     parser.add_argument("descriptions", nargs="*", type=Path, help="slice descriptions (default: block/slices)")
     parser.add_argument("--out", type=Path, default=ROOT / "build")
     arguments = parser.parse_args(argv)
+    if arguments.out.exists() and not arguments.out.is_dir():
+        print(f"slices: --out: {arguments.out} is not a folder", file=sys.stderr)
+        return 1
     start = time.monotonic()
     try:
         rules = rule_table.load()
@@ -368,9 +447,16 @@ def main(argv=None):
     except (SliceError, DrawError, recipes.RecipeError, rule_table.RuleError, templates.TemplateError) as error:
         print(f"slices: {error}", file=sys.stderr)
         return 1
+    except OSError as error:
+        print(f"slices: {error.filename}: {error.strerror}" if error.filename else f"slices: {error}",
+              file=sys.stderr)
+        return 1
     print(f"slices: {time.monotonic() - start:.1f} s")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run as python -m, this file is __main__ as well as brickslice.slices, which views/arrays.py imports.
+    # The package module's main is the one that catches the SliceError that arrays raises.
+    from brickslice import slices
+    sys.exit(slices.main())
