@@ -1,53 +1,125 @@
 # brickslice-synth build
 PYTHON ?= python3
 CONFIG := signoff/brickslice.toml
+LIMITS := signoff/brickslice.limits.toml
 BENCH_CORNER ?= ss_0p60V_m40C
-CELLS = $(notdir $(patsubst %/layout.toml,%,$(wildcard cells/*/layout.toml)))
+CELLS := $(notdir $(patsubst %/layout.toml,%,$(wildcard cells/*/layout.toml)))
+
+# The corners come from the locked limits file, through the characteriser's own reader.
+CORNERS := $(shell $(PYTHON) -c 'from brickslice.spice import load_corners; \
+	print(*(corner.name for corner in load_corners("$(LIMITS)")))')
+ifneq ($(MAKECMDGOALS),clean)
+ifeq ($(strip $(CORNERS)),)
+$(error no corners read from $(LIMITS) with $(PYTHON))
+endif
+endif
+TYPICAL := tt_1p20V_27C
 
 # Each stage prints its wall time.
 timed = @start=$$(date +%s.%N); $(1) || exit $$?; \
 	awk -v start=$$start -v end=$$(date +%s.%N) 'BEGIN { printf "stage $(2): %.1f s wall\n", end - start }'
 
-.PHONY: all cells extract lib verilog views bench block timing hold-check signoff unit test clean
+# A recipe that fails leaves no target that looks current.
+.DELETE_ON_ERROR:
+
+.PHONY: all cells slices extract lib verilog views bench block timing hold-check signoff unit test clean
 
 all: cells extract lib verilog block timing
 
-cells:
-	$(call timed,$(PYTHON) -m brickslice.draw && $(PYTHON) -m brickslice.slices,cells)
+# inputs
+RULES := rules/sg13g2.toml
+TEMPLATE := template/bs10.toml
+RECIPES := $(CELLS:%=cells/%/layout.toml)
+SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+MODELS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+FUNCTIONS := $(wildcard cells/*/function.toml)
+DESCRIPTIONS := $(wildcard block/slices/*.toml block/slices/*/*.toml)
 
-extract: cells
-	$(call timed,signoff extract $(CONFIG),extract)
+# Python sources of each stage, from the modules' imports
+PACKAGE := brickslice/__init__.py brickslice/views/__init__.py
+DRAWING := $(PACKAGE) $(wildcard brickslice/generator/*.py) \
+	$(addprefix brickslice/,recipe.py rules.py template.py views/lef.py)
+GENERATOR := $(DRAWING) brickslice/draw.py brickslice/views/tcl.py
+SLICER := $(DRAWING) $(addprefix brickslice/,slices.py views/arrays.py spice.py)
+CHARACTERISER := $(PACKAGE) $(addprefix brickslice/,characterise.py arcs.py sequential.py constraints.py \
+	passive.py leakage.py kinds.py logic.py spice.py testbench.py recipe.py rules.py views/liberty.py)
+VERILOG_WRITER := $(PACKAGE) brickslice/views/verilog.py
+TIMING_READER := $(PACKAGE) brickslice/block_timing.py brickslice/timing_log.py
 
-lib: extract
+# block names
+BLOCK := sync2x8
+SLICES := bs_slices_x8
+
+# built files
+CELL_VIEWS := build/lef/bs_site.lef build/template.tcl $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef)
+SLICE_STAMP := build/slices.stamp
+SLICE_FILES := build/slices/signoff.toml build/slices/$(BLOCK)_slices.v build/slices/$(SLICES).place
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/brickslice_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+BLOCK_VIEWS := build/block/$(BLOCK).odb build/block/$(BLOCK).gds
+TIMING_REPORT := build/block_timing.md
+
+# stage names
+cells: $(CELL_VIEWS) $(SLICE_STAMP)
+slices: $(SLICE_STAMP)
+extract: $(EXTRACTED)
+lib: $(LIBS)
+verilog: $(VERILOG)
+block: $(BLOCK_VIEWS)
+timing: $(TIMING_REPORT)
+
+# cells
+$(CELL_VIEWS) &: $(RECIPES) $(RULES) $(TEMPLATE) $(GENERATOR)
+	$(call timed,$(PYTHON) -m brickslice.draw,cells)
+
+# slice arrays
+# The arrays' file names are in their descriptions, so the stamp stands for them. The slicer draws
+# the cells it needs from their recipes, and takes the CDL and Verilog models from cells/.
+$(SLICE_STAMP) $(SLICE_FILES) &: $(DESCRIPTIONS) $(RECIPES) $(SCHEMATICS) $(MODELS) $(RULES) $(TEMPLATE) $(SLICER)
+	$(call timed,rm -f $(SLICE_STAMP) && $(PYTHON) -m brickslice.slices && touch $(SLICE_STAMP),slices)
+
+# extraction
+# Only the cells are extracted here, because nothing in the build reads the arrays' netlists. The
+# configuration is no prerequisite. It only says where the views are, and an edited fault or spec
+# row would otherwise start a new characterisation.
+$(EXTRACTED) &: $(CELLS:%=build/gds/%.gds) $(SCHEMATICS)
+	$(call timed,signoff extract $(CONFIG) $(CELLS),extract)
+
+# Liberty
+# One run writes every corner, and the cell areas come from the LEF.
+$(LIBS) &: $(EXTRACTED) $(CELLS:%=build/lef/%.lef) $(FUNCTIONS) $(LIMITS) $(CHARACTERISER)
 	$(call timed,$(PYTHON) -m brickslice.characterise,lib)
 
-verilog: lib
+# Verilog
+$(VERILOG) &: build/lib/brickslice_$(TYPICAL).lib $(MODELS) $(VERILOG_WRITER)
 	$(call timed,$(PYTHON) -m brickslice.views.verilog $(CELLS),verilog)
 
-views: verilog
+views: $(CELL_VIEWS) $(SLICE_STAMP) $(LIBS) $(VERILOG) $(TIMING_REPORT)
 	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/slices/signoff.toml signoff/slices.toml
-	cp build/block_timing.md doc/block_timing.md
+	cp $(TIMING_REPORT) doc/block_timing.md
 
 # routed block
 # The core holds the two slice rows, 290 sites each, and a control column of 40 sites beside them.
 KIT_REF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef
 KIT_MAP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
 KLAYOUT_PYTHON ?= $(PYTHON)
-BLOCK := sync2x8
 BLOCK_ROWS := 2
 BLOCK_SITES := 330
-SLICES := bs_slices_x8
 ROW_CELLS = $(CELLS)
 
-block: lib
+# The block's size and the timing corners are set here, so these two stages also depend on the Makefile.
+$(BLOCK_VIEWS) &: Makefile block/flow.tcl block/merge_gds.py block/$(BLOCK).v build/slices/$(BLOCK)_slices.v \
+		build/slices/$(SLICES).place build/lef/bs_site.lef build/template.tcl build/lib/brickslice_$(TYPICAL).lib \
+		$(ROW_CELLS:%=build/lef/%.lef) $(ROW_CELLS:%=build/gds/%.gds)
 	$(call timed,DESIGN=$(BLOCK) NETLISTS="block/$(BLOCK).v build/slices/$(BLOCK)_slices.v" \
 		PLACEMENT=build/slices/$(SLICES).place SLICE_PATH=slices OUT=build/block \
 		ROWS=$(BLOCK_ROWS) SITES=$(BLOCK_SITES) SITE_LEF=build/lef/bs_site.lef \
-		TEMPLATE_TCL=build/template.tcl TECH_LEF=$(KIT_REF)/sg13g2_tech.lef LIBERTY=build/lib/brickslice_tt_1p20V_27C.lib \
+		TEMPLATE_TCL=build/template.tcl TECH_LEF=$(KIT_REF)/sg13g2_tech.lef LIBERTY=build/lib/brickslice_$(TYPICAL).lib \
 		CELL_LEFS="$(ROW_CELLS:%=build/lef/%.lef)" \
 		openroad -no_init -exit block/flow.tcl > build/block.log 2>&1 \
 		|| { tail -20 build/block.log; exit 1; }; \
@@ -57,23 +129,23 @@ block: lib
 		--lef $(ROW_CELLS:%=build/lef/%.lef) --gds $(ROW_CELLS:%=build/gds/%.gds),block)
 
 # block timing
-# It takes the routed block and the built Liberty as files, so it never runs lib or block again.
 TIMING_CORNERS := tt_1p20V_27C ss_0p60V_m40C
 RCX_RULES := $(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
 
-timing: build/block/$(BLOCK).odb $(TIMING_CORNERS:%=build/lib/brickslice_%.lib)
+$(TIMING_REPORT): Makefile build/block/$(BLOCK).odb $(TIMING_CORNERS:%=build/lib/brickslice_%.lib) \
+		block/timing.tcl block/$(BLOCK).sdc $(TIMING_READER)
 	$(call timed,{ echo "command: make timing"; echo "date: $$(date -u)"; \
 		echo "commit: $$(git describe --always --dirty --abbrev=12)"; \
 		for corner in $(TIMING_CORNERS); do \
 			DESIGN=$(BLOCK) ODB=build/block/$(BLOCK).odb SDC=block/$(BLOCK).sdc OUT=build/block RCX_RULES=$(RCX_RULES) \
 			LIBERTY=build/lib/brickslice_$$corner.lib CORNER=$$corner openroad -no_init -exit block/timing.tcl || exit 1; \
 		done; } > build/timing.log 2>&1 || { tail -20 build/timing.log; exit 1; }; \
-		$(PYTHON) -m brickslice.block_timing build/timing.log build/block_timing.md --corners $(TIMING_CORNERS),timing)
+		$(PYTHON) -m brickslice.block_timing build/timing.log $(TIMING_REPORT) --corners $(TIMING_CORNERS),timing)
 
-hold-check: cells
+hold-check: $(CELL_VIEWS)
 	$(call timed,$(PYTHON) -m brickslice.hold,hold-check)
 
-bench: extract
+bench: $(EXTRACTED) $(CELLS:%=build/lef/%.lef)
 	$(call timed,$(PYTHON) -m brickslice.characterise --bench --corner $(BENCH_CORNER),bench)
 
 signoff:
@@ -82,8 +154,15 @@ signoff:
 unit:
 	$(call timed,$(PYTHON) -m pytest -q tests,unit)
 
+# After a full build every stage must be current, and a changed recipe must call for a new library.
 test: unit
 	$(MAKE) --no-print-directory all
+	@$(MAKE) --no-print-directory -q lib verilog block timing; status=$$?; \
+	if [ $$status -eq 0 ]; then echo "test: make -q lib verilog block timing: current after all"; \
+	else echo "test: make -q lib verilog block timing: exit $$status after all, expected 0"; exit 1; fi
+	@$(MAKE) --no-print-directory -q -W cells/bs_inv_x1/layout.toml lib; status=$$?; \
+	if [ $$status -eq 1 ]; then echo "test: make -q -W cells/bs_inv_x1/layout.toml lib: work to do"; \
+	else echo "test: make -q -W cells/bs_inv_x1/layout.toml lib: exit $$status, expected 1"; exit 1; fi
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -24,21 +24,30 @@ Sign-off is `signoff run signoff/brickslice.toml`. Its last line is the verdict,
 
 ## Make targets
 
-| target | stage |
-|---|---|
-| `cells` | `python -m brickslice.draw`: GDS and LEF of every recipe under `cells/`, `bs_site.lef` and `build/template.tcl`; then `python -m brickslice.slices`: the slice arrays of `block/slices/` |
-| `extract` | `signoff extract`: flat extracted netlists in `build/extracted/`, the ones we characterise |
-| `lib` | `python -m brickslice.characterise`: `build/lib/brickslice_CORNER.lib` for the twelve CI corners |
-| `verilog` | `python -m brickslice.views.verilog`: functional models with specify delays from the typical 1.20 V Liberty |
-| `views` | copies the built LEF, Liberty and Verilog to the committed `lef/`, `lib/` and `verilog/`, and the arrays' signoff entries to `signoff/slices.toml` |
-| `block` | runs after `lib`, places and routes `sync2x8` with OpenROAD (`block/flow.tcl`) on the slice placement, the built LEF, the built typical 1.20 V Liberty and `build/template.tcl`, and merges our cell GDS into the routed DEF (`block/merge_gds.py`) |
-| `timing` | runs after `block` (and is part of `make`), extracts the routed block with OpenRCX, times it with OpenSTA at `tt_1p20V_27C` and `ss_0p60V_m40C` (`block/timing.tcl`) and writes `build/block_timing.md`, which `make views` copies to `doc/block_timing.md` |
-| `bench` | characterises one corner (`BENCH_CORNER`, default `ss_0p60V_m40C`) and prints the measured CPU-seconds a corner, a cell and a kind of run, transients a CPU-second, and the total against the budget of 200 CPU-s a corner |
-| `hold-check` | the latch's hold-state bench on the kit LVS deck's extraction |
-| `unit` | `pytest tests` |
-| `signoff` | `signoff run` on what was built |
+Each stage writes files under `build/`, and make reruns a stage only when one of its inputs is newer than its files or one of its files is missing. The stage targets are names for those files, so after a finished `make` a second `make`, `make lib` or `make block` does nothing, and `make -q lib verilog block timing` exits 0. A changed recipe draws and extracts the cells again and characterises them, and then rewrites the Verilog, routes the block and times it again. A changed `block/timing.tcl` reruns the timing only.
 
-Each stage prints its wall time.
+| target | runs | writes | depends on |
+|---|---|---|---|
+| `cells` | `python -m brickslice.draw`, then the `slices` stage | `build/gds/CELL.gds` and `build/lef/CELL.lef` of every recipe under `cells/`, `build/lef/bs_site.lef`, `build/template.tcl` | the recipes, `rules/sg13g2.toml`, `template/bs10.toml`, the generator (`draw`, `generator/`, `recipe`, `rules`, `template`, `views/lef`, `views/tcl`) |
+| `slices` | `python -m brickslice.slices` | the arrays of `block/slices/` (see Slices) and `build/slices.stamp` | the descriptions under `block/slices/`, the recipes, CDL and Verilog models under `cells/`, the rule table, the template, the generator's drawing modules, `slices`, `views/arrays`, `spice` |
+| `extract` | `signoff extract` on every cell | `build/extracted/CELL.spice`, the netlists we characterise | the cells' GDS and CDL |
+| `lib` | `python -m brickslice.characterise` | `build/lib/brickslice_CORNER.lib` for the twelve CI corners | the extracted netlists, the cells' LEF (for the area), `cells/*/function.toml`, `signoff/brickslice.limits.toml`, the characteriser (`characterise`, `arcs`, `sequential`, `constraints`, `passive`, `leakage`, `kinds`, `logic`, `spice`, `testbench`, `recipe`, `rules`, `views/liberty`) |
+| `verilog` | `python -m brickslice.views.verilog` | `build/verilog/CELL.v`, functional models with specify delays | `build/lib/brickslice_tt_1p20V_27C.lib`, the cells' Verilog models, `views/verilog` |
+| `block` | OpenROAD on `block/flow.tcl`, then `block/merge_gds.py` | `build/block/sync2x8.odb`, `.def` and `.gds` | the `Makefile` (rows and sites), the flow and merge scripts, `block/sync2x8.v`, the slices' netlist and placement, the cells' LEF and GDS, `bs_site.lef`, `build/template.tcl`, the typical 1.20 V Liberty |
+| `timing` | OpenROAD on `block/timing.tcl` at `tt_1p20V_27C` and `ss_0p60V_m40C`, then `python -m brickslice.block_timing` | `build/block_timing.md` | the `Makefile` (`TIMING_CORNERS`), the routed ODB, the Liberty of both corners, `block/timing.tcl`, `block/sync2x8.sdc`, `block_timing`, `timing_log` |
+| `views` | copies the built LEF, Liberty and Verilog to the committed `lef/`, `lib/` and `verilog/`, the arrays' signoff entries to `signoff/slices.toml` and the timing report to `doc/block_timing.md` | | every file it copies, so it first brings the timing report and everything before it up to date |
+| `bench` | characterises one corner (`BENCH_CORNER`, default `ss_0p60V_m40C`) and prints the measured CPU-seconds a corner, a cell and a kind of run, transients a CPU-second, and the total against the budget of 200 CPU-s a corner | | the extracted netlists |
+| `hold-check` | the latch's hold-state bench on the kit LVS deck's extraction | | the cells' GDS |
+| `unit` | `pytest tests` | | |
+| `signoff` | `signoff run` on what was built | | |
+
+Every Python stage also depends on the package's `__init__.py` files. `make` (`all`) is `cells`, `extract`, `lib`, `verilog`, `block` and `timing`. `views`, `bench`, `hold-check`, `unit` and `signoff` run every time they are asked for. Each stage that runs prints its wall time as `stage NAME: SECONDS s wall`.
+
+One `characterise` run writes all twelve Liberty files, and one run of the generator or of `signoff extract` handles every cell, so each of these stages is a grouped target that reruns in full when any of its files is missing or out of date. A changed cell therefore characterises the whole library again. Note that `make -n` (GNU Make 4.4.1) does not look past a grouped stage that it would run, so after a changed recipe it lists the drawing only, while `make -q` and a real run take the whole chain. The arrays' file names are in their descriptions, not in the Makefile, so `build/slices.stamp` stands for them. The `slices` stage removes it first and writes it last, together with the slices' netlist and placement that the block reads.
+
+The kit, the installed tools and `signoff/brickslice.toml` are not prerequisites of any stage. The configuration only says where the views are, and an edited fault or spec row should not start a new characterisation. After an update of the kit or a tool, start again with `make clean`.
+
+The unit tests draw and extract the inverter, the latch and the flip-flop into `build/` when the build has no netlist of them yet (`tests/conftest.py`). That leaves the `cells` and `extract` stages with some files missing, so `make` still runs both in full. After `make`, `make test` checks that `make -q lib verilog block timing` exits 0 and that `make -q -W cells/bs_inv_x1/layout.toml lib` exits 1, and stops if either does not.
 
 ## Template
 
@@ -252,7 +261,7 @@ The clock gate takes `clk_p`, where the buffer to slice 0 starts, so that both s
 
 `block/sync2x8.v` is the top, written by hand. `python -m brickslice.slices` writes the slices' module (`build/slices/sync2x8_slices.v`) from the `[nets]` tables of `block/slices/slice0.toml` and `slice1.toml` and the `module` and `wires` of `block/sync2x8.toml`, and the placement of every slice cell, tap and fill (`build/slices/bs_slices_x8.place`).
 
-`block/flow.tcl` is an OpenROAD script. It reads the views of the same build, never the committed ones, which is why `make block` depends on `lib`. The Makefile passes its inputs in the environment:
+`block/flow.tcl` is an OpenROAD script. It reads the views of the same build, never the committed ones, which is why `make block` depends on the built LEF, GDS and typical 1.20 V Liberty. The Makefile passes its inputs in the environment:
 
 | variable | value |
 |---|---|
@@ -274,7 +283,7 @@ The core is 158.40 x 8.40 um (1330.56 um2), of which the slices take 139.20 x 8.
 
 ## Block timing
 
-`make timing` takes the routed ODB and the built Liberty as they are, so it never runs `lib` or `block` again. For each corner of `TIMING_CORNERS` it runs `block/timing.tcl` once in OpenROAD. The script extracts the block with OpenRCX and the rules that the kit platform's `config.mk` names (`rcx_patterns.rules`, a link to `IHP_rcx_patterns.rules`), writes `build/block/BLOCK_CORNER.spef`, reads it with our Liberty of the corner and the block's SDC, and reports the worst setup and hold path of each path group, the unannotated nets and the constraint warnings. The OpenSTA in this OpenROAD has modes, which could hold both corners in one run, but its `set_mode` does not switch back to a mode once another has been made, so we run one corner at a time. Extraction takes well under a second, so each run extracts again.
+`make timing` takes the routed ODB and the built Liberty of its corners, and runs `lib` or `block` again only when their inputs have changed. For each corner of `TIMING_CORNERS` it runs `block/timing.tcl` once in OpenROAD. The script extracts the block with OpenRCX and the rules that the kit platform's `config.mk` names (`rcx_patterns.rules`, a link to `IHP_rcx_patterns.rules`), writes `build/block/BLOCK_CORNER.spef`, reads it with our Liberty of the corner and the block's SDC, and reports the worst setup and hold path of each path group, the unannotated nets and the constraint warnings. The OpenSTA in this OpenROAD has modes, which could hold both corners in one run, but its `set_mode` does not switch back to a mode once another has been made, so we run one corner at a time. Extraction takes well under a second, so each run extracts again.
 
 The script also writes three full reports to `build/block/`:
 
