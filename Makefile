@@ -40,7 +40,7 @@ PACKAGE := brickslice/__init__.py brickslice/views/__init__.py
 DRAWING := $(PACKAGE) $(wildcard brickslice/generator/*.py) \
 	$(addprefix brickslice/,recipe.py rules.py template.py views/lef.py)
 GENERATOR := $(DRAWING) brickslice/draw.py brickslice/views/tcl.py
-SLICER := $(DRAWING) $(addprefix brickslice/,slices.py views/arrays.py spice.py)
+SLICER := $(DRAWING) $(addprefix brickslice/,slices.py views/arrays.py views/manifest.py spice.py)
 CHARACTERISER := $(PACKAGE) $(addprefix brickslice/,characterise.py arcs.py sequential.py constraints.py \
 	passive.py leakage.py kinds.py logic.py spice.py testbench.py recipe.py rules.py views/liberty.py)
 VERILOG_WRITER := $(PACKAGE) brickslice/views/verilog.py

@@ -169,7 +169,7 @@ The latch is the robust latch of the lecture "Fundamentals of VLSI Design: Basic
 
 The flip-flop is a master latch, transparent while CLK = 0, and a slave latch, transparent while CLK = 1, each with a forward inverter and a clocked feedback inverter, behind a two-inverter local clock buffer (CN = !CLK, CP = CLK). Its layout packs both latches into one diffusion run. The input gate and the master's clocked feedback share the MX diffusion, and the master's forward inverter and the slave's input gate share MF, so the slave adds no diffusion of its own to the master nodes. CN crosses each pair of split gates in poly, and CN and CP reach the four pairs on Metal2 jumpers on tracks 3 and 7. MX and SX cross their loops on Metal2 on track 5, and MF and SF come back on Metal1 on track 4. The clock jumpers stay off tracks 4 and 6 to keep them away from MX, which carries 1.66 fF of wiring capacitance in the extracted netlist, 0.91 fF of it to CN and CP (2.01 and 1.23 fF with the jumpers on tracks 4 and 6). The netlist that `signoff extract` writes names the inner nets after the schematic in lower case (`mx`, `mf`, `sx`, `sf`, `cn`, `cp`, `mny`, `mpx`, `sny`, `spx`), so a testbench reaches the master nodes without layout labels.
 
-The multiplexer drives an inner node MB from two clocked inverters, one of A0 that conducts while S = 0 and one of A1 that conducts while S = 1, and an output inverter turns MB into X. A select inverter makes SB. Every device is static and non-ratioed, and no stack is taller than two, so it switches at 0.60 V in the slow corner, and X never hangs on a transmission gate. The diffusion order is SB, the select inverter, the A0 stack, MB shared by both stacks, the A1 stack and the output inverter, with no break. The enable gates of the two stacks sit on either side of MB as split columns. S joins them in GatPoly under the MB stripe and reaches the select inverter on Metal1 on track 6. SB runs on Metal1 on track 3 and crosses MB on a Metal2 jumper on the same track, and MB reaches the output inverter on Metal1 on track 7. In a simulation of the extracted netlist at `ss_0p60V_m40C` with 5 fF on X, X followed A0 and A1 in all eight input states, and A0 to X (S = 0) and A1 to X (S = 1) took 5.3 ns and 5.1 ns on a rising X. With A0 = 1 and A1 = 0, S to X took 6.9 ns on a falling X and 6.3 ns on a rising X. Its S arc is non-unate, which the characteriser refuses for now, so `make lib` and everything after it stop at this cell until the characteriser takes such arcs.
+The multiplexer drives an inner node MB from two clocked inverters, one of A0 that conducts while S = 0 and one of A1 that conducts while S = 1, and an output inverter turns MB into X. A select inverter makes SB. Every device is static and non-ratioed, and no stack is taller than two, so it switches at 0.60 V in the slow corner, and X never hangs on a transmission gate. The diffusion order is SB, the select inverter, the A0 stack, MB shared by both stacks, the A1 stack and the output inverter, with no break. The enable gates of the two stacks sit on either side of MB as split columns. S joins them in GatPoly under the MB stripe and reaches the select inverter on Metal1 on track 6. SB runs on Metal1 on track 3 and crosses MB on a Metal2 jumper on the same track, and MB reaches the output inverter on Metal1 on track 7. In a simulation of the extracted netlist at `ss_0p60V_m40C` with 5 fF on X, X followed A0 and A1 in all eight input states, and A0 to X (S = 0) and A1 to X (S = 1) took 5.3 ns and 5.1 ns on a rising X. With A0 = 1 and A1 = 0, S to X took 6.9 ns on a falling X and 6.3 ns on a rising X. Its S arc is non-unate, and the characteriser writes it as such (section Characterisation).
 
 Each tie cell is a cross-coupled pair of two devices, so no gate sits on a rail. In `bs_tielo` the PMOS MP0 takes its gate from L_LO and pulls the inner node X to VDD, and X holds the NMOS MN0 on, which pulls L_LO to VSS. `bs_tiehi` is the mirror, with MN0 holding X at VSS and X holding MP0 on. Both devices of a tie are on with no voltage across them, so no channel leaks from rail to rail, and a tie leaks far less than the inverter when hot (50 pW against 2.4 nW at `tt_1p20V_125C`). The two gates of the tie's only gate column carry different nets, so the column is split, with X on track 4 and L_LO on track 6 in `bs_tielo` (the other way round in `bs_tiehi`).
 
