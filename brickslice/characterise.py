@@ -91,18 +91,21 @@ class CellResult:
 def jobs_for(cells, corners):
     jobs = []
     for corner in corners:
+        # Constraint bisections run longest, so they start first in their corner. The corners
+        # follow one another, so each is finished and reported while the next runs.
+        longest, others = [], []
         for cell in cells:
             if isinstance(cell.kind, kinds.Physical):
                 continue
-            jobs += [Job(cell, corner, "arc", arc) for arc in arcs.arcs(cell)]
-            jobs.append(Job(cell, corner, "leakage"))
+            others += [Job(cell, corner, "arc", arc) for arc in arcs.arcs(cell)]
+            others.append(Job(cell, corner, "leakage"))
             if cell.sequential:
-                jobs.append(Job(cell, corner, "launch"))
+                others.append(Job(cell, corner, "launch"))
                 if isinstance(cell.kind, kinds.FlipFlop):
-                    jobs.append(Job(cell, corner, "passive"))
-                # constraint bisections run longest, so they start first
-                jobs = [Job(cell, corner, "constraint", constraints=pair)
-                        for pair in sequential.constraint_pairs(cell.kind)] + jobs
+                    others.append(Job(cell, corner, "passive"))
+                longest += [Job(cell, corner, "constraint", constraints=pair)
+                            for pair in sequential.constraint_pairs(cell.kind)]
+        jobs += longest + others
     return jobs
 
 

@@ -61,3 +61,15 @@ def test_corner_without_jobs_reports_at_once(monkeypatch):
     characterise.characterise([cell], corners, progress=lines.append)
     assert [line.split()[2] for line in lines] == [corner.name for corner in corners]
     assert all("0 transients, 0.0 CPU-s" in line for line in lines)
+
+
+def test_corners_follow_one_another_with_their_bisections_first():
+    corners = spice.load_corners()[:2]
+    cells = [load_cell(name, extracted(name).parent) for name in ("bs_inv_x1", "bs_latch_x1")]
+    jobs = characterise.jobs_for(cells, corners)
+    order = [job.corner.name for job in jobs]
+    assert order == sorted(order, key=[corner.name for corner in corners].index)
+    for corner in corners:
+        kinds_of = [job.kind for job in jobs if job.corner.name == corner.name]
+        assert kinds_of[:2] == ["constraint", "constraint"]
+        assert "constraint" not in kinds_of[2:]
