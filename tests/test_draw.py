@@ -6,7 +6,7 @@ import pytest
 from brickslice import draw, recipe as recipes, rules, sizing, template
 from brickslice.generator.context import DrawError
 from brickslice.generator import gds
-from brickslice.generator.geometry import Instance, Layout, Rect, nm
+from brickslice.generator.geometry import Instance, Layout, Rect, islands, nm
 from brickslice.recipe import RecipeError
 from helpers import recipe_variant
 
@@ -88,13 +88,14 @@ def test_drawn_fingers_match_recipe(cell):
     ("bs_inv_x2", "pmos", "A", 2, 1120),
     ("bs_buf_x4", "nmos", "n1", 4, 740),
     ("bs_buf_x4", "pmos", "n1", 4, 1120),
+    ("bs_buf_x4", "pmos", "A", 2, 840),
 ])
-def test_output_fingers(cell, row, gate, fingers, width):
+def test_finger_widths_and_run(cell, row, gate, fingers, width):
     layout = build(recipes.path_of(cell))
     assert drawn_fingers(layout)[(row, gate)] == [width] * fingers
 
-    # the fingers share one diffusion run
-    assert len([shape for shape in layout.on("Activ") if shape.net == row]) == 1
+    # the fingers share one diffusion run, which steps where fingers of unequal width meet
+    assert len(islands([shape for shape in layout.on("Activ") if shape.net == row])) == 1
 
 
 def schematic_fingers(cell):
