@@ -10,8 +10,8 @@ The worst setup slack is the least of every path group at the SDC period, the cl
 
 | corner | clock | SDC period (ns) | worst setup slack (ns) | path group | worst setup path | period reached (ns) | resolution (ns) |
 |---|---|---|---|---|---|---|---|
-| `tt_1p20V_27C` | `clk` | 2.0000 | 0.6140 | clk | `hold` to `gate_latch` | 0.688589 | 0.000027 |
-| `ss_0p60V_m40C` | `clk` | 80.0000 | 24.5262 | clk | `hold` to `gate_latch` | 31.732666 | 0.001099 |
+| `tt_1p20V_27C` | `clk` | 2.0000 | 0.6163 | clk | `hold` to `gate_latch` | 0.691089 | 0.000027 |
+| `ss_0p60V_m40C` | `clk` | 80.0000 | 24.6060 | clk | `hold` to `gate_latch` | 31.900757 | 0.001099 |
 
 ## Hold
 
@@ -19,8 +19,8 @@ The hold checks are made at the SDC period.
 
 | corner | clock | worst hold slack (ns) | path group | worst hold path |
 |---|---|---|---|---|
-| `tt_1p20V_27C` | `clk` | 0.0612 | gated clock | `gate_latch` to `gate_nand` |
-| `ss_0p60V_m40C` | `clk` | 4.2733 | gated clock | `gate_latch` to `gate_nand` |
+| `tt_1p20V_27C` | `clk` | 0.0617 | gated clock | `gate_latch` to `gate_nand` |
+| `ss_0p60V_m40C` | `clk` | 4.2827 | gated clock | `gate_latch` to `gate_nand` |
 
 ## Electrical checks
 
@@ -29,9 +29,9 @@ Each check gives its pin with the least slack against our Liberty's limits. Our 
 | corner | check | pin | limit | value | slack |
 |---|---|---|---|---|---|
 | `tt_1p20V_27C` | max slew | `gate_drv/Y` | 1.5 ns | 0.1478 ns | 1.3522 ns |
-| `tt_1p20V_27C` | max capacitance | `load_lo/X` | 0.06 pF | 0.0493 pF | 0.0107 pF |
-| `ss_0p60V_m40C` | max slew | `gate_drv/Y` | 15 ns | 4.7580 ns | 10.2420 ns |
-| `ss_0p60V_m40C` | max capacitance | `load_lo/X` | 0.06 pF | 0.0473 pF | 0.0127 pF |
+| `tt_1p20V_27C` | max capacitance | `load_lo/X` | 0.06 pF | 0.0489 pF | 0.0111 pF |
+| `ss_0p60V_m40C` | max slew | `gate_drv/Y` | 15 ns | 4.7576 ns | 10.2424 ns |
+| `ss_0p60V_m40C` | max capacitance | `load_lo/X` | 0.06 pF | 0.0469 pF | 0.0131 pF |
 
 ## Warnings
 
@@ -41,4 +41,4 @@ OpenSTA gave no warning.
 
 | command | date | commit |
 |---|---|---|
-| `make timing` | Sun Dec 20 08:38:09 UTC 2026 | `f19262844a20` |
+| `make timing` | Sun Dec 20 14:55:43 UTC 2026 | `a2933ed86a28` |
