@@ -88,7 +88,7 @@ def test_drawn_fingers_match_recipe(cell):
     ("bs_inv_x2", "pmos", "A", 2, 1120),
     ("bs_buf_x4", "nmos", "n1", 4, 740),
     ("bs_buf_x4", "pmos", "n1", 4, 1120),
-    ("bs_buf_x4", "pmos", "A", 2, 840),
+    ("bs_buf_x4", "pmos", "A", 2, 820),
 ])
 def test_finger_widths_and_run(cell, row, gate, fingers, width):
     layout = build(recipes.path_of(cell))

@@ -154,7 +154,7 @@ A layout can hold instances of other layouts, written to GDS as references (flip
 | `bs_tiehi` | L_HI = 1 | 3 | `sg13g2_tiehi` |
 | `bs_fill_x2`, `bs_fill_x4` | fill | 2, 4 | `sg13g2_fill_2`, `sg13g2_fill_4` |
 
-The x4 buffer is an input inverter (MNI, MPI) that drives a four-finger output stage (MNO, MPO) on the inner net n1. On a falling X, MPI alone charges the eight output gates, so it has two 0.82 um fingers on either side of one n1 drain, which keeps the junction on n1 small. The template's widest PMOS finger (1.37 um) is not enough for that edge to keep up with the rising one, and the second finger is why the cell takes 8 sites rather than 7. MNI keeps one 0.74 um finger under the second MPI finger and shares its VSS diffusion with the output stage, so each row stays one diffusion run.
+The x4 buffer is an input inverter (MNI, MPI) that drives a four-finger output stage (MNO, MPO) on the inner net n1. On a falling X, MPI alone charges the eight output gates, so it is two 0.82 um fingers wide, on either side of one n1 drain to keep the junction on n1 small. One finger that wide does not fit the PMOS diffusion (1.37 um at most), which is why the cell takes 8 sites rather than 7. MNI keeps one 0.74 um finger under the second MPI finger and shares its VSS diffusion with the output stage, so each row stays one diffusion run.
 
 The latch is the robust latch of the lecture "Fundamentals of VLSI Design: Basic Sequential Elements" (slide "Robust Latches"): an input inverter, a transmission gate onto the storage node SN, a forward inverter, a clocked feedback inverter that drives SN while G = 0, an output inverter and a local enable inverter. No device fights another, so it writes at 0.60 V in the slow corner. The feedback drives SN through contacts of its own, apart from the transmission gate's.
 
