@@ -6,11 +6,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def read_toml(path, error, what):
-    """A TOML file as a dict; a file that is missing, unreadable or garbled raises error naming the file."""
+def read_text(path, error, what):
+    """A text file's content; a file that is missing, unreadable or not UTF-8 raises error naming the file."""
     path = Path(path)
     try:
-        return tomllib.loads(path.read_text(encoding="utf-8"))
+        return path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise error(f"{path}: {what} not found") from None
     except IsADirectoryError:
@@ -18,6 +18,13 @@ def read_toml(path, error, what):
     except OSError as reason:
         raise error(f"{path}: {what} cannot be read ({reason.strerror})") from None
     except UnicodeDecodeError as reason:
-        raise error(f"{path}: not UTF-8 text (byte {reason.start})") from None
+        raise error(f"{path}: {what} is not UTF-8 text (byte {reason.start})") from None
+
+
+def read_toml(path, error, what):
+    """A TOML file as a dict; a file that is missing, unreadable or garbled raises error naming the file."""
+    text = read_text(path, error, what)
+    try:
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as reason:
         raise error(f"{path}: not valid TOML ({reason})") from None

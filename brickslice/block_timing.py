@@ -6,6 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import read_text
 from .timing_log import ELECTRICAL, GATED_GROUP, ROUNDING, SEARCH_ROUNDING, TimingPath, TimingReportError, read_log
 
 
@@ -144,19 +145,6 @@ def markdown(run, corners):
     return "\n".join(lines)
 
 
-def read_text(path, what):
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise TimingReportError(f"{path}: no {what}") from None
-    except IsADirectoryError:
-        raise TimingReportError(f"{path}: {what} is a folder, not a file") from None
-    except UnicodeDecodeError as error:
-        raise TimingReportError(f"{path}: {what} is not text (byte {error.start} is not UTF-8)") from None
-    except OSError as error:
-        raise TimingReportError(f"{path}: {what} cannot be read ({error.strerror})") from None
-
-
 def write_report(path, document):
     """Write under a temporary name and rename, so a reader never sees half a report."""
     if not path.parent.is_dir():
@@ -182,7 +170,7 @@ def main(argv=None):
         # An earlier report must not outlive a failed run and pass for its result.
         if arguments.report.is_file():
             arguments.report.unlink()
-        text = read_text(arguments.log, "timing log")
+        text = read_text(arguments.log, TimingReportError, "timing log")
         run, corners = read_log(text, arguments.corners, str(arguments.log))
         document = markdown(run, corners)
         write_report(arguments.report, document)

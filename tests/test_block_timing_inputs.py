@@ -34,7 +34,7 @@ def test_binary_log_fails(tmp_path):
     log.write_bytes(LOG.read_bytes()[:200] + b"\xff\xfe\x00\x81" + LOG.read_bytes()[200:400])
     code, error = report_command(log, tmp_path / "block_timing.md")
     assert code == 1
-    assert f"{log}: timing log is not text (byte 200 is not UTF-8)" in error
+    assert f"{log}: timing log is not UTF-8 text (byte 200)" in error
     assert "Traceback" not in error
 
 

@@ -258,7 +258,7 @@ def test_a_64_bit_register_row_fits_with_room(tmp_path):
 def test_a_description_that_is_not_utf8_fails(tmp_path):
     path = tmp_path / "latin1.toml"
     path.write_bytes((CASES / "normal.toml").read_bytes().replace(b"normal row", b"normal r\xf4w"))
-    failed(command(path, "--out", tmp_path / "out"), "latin1.toml: not UTF-8")
+    failed(command(path, "--out", tmp_path / "out"), "latin1.toml: slice description is not UTF-8 text")
 
 
 def test_a_folder_given_as_a_description_fails(tmp_path):
