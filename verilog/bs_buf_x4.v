@@ -8,7 +8,7 @@ module bs_buf_x4 (A, X);
   buf (X, A);
 
   specify
-    (A +=> X) = (0.145, 0.128);
+    (A +=> X) = (0.145, 0.129);
   endspecify
 endmodule
 `endcelldefine

@@ -10,8 +10,8 @@ The worst setup slack is the least of every path group at the SDC period, the cl
 
 | corner | clock | SDC period (ns) | worst setup slack (ns) | path group | worst setup path | period reached (ns) | resolution (ns) |
 |---|---|---|---|---|---|---|---|
-| `tt_1p20V_27C` | `clk` | 2.0000 | 0.6163 | clk | `hold` to `gate_latch` | 0.691089 | 0.000027 |
-| `ss_0p60V_m40C` | `clk` | 80.0000 | 24.6060 | clk | `hold` to `gate_latch` | 31.900757 | 0.001099 |
+| `tt_1p20V_27C` | `clk` | 2.0000 | 0.6163 | clk | `hold` to `gate_latch` | 0.690952 | 0.000027 |
+| `ss_0p60V_m40C` | `clk` | 80.0000 | 24.6060 | clk | `hold` to `gate_latch` | 31.896362 | 0.001099 |
 
 ## Hold
 
@@ -19,8 +19,8 @@ The hold checks are made at the SDC period.
 
 | corner | clock | worst hold slack (ns) | path group | worst hold path |
 |---|---|---|---|---|
-| `tt_1p20V_27C` | `clk` | 0.0617 | gated clock | `gate_latch` to `gate_nand` |
-| `ss_0p60V_m40C` | `clk` | 4.2827 | gated clock | `gate_latch` to `gate_nand` |
+| `tt_1p20V_27C` | `clk` | 0.0618 | gated clock | `gate_latch` to `gate_nand` |
+| `ss_0p60V_m40C` | `clk` | 4.2849 | gated clock | `gate_latch` to `gate_nand` |
 
 ## Electrical checks
 
@@ -41,4 +41,4 @@ OpenSTA gave no warning.
 
 | command | date | commit |
 |---|---|---|
-| `make timing` | Sun Dec 20 14:55:43 UTC 2026 | `a2933ed86a28` |
+| `make timing` | Sun Dec 20 15:16:28 UTC 2026 | `5f9887a5b436` |
