@@ -29,7 +29,7 @@ Each stage writes files under `build/`, and make reruns a stage only when one of
 | target | runs | writes | depends on |
 |---|---|---|---|
 | `cells` | `python -m brickslice.draw`, then the `slices` stage | `build/gds/CELL.gds` and `build/lef/CELL.lef` of every recipe under `cells/`, `build/lef/bs_site.lef`, `build/template.tcl` | the recipes, `rules/sg13g2.toml`, `template/bs10.toml`, the generator (`draw`, `generator/`, `recipe`, `rules`, `template`, `views/lef`, `views/tcl`) |
-| `slices` | `python -m brickslice.slices` | the arrays of `block/slices/` (see Slices) and `build/slices.stamp` | the descriptions under `block/slices/`, the recipes, CDL and Verilog models under `cells/`, the rule table, the template, the generator's drawing modules, `slices`, `views/arrays`, `spice` |
+| `slices` | `python -m brickslice.slices` | the arrays of `block/slices/` (see Slices) and `build/slices.stamp` | the descriptions under `block/slices/`, the recipes, CDL and Verilog models under `cells/`, the rule table, the template, the generator's drawing modules, `slices`, `views/arrays`, `views/manifest`, `spice` |
 | `extract` | `signoff extract` on every cell | `build/extracted/CELL.spice`, the netlists we characterise | the cells' GDS and CDL |
 | `lib` | `python -m brickslice.characterise` | `build/lib/brickslice_CORNER.lib` for the twelve CI corners | the extracted netlists, the cells' LEF (for the area), `cells/*/function.toml`, `signoff/brickslice.limits.toml`, the characteriser (`characterise`, `arcs`, `sequential`, `constraints`, `passive`, `leakage`, `kinds`, `logic`, `spice`, `testbench`, `recipe`, `rules`, `views/liberty`) |
 | `verilog` | `python -m brickslice.views.verilog` | `build/verilog/CELL.v`, functional models with specify delays | `build/lib/brickslice_tt_1p20V_27C.lib`, the cells' Verilog models, `views/verilog` |
@@ -222,7 +222,7 @@ The own energy bench takes leakage from an operating point in each state and the
 
 Pin capacitance is the input's charge over the swing at the middle slew and the smallest load. Internal energy is what the supply gives during a half window, less the leakage before and after the output edge and, on a rising output, less the load's CV². Leakage is the power of every source at an operating point in each input state, with gmin at 1e-15 S, because the default 1e-12 S passes as much current at 0.60 V as the cell leaks. Each output of a combinational cell must sit within 10% of the rail that its function gives at every one of those operating points. A tie has no inputs, so it gets one operating point, its output's constant function and no timing arcs, and its Verilog view no specify block. A flip-flop's leakage is taken in all eight states of CLK, D and the stored value. An operating point can land in either stored value, so a transient first writes each state into its own copy of the cell, and one operating point of all eight copies then starts each net from the value that its write left (`.nodeset` on every inner net). A state whose Q is not within 10% of its rail after the write or at the operating point stops the build. A DC sweep through the capture edge cannot write a state, because at a static mid-rail clock both latches conduct, and at `tt_1p20V_m40C` the slave's old value won against the master's new one. Each run is a self-contained folder under `build/char/CELL/CORNER/ARC/` (deck, `.spiceinit`, command line and output), and a pool runs one single-threaded ngspice a core. Every folder under `cells/` is characterised, so a cell without an extracted netlist stops `make lib`. The bench counts the CPU time of each ngspice process as the operating system reports it when the process ends. An ngspice error, a failed measurement, an unparsed result line or an output that did not settle stops the build with the cell, corner and arc named.
 
-`make lib` prints a line as each corner finishes, with the corner, the number of cells, the transients and ngspice CPU-seconds of that corner, and the wall time since the runs started. Corners finish out of order, because the pool takes every corner's constraint runs first. `python -m brickslice.characterise --cell NAME --corner CORNER` characterises some cells alone and writes each into a Liberty file of its own, `build/lib/cells/NAME_CORNER.lib` with the library named `NAME_CORNER`, so the whole library's files are never replaced by one that holds a few cells.
+`make lib` prints a line as each corner finishes, with the corner, the number of cells, the transients and ngspice CPU-seconds of that corner, and the wall time since the runs started. The jobs go to the pool corner by corner, each corner's setup and hold bisections first because they run longest, so the lines come while the run goes on. `python -m brickslice.characterise --cell NAME --corner CORNER` characterises some cells alone and writes each into a Liberty file of its own, `build/lib/cells/NAME_CORNER.lib` with the library named `NAME_CORNER`, so the whole library's files are never replaced by one that holds a few cells.
 
 ## Latch hold check
 
