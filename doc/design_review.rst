@@ -61,6 +61,11 @@ reviewer with the requirements and the changed plan.
        for the whole core library (the mux 62.7, the flip-flop 191.4). ``make lib`` took 4226 CPU-s for
        the twelve CI corners while other work shared the machine. In the fresh-clone ``.ci/run`` held to
        two cores (``taskset``) at 4005284 it took 2181.3 CPU-s and 1092.9 s, and the whole run 1570 s.
+       On an otherwise idle machine at 1ebdefc, ``make bench`` gave 136.1 CPU-s a corner on eight cores
+       and 147.6 held to two cores, and the fresh-clone ``.ci/run`` at 830a5aa took 1777.7 CPU-s for the
+       twelve corners (148 a corner, 230.6 s wall on eight cores). The runs over 200 CPU-s a corner
+       shared the machine with other simulations, which inflates the CPU time of each ngspice run. The
+       budget holds, so ``budget:characterisation_cpu`` has left ``signoff/pending``.
    * - R4
      - A 28-site bit pitch less four tap sites leaves 24, while a flip-flop of about 24 devices needs about
        21 sites and a mux2 about 10.
