@@ -55,7 +55,7 @@ reviewer with the requirements and the changed plan.
        the nearest computed neighbours, one-transient widenings, setup and hold of one Q edge in one
        session with shared relaxed delays, a shorter flip-flop prologue and ``alter`` in place of
        ``reset`` took the two cells' setup and hold from 352 and 348 transients to 330 each. The
-       measured total is over the budget and is listed in ``signoff/pending``
+       measured total was over the budget in these runs and was listed in ``signoff/pending``
        (``budget:characterisation_cpu``). With the seven further core cells, ``make bench`` gave 283.0
        CPU-s a corner for thirteen cells, of which the new ones took 18.7, and with ``bs_mux2_x1`` 378.2
        for the whole core library (the mux 62.7, the flip-flop 191.4). ``make lib`` took 4226 CPU-s for
