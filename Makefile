@@ -6,7 +6,7 @@ BENCH_CORNER ?= ss_0p60V_m40C
 CELLS := $(notdir $(patsubst %/layout.toml,%,$(wildcard cells/*/layout.toml)))
 
 # The corners come from the locked limits file, through the characteriser's own reader.
-CORNERS := $(shell $(PYTHON) -c 'from brickslice.spice import load_corners; \
+CORNERS := $(shell $(PYTHON) -c 'from brickslice.sim.spice import load_corners; \
 	print(*(corner.name for corner in load_corners("$(LIMITS)")))')
 ifneq ($(MAKECMDGOALS),clean)
 ifeq ($(strip $(CORNERS)),)
@@ -35,16 +35,15 @@ MODELS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 FUNCTIONS := $(wildcard cells/*/function.toml)
 DESCRIPTIONS := $(wildcard block/slices/*.toml block/slices/*/*.toml)
 
-# Python sources of each stage, from the modules' imports
-PACKAGE := brickslice/__init__.py brickslice/views/__init__.py
-DRAWING := $(PACKAGE) $(wildcard brickslice/generator/*.py) \
-	$(addprefix brickslice/,recipe.py rules.py template.py views/lef.py)
-GENERATOR := $(DRAWING) brickslice/draw.py brickslice/views/tcl.py
-SLICER := $(DRAWING) $(addprefix brickslice/,slices.py views/arrays.py views/manifest.py spice.py)
-CHARACTERISER := $(PACKAGE) $(addprefix brickslice/,characterise.py arcs.py sequential.py constraints.py \
-	passive.py leakage.py kinds.py logic.py spice.py testbench.py recipe.py rules.py views/liberty.py)
-VERILOG_WRITER := $(PACKAGE) brickslice/views/verilog.py
-TIMING_READER := $(PACKAGE) brickslice/block_timing.py brickslice/timing_log.py
+# Python sources of each stage, from the subpackages' imports
+PACKAGE := brickslice/__init__.py
+LAYOUT := $(PACKAGE) $(wildcard brickslice/tech/*.py brickslice/layout/*.py) \
+	$(addprefix brickslice/views/,__init__.py lef.py tcl.py)
+SLICER := $(LAYOUT) $(wildcard brickslice/slices/*.py brickslice/sim/*.py)
+CHARACTERISER := $(PACKAGE) $(wildcard brickslice/characterise/*.py brickslice/sim/*.py) \
+	$(addprefix brickslice/views/,__init__.py liberty.py)
+VERILOG_WRITER := $(PACKAGE) $(addprefix brickslice/views/,__init__.py __main__.py verilog.py)
+TIMING_READER := $(PACKAGE) $(wildcard brickslice/block/*.py)
 
 # block names
 BLOCK := sync2x8
@@ -70,8 +69,8 @@ block: $(BLOCK_VIEWS)
 timing: $(TIMING_REPORT)
 
 # cells
-$(CELL_VIEWS) &: $(RECIPES) $(RULES) $(TEMPLATE) $(GENERATOR)
-	$(call timed,$(PYTHON) -m brickslice.draw,cells)
+$(CELL_VIEWS) &: $(RECIPES) $(RULES) $(TEMPLATE) $(LAYOUT)
+	$(call timed,$(PYTHON) -m brickslice.layout,cells)
 
 # slice arrays
 # The arrays' file names are in their descriptions, so the stamp stands for them. The slicer draws
@@ -93,7 +92,7 @@ $(LIBS) &: $(EXTRACTED) $(CELLS:%=build/lef/%.lef) $(FUNCTIONS) $(LIMITS) $(CHAR
 
 # Verilog
 $(VERILOG) &: build/lib/brickslice_$(TYPICAL).lib $(MODELS) $(VERILOG_WRITER)
-	$(call timed,$(PYTHON) -m brickslice.views.verilog $(CELLS),verilog)
+	$(call timed,$(PYTHON) -m brickslice.views verilog $(CELLS),verilog)
 
 views: $(CELL_VIEWS) $(SLICE_STAMP) $(LIBS) $(VERILOG) $(TIMING_REPORT)
 	mkdir -p lef lib verilog
@@ -140,10 +139,10 @@ $(TIMING_REPORT): Makefile build/block/$(BLOCK).odb $(TIMING_CORNERS:%=build/lib
 			DESIGN=$(BLOCK) ODB=build/block/$(BLOCK).odb SDC=block/$(BLOCK).sdc OUT=build/block RCX_RULES=$(RCX_RULES) \
 			LIBERTY=build/lib/brickslice_$$corner.lib CORNER=$$corner openroad -no_init -exit block/timing.tcl || exit 1; \
 		done; } > build/timing.log 2>&1 || { tail -20 build/timing.log; exit 1; }; \
-		$(PYTHON) -m brickslice.block_timing build/timing.log $(TIMING_REPORT) --corners $(TIMING_CORNERS),timing)
+		$(PYTHON) -m brickslice.block timing build/timing.log $(TIMING_REPORT) --corners $(TIMING_CORNERS),timing)
 
 hold-check: $(CELL_VIEWS)
-	$(call timed,$(PYTHON) -m brickslice.hold,hold-check)
+	$(call timed,$(PYTHON) -m brickslice.checks hold,hold-check)
 
 bench: $(EXTRACTED) $(CELLS:%=build/lef/%.lef)
 	$(call timed,$(PYTHON) -m brickslice.characterise --bench --corner $(BENCH_CORNER),bench)

@@ -1,9 +1,11 @@
 """brickslice-synth: full-custom SG13G2 cells and bit slices."""
 
+import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+POWER, GROUND = "VDD", "VSS"
 
 
 def read_text(path, error, what):
@@ -28,3 +30,14 @@ def read_toml(path, error, what):
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as reason:
         raise error(f"{path}: not valid TOML ({reason})") from None
+
+
+def dispatch(stage, commands, argv=None):
+    """Run the command of a stage that the first argument names."""
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in commands:
+        given = f"no command {argv[0]!r}" if argv else "no command"
+        print(f"usage: python -m brickslice.{stage} {{{','.join(commands)}}} ...\n"
+              f"python -m brickslice.{stage}: {given}", file=sys.stderr)
+        return 2
+    return commands[argv[0]](argv[1:])

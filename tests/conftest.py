@@ -10,7 +10,7 @@ def extracted(cell):
     """The cell's extracted netlist, drawn and extracted here when the build has none yet."""
     netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     if not netlist.is_file():
-        for command in ([sys.executable, "-m", "brickslice.draw", cell],
+        for command in ([sys.executable, "-m", "brickslice.layout", cell],
                         ["signoff", "extract", "signoff/brickslice.toml", cell]):
             done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
             assert done.returncode == 0, f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}"

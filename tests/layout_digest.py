@@ -3,7 +3,9 @@
 import sys
 from pathlib import Path
 
-from brickslice import draw, recipe as recipes, rules, template
+from brickslice.layout import draw
+from brickslice.layout import recipe as recipes
+from brickslice.tech import rules, template
 
 DIGEST = Path(__file__).resolve().parent / "cases" / "layout" / "digest.txt"
 COMMAND = "python tests/layout_digest.py --write"

@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from brickslice import ROOT, block_timing, timing_log
+from brickslice import ROOT
+from brickslice.block import timing_log
+from brickslice.block import timing as block_timing
 from brickslice.views import liberty_reader
 
 CASES = Path(__file__).parent / "cases" / "block_timing"

@@ -10,7 +10,7 @@ CORNERS = ["tt_1p20V_27C", "ss_0p60V_m40C"]
 
 
 def report_command(log, report, *corners):
-    done = subprocess.run([sys.executable, "-m", "brickslice.block_timing", str(log), str(report),
+    done = subprocess.run([sys.executable, "-m", "brickslice.block", "timing", str(log), str(report),
                            "--corners", *(corners or CORNERS)], cwd=ROOT, capture_output=True, text=True)
     return done.returncode, done.stderr
 

@@ -3,11 +3,13 @@ from pathlib import Path
 
 import pytest
 
-from brickslice import characterise, sequential, spice, testbench
-from brickslice.arcs import ArcTables
-from brickslice.kinds import FlipFlop, Latch
-from brickslice.passive import PassiveTables
-from brickslice.sequential import CONSTRAINT_SLEWS, Constraint
+from brickslice.characterise import sequential, testbench
+from brickslice.characterise import command as characterise
+from brickslice.characterise.arcs import ArcTables
+from brickslice.characterise.kinds import FlipFlop, Latch
+from brickslice.characterise.passive import PassiveTables
+from brickslice.characterise.sequential import CONSTRAINT_SLEWS, Constraint
+from brickslice.sim import spice
 from brickslice.views import liberty, verilog
 from brickslice.views.liberty_reader import parse_liberty
 

@@ -4,11 +4,14 @@ import sys
 
 import pytest
 
-from brickslice import ROOT, arcs, characterise, kinds, spice, testbench
-from brickslice.arcs import ArcTables
-from brickslice.testbench import Cell, CharacteriseError
-from brickslice.logic import Function
-from brickslice.spice import SpiceError
+from brickslice import ROOT
+from brickslice.characterise import arcs, kinds, testbench
+from brickslice.characterise import command as characterise
+from brickslice.characterise.arcs import ArcTables
+from brickslice.characterise.logic import Function
+from brickslice.characterise.testbench import Cell, CharacteriseError
+from brickslice.sim import spice
+from brickslice.sim.spice import SpiceError
 
 INVERTER = ROOT / "build" / "extracted" / "bs_inv_x1.spice"
 

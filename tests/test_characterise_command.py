@@ -1,8 +1,10 @@
 import subprocess
 import sys
 
-from brickslice import ROOT, characterise, spice
-from brickslice.testbench import load_cell
+from brickslice import ROOT
+from brickslice.characterise import command as characterise
+from brickslice.characterise.testbench import load_cell
+from brickslice.sim import spice
 
 from conftest import extracted
 

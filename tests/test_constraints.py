@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from brickslice.constraints import MARGIN, STEPS, BisectionError, bisect, bracket, neighbour_bracket, search
+from brickslice.characterise.bisection import MARGIN, STEPS, BisectionError, bisect, bracket, neighbour_bracket, search
 from helpers import counted
 
 BOUNDARY = 0.137
@@ -67,8 +67,8 @@ def test_bisect_wobbly_figure():
 
 def test_session_times_out(tmp_path, monkeypatch):
     import subprocess
-    from brickslice import spice
-    from brickslice.constraints import Session
+    from brickslice.sim import spice
+    from brickslice.sim.session import Session
 
     monkeypatch.setattr(spice, "spiceinit", lambda: "")
     real = subprocess.Popen

@@ -3,8 +3,11 @@ import math
 import numpy as np
 import pytest
 
-from brickslice import ROOT, crosscheck, sequential, spice
-from brickslice.crosscheck import EDGES, CrosscheckError, compare_edges
+from brickslice import ROOT
+from brickslice.characterise import sequential
+from brickslice.checks import crosscheck
+from brickslice.checks.crosscheck import EDGES, CrosscheckError, compare_edges
+from brickslice.sim import spice
 from brickslice.views import liberty_reader
 from helpers import counted
 

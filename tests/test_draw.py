@@ -3,11 +3,13 @@ import struct
 import gdstk
 import pytest
 
-from brickslice import draw, recipe as recipes, rules, sizing, template
-from brickslice.generator.context import DrawError
-from brickslice.generator import gds
-from brickslice.generator.geometry import Instance, Layout, Rect, islands, nm
-from brickslice.recipe import RecipeError
+from brickslice.checks import sizing
+from brickslice.layout import draw, gds
+from brickslice.layout import recipe as recipes
+from brickslice.layout.context import DrawError
+from brickslice.layout.geometry import Instance, Layout, Rect, islands, nm
+from brickslice.layout.recipe import RecipeError
+from brickslice.tech import rules, template
 from helpers import recipe_variant
 
 TABLE = rules.load()

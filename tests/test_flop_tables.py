@@ -3,9 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from brickslice import ROOT, characterise, leakage, passive, spice, testbench
-from brickslice.kinds import FlipFlop, Latch
-from brickslice.testbench import CharacteriseError
+from brickslice import ROOT
+from brickslice.characterise import leakage, passive, testbench
+from brickslice.characterise import command as characterise
+from brickslice.characterise.kinds import FlipFlop, Latch
+from brickslice.characterise.testbench import CharacteriseError
+from brickslice.sim import spice
 
 TYPICAL = spice.Corner("tt_1p20V_27C", "tt", 1.2, 27.0)
 GRID = testbench.grid_for(TYPICAL)
@@ -95,7 +98,7 @@ def test_passive_missing_result_fails():
 
 @pytest.mark.parametrize("kind", [RISING, FALLING], ids=["rising", "falling"])
 def test_launch_schedule_starts_each_q_edge_from_other_value(kind):
-    from brickslice import sequential
+    from brickslice.characterise import sequential
     schedule = sequential.launch_schedule(kind, GRID.settle)
     windows = [passive.Window(kind.clock, kind.capture, (), False, start, end) for start, end in schedule.measured]
     traced = stored_values(kind, schedule.clock, schedule.data, windows)

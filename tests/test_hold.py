@@ -1,7 +1,9 @@
 import pytest
 
-from brickslice import ROOT, hold, spice
-from brickslice.hold import HoldError
+from brickslice import ROOT
+from brickslice.checks import hold
+from brickslice.checks.hold import HoldError
+from brickslice.sim import spice
 
 CASE = ROOT / "tests" / "cases" / "latch" / "extracted.cir"
 SCHEMATIC = ROOT / "cells" / "bs_latch_x1" / "bs_latch_x1.cdl"

@@ -2,8 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from brickslice import ROOT, kinds, testbench
-from brickslice.kinds import FlipFlop, KindError, Latch
+from brickslice import ROOT
+from brickslice.characterise import kinds, testbench
+from brickslice.characterise.kinds import FlipFlop, KindError, Latch
 
 CASES = Path(__file__).parent / "cases" / "kinds"
 

@@ -1,7 +1,7 @@
 import pytest
 
-from brickslice import logic
-from brickslice.logic import Function, LogicError
+from brickslice.characterise import logic
+from brickslice.characterise.logic import Function, LogicError
 
 AOI21 = "!((A1&A2)|B1)"
 MUX2 = "(S&A1)|(!S&A0)"

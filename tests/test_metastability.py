@@ -3,8 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from brickslice import ROOT, metastability, spice
-from brickslice.metastability import MetastabilityError
+from brickslice import ROOT
+from brickslice.sim import spice
+from brickslice.study import divergence as metastability
+from brickslice.study.divergence import MetastabilityError
 
 CORNER = spice.Corner("tt_0p60V_27C", "tt", 0.6, 27.0)
 TAU = 5e-9
@@ -149,7 +151,7 @@ def test_find_bias_session(loop_bench, monkeypatch):
         def __exit__(self, *exception):
             pass
 
-    monkeypatch.setattr(metastability.constraints, "Session", Session)
+    monkeypatch.setattr(metastability, "Session", Session)
     critical, forward = metastability.find_bias(loop_bench)
     assert critical == pytest.approx(0.3107, abs=1e-9)
     assert forward == pytest.approx(0.2893, abs=1e-9)

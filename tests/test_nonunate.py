@@ -3,11 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from brickslice import arcs, kinds, spice, testbench
-from brickslice.arcs import Arc, ArcTables
-from brickslice.characterise import CellResult
-from brickslice.logic import Function
-from brickslice.testbench import Cell, CharacteriseError, Grid
+from brickslice.characterise import arcs, kinds, testbench
+from brickslice.characterise.arcs import Arc, ArcTables
+from brickslice.characterise.command import CellResult
+from brickslice.characterise.logic import Function
+from brickslice.characterise.testbench import Cell, CharacteriseError, Grid
+from brickslice.sim import spice
 from brickslice.views import liberty, verilog
 
 MUX2 = "(S&A1)|(!S&A0)"

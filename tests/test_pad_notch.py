@@ -1,9 +1,10 @@
 import pytest
 
-from brickslice import recipe as recipes, rules, template
-from brickslice.generator import checks
-from brickslice.generator.context import Context
-from brickslice.generator.geometry import Rect
+from brickslice.layout import checks
+from brickslice.layout import recipe as recipes
+from brickslice.layout.context import Context
+from brickslice.layout.geometry import Rect
+from brickslice.tech import rules, template
 
 TABLE = rules.load()
 BS10 = template.load()

@@ -1,9 +1,11 @@
 import pytest
 
-from brickslice import draw, recipe as recipes, rules, template
-from brickslice.generator.geometry import nm
-from brickslice.recipe import RecipeError
-from brickslice.rules import RuleError, RuleTable
+from brickslice.layout import draw
+from brickslice.layout import recipe as recipes
+from brickslice.layout.geometry import nm
+from brickslice.layout.recipe import RecipeError
+from brickslice.tech import rules, template
+from brickslice.tech.rules import RuleError, RuleTable
 from helpers import recipe_variant
 
 TABLE = rules.load()

@@ -1,10 +1,13 @@
 import pytest
 
-from brickslice import ROOT, draw, recipe as recipes, rules, template
-from brickslice.generator import checks, devices, placement as placements, routing
-from brickslice.generator.context import Context, DrawError
-from brickslice.generator.geometry import Rect, islands, merged_area, nm
-from brickslice.recipe import RecipeError
+from brickslice import ROOT
+from brickslice.layout import checks, devices, draw, routing
+from brickslice.layout import recipe as recipes
+from brickslice.layout import placement as placements
+from brickslice.layout.context import Context, DrawError
+from brickslice.layout.geometry import Rect, islands, merged_area, nm
+from brickslice.layout.recipe import RecipeError
+from brickslice.tech import rules, template
 from helpers import recipe_variant
 
 TABLE = rules.load()

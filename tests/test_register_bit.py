@@ -1,7 +1,9 @@
 import pytest
 
-from brickslice import recipe, slices, template
-from brickslice.slices import SliceError, bit_sites
+from brickslice import slices
+from brickslice.layout import recipe
+from brickslice.slices.description import SliceError, bit_sites
+from brickslice.tech import template
 
 BS10 = template.load()
 REGISTER_SLICES = ("slice0.toml", "slice1.toml")

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from brickslice import rule_check, rules
-from brickslice.rule_check import DeckError
+from brickslice.tech import rule_check, rules
+from brickslice.tech.rule_check import DeckError
 
 CASES = Path(__file__).parent / "cases" / "rules"
 TABLE_TEXT = (CASES / "table.toml").read_text()

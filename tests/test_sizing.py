@@ -2,7 +2,8 @@ import shutil
 
 import pytest
 
-from brickslice import ROOT, sizing
+from brickslice import ROOT
+from brickslice.checks import sizing
 
 FOLDER = ROOT / "cells" / "bs_dff_x1"
 

@@ -4,9 +4,11 @@ import sys
 
 import pytest
 
-from brickslice import ROOT, read_toml, recipe, rules, slices, template
-from brickslice.generator.cells import build
-from brickslice.slices import SliceError
+from brickslice import ROOT, read_toml, slices
+from brickslice.layout import recipe
+from brickslice.layout.cells import build
+from brickslice.slices.description import SliceError
+from brickslice.tech import rules, template
 
 CASES = ROOT / "tests" / "cases" / "slices"
 BS10 = template.load()

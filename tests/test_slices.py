@@ -2,12 +2,14 @@ import math
 
 import pytest
 
-from brickslice import recipe, rules, slices, template
-from brickslice.views import arrays
-from brickslice.generator.cells import build
-from brickslice.slices import SliceError
+from brickslice import ROOT, slices
+from brickslice.layout import recipe
+from brickslice.layout.cells import build
+from brickslice.slices import arrays
+from brickslice.slices.description import SliceError
+from brickslice.tech import rules, template
 
-CASES = slices.ROOT / "tests" / "cases" / "slices"
+CASES = ROOT / "tests" / "cases" / "slices"
 BS10 = template.load()
 RULES = rules.load()
 SITE = 0.48

@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from brickslice import rules, template
-from brickslice.template import TemplateError
+from brickslice.tech import rules, template
+from brickslice.tech.template import TemplateError
 
 TABLE = rules.load()
 BS10 = template.load()

@@ -2,11 +2,14 @@ from pathlib import Path
 
 import pytest
 
-from brickslice import ROOT, characterise, kinds, leakage, spice, testbench
-from brickslice.kinds import Combinational, KindError
-from brickslice.logic import Function, LogicError
-from brickslice.spice import SpiceError
-from brickslice.testbench import CharacteriseError
+from brickslice import ROOT
+from brickslice.characterise import kinds, leakage, testbench
+from brickslice.characterise import command as characterise
+from brickslice.characterise.kinds import Combinational, KindError
+from brickslice.characterise.logic import Function, LogicError
+from brickslice.characterise.testbench import CharacteriseError
+from brickslice.sim import spice
+from brickslice.sim.spice import SpiceError
 from brickslice.views import liberty, verilog
 from brickslice.views.liberty_reader import parse_liberty
 

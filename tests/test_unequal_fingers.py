@@ -2,9 +2,11 @@ from dataclasses import replace
 
 import pytest
 
-from brickslice import draw, recipe as recipes, rules, template
-from brickslice.generator.context import DrawError
-from brickslice.generator.geometry import nm
+from brickslice.layout import draw
+from brickslice.layout import recipe as recipes
+from brickslice.layout.context import DrawError
+from brickslice.layout.geometry import nm
+from brickslice.tech import rules, template
 
 TABLE = rules.load()
 BS10 = template.load()

@@ -3,9 +3,9 @@
 import re
 from pathlib import Path
 
-from .. import ROOT, kinds, logic
-from ..recipe import GROUND, POWER
-from ..sequential import CONSTRAINT_SLEWS
+from .. import GROUND, POWER, ROOT
+from ..characterise import kinds, logic
+from ..characterise.sequential import CONSTRAINT_SLEWS
 
 LEF = ROOT / "build" / "lef"
 CAPACITANCE_POINT = (2, 0)    # middle slew, smallest load

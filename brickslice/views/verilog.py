@@ -146,7 +146,7 @@ def view(model_text, arcs, cell, liberty_name, data=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m brickslice.views.verilog")
+    parser = argparse.ArgumentParser(prog="python -m brickslice.views verilog")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--lib", type=Path, default=ROOT / "build" / "lib" / f"brickslice_{TYPICAL}.lib")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "verilog")
@@ -171,6 +171,3 @@ def main(argv=None):
         return 1
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,1 +1,0 @@
-"""Cell generator: layout recipe, template and rule table in, rectangles out."""
