@@ -5,8 +5,7 @@ from pathlib import Path
 import pytest
 
 from brickslice import ROOT
-from brickslice.block import timing_log
-from brickslice.block import timing as block_timing
+from brickslice.block import timing, timing_log
 from brickslice.views import liberty_reader
 
 CASES = Path(__file__).parent / "cases" / "block_timing"
@@ -14,7 +13,7 @@ LOG = (CASES / "sync2x8_timing_output.txt").read_text()
 
 
 def figures():
-    return block_timing.rows(timing_log.read_log(LOG, ["tt_1p20V_27C", "ss_0p60V_m40C"])[1])
+    return timing.rows(timing_log.read_log(LOG, ["tt_1p20V_27C", "ss_0p60V_m40C"])[1])
 
 
 # hand checks of tt_1p20V_27C reports against our Liberty

@@ -3,8 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from brickslice.characterise import sequential, testbench
-from brickslice.characterise import command as characterise
+from brickslice.characterise import command, sequential, testbench
 from brickslice.characterise.arcs import ArcTables
 from brickslice.characterise.kinds import FlipFlop, Latch
 from brickslice.characterise.passive import PassiveTables
@@ -260,7 +259,7 @@ def test_run_kinds():
 
 
 def test_jobs_of_each_kind():
-    jobs = characterise.jobs_for([cell_of(RISING), cell_of(LATCH)], [TYPICAL])
+    jobs = command.jobs_for([cell_of(RISING), cell_of(LATCH)], [TYPICAL])
     kinds_of = {name: sorted(job.what for job in jobs if job.cell.name == name)
                 for name in ("bs_dff_x1", "bs_latch_x1")}
     assert kinds_of["bs_dff_x1"] == ["launch", "leakage", "passive", "setup_fall_hold_rise", "setup_rise_hold_fall"]
@@ -303,7 +302,7 @@ def tables(offset):
 
 def result_of(kind, setup=0.1, hold=0.05):
     cell = cell_of(kind)
-    result = characterise.CellResult(cell, TYPICAL, GRID)
+    result = command.CellResult(cell, TYPICAL, GRID)
     result.leakage = [({"CLK": False}, 1e-10), ({"CLK": True}, 2e-10)]
     result.launch = tables(0.2)
     for check, limit in (("setup", setup), ("hold", hold)):

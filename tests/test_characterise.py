@@ -5,8 +5,7 @@ import sys
 import pytest
 
 from brickslice import ROOT
-from brickslice.characterise import arcs, kinds, testbench
-from brickslice.characterise import command as characterise
+from brickslice.characterise import arcs, command, kinds, testbench
 from brickslice.characterise.arcs import ArcTables
 from brickslice.characterise.logic import Function
 from brickslice.characterise.testbench import Cell, CharacteriseError
@@ -25,7 +24,7 @@ LABEL = "bs_inv_x1 tt_1p20V_27C A_Y"
 
 def only_arc_job(cell, corner=TYPICAL):
     (arc,) = arcs.arcs(cell)
-    return characterise.Job(cell, corner, "arc", arc)
+    return command.Job(cell, corner, "arc", arc)
 
 
 # slowest side state
@@ -93,14 +92,14 @@ def test_missing_result_named():
 # broken inputs
 
 def test_garbled_netlist_names_cell_corner_arc(tmp_path, monkeypatch):
-    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    monkeypatch.setattr(command, "BUILD", tmp_path)
     text = INVERTER.read_text()
     assert " sg13_lv_nmos " in text
     (tmp_path / "bs_inv_x1.spice").write_text(text.replace(" sg13_lv_nmos ", " sg13_lv_nmosx ", 1))
     cell = testbench.load_cell("bs_inv_x1", netlist_folder=tmp_path)
 
     with pytest.raises((CharacteriseError, SpiceError)) as raised:
-        characterise.run_job(only_arc_job(cell))
+        command.run_job(only_arc_job(cell))
     assert all(word in str(raised.value) for word in ("bs_inv_x1", "tt_1p20V_27C", "A_Y"))
     assert (tmp_path / "char" / "bs_inv_x1" / "tt_1p20V_27C" / "A_Y" / "ngspice.out").is_file()
 
@@ -151,9 +150,9 @@ def own_deck(corner, slew_ns, load_pf):
 
 
 def test_inverter_matches_own_simulation(tmp_path, monkeypatch):
-    monkeypatch.setattr(characterise, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(command, "BUILD", tmp_path / "build")
     cell = testbench.load_cell("bs_inv_x1", netlist_folder=INVERTER.parent)
-    results, _ = characterise.characterise([cell], [TYPICAL], report=lambda *_: None)
+    results, _ = command.characterise([cell], [TYPICAL], report=lambda *_: None)
     sense, tables = results[("bs_inv_x1", TYPICAL.name)].arcs[("A", "Y")]
     assert sense == "negative_unate"
 
@@ -216,10 +215,10 @@ def rc_tables(tmp_path_factory):
     netlist.write_text(f".subckt {RC_CELL} A Y VDD VSS\nr1 A Y {RESISTANCE:g}\n.ends {RC_CELL}\n")
     cell = Cell(RC_CELL, kinds.Combinational({"Y": Function("A")}), ["A", "Y", "VDD", "VSS"], netlist)
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(characterise, "BUILD", folder)
+        patch.setattr(command, "BUILD", folder)
         job = only_arc_job(cell)
         assert job.arc.sense == "positive_unate"
-        _, tables, _ = characterise.run_job(job)
+        _, tables, _ = command.run_job(job)
     return tables
 
 

@@ -2,7 +2,7 @@ import subprocess
 import sys
 
 from brickslice import ROOT
-from brickslice.characterise import command as characterise
+from brickslice.characterise import command
 from brickslice.characterise.testbench import load_cell
 from brickslice.sim import spice
 
@@ -43,11 +43,11 @@ def fake_run(job):
 def test_each_corner_reports_once_when_its_last_job_ends(monkeypatch):
     corners = [corner for corner in spice.load_corners() if corner.name in ("tt_1p20V_m40C", "tt_1p20V_27C")]
     cell = load_cell("bs_inv_x1", extracted("bs_inv_x1").parent)
-    monkeypatch.setattr(characterise, "timed_job", fake_run)
-    monkeypatch.setattr(characterise.arcs, "slowest", lambda tables, label: None)
+    monkeypatch.setattr(command, "timed_job", fake_run)
+    monkeypatch.setattr(command.arcs, "slowest", lambda tables, label: None)
     lines = []
-    characterise.characterise([cell], corners, progress=lines.append)
-    jobs = len([job for job in characterise.jobs_for([cell], corners[:1])])
+    command.characterise([cell], corners, progress=lines.append)
+    jobs = len([job for job in command.jobs_for([cell], corners[:1])])
     assert len(lines) == 2
     assert {line.split()[2] for line in lines} == {"tt_1p20V_m40C", "tt_1p20V_27C"}
     assert "(1 of 2)" in lines[0] and "(2 of 2)" in lines[1]
@@ -60,7 +60,7 @@ def test_corner_without_jobs_reports_at_once(monkeypatch):
     corners = spice.load_corners()[:2]
     cell = load_cell("bs_tap", extracted("bs_tap").parent)
     lines = []
-    characterise.characterise([cell], corners, progress=lines.append)
+    command.characterise([cell], corners, progress=lines.append)
     assert [line.split()[2] for line in lines] == [corner.name for corner in corners]
     assert all("0 transients, 0.0 CPU-s" in line for line in lines)
 
@@ -68,7 +68,7 @@ def test_corner_without_jobs_reports_at_once(monkeypatch):
 def test_corners_follow_one_another_with_their_bisections_first():
     corners = spice.load_corners()[:2]
     cells = [load_cell(name, extracted(name).parent) for name in ("bs_inv_x1", "bs_latch_x1")]
-    jobs = characterise.jobs_for(cells, corners)
+    jobs = command.jobs_for(cells, corners)
     order = [job.corner.name for job in jobs]
     assert order == sorted(order, key=[corner.name for corner in corners].index)
     for corner in corners:

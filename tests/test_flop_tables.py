@@ -4,8 +4,7 @@ from pathlib import Path
 import pytest
 
 from brickslice import ROOT
-from brickslice.characterise import leakage, passive, testbench
-from brickslice.characterise import command as characterise
+from brickslice.characterise import command, leakage, passive, testbench
 from brickslice.characterise.kinds import FlipFlop, Latch
 from brickslice.characterise.testbench import CharacteriseError
 from brickslice.sim import spice
@@ -201,9 +200,9 @@ def simulable_schematic(folder):
 
 def test_schematic_flip_flop_keeps_every_state(tmp_path, monkeypatch):
     # the one real ngspice run of this file: eight operating points on the schematic
-    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    monkeypatch.setattr(command, "BUILD", tmp_path)
     cell = cell_of(RISING, simulable_schematic(tmp_path))
-    _, values, count, spent = characterise.timed_job(characterise.Job(cell, TYPICAL, "leakage"))
+    _, values, count, spent = command.timed_job(command.Job(cell, TYPICAL, "leakage"))
     assert count == 2 and spent > 0
     assert len(values) == 8 and all(0 < watts < 1e-6 for _, watts in values)
     by_state = {(state["CLK"], state["D"], state["Q"]): watts for state, watts in values}
@@ -213,7 +212,7 @@ def test_schematic_flip_flop_keeps_every_state(tmp_path, monkeypatch):
 def test_bench_reports_measured_flip_flop(capsys):
     cells = [cell_of(RISING)]
     seconds = {("bs_dff_x1", "constraint"): 120.0, ("bs_dff_x1", "launch"): 18.0, ("bs_dff_x1", "leakage"): 1.0}
-    characterise.bench_report(cells, [TYPICAL], 500, 140.0, seconds)
+    command.bench_report(cells, [TYPICAL], 500, 140.0, seconds)
     out = capsys.readouterr().out
     assert "bench: 140.00 CPU-s a corner measured for bs_dff_x1" in out
     assert "bench:   bs_dff_x1: 139.00 CPU-s a corner (constraint 120.00, launch 18.00, leakage 1.00)" in out
@@ -222,11 +221,11 @@ def test_bench_reports_measured_flip_flop(capsys):
 
 @pytest.mark.parametrize("used, verdict", [(200.0, "within"), (200.01, "over")])
 def test_bench_budget_edge(capsys, used, verdict):
-    characterise.bench_report([cell_of(RISING)], [TYPICAL], 500, used, {("bs_dff_x1", "constraint"): used})
+    command.bench_report([cell_of(RISING)], [TYPICAL], 500, used, {("bs_dff_x1", "constraint"): used})
     assert f"{verdict} the budget of 200" in capsys.readouterr().out
 
 
 def test_bench_reports_widenings(capsys):
     seconds = {("bs_dff_x1", "constraint"): 120.0, ("bs_dff_x1", "launch"): 18.0}
-    characterise.bench_report([cell_of(RISING)], [TYPICAL], 500, 140.0, seconds, {"bs_dff_x1": 2})
+    command.bench_report([cell_of(RISING)], [TYPICAL], 500, 140.0, seconds, {"bs_dff_x1": 2})
     assert "(constraint 120.00, launch 18.00), 2 bracket widenings" in capsys.readouterr().out

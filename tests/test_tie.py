@@ -3,8 +3,7 @@ from pathlib import Path
 import pytest
 
 from brickslice import ROOT
-from brickslice.characterise import kinds, leakage, testbench
-from brickslice.characterise import command as characterise
+from brickslice.characterise import command, kinds, leakage, testbench
 from brickslice.characterise.kinds import Combinational, KindError
 from brickslice.characterise.logic import Function, LogicError
 from brickslice.characterise.testbench import CharacteriseError
@@ -113,7 +112,7 @@ def tie_library(tmp_path):
     results = []
     for name in sorted(TIES):
         (lef / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 1.44 BY 4.2 ;\nEND\n")
-        result = characterise.CellResult(tie(name), TYPICAL, GRID)
+        result = command.CellResult(tie(name), TYPICAL, GRID)
         result.leakage = [({}, 3e-11)]
         results.append(result)
     path = tmp_path / "ties.lib"
@@ -144,6 +143,6 @@ def test_tie_verilog_has_no_specify(tmp_path, name):
 
 def test_tie_without_leakage_refused(tmp_path):
     (tmp_path / "bs_tielo.lef").write_text("MACRO bs_tielo\n  SIZE 1.44 BY 4.2 ;\nEND\n")
-    result = characterise.CellResult(tie("bs_tielo"), TYPICAL, GRID)
+    result = command.CellResult(tie("bs_tielo"), TYPICAL, GRID)
     with pytest.raises(liberty.LibertyError, match="no leakage"):
         liberty.write_library([result], TYPICAL, tmp_path / "ties.lib", tmp_path)
