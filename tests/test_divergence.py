@@ -5,7 +5,7 @@ import pytest
 
 from brickslice import ROOT
 from brickslice.sim import spice
-from brickslice.study import divergence as metastability
+from brickslice.study import divergence
 from brickslice.study.divergence import MetastabilityError
 
 CORNER = spice.Corner("tt_0p60V_27C", "tt", 0.6, 27.0)
@@ -22,7 +22,7 @@ def growing(sign, size=1e-3, tau=TAU, stop=40e-9, points=4001):
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["plus", "minus"])
 def test_divergence_known_tau(sign):
-    start, stop, tau = metastability.divergence(*growing(sign))
+    start, stop, tau = divergence.divergence(*growing(sign))
     assert tau == pytest.approx(TAU, rel=1e-4)
     assert start == pytest.approx(TAU * math.log(10), rel=1e-4)
     assert stop == pytest.approx(TAU * math.log(100), rel=1e-4)
@@ -31,46 +31,46 @@ def test_divergence_known_tau(sign):
 def test_divergence_short_of_band():
     times, imbalance = growing(1, stop=TAU * math.log(99))
     with pytest.raises(MetastabilityError, match="reaches only"):
-        metastability.divergence(times, imbalance)
+        divergence.divergence(times, imbalance)
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["plus", "minus"])
 def test_divergence_shrinking(sign):
     times, imbalance = growing(sign, tau=-TAU)
     with pytest.raises(MetastabilityError, match="shrinks"):
-        metastability.divergence(times, imbalance)
+        divergence.divergence(times, imbalance)
 
 
 def test_divergence_sign_change():
     times, imbalance = growing(-1)
     imbalance = imbalance + 2e-3
     with pytest.raises(MetastabilityError, match="changes sign"):
-        metastability.divergence(times, imbalance)
+        divergence.divergence(times, imbalance)
 
 
 def test_divergence_starting_inside_band():
     times, imbalance = growing(1, size=0.01)
     with pytest.raises(MetastabilityError, match="not below"):
-        metastability.divergence(times, imbalance)
+        divergence.divergence(times, imbalance)
 
 
 # bias bisection
 
 @pytest.mark.parametrize("slope", [1e-6, -1e-6], ids=["rising", "falling"])
 def test_bias_crossing(slope):
-    bias = metastability.bisect_bias(lambda level: slope * (level - 0.3123), 0.06, 0.54)
+    bias = divergence.bisect_bias(lambda level: slope * (level - 0.3123), 0.06, 0.54)
     assert bias == pytest.approx(0.3123, abs=1e-9)
 
 
 def test_bias_without_sign_change():
     with pytest.raises(MetastabilityError, match="does not change sign"):
-        metastability.bisect_bias(lambda level: 1e-6 * (level - 0.58), 0.06, 0.54)
+        divergence.bisect_bias(lambda level: 1e-6 * (level - 0.58), 0.06, 0.54)
 
 
 # netlist
 
 def test_probed_adds_ports():
-    text, ports = metastability.probed(LOOP, "loop", ["mx", "MF"], "loop.spice")
+    text, ports = divergence.probed(LOOP, "loop", ["mx", "MF"], "loop.spice")
     assert ports == ["CLK", "D", "Q", "VDD", "VSS", "mx", "MF"]
     lines = text.splitlines()
     assert lines[1] == ".subckt loop CLK D Q VDD VSS mx MF"
@@ -80,30 +80,30 @@ def test_probed_adds_ports():
 
 def test_probed_missing_net():
     with pytest.raises(MetastabilityError, match="has no net sx"):
-        metastability.probed(LOOP, "loop", ["mx", "sx"], "loop.spice")
+        divergence.probed(LOOP, "loop", ["mx", "sx"], "loop.spice")
 
 
 def test_probed_missing_subcircuit():
     with pytest.raises(MetastabilityError, match="no .subckt bs_dff_x1"):
-        metastability.probed(LOOP, "bs_dff_x1", ["mx", "mf"], "loop.spice")
+        divergence.probed(LOOP, "bs_dff_x1", ["mx", "mf"], "loop.spice")
 
 
 def test_probed_unread_line():
     with pytest.raises(MetastabilityError, match="unread element line"):
-        metastability.probed(LOOP.replace("Cw0", "D0"), "loop", ["mx", "mf"], "loop.spice")
+        divergence.probed(LOOP.replace("Cw0", "D0"), "loop", ["mx", "mf"], "loop.spice")
 
 
 def test_placement_needs_every_input_held():
     ports = ["Q", "CLK", "D", "RESET_B", "VDD", "VSS", "net6", "net4"]
     with pytest.raises(MetastabilityError, match="port RESET_B is neither held"):
-        metastability.placement("kit", ports, 0.6, [], ["net6", "net4"])
-    lines = metastability.placement("kit", ports, 0.6, ["RESET_B"], ["net6", "net4"])
+        divergence.placement("kit", ports, 0.6, [], ["net6", "net4"])
+    lines = divergence.placement("kit", ports, 0.6, ["RESET_B"], ["net6", "net4"])
     assert lines[0] == "xdut q clk d reset_b vdd vss net6 net4 kit"
     assert {"vclk clk 0 0.6", "vd d 0 0", "vreset_b reset_b 0 0.6"} <= set(lines)
 
 
 def test_missing_netlist(tmp_path, capsys):
-    status = metastability.main(["--corner", CORNER.name, "--netlist", str(tmp_path / "none.spice")])
+    status = divergence.main(["--corner", CORNER.name, "--netlist", str(tmp_path / "none.spice")])
     assert status == 2
     assert "none.spice: no netlist" in capsys.readouterr().err
 
@@ -111,7 +111,7 @@ def test_missing_netlist(tmp_path, capsys):
 @pytest.mark.parametrize("window", ["0", "-5", "nan", "inf", "long"])
 def test_window_must_be_a_positive_length(tmp_path, capsys, window):
     with pytest.raises(SystemExit) as stop:
-        metastability.main(["--corner", CORNER.name, "--netlist", str(tmp_path / "none.spice"),
+        divergence.main(["--corner", CORNER.name, "--netlist", str(tmp_path / "none.spice"),
                             f"--window={window}"])
     assert stop.value.code == 2
     error = capsys.readouterr().err
@@ -120,7 +120,7 @@ def test_window_must_be_a_positive_length(tmp_path, capsys, window):
 
 
 def test_shortest_window_is_read():
-    assert metastability.window_ns("1e-6") == 1e-6
+    assert divergence.window_ns("1e-6") == 1e-6
 
 
 # bias and divergence runs, with ngspice replaced by synthetic answers
@@ -129,7 +129,7 @@ def test_shortest_window_is_read():
 def loop_bench(tmp_path):
     netlist = tmp_path / "loop.spice"
     netlist.write_text(LOOP)
-    return metastability.bench(netlist, "loop", CORNER, "mx", "mf", [], tmp_path / "runs")
+    return divergence.bench(netlist, "loop", CORNER, "mx", "mf", [], tmp_path / "runs")
 
 
 def test_find_bias_session(loop_bench, monkeypatch):
@@ -151,11 +151,11 @@ def test_find_bias_session(loop_bench, monkeypatch):
         def __exit__(self, *exception):
             pass
 
-    monkeypatch.setattr(metastability, "Session", Session)
-    critical, forward = metastability.find_bias(loop_bench)
+    monkeypatch.setattr(divergence, "Session", Session)
+    critical, forward = divergence.find_bias(loop_bench)
     assert critical == pytest.approx(0.3107, abs=1e-9)
     assert forward == pytest.approx(0.2893, abs=1e-9)
-    assert len(sent) == 2 + metastability.BIAS_STEPS + 1
+    assert len(sent) == 2 + divergence.BIAS_STEPS + 1
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["plus", "minus"])
@@ -172,8 +172,8 @@ def test_diverge_run(loop_bench, monkeypatch, sign):
         np.savetxt(folder / "wave.txt", rows, header="time v(mx) v(mf)", comments="")
         return {}
 
-    monkeypatch.setattr(metastability.spice, "run", run)
-    _, _, tau = metastability.diverge(loop_bench, bias, sign)
+    monkeypatch.setattr(divergence.spice, "run", run)
+    _, _, tau = divergence.diverge(loop_bench, bias, sign)
     assert tau == pytest.approx(TAU, rel=1e-3)
 
 
@@ -186,16 +186,16 @@ def test_diverge_step_against_tau(loop_bench, monkeypatch, tau, fails):
                    header="time v(mx) v(mf)", comments="")
         return {}
 
-    monkeypatch.setattr(metastability.spice, "run", run)
+    monkeypatch.setattr(divergence.spice, "run", run)
     if fails:
         with pytest.raises(MetastabilityError, match="under 20 maximum steps"):
-            metastability.diverge(loop_bench, (0.31, 0.29), 1)
+            divergence.diverge(loop_bench, (0.31, 0.29), 1)
     else:
-        assert metastability.diverge(loop_bench, (0.31, 0.29), 1)[2] == pytest.approx(tau, rel=1e-3)
+        assert divergence.diverge(loop_bench, (0.31, 0.29), 1)[2] == pytest.approx(tau, rel=1e-3)
 
 
 def test_garbled_wave(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text("time v(mx) v(mf)\n0 0.3 0.3\n1e-9 0.3 nope\n")
     with pytest.raises(MetastabilityError, match="no readable waveform"):
-        metastability.read_wave(path)
+        divergence.read_wave(path)

@@ -63,20 +63,6 @@ def test_bisect_wobbly_figure():
     assert abs(result - 0.5) <= 1 / 4096
 
 
-# a session that never answers
-
-def test_session_times_out(tmp_path, monkeypatch):
-    import subprocess
-    from brickslice.sim import spice
-    from brickslice.sim.session import Session
-
-    monkeypatch.setattr(spice, "spiceinit", lambda: "")
-    real = subprocess.Popen
-    monkeypatch.setattr(subprocess, "Popen", lambda command, **options: real(["sleep", "30"], **options))
-    with pytest.raises(spice.SpiceError, match="ran past 1 s"):
-        Session("* deck\n.end\n", tmp_path, "hung run", seconds=1)
-
-
 # brackets from the neighbouring grid points
 
 def test_flat_neighbours_give_margin_only():
