@@ -42,30 +42,21 @@ reviewer with the requirements and the changed plan.
        ``drc`` and ``abutment`` on ``bs_tap`` in ``signoff run``.
    * - R3
      - The budget assumed eight cores. Counted runs gave about 8 CPU-hours of characterisation, and the
-       study at ``ss_0p60V_m40C`` needed microsecond windows.
+       study at ``ss_0p60V_m40C`` needed microsecond windows. The count is the review's own, and no
+       committed command makes it.
      - serious
      - The budget is in CPU time for two and eight cores, characterisation gets 200 CPU-s a corner with
        one model load a process, both edges in one run, steps from the slew, six bisection steps from a
        predicted bracket and leakage from operating points. The sweep and the kit comparison leave CI.
      - ``make bench`` (one corner, measured CPU-seconds a cell and kind of run, and the total against the
-       budget) and the stage times that ``make`` prints. With the flip-flop, two runs of
-       ``make bench`` at ``ss_0p60V_m40C`` on the same 895 transients gave 251.8 and 290.5 CPU-s a
-       corner, of which ``bs_dff_x1`` took 157.1 and 185.4 (its setup and hold 120.4 and 142.2) and
-       ``bs_latch_x1`` 67.9 and 75.0. The spread comes from other work on the machine. Brackets from
-       the nearest computed neighbours, one-transient widenings, setup and hold of one Q edge in one
-       session with shared relaxed delays, a shorter flip-flop prologue and ``alter`` in place of
-       ``reset`` took the two cells' setup and hold from 352 and 348 transients to 330 each. The
-       measured total was over the budget in these runs and was listed in ``signoff/pending``
-       (``budget:characterisation_cpu``). With the seven further core cells, ``make bench`` gave 283.0
-       CPU-s a corner for thirteen cells, of which the new ones took 18.7, and with ``bs_mux2_x1`` 378.2
-       for the whole core library (the mux 62.7, the flip-flop 191.4). ``make lib`` took 4226 CPU-s for
-       the twelve CI corners while other work shared the machine. In the fresh-clone ``.ci/run`` held to
-       two cores (``taskset``) at 4005284 it took 2181.3 CPU-s and 1092.9 s, and the whole run 1570 s.
-       On an otherwise idle machine at 1ebdefc, ``make bench`` gave 136.1 CPU-s a corner on eight cores
-       and 147.6 held to two cores, and the fresh-clone ``.ci/run`` at 830a5aa took 1777.7 CPU-s for the
-       twelve corners (148 a corner, 230.6 s wall on eight cores). The runs over 200 CPU-s a corner
-       shared the machine with other simulations, which inflates the CPU time of each ngspice run. The
-       budget holds, so ``budget:characterisation_cpu`` has left ``signoff/pending``.
+       budget) and the stage times that ``make`` prints. Brackets from the nearest computed neighbours,
+       one-transient widenings, setup and hold of one Q edge in one session with shared relaxed delays,
+       a shorter flip-flop prologue and ``alter`` in place of ``reset`` cut the transients of the
+       latch's and flip-flop's setup and hold. Every measured run, with its commit, is listed in
+       ``doc/characterisation.rst`` (section Run time). The runs on a machine shared with other
+       simulations came out over the budget, and the budget was listed in ``signoff/pending``
+       (``budget:characterisation_cpu``). The runs on an otherwise idle machine hold it, so that row
+       has left ``signoff/pending``.
    * - R4
      - A 28-site bit pitch less four tap sites leaves 24, while a flip-flop of about 24 devices needs about
        21 sites and a mux2 about 10.
@@ -81,7 +72,8 @@ reviewer with the requirements and the changed plan.
    * - R5
      - Bisection to 1 fs lies below the numerical floor of ngspice (t_meta moved 7.6 fs at 1.2 V and 38 fs
        at 0.60 V with the time step alone), and at ``ss_0p60V_m40C`` points near t_meta never resolved in
-       a delay-sized window.
+       a delay-sized window. These figures come from the review's own runs, and no bench in the
+       repository reproduces them yet.
      - serious
      - Tight tolerances, a maximum step of about tau/20, a window of at least 25 tau, a three-way outcome
        with one longer retry and then an error, a measured floor, and a least-squares fit over two to three
@@ -90,7 +82,8 @@ reviewer with the requirements and the changed plan.
    * - R6
      - Equation 2.10 ignores the node between the feedback inverter and the transmission gate, which gives
        a true tau 1.19 to 1.48 times the two-node estimate, so a band tight enough to expose a factor of 2
-       would fail a correct design.
+       would fail a correct design. The ratios come from the review's own runs, and no bench in the
+       repository reproduces them yet.
      - serious
      - The estimate is the dominant eigenvalue of the linearised master loop with every loop node,
        capacitances from an AC analysis at the metastable bias. Equation 2.10 is a hand estimate at one
@@ -105,47 +98,55 @@ reviewer with the requirements and the changed plan.
    * - R8
      - ``signoff extract`` writes no netlist when layout and schematic differ, so the signoff bench has
        nothing to simulate on the faulty latch. A 20 us hold would also miss the open feedback when cold,
-       where the open node needs about 70 ms to move 0.3 V.
+       where the open node needs about 70 ms to move 0.3 V. That time comes from the review's own runs,
+       and no committed command reproduces it.
      - serious
      - The fault has two entries, ``lvs`` and our own command that extracts the faulty GDS with the kit's
        KLayout LVS deck and runs the hold-state bench, and the hold lasts 0.1 s.
      - The ``faults`` check of ``signoff run``: ``tests/faults/latch_feedback_contact.patch`` must fail
-       ``lvs``, and ``make hold-check`` (``brickslice.hold``) must report that the latch holds no value at
+       ``lvs``, and ``make hold-check`` (``python -m brickslice.checks hold``) must report that the latch holds no value at
        ``ss_0p60V_m40C`` and ``tt_1p20V_125C``. The bench ``benches/latch_hold.sp`` is judged at every CI
        corner by the locked row ``latch_hold``.
    * - R9
      - The latch's setup tables did not follow the stated pass criterion. The characteriser checked that
        Q stays within 10% of the rail from 1.1 relaxed delays on, so with a fast enable Q had to reach 90%
        by then, and at the first point of ``ss_1p20V_27C`` the table held 0.1440 ns (D rising) and
-       0.1965 ns (D falling) where an independent bisection gives 0.1067 ns and 0.1223 ns. Its relaxed
+       0.1965 ns (D falling), well above an independent bisection (``doc/checks.rst``, section Second
+       simulations). Its relaxed
        delay was taken with the data four delays and one data ramp ahead of the enable's 50% point, which a
        slow enable ramp overlaps. At ``tt_1p20V_27C`` with slews of 0.02 ns (D) and 1.5 ns (G), D rising,
        the table held 0.398 ns where the stated criterion gives 1.044 ns, so that entry was optimistic.
+       The table figures are those of the committed Liberty at d8c5c20. The 1.044 ns came from a run
+       outside the repository, and no committed command reproduces it.
      - serious
      - The relaxed delay is taken with the enable held open, and the stay window opens one time step
        after Q first comes within 10% of the new rail. The twelve Liberty files were rebuilt with the fix
-       (``make lib views``). The first point of ``ss_1p20V_27C`` now holds 0.1064 ns and 0.1220 ns, and the
-       slow-enable entry of ``tt_1p20V_27C`` holds 1.074 ns.
+       (``make lib views`` at 686ef27). The first point of ``ss_1p20V_27C`` now agrees with the
+       independent bisection (``doc/checks.rst``), and the slow-enable entry of ``tt_1p20V_27C`` holds
+       1.074 ns in the committed Liberty.
      - ``tests/test_crosscheck.py::test_latch_setup_matches_own_bisection`` at the first point of
-       ``ss_1p20V_27C`` (within 0.0043 ns), and ``test_latch_setup_swapped_fails``. The slow-enable entry is
-       compared with a run outside the tests only.
+       ``ss_1p20V_27C`` (within the allowance that ``doc/checks.rst`` gives), and
+       ``test_latch_setup_swapped_fails``. The slow-enable entry is compared with a run outside the
+       tests only.
    * - C1
      - A series transmission gate inside the master loop adds a node and a resistance to it. On schematic
        loops of 0.64 and 0.84 um devices with nothing else on their nodes, at tt 0.60 V 27 C, tau was 3.6 ns
        for a plain inverter pair, 4.0 ns for a forward and a clocked feedback inverter and 5.6 ns for a
-       pair closed by a series gate.
+       pair closed by a series gate. These loop figures come from the change review's own runs, and no
+       bench in the repository reproduces them yet.
      - serious
      - The master holds its critical node MX with a forward inverter and a clocked feedback inverter and
        no switch in series, and the slave takes the state of MF through a transmission gate of its own.
-     - ``python -m brickslice.metastability --corner tt_0p60V_27C`` on the extracted ``bs_dff_x1`` gives
-       5.79 ns and 6.07 ns (imbalance of +1 and -1 mV, CLK high, slave attached). The same bench on the
-       kit's ``sg13g2_dfrbpq_1`` schematic netlist gives 7.10 ns and 7.43 ns, not the 5.3 ns quoted for it
-       with its slave, so that figure is not reproduced here. Not built yet: tau from the clock-to-Q fit
-       at every corner.
+     - The divergence bench (``python -m brickslice.study divergence --corner tt_0p60V_27C``) measures
+       tau of the extracted ``bs_dff_x1`` with its slave attached, and its figures are in
+       ``doc/study.rst``. The same document gives the bench's figure for the kit's ``sg13g2_dfrbpq_1``,
+       whose netlist no committed command makes, and notes that the 5.3 ns quoted for the kit loop is
+       not reproduced. Not built yet: tau from the clock-to-Q fit at every corner.
    * - C2
      - The small-signal estimate left the slave out. With the slave behind a 0.15 um gate the fitted tau
        was 4.49 to 4.65 ns at tt 0.60 V 27 C, while tying the slave to the master node gave ratios of 0.59
-       to 0.74 and leaving it out 1.20 to 1.32.
+       to 0.74 and leaving it out 1.20 to 1.32. These figures come from the change review's own runs,
+       and no bench in the repository reproduces them yet.
      - serious
      - The linearised network keeps every internal node of the flip-flop with the slave's input gate
        conducting, and a unit test replaces that gate by a short and by an open, whose estimates must
@@ -154,11 +155,14 @@ reviewer with the requirements and the changed plan.
    * - C3
      - One 25-tau run of the whole flip-flop at ``ss_0p60V_m40C`` took 1.5 CPU-s, so a tau extraction of
        50 to 60 runs may take 30 to 60 CPU-s and the re-check of five sizing points more than its share.
+       The 1.5 CPU-s comes from the change review's own run, and no bench in the repository reproduces
+       it yet.
      - minor
      - One extraction is timed before the row is fixed. If it is over, CI re-checks only the two
        load-axis neighbours and the full re-check moves to ``make sizing``.
-     - Not built yet. The first-look bench at ``ss_0p60V_m40C`` (window 8 us) took 1.8 s for one
-       divergence run, with tau at 746 ns and 771 ns.
+     - Not built yet. The divergence bench runs one transient of the extracted flip-flop at
+       ``ss_0p60V_m40C`` in an 8 us window, and ``doc/study.rst`` gives its tau and wall time. That
+       run is shorter than a 25-tau capture run and is no measure of its cost.
    * - M1
      - Gat.f has no number in the deck.
      - minor
@@ -182,6 +186,7 @@ reviewer with the requirements and the changed plan.
      - Not built yet.
    * - M5
      - Leakage from the last transient point read 37.7 pA where the operating point gave 12.7 fA.
+       These figures come from the review's own runs, and no committed command reproduces them.
      - minor
      - Leakage comes from operating points, with gmin at 1e-15 S.
      - The ``arcs`` check of ``signoff run`` (three leakage states against ngspice at every corner).
@@ -237,7 +242,7 @@ reviewer with the requirements and the changed plan.
        (``report_check_types`` on that netlist, which the timing stage did not run then).
      - minor
      - Two ``bs_buf_x4`` in the control column drive the select pins of bits 0 to 3 and 4 to 7 (about 49
-       and 39 fF), and the timing stage stops on any max slew or max capacitance violation.
+       and 39 fF in ``make timing`` at ac06c95), and the timing stage stops on any max slew or max capacitance violation.
      - ``make timing`` (the electrical checks of ``doc/block_timing.md``).
 
 Two suggested findings were not taken. Verilog specify delays from the 1.20 V Liberty were expected to
