@@ -140,8 +140,8 @@ reviewer with the requirements and the changed plan.
      - The divergence bench (``python -m brickslice.study divergence --corner tt_0p60V_27C``) measures
        tau of the extracted ``bs_dff_x1`` with its slave attached, and its figures are in
        ``doc/study.rst``. The same document gives the bench's figure for the kit's ``sg13g2_dfrbpq_1``,
-       whose netlist no committed command makes, and notes that the 5.3 ns quoted for the kit loop is
-       not reproduced. Not built yet: tau from the clock-to-Q fit at every corner.
+       whose netlist no committed command makes, and notes that the one-node figure quoted for the kit
+       loop with its slave is not reproduced. Not built yet: tau from the clock-to-Q fit at every corner.
    * - C2
      - The small-signal estimate left the slave out. With the slave behind a 0.15 um gate the fitted tau
        was 4.49 to 4.65 ns at tt 0.60 V 27 C, while tying the slave to the master node gave ratios of 0.59

@@ -74,8 +74,8 @@ The kit row is not reproduced by any committed command. It was recorded in b8f45
 converted for ngspice outside the repository (the kit's schematic netlist with its devices as ``X``
 lines, no ``m`` or ``ng``, under ``build/kit/``), and no committed script makes that netlist. The
 architecture (section Cells) mentions a one-node figure of 5.3 ns for the kit loop with its slave.
-This bench does not reproduce it, and gives 7.10 ns and 7.43 ns with the slave's transmission gate
+This bench does not reproduce it, and gives the kit row above with the slave's transmission gate
 conducting.
 
-Our slave's input gate is still at the latch's width (0.64 and 0.84 um), which the sizing study will
-revisit.
+Our slave's input gate is still at the latch's width (``cells/bs_dff_x1/sizing.toml``), which the
+sizing study will revisit.

@@ -34,7 +34,6 @@ rails at any site offset, and contacts off that lattice would merge into contact
 template that breaks a rule fails before anything is drawn. The design review lists the bounds
 that cost an early design its rule margin (rows R2, R7 and M7).
 
-The template also sets the bit slices' defaults (section ``[slice]``): a bit pitch of 36 sites, a
-tap every second bit and at most 4096 sites in a row. ``make cells`` writes them, with the site, the
-rail width and the track pitches and offsets, to ``build/template.tcl`` for the block flow
-(``brickslice.views.tcl``).
+The template also sets the bit slices' defaults in its section ``[slice]`` (``doc/slices.rst``).
+``make cells`` writes them, with the site, the rail width and the track pitches and offsets, to
+``build/template.tcl`` for the block flow (``doc/block.rst``).

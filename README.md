@@ -1,6 +1,6 @@
 # brickslice-synth
 
-brickslice-synth draws a small full-custom cell library for the IHP SG13G2 process and builds pitch-matched bit slices from it, for registers and synchronisers in a low-voltage datapath. Every polygon is drawn with gdstk from one table of the kit's rule values (`rules/sg13g2.toml`) and one cell template of our own (`template/bs10.toml`, a 0.48 x 4.20 um site). Each cell has a layout recipe and a hand-written CDL schematic, written apart, so LVS compares two independent descriptions. Only `sg13_lv_nmos` and `sg13_lv_pmos` are drawn, with straight gates. The cells are characterised with ngspice on their extracted netlists at twelve corners, from 1.20 V down to 0.60 V, and the slices are placed and routed into a small block, `sync2x8`, with OpenROAD.
+brickslice-synth draws a small full-custom cell library for the IHP SG13G2 process and builds pitch-matched bit slices from it, for registers and synchronisers in a low-voltage datapath. Every polygon is drawn with gdstk from one table of the kit's rule values (`rules/sg13g2.toml`) and one cell template of our own (`template/bs10.toml`). Each cell has a layout recipe and a hand-written CDL schematic, written apart, so LVS compares two independent descriptions. Only `sg13_lv_nmos` and `sg13_lv_pmos` are drawn, with straight gates. The cells are characterised with ngspice on their extracted netlists at twelve corners, from 1.20 V down to 0.60 V, and the slices are placed and routed into a small block, `sync2x8`, with OpenROAD.
 
 ## Fresh machine
 
@@ -54,7 +54,7 @@ The unit tests draw and extract the inverter, the latch and the flip-flop into `
 
 ## Cells
 
-A site is 0.48 um wide. The nearest kit cell is the `sg13g2_stdcell` cell that the comparison with the kit will measure against, and its width in our sites is given where it differs.
+A site of our template is 0.48 x 4.20 um (`doc/tech.rst`). The nearest kit cell is the `sg13g2_stdcell` cell that the comparison with the kit will measure against, and its width in our sites is given where it differs.
 
 | cell | function | size (sites) | nearest kit cell |
 |---|---|---|---|
