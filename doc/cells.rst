@@ -5,7 +5,7 @@ The library is a small set of static, non-ratioed CMOS cells on our own template
 keeps working at 0.60 V in the slow corner. The README lists each cell with its function, its
 width in sites and the nearest kit cell. Each cell folder (``cells/NAME/``) holds the layout recipe,
 the CDL schematic, a functional Verilog model and the Liberty function with the cell's kind
-(``function.toml``). This document gives the circuits and how their layouts are arranged.
+(``function.toml``).
 
 Buffer
 ------
