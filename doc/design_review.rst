@@ -196,7 +196,7 @@ reviewer with the requirements and the changed plan.
      - minor
      - A pass also needs Q within 10% of the rail to the end of the window, and the bracket is confirmed
        before bisecting.
-     - ``tests/test_constraints.py`` (synthetic pass-fail functions, brackets that do not straddle the
+     - ``tests/test_bisection.py`` (synthetic pass-fail functions, brackets that do not straddle the
        boundary raise), and the setup and hold items of the ``arcs`` check for ``bs_latch_x1``, where the cell
        works at each value and is disturbed 30% short of it.
    * - M7
