@@ -261,10 +261,10 @@ def bench_report(cells, corners, transients, used, seconds, widenings=None):
     per_cell = {}
     for (name, kind), cost in seconds.items():
         per_cell.setdefault(name, {})[kind] = cost / count
-    for name, kinds_of in sorted(per_cell.items()):
-        parts = ", ".join(f"{kind} {cost:.2f}" for kind, cost in sorted(kinds_of.items()))
+    for name, costs in sorted(per_cell.items()):
+        parts = ", ".join(f"{kind} {cost:.2f}" for kind, cost in sorted(costs.items()))
         widened = f", {widenings[name]} bracket widenings" if name in (widenings or {}) else ""
-        print(f"bench:   {name}: {sum(kinds_of.values()):.2f} CPU-s a corner ({parts}){widened}")
+        print(f"bench:   {name}: {sum(costs.values()):.2f} CPU-s a corner ({parts}){widened}")
     verdict = "within" if used / count <= BUDGET else "over"
     print(f"bench: {used / count:.2f} CPU-s a corner, {verdict} the budget of {BUDGET:.0f}")
 

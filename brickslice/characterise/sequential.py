@@ -67,14 +67,14 @@ def launch_deck(cell, corner, grid):
     nodes, placed = spice.dut(cell, vdd)
     clock, data, output = nodes[kind.clock], nodes[kind.data], nodes[kind.output]
     schedule = launch_schedule(kind, settle)
-    d_edge = ramp(grid.slews[0])
+    data_ramp = ramp(grid.slews[0])
     lines = [spice.header(corner, f"{cell.name} {kind.clock} to {kind.output} at {corner.name}"),
              f".include {cell.netlist}", ".param slew=0.1n load=1f"] + placed
 
     lines.append(f"v{clock} {clock} 0 {stepped(schedule.clock, schedule.start, vdd)}")
     points = ["0 0"]
     for time, edge in schedule.data:
-        points.append(f"{time:g}n {level(edge == 'fall', vdd)} {time + d_edge:g}n {level(edge == 'rise', vdd)}")
+        points.append(f"{time:g}n {level(edge == 'fall', vdd)} {time + data_ramp:g}n {level(edge == 'rise', vdd)}")
     lines.append(f"v{data} {data} 0 pwl({' '.join(points)})")
     lines.append(f"cload_{output} {output} 0 {{load}}")
     lines += [".option reltol=1e-4 trtol=0.15 method=gear", ".control"]
@@ -117,7 +117,7 @@ def launch_tables(results, cell, corner, grid, label):
     other = tables.charge.setdefault(kinds.opposite(kind.launch), {})
     for i, j in grid.points:
         charges = spice.need(results, [f"qclose{index}_{i}_{j}" for index in (0, 1)], label)
-        other[(i, j)] = max(abs(q) for q in charges) / vdd * 1e12
+        other[(i, j)] = max(abs(charge) for charge in charges) / vdd * 1e12
     return tables
 
 
@@ -198,35 +198,35 @@ class ConstraintRun:
         self.clock, self.data = cell.kind.clock.lower(), cell.kind.data.lower()
         self.transients = self.widenings = 0
 
-    def frame(self, dslew, gslew, scale, lead):
+    def frame(self, data_slew, clock_slew, scale, lead):
         """Closing time, data change time and stop time for data 'lead' ns ahead of the closing edge."""
-        close = ramp(dslew) + ramp(gslew) + max(0.0, lead) + self.WINDOW * scale / 2
+        close = ramp(data_slew) + ramp(clock_slew) + max(0.0, lead) + self.WINDOW * scale / 2
         change = close - lead
-        stop = max(close, change) + ramp(dslew) + ramp(gslew) + self.WINDOW * scale
+        stop = max(close, change) + ramp(data_slew) + ramp(clock_slew) + self.WINDOW * scale
         return close, change, stop
 
-    def sources(self, dslew, gslew, scale, lead, closing=True):
+    def sources(self, data_slew, clock_slew, scale, lead, closing=True):
         """PWL points of the enable and the data. Without closing, the enable stays open throughout."""
         vdd = self.corner.vdd
-        close, change, _ = self.frame(dslew, gslew, scale, lead)
+        close, change, _ = self.frame(data_slew, clock_slew, scale, lead)
         old, new = (0, vdd) if self.constraint.edge == "rise" else (vdd, 0)
-        clock_half, data_half = ramp(gslew) / 2, ramp(dslew) / 2
+        clock_half, data_half = ramp(clock_slew) / 2, ramp(data_slew) / 2
         return {self.clock: [(0, vdd), (close - clock_half, vdd), (close + clock_half, 0 if closing else vdd)],
                 self.data: [(0, old), (change - data_half, old), (change + data_half, new)]}
 
-    def simulate(self, dslew, gslew, scale, lead, measures, closing=True):
+    def simulate(self, data_slew, clock_slew, scale, lead, measures, closing=True):
         """One transient and its measurements."""
-        close, change, stop = self.frame(dslew, gslew, scale, lead)
-        step = self.window_step(dslew, gslew, scale, stop)
-        sources = self.sources(dslew, gslew, scale, lead, closing)
+        close, change, stop = self.frame(data_slew, clock_slew, scale, lead)
+        step = self.window_step(data_slew, clock_slew, scale, stop)
+        sources = self.sources(data_slew, clock_slew, scale, lead, closing)
         commands = [alter_source(node, points) for node, points in sources.items()]
         commands.append(f"tran {step:.4g}n {stop:.6g}n 0 {step:.4g}n")
         self.transients += 1
         return self.measure(commands, measures(close, change, stop))
 
     @staticmethod
-    def step(dslew, gslew, stop, start=0.0):
-        return max(min(ramp(dslew), ramp(gslew)) / 5, (stop - start) / 150)
+    def step(data_slew, clock_slew, stop, start=0.0):
+        return max(min(ramp(data_slew), ramp(clock_slew)) / 5, (stop - start) / 150)
 
     def measure(self, commands, listed):
         """Measurements on the last transient, after any commands that come first."""
@@ -235,65 +235,65 @@ class ConstraintRun:
         results = self.session.run(commands)
         return spice.need(results, [key for key, _ in listed], self.label)
 
-    def relaxed_delay(self, dslew, gslew, guess):
+    def relaxed_delay(self, data_slew, clock_slew, guess):
         """The delay that the pass criterion allows 10% more than.
 
         A window guessed from the neighbouring point can be too short for a slower edge, so a
         measurement that falls outside it is repeated in a window four times as long."""
         for attempt in range(RETRIES):
             try:
-                return self.relaxed_in(dslew, gslew, guess * 4 ** attempt)
+                return self.relaxed_in(data_slew, clock_slew, guess * 4 ** attempt)
             except spice.SpiceError as error:
                 if "out of interval" not in str(error) or attempt + 1 == RETRIES:
                     raise
 
-    def relaxed_in(self, dslew, gslew, guess):
+    def relaxed_in(self, data_slew, clock_slew, guess):
         """Data-to-output delay with the enable held open.
 
         An enable that closes a few delays after the data would overlap a slow closing ramp and
         stretch the delay that the pass criterion is measured against, so it never closes here."""
         half = self.corner.vdd / 2
-        lead = ramp(dslew) + self.WINDOW * guess / 2
+        lead = ramp(data_slew) + self.WINDOW * guess / 2
 
         def measures(close, change, stop):
             return [("tq", f"when {self.output}={half:g} {self.constraint.edge}=1 "
-                           f"from={change - ramp(dslew):.6g}n")]
-        (when,) = self.simulate(dslew, gslew, guess, lead, measures, closing=False)
-        _, change, _ = self.frame(dslew, gslew, guess, lead)
+                           f"from={change - ramp(data_slew):.6g}n")]
+        (when,) = self.simulate(data_slew, clock_slew, guess, lead, measures, closing=False)
+        _, change, _ = self.frame(data_slew, clock_slew, guess, lead)
         delay = when * 1e9 - change
         if delay <= 0:
             raise SequentialError(f"{self.label}: no positive data-to-output delay")
         return delay
 
-    def passes(self, offset, dslew, gslew, relaxed):
+    def passes(self, offset, data_slew, clock_slew, relaxed):
         """Setup: the new value arrives in time and, once within RAIL of its rail, stays. Hold: the old value stays."""
         if self.constraint.kind == "setup":
-            return self.arrives(offset, dslew, gslew, relaxed, self.constraint.edge)
+            return self.arrives(offset, data_slew, clock_slew, relaxed, self.constraint.edge)
         vdd, rise = self.corner.vdd, self.constraint.edge == "rise"
 
         def measures(close, change, stop):
             return [("vext", f"{'max' if rise else 'min'} {self.output} "
-                             f"from={min(close, change) - ramp(gslew):.6g}n to={stop * 0.999:.6g}n")]
-        (extreme,) = self.simulate(dslew, gslew, relaxed, -offset, measures)
+                             f"from={min(close, change) - ramp(clock_slew):.6g}n to={stop * 0.999:.6g}n")]
+        (extreme,) = self.simulate(data_slew, clock_slew, relaxed, -offset, measures)
         return extreme <= RAIL * vdd if rise else extreme >= (1 - RAIL) * vdd
 
     def reference(self, close, change):
         """The time that the output's delay is counted from: the data's 50% point in a latch."""
         return change
 
-    def arrives(self, offset, dslew, gslew, relaxed, edge):
+    def arrives(self, offset, data_slew, clock_slew, relaxed, edge):
         """Q crosses 50% by PUSHOUT relaxed delays after the reference, and stays in the band once there."""
         vdd, output = self.corner.vdd, self.output
         rise = edge == "rise"
         lead = offset if self.constraint.kind == "setup" else -offset
         band = (1 - RAIL) * vdd if rise else RAIL * vdd
-        close, change, stop = self.frame(dslew, gslew, relaxed, lead)
+        close, change, stop = self.frame(data_slew, clock_slew, relaxed, lead)
         start = self.reference(close, change)
 
         def measures(*_):
             return [("vdead", f"find {output} at={start + PUSHOUT * relaxed:.6g}n"),
                     ("vpeak", f"{'max' if rise else 'min'} {output} from={start:.6g}n to={stop * 0.999:.6g}n")]
-        at_deadline, peak = self.simulate(dslew, gslew, relaxed, lead, measures)
+        at_deadline, peak = self.simulate(data_slew, clock_slew, relaxed, lead, measures)
         arrived = at_deadline >= vdd / 2 if rise else at_deadline <= vdd / 2
         entered = peak >= band if rise else peak <= band
         if not (arrived and entered):
@@ -302,15 +302,15 @@ class ConstraintRun:
         # An extreme taken from the band crossing itself reads a hair outside the band, so the
         # stay window opens one time step after the output enters it.
         (inside,) = self.measure([], [("tband", f"when {output}={band:g} {edge}=1 from={start:.6g}n")])
-        opens, end = inside * 1e9 + self.window_step(dslew, gslew, relaxed, stop), stop * 0.999
+        opens, end = inside * 1e9 + self.window_step(data_slew, clock_slew, relaxed, stop), stop * 0.999
         if opens >= end:
             return False
         (extreme,) = self.measure([], [("vext", f"{'min' if rise else 'max'} {output} from={opens:.9g}n "
                                                 f"to={end:.6g}n")])
         return extreme >= band if rise else extreme <= band
 
-    def window_step(self, dslew, gslew, scale, stop):
-        return self.step(dslew, gslew, stop)
+    def window_step(self, data_slew, clock_slew, scale, stop):
+        return self.step(data_slew, clock_slew, stop)
 
     def table(self):
         """Each point's bracket comes from its nearest computed neighbours: the point to its left, or
@@ -319,31 +319,31 @@ class ConstraintRun:
         guess = self.grid.settle / 20
         for row, i in enumerate(CONSTRAINT_SLEWS):
             for column, j in enumerate(CONSTRAINT_SLEWS):
-                dslew, gslew = self.grid.slews[i], self.grid.slews[j]
+                data_slew, clock_slew = self.grid.slews[i], self.grid.slews[j]
                 up = CONSTRAINT_SLEWS[row - 1] if row else None
                 back = CONSTRAINT_SLEWS[column - 1] if column else None
                 try:
                     if (i, j) not in self.delays:
-                        self.delays[(i, j)] = self.relaxed_delay(dslew, gslew, guess)
+                        self.delays[(i, j)] = self.relaxed_delay(data_slew, clock_slew, guess)
                     relaxed = guess = self.delays[(i, j)]
 
                     def check(offset):
-                        return self.passes(offset, dslew, gslew, relaxed)
+                        return self.passes(offset, data_slew, clock_slew, relaxed)
 
                     if up is None and back is None:
                         reach = self.WINDOW / 2 * relaxed
                         value = bisection.bisect(check, -reach, reach, FIRST_STEPS)
                     else:
                         if back is None:
-                            shift = abs(ramp(dslew) - ramp(self.grid.slews[up]))
+                            shift = abs(ramp(data_slew) - ramp(self.grid.slews[up]))
                         else:
-                            shift = abs(ramp(gslew) - ramp(self.grid.slews[back]))
+                            shift = abs(ramp(clock_slew) - ramp(self.grid.slews[back]))
                         low, high = bisection.neighbour_bracket(relaxed, shift, values.get((i, back)),
                                                                   values.get((up, j)), values.get((up, back)))
                         value, widened = bisection.search(check, low, high)
                         self.widenings += widened
                 except (bisection.BisectionError, SequentialError) as error:
-                    raise SequentialError(f"at slews {dslew:g} and {gslew:g} ns: {error}") from None
+                    raise SequentialError(f"at slews {data_slew:g} and {clock_slew:g} ns: {error}") from None
                 values[(i, j)] = value
         return values
 
@@ -363,29 +363,29 @@ class FlopConstraintRun(ConstraintRun):
         super().__init__(*arguments)
         self.captured = relaxed_edge(self.cell.kind, self.constraint)
 
-    def prologue(self, dslew, gslew, scale):
+    def prologue(self, data_slew, clock_slew, scale):
         """First capture, release, the hold run's data edge to the old value, and the frame's origin."""
-        first = ramp(gslew)
-        release = first + ramp(gslew) + self.PROLOGUE * scale
-        prime = release + ramp(gslew) / 2 + ramp(dslew)
-        return first, release, prime, prime + ramp(dslew)
+        first = ramp(clock_slew)
+        release = first + ramp(clock_slew) + self.PROLOGUE * scale
+        prime = release + ramp(clock_slew) / 2 + ramp(data_slew)
+        return first, release, prime, prime + ramp(data_slew)
 
-    def frame(self, dslew, gslew, scale, lead):
-        origin = self.prologue(dslew, gslew, scale)[3]
-        close, change, stop = super().frame(dslew, gslew, scale, lead)
+    def frame(self, data_slew, clock_slew, scale, lead):
+        origin = self.prologue(data_slew, clock_slew, scale)[3]
+        close, change, stop = super().frame(data_slew, clock_slew, scale, lead)
         return origin + close, origin + change, origin + stop
 
-    def sources(self, dslew, gslew, scale, lead, closing=True):
+    def sources(self, data_slew, clock_slew, scale, lead, closing=True):
         """Captures at first and close with a release between, and the data edge crossing 50% at change.
 
         The first capture stores the value that Q must leave. For setup that is the data's old value. For
         hold the data starts at its new value and moves to the old one at prime, long before close."""
         vdd = self.corner.vdd
-        first, release, prime, _ = self.prologue(dslew, gslew, scale)
-        close, change, _ = self.frame(dslew, gslew, scale, lead)
+        first, release, prime, _ = self.prologue(data_slew, clock_slew, scale)
+        close, change, _ = self.frame(data_slew, clock_slew, scale, lead)
         pre, post = (0, vdd) if self.cell.kind.capture == "rise" else (vdd, 0)
         old, new = (0, vdd) if self.constraint.edge == "rise" else (vdd, 0)
-        clock_half, data_half = ramp(gslew) / 2, ramp(dslew) / 2
+        clock_half, data_half = ramp(clock_slew) / 2, ramp(data_slew) / 2
         clock = [(0, pre)]
         for time, before, after in ((first, pre, post), (release, post, pre), (close, pre, post)):
             clock += [(time - clock_half, before), (time + clock_half, after)]
@@ -395,45 +395,45 @@ class FlopConstraintRun(ConstraintRun):
         data += [(change - data_half, old), (change + data_half, new)]
         return {self.clock: clock, self.data: data}
 
-    def simulate(self, dslew, gslew, scale, lead, measures, closing=True):
+    def simulate(self, data_slew, clock_slew, scale, lead, measures, closing=True):
         """One transient and its measurements. Q must stay within RAIL of the value it leaves from the
         frame's origin to the start of the capture edge, or the point fails."""
-        origin = self.prologue(dslew, gslew, scale)[3]
+        origin = self.prologue(data_slew, clock_slew, scale)[3]
         vdd, rising = self.corner.vdd, self.captured == "rise"
 
         def checked(close, change, stop):
             return measures(close, change, stop) + [
                 ("vold", f"{'max' if rising else 'min'} {self.output} from={origin:.6g}n "
-                         f"to={close - ramp(gslew) / 2:.6g}n")]
-        *values, old = super().simulate(dslew, gslew, scale, lead, checked, closing)
+                         f"to={close - ramp(clock_slew) / 2:.6g}n")]
+        *values, old = super().simulate(data_slew, clock_slew, scale, lead, checked, closing)
         if (old > RAIL * vdd) if rising else (old < (1 - RAIL) * vdd):
             raise SequentialError(f"Q reached {old:.3g} V before the capture edge, outside "
                                   f"{RAIL:.0%} of its starting rail, so the first capture had not settled")
         return values
 
-    def window_step(self, dslew, gslew, scale, stop):
-        return self.step(dslew, gslew, stop, self.prologue(dslew, gslew, scale)[3])
+    def window_step(self, data_slew, clock_slew, scale, stop):
+        return self.step(data_slew, clock_slew, stop, self.prologue(data_slew, clock_slew, scale)[3])
 
     def reference(self, close, change):
         return close
 
-    def relaxed_in(self, dslew, gslew, guess):
+    def relaxed_in(self, data_slew, clock_slew, guess):
         """Clock-to-Q delay with the data edge WINDOW / 2 delays clear of the capture edge."""
         half = self.corner.vdd / 2
-        clear = ramp(dslew) + self.WINDOW * guess / 2
+        clear = ramp(data_slew) + self.WINDOW * guess / 2
         lead = clear if self.constraint.kind == "setup" else -clear
 
         def measures(close, change, stop):
-            return [("tq", f"when {self.output}={half:g} {self.captured}=1 from={close - ramp(gslew) / 2:.6g}n")]
-        (when,) = self.simulate(dslew, gslew, guess, lead, measures)
-        close, _, _ = self.frame(dslew, gslew, guess, lead)
+            return [("tq", f"when {self.output}={half:g} {self.captured}=1 from={close - ramp(clock_slew) / 2:.6g}n")]
+        (when,) = self.simulate(data_slew, clock_slew, guess, lead, measures)
+        close, _, _ = self.frame(data_slew, clock_slew, guess, lead)
         delay = when * 1e9 - close
         if delay <= 0:
             raise SequentialError(f"{self.label}: no positive clock-to-output delay")
         return delay
 
-    def passes(self, offset, dslew, gslew, relaxed):
-        return self.arrives(offset, dslew, gslew, relaxed, self.captured)
+    def passes(self, offset, data_slew, clock_slew, relaxed):
+        return self.arrives(offset, data_slew, clock_slew, relaxed, self.captured)
 
 
 def constraint_run(session, cell, corner, grid, constraint, label, delays=None):

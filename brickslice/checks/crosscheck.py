@@ -236,25 +236,25 @@ class SetupRun:
 
     def __init__(self, session, corner, data_edge, data_slew, enable_slew, settle):
         self.session, self.vdd, self.rising = session, corner.vdd, data_edge == "rise"
-        self.dramp, self.gramp = data_slew / 0.6, enable_slew / 0.6
+        self.data_ramp, self.enable_ramp = data_slew / 0.6, enable_slew / 0.6
         self.settle = settle
 
     def wave(self, offset):
         """Q against time (ns) with the data's 50% point offset ns ahead of the enable's, or with the
         enable held open when offset is None, and the data's 50% time."""
-        change = self.dramp + self.gramp + max(0.0, -(offset or 0.0))
+        change = self.data_ramp + self.enable_ramp + max(0.0, -(offset or 0.0))
         if offset is None:
-            close, end = 1e6, change + self.dramp / 2
+            close, end = 1e6, change + self.data_ramp / 2
         else:
             close = change + offset
-            end = max(change + self.dramp / 2, close + self.gramp / 2)
+            end = max(change + self.data_ramp / 2, close + self.enable_ramp / 2)
         stop = end + self.settle
-        step = min(self.dramp, self.gramp, self.settle / 50) / 5
+        step = min(self.data_ramp, self.enable_ramp, self.settle / 50) / 5
 
         # a step that writes no waveform must not leave the previous one to be read
         wave = self.session.folder / "wave.txt"
         wave.unlink(missing_ok=True)
-        self.session.run([f"alterparam dramp={self.dramp:.6g}n", f"alterparam gramp={self.gramp:.6g}n",
+        self.session.run([f"alterparam dramp={self.data_ramp:.6g}n", f"alterparam gramp={self.enable_ramp:.6g}n",
                           f"alterparam change={change:.6g}n", f"alterparam close={close:.6g}n", "reset",
                           f"tran {step:.4g}n {stop:.6g}n 0 {step:.4g}n", "wrdata wave.txt v(out)"])
         times, values = read_wave(wave)
@@ -273,7 +273,7 @@ class SetupRun:
         def passes(offset):
             times, values, change = self.wave(offset)
             return setup_passes(times, values, self.vdd, self.rising, change, delay)
-        reach = (self.dramp + self.gramp) / 2
+        reach = (self.data_ramp + self.enable_ramp) / 2
         return float(boundary(passes, -reach, reach + 3 * delay, resolution)), delay
 
 

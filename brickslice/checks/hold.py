@@ -77,7 +77,7 @@ def simulable(text, order):
         if match:
             name, drain, gate, source, _, model, rest = match.groups()
             body = "VSS" if model.lower().endswith("nmos") else "VDD"
-            rest = re.sub(r"\b([A-Za-z]+)=", lambda m: m.group(1).lower() + "=", rest)
+            rest = re.sub(r"\b([A-Za-z]+)=", lambda parameter: parameter.group(1).lower() + "=", rest)
             line = f"X{name} {drain} {gate} {source} {body} {model} {rest.strip()}"
         lines.append(line)
     return re.sub(r"\\\$", "n_", "\n".join(lines)) + "\n"

@@ -11,10 +11,10 @@ PLACEMENT_TRIES = 40        # placement attempts a column
 def wells(ctx):
     """NWell, pSD, rails and the boundary, which every cell carries across its sides."""
     overhang = ctx.up(max(ctx.rule("NW.c"), ctx.rule("pSD.c"), ctx.rule("NW.e")) - ctx.rule("Act.b") // 2)
-    half = ctx.tpl("rail.width") // 2
+    half = ctx.template_nm("rail.width") // 2
     return [
-        Rect("NWell", -overhang, ctx.tpl("nwell.bottom"), ctx.width + overhang, ctx.tpl("nwell.top")),
-        Rect("pSD", -overhang, ctx.tpl("psd.bottom"), ctx.width + overhang, ctx.tpl("psd.top")),
+        Rect("NWell", -overhang, ctx.template_nm("nwell.bottom"), ctx.width + overhang, ctx.template_nm("nwell.top")),
+        Rect("pSD", -overhang, ctx.template_nm("psd.bottom"), ctx.width + overhang, ctx.template_nm("psd.top")),
         Rect("Metal1", 0, -half, ctx.width, half, GROUND),
         Rect("Metal1", 0, ctx.height - half, ctx.width, ctx.height + half, POWER),
         Rect("prBoundary", 0, 0, ctx.width, ctx.height),
@@ -35,8 +35,8 @@ def draw_tap(ctx):
     x0, x1 = margin, ctx.width - margin
     half = ctx.rule("Cnt.a") // 2
     for net, (low, high), centre in (
-            (POWER, (ctx.tpl("ntap.bottom"), ctx.tpl("ntap.top")), ctx.height),
-            (GROUND, (ctx.tpl("ptap.bottom"), ctx.tpl("ptap.top")), 0)):
+            (POWER, (ctx.template_nm("ntap.bottom"), ctx.template_nm("ntap.top")), ctx.height),
+            (GROUND, (ctx.template_nm("ptap.bottom"), ctx.template_nm("ptap.top")), 0)):
         tie = Rect("Activ", x0, low, x1, high, net)
         if tie.area < ctx.rule_area("Act.d"):
             ctx.fail("the tie diffusion is smaller than Act.d; widen the tap cell")
@@ -57,7 +57,7 @@ def tie_contacts(ctx, x0, x1, y0, y1, net):
     Taps of the rows above and below share these rails at any site offset and in either
     flip, so their contacts either coincide or stay a site apart. Anywhere else they
     would merge into contact bars."""
-    site = ctx.tpl("site.width")
+    site = ctx.template_nm("site.width")
     half = ctx.rule("Cnt.a") // 2
     low, high = x0 + ctx.rule("Cnt.c") + half, x1 - ctx.rule("Cnt.c") - half
     centres = range(-(-low // site) * site, high + 1, site)
@@ -84,7 +84,7 @@ def draw_logic(ctx):
         ctx.fail("no room for the gate contacts")
 
     if placed.right > ctx.width:
-        sites = -(-placed.right // ctx.tpl("site.width"))
+        sites = -(-placed.right // ctx.template_nm("site.width"))
         ctx.fail(f"the devices need {sites} sites, the recipe gives {ctx.recipe.sites}")
 
     # Pins must land on Metal2 tracks, so the device group may sit anywhere in the cell's slack.
@@ -106,9 +106,9 @@ def finish(ctx, placed, shift, shapes, stripes, pads):
     shapes = [shape.moved(shift) for shape in shapes]
     stripes = [shape.moved(shift) for shape in stripes]
     pads = [shape.moved(shift) for shape in pads]
-    metal, labels = routing.connect(ctx, placed, stripes, [s for s in pads if s.layer == "Metal1"])
+    metal, labels = routing.connect(ctx, placed, stripes, [shape for shape in pads if shape.layer == "Metal1"])
     metal = routing.fill_area(ctx, metal)
-    others = shapes + [s for s in pads if s.layer != "Metal1"]
+    others = shapes + [shape for shape in pads if shape.layer != "Metal1"]
     layout = Layout(ctx.recipe.name, ctx.width, ctx.height, wells(ctx) + others + metal,
                     labels + rail_labels(ctx),
                     {pin.name: (pin.direction, pin.net) for pin in ctx.recipe.pins})

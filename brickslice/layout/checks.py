@@ -43,7 +43,7 @@ def notch_free(ctx, candidate, obstacles):
 
 def check(ctx, layout):
     for layer, rule in SPACINGS:
-        shapes = [s for s in layout.on(layer) if s.net]
+        shapes = [shape for shape in layout.on(layer) if shape.net]
         for index, shape in enumerate(shapes):
             for other in shapes[index + 1:]:
                 if other.net != shape.net and shape.distance(other) < ctx.rule(rule):
@@ -62,8 +62,11 @@ def check(ctx, layout):
 
 def pieces(layout):
     """How many separate pieces of wiring (GatPoly, Cont, Metal1, Via1, Metal2) each net has."""
-    shapes = [s for s in layout.shapes if s.layer in WIRING and s.net]
-    found = groups(shapes, lambda a, b: a.net == b.net and b.layer in WIRING[a.layer] and touching(a, b))
+    shapes = [shape for shape in layout.shapes if shape.layer in WIRING and shape.net]
+
+    def joined(first, second):
+        return first.net == second.net and second.layer in WIRING[first.layer] and touching(first, second)
+    found = groups(shapes, joined)
     counts = {}
     for group in found:
         counts[group[0].net] = counts.get(group[0].net, 0) + 1

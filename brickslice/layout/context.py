@@ -24,7 +24,7 @@ class Context:
     def up(self, value):
         return -(-value // self.grid) * self.grid
 
-    def tpl(self, field):
+    def template_nm(self, field):
         return nm(self.template[field])
 
     def fail(self, message):
@@ -45,9 +45,9 @@ class Context:
     def finger(self, row, width):
         """Bottom and top of a finger of this width in its diffusion band, or None if it does not fit."""
         if row == "nmos":
-            low = self.tpl("nmos.bottom")
+            low = self.template_nm("nmos.bottom")
             high = low + width
-            return (low, high) if high <= self.tpl("nmos.top") else None
-        high = self.tpl("pmos.top")
+            return (low, high) if high <= self.template_nm("nmos.top") else None
+        high = self.template_nm("pmos.top")
         low = high - width
-        return (low, high) if low >= self.tpl("pmos.bottom") else None
+        return (low, high) if low >= self.template_nm("pmos.bottom") else None

@@ -25,11 +25,11 @@ def contacts_along(ctx, low, high, fixed_low, fixed_high, horizontal, net, limit
         start = low + ctx.rule("Cnt.c") + (span - used) // 2 // ctx.grid * ctx.grid
     cuts = []
     for index in range(count):
-        a = start + index * (size + space)
+        position = start + index * (size + space)
         if horizontal:
-            cuts.append(Rect("Cont", a, fixed_low, a + size, fixed_high, net))
+            cuts.append(Rect("Cont", position, fixed_low, position + size, fixed_high, net))
         else:
-            cuts.append(Rect("Cont", fixed_low, a, fixed_high, a + size, net))
+            cuts.append(Rect("Cont", fixed_low, position, fixed_high, position + size, net))
     return cuts
 
 
@@ -144,7 +144,7 @@ def gates(ctx, placement):
     contact_track = ctx.template["gate.contact_track"]
     pad_half = ctx.rule("Cnt.a") // 2 + ctx.rule("Cnt.d")
     for index, (lower, upper) in enumerate(ctx.columns()):
-        devices = [ctx.recipe.devices[t.name] for t in (lower, upper) if t.kind == "gate"]
+        devices = [ctx.recipe.devices[token.name] for token in (lower, upper) if token.kind == "gate"]
         if not devices:
             continue
         for device in devices:

@@ -70,9 +70,10 @@ class Layout:
         return [shape for shape in self.shapes if shape.layer == layer]
 
 
-def touching(a, b):
+def touching(first, second):
     """Rectangles that share area or an edge, not only a corner."""
-    return a.distance(b) == 0 and (a.x0 < b.x1 and b.x0 < a.x1 or a.y0 < b.y1 and b.y0 < a.y1)
+    return first.distance(second) == 0 and (first.x0 < second.x1 and second.x0 < first.x1
+                                            or first.y0 < second.y1 and second.y0 < first.y1)
 
 
 def groups(shapes, joined):
@@ -102,5 +103,5 @@ def islands(shapes):
 
 def merged_area(shapes):
     """Area of the union of rectangles, in square nanometres."""
-    polygons = [gdstk.rectangle((s.x0, s.y0), (s.x1, s.y1)) for s in shapes]
-    return int(round(sum(p.area() for p in gdstk.boolean(polygons, [], "or"))))
+    polygons = [gdstk.rectangle((shape.x0, shape.y0), (shape.x1, shape.y1)) for shape in shapes]
+    return int(round(sum(polygon.area() for polygon in gdstk.boolean(polygons, [], "or"))))

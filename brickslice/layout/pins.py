@@ -19,7 +19,8 @@ def pin_bar(ctx, pin, shapes):
     half_height = ctx.rule("V1.a") // 2 + ctx.rule("V1.c")
     half_length = ctx.rule("V1.a") // 2 + ctx.rule("V1.c1")
     x0, x1 = x - half_length, x + half_length
-    piece = min(shapes, key=lambda s: (max(0, s.x0 - x, x - s.x1), max(0, s.y0 - y, y - s.y1)))
+    piece = min(shapes, key=lambda shape: (max(0, shape.x0 - x, x - shape.x1),
+                                           max(0, shape.y0 - y, y - shape.y1)))
 
     # nearest piece down or up to the track
     wire_half = ctx.rule("M1.a") // 2
@@ -31,7 +32,7 @@ def pin_bar(ctx, pin, shapes):
                  f"half of M1.b of the cell side")
     bar = Rect("Metal1", x0, y - half_height, x1, y + half_height, pin.net)
     while merged_area(shapes + [nearest, bar]) < ctx.rule_area("M1.d"):
-        if bar.y1 - bar.y0 > ctx.tpl("metal1.pitch"):
+        if bar.y1 - bar.y0 > ctx.template_nm("metal1.pitch"):
             ctx.fail(f"pin {pin.name}: its net cannot reach M1.d within one track")
         bar = bar.grown(y0=bar.y0 - ctx.grid, y1=bar.y1 + ctx.grid)
     return piece, nearest, bar, (pin.name, x, y)

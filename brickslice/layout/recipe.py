@@ -327,7 +327,7 @@ def _check_rows(recipe):
                     _fail(path, f"a break in the {row} row needs a contacted diffusion on both sides")
             if token.kind == "diffusion" and not token.contacted:
                 neighbours = [tokens[i] for i in (index - 1, index + 1) if 0 <= i < len(tokens)]
-                if len(neighbours) < 2 or any(n.kind != "gate" for n in neighbours):
+                if len(neighbours) < 2 or any(neighbour.kind != "gate" for neighbour in neighbours):
                     _fail(path, f"uncontacted diffusion {token.name} in the {row} row must lie between gates")
     for name, count in placed.items():
         if count != recipe.devices[name].fingers:

@@ -45,7 +45,7 @@ def extend(ctx, piece):
 
 def route_stripes(ctx, stripes):
     """Supply stripes run to their rail, and other stripes join within a column and reach their tracks."""
-    half_rail = ctx.tpl("rail.width") // 2
+    half_rail = ctx.template_nm("rail.width") // 2
     routed, by_net = [], {}
     for shape in stripes:
         by_net.setdefault(shape.net, []).append(shape)
@@ -87,8 +87,8 @@ def connect(ctx, placement, stripes, pads):
         columns = {shape.column for shape in shapes}
         if track is not None and len(columns) > 1:
             y = ctx.track_y(track)
-            x0 = min(s.x0 for s in shapes)
-            x1 = max(s.x1 for s in shapes)
+            x0 = min(shape.x0 for shape in shapes)
+            x1 = max(shape.x1 for shape in shapes)
             result.append(Rect("Metal1", x0, y - wire_half, x1, y + wire_half, net))
         pin = pins.pin_of(ctx, net)
         if pin:
@@ -111,22 +111,22 @@ def draw_wire(ctx, placement, wire, shapes):
     if wire.layer == "Metal1":
         # A Metal1 bar spans its columns whether or not each column holds metal of the net.
         half = ctx.rule("M1.a") // 2
-        here = [s for s in shapes if s.column in wire.columns]
-        x0 = min([placement.xs[wire.columns[0]] - half] + [s.x0 for s in here])
-        x1 = max([placement.xs[wire.columns[-1]] + half] + [s.x1 for s in here])
+        here = [shape for shape in shapes if shape.column in wire.columns]
+        x0 = min([placement.xs[wire.columns[0]] - half] + [shape.x0 for shape in here])
+        x1 = max([placement.xs[wire.columns[-1]] + half] + [shape.x1 for shape in here])
         return [Rect("Metal1", x0, y - half, x1, y + half, wire.net)]
     pieces = []
     for column in wire.columns:
-        here = [s for s in shapes if s.column == column]
+        here = [shape for shape in shapes if shape.column == column]
         if not here:
             ctx.fail(f"wire of {wire.net} on track {wire.track}: the net has no metal in column {column}")
-        pieces.append(min(here, key=lambda s: s.x1 - s.x0))
+        pieces.append(min(here, key=lambda shape: shape.x1 - shape.x0))
     via_half = ctx.rule("V1.a") // 2
-    shapes = [Rect("Via1", p.centre - via_half, y - via_half, p.centre + via_half, y + via_half, wire.net)
-              for p in pieces]
+    shapes = [Rect("Via1", piece.centre - via_half, y - via_half, piece.centre + via_half, y + via_half,
+                   wire.net) for piece in pieces]
     half_height = max(ctx.rule("M2.a") // 2, via_half + ctx.rule("M2.c"))
-    x0 = min(p.centre for p in pieces) - via_half - ctx.rule("M2.c1")
-    x1 = max(p.centre for p in pieces) + via_half + ctx.rule("M2.c1")
+    x0 = min(piece.centre for piece in pieces) - via_half - ctx.rule("M2.c1")
+    x1 = max(piece.centre for piece in pieces) + via_half + ctx.rule("M2.c1")
     bar = Rect("Metal2", x0, y - half_height, x1, y + half_height, wire.net)
     while bar.area < ctx.rule_area("M2.d"):
         bar = bar.grown(x0=bar.x0 - ctx.grid, x1=bar.x1 + ctx.grid)
@@ -135,8 +135,8 @@ def draw_wire(ctx, placement, wire, shapes):
 
 def fill_area(ctx, shapes):
     """Grow each Metal1 island under M1.d until it meets it, in the first direction with room."""
-    metal = [s for s in shapes if s.layer == "Metal1"]
-    others = [s for s in shapes if s.layer != "Metal1"]
+    metal = [shape for shape in shapes if shape.layer == "Metal1"]
+    others = [shape for shape in shapes if shape.layer != "Metal1"]
     need = ctx.rule_area("M1.d")
     step = ctx.grid
     directions = ((0, -step, 0, step), (-step, 0, step, 0), (0, 0, 0, step), (0, -step, 0, 0),
@@ -144,17 +144,17 @@ def fill_area(ctx, shapes):
     for group in islands(metal):
         if merged_area(group) >= need:
             continue
-        rest = [s for s in metal if s not in group]
-        for piece in sorted(group, key=lambda s: s.area):
+        rest = [shape for shape in metal if shape not in group]
+        for piece in sorted(group, key=lambda shape: shape.area):
             for dx0, dy0, dx1, dy1 in directions:
                 grown = piece
-                while merged_area([s for s in group if s is not piece] + [grown]) < need:
+                while merged_area([shape for shape in group if shape is not piece] + [grown]) < need:
                     grown = grown.grown(x0=grown.x0 + dx0, y0=grown.y0 + dy0, x1=grown.x1 + dx1,
                                         y1=grown.y1 + dy1)
                     if not checks.clear(ctx, [grown], rest):
                         break
                 else:
-                    metal = [grown if s is piece else s for s in metal]
+                    metal = [grown if shape is piece else shape for shape in metal]
                     break
             else:
                 continue

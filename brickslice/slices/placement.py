@@ -60,12 +60,12 @@ def tie_reach(array, placed, layouts, template, rules):
     worst = None
     for index, row in enumerate(array.rows):
         # the ntap1 and the ptap1 of bs_tap span the same columns
-        ties = sorted((item.site * site + s.x0, item.site * site + s.x1)
+        ties = sorted((item.site * site + shape.x0, item.site * site + shape.x1)
                       for item in placed if item.row == index and item.cell == TAP
-                      for s in layouts[TAP].on("Activ") if s.net == GROUND)
+                      for shape in layouts[TAP].on("Activ") if shape.net == GROUND)
         if not ties:
             raise SliceError(f"{row.path}: row {index} has no tap")
-        middles = [(a[1] + b[0]) / 2 for a, b in zip(ties, ties[1:])]
+        middles = [(left[1] + right[0]) / 2 for left, right in zip(ties, ties[1:])]
         for item in placed:
             if item.row != index or item.cell == TAP or item.cell in FILLS:
                 continue

@@ -115,108 +115,113 @@ class Bound:
 
 def bounds(template, rules):
     """Every bound on a template number, each computed with the other numbers as they stand."""
-    t, r = template, rules
-    h = t["site.height"]
-    contact_y = t.track_y(t["gate.contact_track"]) if (
-        t["metal1.first_track"] <= t["gate.contact_track"] <= t["metal1.last_track"]) else math.nan
-    via_pad = r["V1.a"] / 2 + r["V1.c"]
-    contact_pad = r["Cnt.a"] / 2 + r["Cnt.c"]
-    first_y = t["metal1.offset"] + t["metal1.first_track"] * t["metal1.pitch"]
-    last_y = t["metal1.offset"] + t["metal1.last_track"] * t["metal1.pitch"]
+    height = template["site.height"]
+    contact_track = template["gate.contact_track"]
+    signal = template["metal1.first_track"] <= contact_track <= template["metal1.last_track"]
+    contact_y = template.track_y(contact_track) if signal else math.nan
+    via_pad = rules["V1.a"] / 2 + rules["V1.c"]
+    contact_pad = rules["Cnt.a"] / 2 + rules["Cnt.c"]
+    first_y = template["metal1.offset"] + template["metal1.first_track"] * template["metal1.pitch"]
+    last_y = template["metal1.offset"] + template["metal1.last_track"] * template["metal1.pitch"]
 
     def both(field, value, rule, about):
         return [Bound(field, "min", value, rule, about), Bound(field, "max", value, rule, about)]
 
     found = [
         # grid and tracks
-        *both("site.width", t["metal2.pitch"], "Metal2 pitch", "a site is one Metal2 pitch wide"),
-        *both("metal2.offset", t["metal2.pitch"] / 2, "Metal2 pitch",
+        *both("site.width", template["metal2.pitch"], "Metal2 pitch", "a site is one Metal2 pitch wide"),
+        *both("metal2.offset", template["metal2.pitch"] / 2, "Metal2 pitch",
               "Metal2 tracks run through site centres"),
-        *both("site.height", t["metal1.offset"] + (t["metal1.last_track"] + 1) * t["metal1.pitch"],
+        *both("site.height",
+              template["metal1.offset"] + (template["metal1.last_track"] + 1) * template["metal1.pitch"],
               "Metal1 pitch", "the VDD rail lies on the track after the last signal track"),
         Bound("metal1.first_track", "min", 1, "Metal1 pitch", "track 0 is the VSS rail"),
 
         # rails and Via1 pads on the outer tracks
-        Bound("rail.width", "max", 2 * (first_y - via_pad - r["M1.b"]), "M1.b",
+        Bound("rail.width", "max", 2 * (first_y - via_pad - rules["M1.b"]), "M1.b",
               "VSS rail to a Via1 pad on the first track"),
-        Bound("rail.width", "max", 2 * (h - last_y - via_pad - r["M1.b"]), "M1.b",
+        Bound("rail.width", "max", 2 * (height - last_y - via_pad - rules["M1.b"]), "M1.b",
               "VDD rail to a Via1 pad on the last track"),
-        Bound("rail.width", "min", r["Cnt.a"] + 2 * r["M1.c1"], "M1.c1",
+        Bound("rail.width", "min", rules["Cnt.a"] + 2 * rules["M1.c1"], "M1.c1",
               "the rail covers the tie contacts with end caps"),
 
         # NMOS diffusion
-        Bound("nmos.bottom", "min", t["ptap.top"] + r["pSD.c1"] + r["pSD.j"], "pSD.j",
+        Bound("nmos.bottom", "min", template["ptap.top"] + rules["pSD.c1"] + rules["pSD.j"], "pSD.j",
               "ptap1 implant to the NFET gate"),
-        Bound("nmos.bottom", "min", t["ptap.top"] + r["Gat.d"] + r["Gat.c"], "Gat.d",
+        Bound("nmos.bottom", "min", template["ptap.top"] + rules["Gat.d"] + rules["Gat.c"], "Gat.d",
               "NFET gate end cap to the ptap1 diffusion"),
-        Bound("nmos.bottom", "min", r["Gat.c"] + r["Gat.b"] / 2, "Gat.b",
+        Bound("nmos.bottom", "min", rules["Gat.c"] + rules["Gat.b"] / 2, "Gat.b",
               "NFET end caps of rows that share VSS"),
-        Bound("nmos.top", "max", t["nwell.bottom"] - r["NW.d"], "NW.d", "NWell to N+Activ"),
-        Bound("nmos.top", "max", t["psd.bottom"] - r["pSD.j"], "pSD.j", "pSD to the NFET gate"),
-        Bound("nmos.top", "max", contact_y - r["Cnt.a"] / 2 - r["Cnt.e"], "Cnt.e",
+        Bound("nmos.top", "max", template["nwell.bottom"] - rules["NW.d"], "NW.d", "NWell to N+Activ"),
+        Bound("nmos.top", "max", template["psd.bottom"] - rules["pSD.j"], "pSD.j", "pSD to the NFET gate"),
+        Bound("nmos.top", "max", contact_y - rules["Cnt.a"] / 2 - rules["Cnt.e"], "Cnt.e",
               "gate contact to NMOS diffusion"),
-        Bound("nmos.top", "min", t["nmos.bottom"] + r["Cnt.a"] + 2 * r["Cnt.c"], "Cnt.c",
+        Bound("nmos.top", "min", template["nmos.bottom"] + rules["Cnt.a"] + 2 * rules["Cnt.c"], "Cnt.c",
               "a contacted NMOS finger fits"),
 
         # PMOS diffusion
-        Bound("pmos.bottom", "min", t["nwell.bottom"] + r["NW.c"], "NW.c", "NWell enclosure of P+Activ"),
-        Bound("pmos.bottom", "min", t["psd.bottom"] + r["pSD.c"], "pSD.c", "pSD enclosure of P+Activ"),
-        Bound("pmos.bottom", "min", t["psd.bottom"] + r["pSD.i"], "pSD.i", "pSD enclosure of the PFET gate"),
-        Bound("pmos.bottom", "min", contact_y + r["Cnt.a"] / 2 + r["Cnt.e"], "Cnt.e",
+        Bound("pmos.bottom", "min", template["nwell.bottom"] + rules["NW.c"], "NW.c", "NWell enclosure of P+Activ"),
+        Bound("pmos.bottom", "min", template["psd.bottom"] + rules["pSD.c"], "pSD.c", "pSD enclosure of P+Activ"),
+        Bound("pmos.bottom", "min", template["psd.bottom"] + rules["pSD.i"], "pSD.i",
+              "pSD enclosure of the PFET gate"),
+        Bound("pmos.bottom", "min", contact_y + rules["Cnt.a"] / 2 + rules["Cnt.e"], "Cnt.e",
               "gate contact to PMOS diffusion"),
-        Bound("pmos.top", "max", t["psd.top"] - r["pSD.i"], "pSD.i", "pSD enclosure of the PFET gate"),
-        Bound("pmos.top", "max", t["ntap.bottom"] - r["Gat.d"] - r["Gat.c"], "Gat.d",
+        Bound("pmos.top", "max", template["psd.top"] - rules["pSD.i"], "pSD.i", "pSD enclosure of the PFET gate"),
+        Bound("pmos.top", "max", template["ntap.bottom"] - rules["Gat.d"] - rules["Gat.c"], "Gat.d",
               "PFET gate end cap to the ntap1 diffusion"),
-        Bound("pmos.top", "max", h - r["Gat.c"] - r["Gat.b"] / 2, "Gat.b",
+        Bound("pmos.top", "max", height - rules["Gat.c"] - rules["Gat.b"] / 2, "Gat.b",
               "PFET end caps of rows that share VDD"),
-        Bound("pmos.top", "min", t["pmos.bottom"] + r["Cnt.a"] + 2 * r["Cnt.c"], "Cnt.c",
+        Bound("pmos.top", "min", template["pmos.bottom"] + rules["Cnt.a"] + 2 * rules["Cnt.c"], "Cnt.c",
               "a contacted PMOS finger fits"),
 
         # NWell
-        Bound("nwell.bottom", "min", t["nmos.top"] + r["NW.d"], "NW.d", "NWell to N+Activ"),
-        Bound("nwell.bottom", "max", t["pmos.bottom"] - r["NW.c"], "NW.c", "NWell enclosure of P+Activ"),
-        Bound("nwell.bottom", "min", r["NW.b"] / 2, "NW.b", "NWells of rows that share VSS"),
-        Bound("nwell.top", "min", t["ntap.top"] + r["NW.e"], "NW.e", "NWell enclosure of the ntap1"),
-        Bound("nwell.top", "min", t["nwell.bottom"] + r["NW.a"], "NW.a", "NWell width"),
+        Bound("nwell.bottom", "min", template["nmos.top"] + rules["NW.d"], "NW.d", "NWell to N+Activ"),
+        Bound("nwell.bottom", "max", template["pmos.bottom"] - rules["NW.c"], "NW.c", "NWell enclosure of P+Activ"),
+        Bound("nwell.bottom", "min", rules["NW.b"] / 2, "NW.b", "NWells of rows that share VSS"),
+        Bound("nwell.top", "min", template["ntap.top"] + rules["NW.e"], "NW.e", "NWell enclosure of the ntap1"),
+        Bound("nwell.top", "min", template["nwell.bottom"] + rules["NW.a"], "NW.a", "NWell width"),
 
         # pSD
-        Bound("psd.bottom", "min", t["nmos.top"] + r["pSD.j"], "pSD.j", "pSD to the NFET gate"),
-        Bound("psd.bottom", "max", t["pmos.bottom"] - r["pSD.c"], "pSD.c", "pSD enclosure of P+Activ"),
-        Bound("psd.bottom", "max", t["pmos.bottom"] - r["pSD.i"], "pSD.i", "pSD enclosure of the PFET gate"),
-        Bound("psd.bottom", "min", t["ptap.top"] + r["pSD.c1"] + r["pSD.b"], "pSD.b",
+        Bound("psd.bottom", "min", template["nmos.top"] + rules["pSD.j"], "pSD.j", "pSD to the NFET gate"),
+        Bound("psd.bottom", "max", template["pmos.bottom"] - rules["pSD.c"], "pSD.c", "pSD enclosure of P+Activ"),
+        Bound("psd.bottom", "max", template["pmos.bottom"] - rules["pSD.i"], "pSD.i",
+              "pSD enclosure of the PFET gate"),
+        Bound("psd.bottom", "min", template["ptap.top"] + rules["pSD.c1"] + rules["pSD.b"], "pSD.b",
               "row pSD to the ptap1 implant"),
-        Bound("psd.top", "min", t["pmos.top"] + r["pSD.i"], "pSD.i", "pSD enclosure of the PFET gate"),
-        Bound("psd.top", "max", t["ntap.bottom"] - r["pSD.d1"], "pSD.d1", "pSD to the ntap1"),
-        Bound("psd.top", "max", 2 * h - t["ntap.top"] - r["pSD.d1"], "pSD.d1",
+        Bound("psd.top", "min", template["pmos.top"] + rules["pSD.i"], "pSD.i", "pSD enclosure of the PFET gate"),
+        Bound("psd.top", "max", template["ntap.bottom"] - rules["pSD.d1"], "pSD.d1", "pSD to the ntap1"),
+        Bound("psd.top", "max", 2 * height - template["ntap.top"] - rules["pSD.d1"], "pSD.d1",
               "pSD of the row that shares VDD to the ntap1"),
-        Bound("psd.top", "min", t["psd.bottom"] + r["pSD.a"], "pSD.a", "pSD width"),
+        Bound("psd.top", "min", template["psd.bottom"] + rules["pSD.a"], "pSD.a", "pSD width"),
 
         # ties
-        Bound("ntap.bottom", "max", h - contact_pad, "Cnt.c", "ntap1 encloses its contact under VDD"),
-        Bound("ntap.top", "min", h + contact_pad, "Cnt.c", "ntap1 encloses its contact under VDD"),
-        Bound("ntap.bottom", "min", t["psd.top"] + r["pSD.d1"], "pSD.d1", "pSD to the ntap1"),
-        Bound("ntap.bottom", "min", t["pmos.top"] + r["Gat.c"] + r["Gat.d"], "Gat.d",
+        Bound("ntap.bottom", "max", height - contact_pad, "Cnt.c", "ntap1 encloses its contact under VDD"),
+        Bound("ntap.top", "min", height + contact_pad, "Cnt.c", "ntap1 encloses its contact under VDD"),
+        Bound("ntap.bottom", "min", template["psd.top"] + rules["pSD.d1"], "pSD.d1", "pSD to the ntap1"),
+        Bound("ntap.bottom", "min", template["pmos.top"] + rules["Gat.c"] + rules["Gat.d"], "Gat.d",
               "PFET gate end cap to the ntap1 diffusion"),
-        Bound("ntap.top", "max", 2 * h - t["psd.top"] - r["pSD.d1"], "pSD.d1",
+        Bound("ntap.top", "max", 2 * height - template["psd.top"] - rules["pSD.d1"], "pSD.d1",
               "pSD of the row that shares VDD to the ntap1"),
-        Bound("ntap.top", "max", t["nwell.top"] - r["NW.e"], "NW.e", "NWell enclosure of the ntap1"),
+        Bound("ntap.top", "max", template["nwell.top"] - rules["NW.e"], "NW.e", "NWell enclosure of the ntap1"),
         Bound("ptap.bottom", "max", -contact_pad, "Cnt.c", "ptap1 encloses its contact under VSS"),
         Bound("ptap.top", "min", contact_pad, "Cnt.c", "ptap1 encloses its contact under VSS"),
-        Bound("ptap.top", "max", t["nmos.bottom"] - r["pSD.j"] - r["pSD.c1"], "pSD.j",
+        Bound("ptap.top", "max", template["nmos.bottom"] - rules["pSD.j"] - rules["pSD.c1"], "pSD.j",
               "ptap1 implant to the NFET gate"),
-        Bound("ptap.top", "max", t["nmos.bottom"] - r["Gat.c"] - r["Gat.d"], "Gat.d",
+        Bound("ptap.top", "max", template["nmos.bottom"] - rules["Gat.c"] - rules["Gat.d"], "Gat.d",
               "NFET gate end cap to the ptap1 diffusion"),
 
         # gate contact track between the diffusions
-        Bound("gate.contact_track", "min", t["metal1.first_track"], "Metal1 pitch", "a signal track"),
-        Bound("gate.contact_track", "max", t["metal1.last_track"], "Metal1 pitch", "a signal track"),
+        Bound("gate.contact_track", "min", template["metal1.first_track"], "Metal1 pitch", "a signal track"),
+        Bound("gate.contact_track", "max", template["metal1.last_track"], "Metal1 pitch", "a signal track"),
 
         # tap policy
         Bound("slice.tap_every_bits", "max",
-              math.floor(min(r["LU.a"], r["LU.b"]) * 2 / (t["slice.bit_pitch_sites"] * t["site.width"])),
+              math.floor(min(rules["LU.a"], rules["LU.b"]) * 2
+                         / (template["slice.bit_pitch_sites"] * template["site.width"])),
               "LU.a", "diffusion to the nearest tie"),
         Bound("slice.bit_pitch_sites", "max",
-              math.floor(min(r["LU.a"], r["LU.b"]) * 2 / (t["slice.tap_every_bits"] * t["site.width"])),
+              math.floor(min(rules["LU.a"], rules["LU.b"]) * 2
+                         / (template["slice.tap_every_bits"] * template["site.width"])),
               "LU.b", "diffusion to the nearest tie"),
     ]
     return [bound for bound in found if not (isinstance(bound.value, float) and math.isnan(bound.value))]

@@ -12,8 +12,8 @@ def _um(value):
 
 
 def _rects(shapes, indent):
-    return [f"{indent}RECT {_um(s.x0)} {_um(s.y0)} {_um(s.x1)} {_um(s.y1)} ;"
-            for s in sorted(shapes, key=lambda s: (s.x0, s.y0, s.x1, s.y1))]
+    return [f"{indent}RECT {_um(shape.x0)} {_um(shape.y0)} {_um(shape.x1)} {_um(shape.y1)} ;"
+            for shape in sorted(shapes, key=lambda shape: (shape.x0, shape.y0, shape.x1, shape.y1))]
 
 
 def text(layout, template, kind):
@@ -39,12 +39,12 @@ def text(layout, template, kind):
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
         for layer in LAYERS:
-            shapes = [s for s in layout.on(layer) if s.net == net]
+            shapes = [shape for shape in layout.on(layer) if shape.net == net]
             if shapes:
                 lines += [f"      LAYER {layer} ;"] + _rects(shapes, "        ")
         lines += ["    END", f"  END {name}"]
     pin_nets = {net for _, net in layout.pins.values()} | {POWER, GROUND}
-    hidden = {layer: [s for s in layout.on(layer) if s.net not in pin_nets] for layer in LAYERS}
+    hidden = {layer: [shape for shape in layout.on(layer) if shape.net not in pin_nets] for layer in LAYERS}
     if any(hidden.values()):
         lines.append("  OBS")
         for layer, shapes in hidden.items():

@@ -18,15 +18,15 @@ TOKEN = re.compile(r'(?P<skip>\s+|/\*.*?\*/|\\\r?\n)|(?P<string>"(?:[^"\\\n]|\\.
 
 
 class Group:
-    def __init__(self, kind, args):
-        self.kind, self.args = kind, args
+    def __init__(self, kind, arguments):
+        self.kind, self.arguments = kind, arguments
         self.attributes = {}        # name -> values, each a string (name : value) or a list (name (a, b))
         self.groups = []
 
-    def one(self, kind, args, where):
-        found = [group for group in self.groups if group.kind == kind and group.args == args]
+    def one(self, kind, arguments, where):
+        found = [group for group in self.groups if group.kind == kind and group.arguments == arguments]
         if len(found) != 1:
-            raise LibertyReadError(f"{where}: {len(found)} groups {kind} ({', '.join(args)}), expected one")
+            raise LibertyReadError(f"{where}: {len(found)} groups {kind} ({', '.join(arguments)}), expected one")
         return found[0]
 
     def only(self, kind, where):
@@ -89,14 +89,14 @@ class Reader:
             if (kind, mark) == ("mark", ":"):
                 group.attributes.setdefault(name, []).append(self.value(name, line))
             elif (kind, mark) == ("mark", "("):
-                args = self.arguments(name)
+                arguments = self.arguments(name)
                 kind, after, line = self.take()
                 if (kind, after) == ("mark", "{"):
-                    child = Group(name, args)
+                    child = Group(name, arguments)
                     self.body(child, True)
                     group.groups.append(child)
                 elif (kind, after) == ("mark", ";"):
-                    group.attributes.setdefault(name, []).append(args)
+                    group.attributes.setdefault(name, []).append(arguments)
                 else:
                     self.fail(line, f"expected '{{' or ';' after {name} (...), found {after!r}")
             else:
@@ -116,16 +116,16 @@ class Reader:
         return " ".join(words)
 
     def arguments(self, name):
-        args, current = [], []
+        found, current = [], []
         while True:
             kind, word, line = self.take()
             if (kind, word) in (("mark", ","), ("mark", ")")):
                 if current:
-                    args.append(" ".join(current))
-                elif word == "," or args:
+                    found.append(" ".join(current))
+                elif word == "," or found:
                     self.fail(line, f"an empty argument of {name}")
                 if word == ")":
-                    return args
+                    return found
                 current = []
             elif kind == "mark":
                 self.fail(line, f"{word!r} among the arguments of {name}")
@@ -177,12 +177,12 @@ def numbers(texts, where):
 
 def table_grid(library, table, where):
     """The variables, index values and rows of values of a two-dimensional table."""
-    if len(table.args) != 1:
-        raise LibertyReadError(f"{where}: the table names {len(table.args)} templates")
+    if len(table.arguments) != 1:
+        raise LibertyReadError(f"{where}: the table names {len(table.arguments)} templates")
     templates = [group for group in library.groups if group.kind in ("lu_table_template", "power_lut_template")
-                 and group.args == table.args]
+                 and group.arguments == table.arguments]
     if len(templates) != 1:
-        raise LibertyReadError(f"{where}: {len(templates)} templates {table.args[0]}, expected one")
+        raise LibertyReadError(f"{where}: {len(templates)} templates {table.arguments[0]}, expected one")
     template = templates[0]
     variables = [template.attribute(f"variable_{axis}", where) for axis in (1, 2)]
     indexes = []
@@ -203,7 +203,7 @@ def table_value(library, table, wanted, where):
     """The entry of a two-dimensional table at the index values in wanted, {variable: value}."""
     variables, indexes, rows = table_grid(library, table, where)
     if sorted(variables) != sorted(wanted):
-        raise LibertyReadError(f"{where}: template {table.args[0]} indexes {', '.join(variables)}, "
+        raise LibertyReadError(f"{where}: template {table.arguments[0]} indexes {', '.join(variables)}, "
                               f"expected {', '.join(sorted(wanted))}")
     positions = []
     for axis, variable, index in zip((1, 2), variables, indexes):
