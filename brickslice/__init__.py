@@ -9,7 +9,7 @@ POWER, GROUND = "VDD", "VSS"
 
 
 def read_text(path, error, what):
-    """A text file's content; a file that is missing, unreadable or not UTF-8 raises error naming the file."""
+    """A UTF-8 file's text. A missing, unreadable or garbled file raises error with its path."""
     path = Path(path)
     try:
         return path.read_text(encoding="utf-8")
@@ -24,7 +24,7 @@ def read_text(path, error, what):
 
 
 def read_toml(path, error, what):
-    """A TOML file as a dict; a file that is missing, unreadable or garbled raises error naming the file."""
+    """A TOML file as a dict. A missing, unreadable or garbled file raises error with its path."""
     text = read_text(path, error, what)
     try:
         return tomllib.loads(text)
@@ -33,7 +33,7 @@ def read_toml(path, error, what):
 
 
 def dispatch(stage, commands, argv=None):
-    """Run the command of a stage that the first argument names."""
+    """Run the stage command that the first argument names, or print the usage and return 2."""
     argv = sys.argv[1:] if argv is None else argv
     if not argv or argv[0] not in commands:
         given = f"no command {argv[0]!r}" if argv else "no command"

@@ -1,4 +1,4 @@
-"""One layout a recipe: wells and rails, then devices, routing and pins for logic cells."""
+"""A cell's layout, drawn from its recipe."""
 
 from .. import GROUND, POWER
 from . import checks, devices, placement, routing
@@ -67,6 +67,8 @@ def tie_contacts(ctx, x0, x1, y0, y1, net):
 def draw_logic(ctx):
     columns = ctx.columns()
     extra = [0] * len(columns)
+
+    # place until every gate contact fits
     for _ in range(len(columns) * PLACEMENT_TRIES):
         placed = placement.place(ctx, extra)
         active, stripes = devices.diffusion(ctx, placed)
@@ -76,13 +78,14 @@ def draw_logic(ctx):
         if blocked is None:
             break
 
-        # widen both sides of a gate whose contact finds no room, then try again
+        # widen around the blocked gate
         extra[blocked] += ctx.grid
         if blocked + 1 < len(columns):
             extra[blocked + 1] += ctx.grid
     else:
         ctx.fail("no room for the gate contacts")
 
+    # devices within the cell
     if placed.right > ctx.width:
         sites = -(-placed.right // ctx.template_nm("site.width"))
         ctx.fail(f"the devices need {sites} sites, the recipe gives {ctx.recipe.sites}")

@@ -1,4 +1,4 @@
-"""Spacing, shorts, broken nets and small islands, which would all be recipe errors."""
+"""Layout checks that find recipe errors."""
 
 from .geometry import NM, groups, islands, merged_area, touching
 
@@ -42,6 +42,7 @@ def notch_free(ctx, candidate, obstacles):
 
 
 def check(ctx, layout):
+    # spacing and shorts
     for layer, rule in SPACINGS:
         shapes = [shape for shape in layout.on(layer) if shape.net]
         for index, shape in enumerate(shapes):
@@ -52,9 +53,13 @@ def check(ctx, layout):
                     ctx.fail(f"{layer} of {first} and {second}: {kind} near "
                              f"x = {shape.x0 / NM:.3f} um, y = {shape.y0 / NM:.3f} um; "
                              f"choose another track")
+
+    # small Metal1 islands
     for group in islands(layout.on("Metal1")):
         if merged_area(group) < ctx.rule_area("M1.d"):
             ctx.fail(f"Metal1 of {group[0].net} near x = {group[0].x0 / NM:.3f} um is under M1.d")
+
+    # nets in one piece
     for net, count in pieces(layout).items():
         if count > 1:
             ctx.fail(f"net {net} is drawn in {count} separate pieces of metal; give it a track or a wire")

@@ -1,4 +1,4 @@
-"""What every drawing step reads: the recipe, the template and the rule table, in nanometres."""
+"""Recipe, template and rule table in nanometres for the drawing steps."""
 
 from ..tech import template as templates
 from .geometry import NM, nm

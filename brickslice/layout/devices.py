@@ -1,4 +1,4 @@
-"""Devices: Activ, diffusion contacts with their stripes, gate poly and gate contacts."""
+"""Activ, diffusion contacts, gate poly and gate contacts."""
 
 from .. import GROUND, POWER
 from . import checks, routing
@@ -41,6 +41,8 @@ def diffusion(ctx, placement):
     contact_half = ctx.rule("Cnt.a") // 2
     for row_index, row in enumerate(("nmos", "pmos")):
         tokens = [column[row_index] for column in columns]
+
+        # finger spans of the gates
         spans = {}
         for index, token in enumerate(tokens):
             if token.kind == "gate":
@@ -55,7 +57,7 @@ def diffusion(ctx, placement):
             neighbours = [spans[i] for i in (index - 1, index + 1) if i in spans]
             if not neighbours:
                 ctx.fail(f"diffusion {token.name} in the {row} row touches no gate")
-            # contacts stay inside the narrower finger
+            # narrower finger bounds the contacts
             spans[index] = (max(low for low, _ in neighbours), min(high for _, high in neighbours))
 
         # Activ, one run between breaks
@@ -150,6 +152,8 @@ def gates(ctx, placement):
         for device in devices:
             if nm(device.l) < ctx.rule("Gat.a"):
                 ctx.fail(f"device {device.name} is shorter than Gat.a")
+
+        # one poly a gate net
         split = len({device.gate for device in devices}) > 1
         groups = [[device] for device in devices] if split else [devices]
         for group in groups:
@@ -227,7 +231,7 @@ def place_pads(ctx, placement, stripes, polys):
         for step in range(0, reach // ctx.grid + 1):
             for offset in ((0,) if step == 0 else (-step * ctx.grid, step * ctx.grid)):
                 candidate = pad(ctx, placement.xs[index] + offset, poly.net, y, index)
-                # the pad must still land on its own gate
+                # pad stays on its gate
                 if candidate[0].x0 > poly.x0 or candidate[0].x1 < poly.x1:
                     continue
                 if checks.clear(ctx, candidate + stubs, obstacles) \

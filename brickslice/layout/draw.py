@@ -1,4 +1,4 @@
-"""python -m brickslice.layout: GDS and LEF of every cell recipe."""
+"""python -m brickslice.layout: GDS and LEF of every recipe."""
 
 import argparse
 import sys
@@ -50,6 +50,7 @@ def main(argv=None):
     for path in outputs(names, arguments.out):
         path.unlink(missing_ok=True)
 
+    # cells, site and template
     start = time.monotonic()
     try:
         rules = rule_table.load()

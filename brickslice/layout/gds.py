@@ -1,4 +1,4 @@
-"""GDS writer, with the kit's layer numbers and a fixed timestamp."""
+"""GDS writer with the kit's layer numbers."""
 
 import datetime
 
@@ -33,6 +33,8 @@ def gds_cell(layout, library, written):
         return library[layout.name]
     written[layout.name] = layout
     cell = library.new_cell(layout.name)
+
+    # shapes and pin shapes
     pin_nets = {net for _, net in layout.pins.values()} | {POWER, GROUND}
     for shape in layout.shapes:
         corners = ((shape.x0 / NM, shape.y0 / NM), (shape.x1 / NM, shape.y1 / NM))
@@ -41,6 +43,8 @@ def gds_cell(layout, library, written):
         if shape.layer == "Metal1" and shape.net in pin_nets:
             layer, datatype = LAYERS["Metal1.pin"]
             cell.add(gdstk.rectangle(*corners, layer=layer, datatype=datatype))
+
+    # labels and instances
     layer, texttype = LAYERS["Metal1.text"]
     for net, x, y in layout.labels:
         cell.add(gdstk.Label(net, (x / NM, y / NM), layer=layer, texttype=texttype))

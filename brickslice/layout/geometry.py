@@ -86,10 +86,13 @@ def groups(shapes, joined):
             index = parent[index]
         return index
 
+    # join every related pair
     for index, shape in enumerate(shapes):
         for other_index in range(index + 1, len(shapes)):
             if joined(shape, shapes[other_index]):
                 parent[root(index)] = root(other_index)
+
+    # one group a root
     found = {}
     for index, shape in enumerate(shapes):
         found.setdefault(root(index), []).append(shape)

@@ -1,4 +1,4 @@
-"""Pins: a Metal1 bar on the pin's track with a Via1 pad under a Metal2 track, and its label."""
+"""Pin bars with their Via1 pads and labels."""
 
 from .geometry import Rect, merged_area
 
@@ -22,7 +22,7 @@ def pin_bar(ctx, pin, shapes):
     piece = min(shapes, key=lambda shape: (max(0, shape.x0 - x, x - shape.x1),
                                            max(0, shape.y0 - y, y - shape.y1)))
 
-    # nearest piece down or up to the track
+    # nearest piece to the track
     wire_half = ctx.rule("M1.a") // 2
     nearest = piece.grown(y0=min(piece.y0, y - wire_half), y1=max(piece.y1, y + wire_half))
     x0, x1 = min(x0, nearest.x0), max(x1, nearest.x1)
@@ -30,6 +30,8 @@ def pin_bar(ctx, pin, shapes):
     if x0 < edge or x1 > ctx.width - edge:
         ctx.fail(f"pin {pin.name}: its Via1 pad on Metal2 track {pin.metal2} comes within "
                  f"half of M1.b of the cell side")
+
+    # bar, taller while under M1.d
     bar = Rect("Metal1", x0, y - half_height, x1, y + half_height, pin.net)
     while merged_area(shapes + [nearest, bar]) < ctx.rule_area("M1.d"):
         if bar.y1 - bar.y0 > ctx.template_nm("metal1.pitch"):

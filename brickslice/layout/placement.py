@@ -1,4 +1,4 @@
-"""Column placement: the x of every column of the two diffusion rows, at the rule table's pitch."""
+"""Column placement at the rule table's pitch."""
 
 from dataclasses import dataclass
 

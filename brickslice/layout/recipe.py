@@ -1,4 +1,4 @@
-"""Layout recipes: the layout's own description of a cell, read apart from its schematic."""
+"""Layout recipes, read apart from the cells' schematics."""
 
 import math
 from dataclasses import dataclass, field
@@ -120,7 +120,7 @@ def _length(path, device, key, value, rules, least):
     if value <= 0:
         _fail(path, f"device {device}: {key} = {value} um must be positive")
 
-    # allow a millionth of a step, because TOML floats such as 0.74 sit a few ulps off the grid
+    # Allow a millionth of a step, because TOML floats such as 0.74 sit a few ulps off the grid.
     steps = value / rules.grid
     if abs(steps - round(steps)) > 1e-6:
         _fail(path, f"device {device}: {key} = {value} um is off the {_nm(rules.grid)} nm grid")
@@ -163,6 +163,7 @@ def load(source, rules=None):
     if rules is None:
         rules = rule_table.load()
 
+    # cell table
     unknown = set(data) - {"cell", "device", "rows", "tracks", "pin", "wire"}
     if unknown:
         _fail(path, f"unknown sections {sorted(unknown)}")
@@ -179,7 +180,7 @@ def load(source, rules=None):
         _fail(path, "[cell] sites must be a whole number of sites")
     recipe = Recipe(name, kind, sites, path)
 
-    # devices
+    # device entries
     for entry in data.get("device", []):
         device_name = entry.get("name")
         if not device_name:
@@ -212,7 +213,7 @@ def load(source, rules=None):
     if kind != "logic" and recipe.devices:
         _fail(path, f"a {kind} cell has no devices")
 
-    # rows
+    # diffusion rows
     rows = data.get("rows", {})
     if kind == "logic":
         for row in ("nmos", "pmos"):
@@ -266,6 +267,8 @@ def load(source, rules=None):
             if not isinstance(entry.get(key), int) or isinstance(entry.get(key), bool):
                 _fail(path, f"pin {pin_name}: {key} must be a track number")
         recipe.pins.append(Pin(pin_name, direction, entry["track"], entry["metal2"], net))
+
+    # wires
     columns = len(recipe.rows.get("nmos", []))
     for entry in data.get("wire", []):
         unknown = set(entry) - {"net", "layer", "track", "columns", "contacts"}
@@ -291,6 +294,7 @@ def load(source, rules=None):
             _fail(path, f"wire of {net}: contacts {sorted(set(contacts) - set(places))} are not among its columns")
         recipe.wires.append(Wire(net, entry["layer"], track, tuple(sorted(places)), tuple(sorted(contacts))))
 
+    # unique pin names and nets
     for key in ("name", "net"):
         values = [getattr(pin, key) for pin in recipe.pins]
         if len(set(values)) != len(values):
@@ -304,6 +308,7 @@ def _check_rows(recipe):
     path = recipe.path
     placed = {name: 0 for name in recipe.devices}
     for row, tokens in recipe.rows.items():
+        # gates between source and drain
         for index, token in enumerate(tokens):
             if token.kind != "gate":
                 continue
@@ -318,6 +323,8 @@ def _check_rows(recipe):
             if {left.name, right.name} != {device.source, device.drain}:
                 _fail(path, f"device {device.name} sits between {left.name} and {right.name}, "
                             f"but its source and drain are {device.source} and {device.drain}")
+
+        # breaks and uncontacted diffusions
         for index, token in enumerate(tokens):
             if token.kind == "break":
                 left = tokens[index - 1] if index > 0 else None
@@ -329,10 +336,14 @@ def _check_rows(recipe):
                 neighbours = [tokens[i] for i in (index - 1, index + 1) if 0 <= i < len(tokens)]
                 if len(neighbours) < 2 or any(neighbour.kind != "gate" for neighbour in neighbours):
                     _fail(path, f"uncontacted diffusion {token.name} in the {row} row must lie between gates")
+
+    # finger counts
     for name, count in placed.items():
         if count != recipe.devices[name].fingers:
             _fail(path, f"device {name} has {recipe.devices[name].fingers} fingers "
                         f"but is placed {count} times")
+
+    # column kinds and gate lengths
     nmos, pmos = recipe.rows.get("nmos", []), recipe.rows.get("pmos", [])
     for column, (lower, upper) in enumerate(zip(nmos, pmos)):
         kinds = {token.kind for token in (lower, upper)} - {"empty"}

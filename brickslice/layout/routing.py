@@ -1,4 +1,4 @@
-"""Routing on the template's tracks: supply stripes to their rails, nets joined on Metal1, wires."""
+"""Routing on the template's tracks."""
 
 from .. import GROUND, POWER
 from . import checks, pins
@@ -49,10 +49,14 @@ def route_stripes(ctx, stripes):
     routed, by_net = [], {}
     for shape in stripes:
         by_net.setdefault(shape.net, []).append(shape)
+
+    # supply stripes to their rails
     for net, rail_low, rail_high in ((GROUND, -half_rail, half_rail),
                                      (POWER, ctx.height - half_rail, ctx.height + half_rail)):
         for shape in by_net.pop(net, []):
             routed.append(shape.grown(y0=min(shape.y0, rail_low), y1=max(shape.y1, rail_high)))
+
+    # other stripes, joined by column
     for net, shapes in sorted(by_net.items()):
         for piece in join_columns(shapes):
             routed += extend(ctx, piece)
@@ -82,6 +86,7 @@ def connect(ctx, placement, stripes, pads):
         if shape.net not in (POWER, GROUND):
             by_net.setdefault(shape.net, []).append(shape)
 
+    # joining tracks and pin bars
     for net, shapes in sorted(by_net.items()):
         track = join_track(ctx, net)
         columns = {shape.column for shape in shapes}
@@ -96,6 +101,7 @@ def connect(ctx, placement, stripes, pads):
             result = [grown if shape is piece else shape for shape in result] + [bar]
             labels.append(label)
 
+    # wires, and pins without metal
     for wire in ctx.recipe.wires:
         if wire.layer != "GatPoly":
             result += draw_wire(ctx, placement, wire, by_net.get(wire.net, []))
@@ -115,6 +121,8 @@ def draw_wire(ctx, placement, wire, shapes):
         x0 = min([placement.xs[wire.columns[0]] - half] + [shape.x0 for shape in here])
         x1 = max([placement.xs[wire.columns[-1]] + half] + [shape.x1 for shape in here])
         return [Rect("Metal1", x0, y - half, x1, y + half, wire.net)]
+
+    # Metal2 jumper
     pieces = []
     for column in wire.columns:
         here = [shape for shape in shapes if shape.column == column]

@@ -1,4 +1,4 @@
-"""Check of the rule table against the kit's KLayout DRC deck."""
+"""Rule table against the kit's KLayout DRC deck."""
 
 import argparse
 import json
@@ -14,7 +14,7 @@ DECK_FOLDER = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks")
 VALUES_FILE = "sg13g2_tech_default.json"
 MAXIMAL_FILE = "sg13g2_maximal.drc"
 
-# output("Gat.c", "Min. GatPoly extension over Activ (end cap) = 0.18")
+# as in output("Gat.c", "Min. GatPoly extension over Activ (end cap) = 0.18")
 STATEMENT = re.compile(r'output\(\s*"((?:[^"\\]|\\.)*)"\s*,\s*"((?:[^"\\]|\\.)*)"\s*\)')
 COMMENT_LINE = re.compile(r"^\s*#.*$", re.MULTILINE)
 
@@ -79,7 +79,7 @@ def read_values(path):
 
 
 def read_statements(path):
-    # Commented-out rules are dropped because KLayout never reports them
+    # Drop commented-out rules, because KLayout never reports them.
     text = COMMENT_LINE.sub("", read_text(path))
 
     statements = {}
@@ -163,6 +163,7 @@ def main(argv=None):
     parser.add_argument("--deck", default=None, help="deck folder (default: $PDK_ROOT/" + str(DECK_FOLDER) + ")")
     arguments = parser.parse_args(argv)
 
+    # table and deck
     try:
         table = rules.load(arguments.table)
         deck = read(arguments.deck)
@@ -170,6 +171,7 @@ def main(argv=None):
         print(error, file=sys.stderr)
         return 2
 
+    # mismatches, one a line
     mismatches = compare(table, deck)
     for mismatch in mismatches:
         print(mismatch)

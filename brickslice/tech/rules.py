@@ -1,4 +1,4 @@
-"""The rule table: SG13G2 rule values that the generator draws from."""
+"""The rule table of SG13G2 values that every drawing step reads."""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -43,7 +43,6 @@ class RuleTable:
         return self["grid"]
 
     def snap_up(self, value):
-        """Round a length up to the manufacturing grid."""
         steps = round(value / self.grid, 6)
         whole = int(steps) if steps == int(steps) else int(steps) + 1
         return round(whole * self.grid, 6)
@@ -53,6 +52,7 @@ def load(path=TABLE):
     path = Path(path)
     data = read_toml(path, RuleError, "rule table")
 
+    # rule entries
     rules = []
     for entry in data.get("rule", []):
         name = entry.get("name")
@@ -69,6 +69,8 @@ def load(path=TABLE):
             raise RuleError(f"{path}: rule {name} has a value that is not a number")
         rules.append(Rule(name, None if value is None else float(value), entry.get("key"),
                           entry.get("about", ""), prohibition))
+
+    # table as a whole
     if not rules:
         raise RuleError(f"{path}: no rules")
     names = [rule.name for rule in rules]

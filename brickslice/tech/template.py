@@ -1,4 +1,4 @@
-"""The bs10 cell template and the bounds that the rule table puts on its numbers."""
+"""The bs10 cell template and its bounds from the rule table."""
 
 import math
 from dataclasses import dataclass
@@ -73,6 +73,7 @@ def load(path=TEMPLATE):
     path = Path(path)
     data = read_toml(path, TemplateError, "template")
 
+    # unknown groups and fields
     groups = {field.split(".")[0] for field in FIELDS}
     for group, entries in data.items():
         if group not in groups or not isinstance(entries, dict):
@@ -81,6 +82,7 @@ def load(path=TEMPLATE):
             if f"{group}.{key}" not in FIELDS:
                 raise TemplateError(f"{path}: unknown field {group}.{key}")
 
+    # every field, with its type
     values = {}
     for field, kind in FIELDS.items():
         group, key = field.split(".")
@@ -137,7 +139,7 @@ def bounds(template, rules):
               "Metal1 pitch", "the VDD rail lies on the track after the last signal track"),
         Bound("metal1.first_track", "min", 1, "Metal1 pitch", "track 0 is the VSS rail"),
 
-        # rails and Via1 pads on the outer tracks
+        # rails and outer Via1 pads
         Bound("rail.width", "max", 2 * (first_y - via_pad - rules["M1.b"]), "M1.b",
               "VSS rail to a Via1 pad on the first track"),
         Bound("rail.width", "max", 2 * (height - last_y - via_pad - rules["M1.b"]), "M1.b",
@@ -174,14 +176,14 @@ def bounds(template, rules):
         Bound("pmos.top", "min", template["pmos.bottom"] + rules["Cnt.a"] + 2 * rules["Cnt.c"], "Cnt.c",
               "a contacted PMOS finger fits"),
 
-        # NWell
+        # NWell edges
         Bound("nwell.bottom", "min", template["nmos.top"] + rules["NW.d"], "NW.d", "NWell to N+Activ"),
         Bound("nwell.bottom", "max", template["pmos.bottom"] - rules["NW.c"], "NW.c", "NWell enclosure of P+Activ"),
         Bound("nwell.bottom", "min", rules["NW.b"] / 2, "NW.b", "NWells of rows that share VSS"),
         Bound("nwell.top", "min", template["ntap.top"] + rules["NW.e"], "NW.e", "NWell enclosure of the ntap1"),
         Bound("nwell.top", "min", template["nwell.bottom"] + rules["NW.a"], "NW.a", "NWell width"),
 
-        # pSD
+        # pSD edges
         Bound("psd.bottom", "min", template["nmos.top"] + rules["pSD.j"], "pSD.j", "pSD to the NFET gate"),
         Bound("psd.bottom", "max", template["pmos.bottom"] - rules["pSD.c"], "pSD.c", "pSD enclosure of P+Activ"),
         Bound("psd.bottom", "max", template["pmos.bottom"] - rules["pSD.i"], "pSD.i",
@@ -194,7 +196,7 @@ def bounds(template, rules):
               "pSD of the row that shares VDD to the ntap1"),
         Bound("psd.top", "min", template["psd.bottom"] + rules["pSD.a"], "pSD.a", "pSD width"),
 
-        # ties
+        # tie diffusions
         Bound("ntap.bottom", "max", height - contact_pad, "Cnt.c", "ntap1 encloses its contact under VDD"),
         Bound("ntap.top", "min", height + contact_pad, "Cnt.c", "ntap1 encloses its contact under VDD"),
         Bound("ntap.bottom", "min", template["psd.top"] + rules["pSD.d1"], "pSD.d1", "pSD to the ntap1"),
@@ -210,7 +212,7 @@ def bounds(template, rules):
         Bound("ptap.top", "max", template["nmos.bottom"] - rules["Gat.c"] - rules["Gat.d"], "Gat.d",
               "NFET gate end cap to the ptap1 diffusion"),
 
-        # gate contact track between the diffusions
+        # gate contact track
         Bound("gate.contact_track", "min", template["metal1.first_track"], "Metal1 pitch", "a signal track"),
         Bound("gate.contact_track", "max", template["metal1.last_track"], "Metal1 pitch", "a signal track"),
 
