@@ -1,4 +1,4 @@
-"""python -m brickslice.slices: the slice arrays of the descriptions, written whole or not at all."""
+"""python -m brickslice.slices: build the slice arrays."""
 
 import argparse
 import sys
@@ -16,8 +16,6 @@ from . import arrays
 from . import record as manifest
 from .description import FILLS, SLICES, TAP, SliceError, load, shown
 from .placement import check_ties, place
-
-# command line
 
 def descriptions():
     return sorted(SLICES.glob("*.toml"))
@@ -53,7 +51,7 @@ def clear(paths, names, out, record):
     for path in sorted(gone):
         path.unlink(missing_ok=True)
 
-    # another description that shares a file with these no longer has all of its views
+    # A description that shares a file with these loses its record, because its views are no longer whole.
     for key, item in record.items():
         if item and gone & set(manifest.files(out, item["name"], item["module"])):
             record[key] = {}
@@ -81,6 +79,8 @@ def build(paths, out, template, rules, layouts=None):
     clear(paths, names, out, record)
     if failure:
         raise failure
+
+    # one array a view path
     owners = {}
     for array in described:
         for path in arrays.view_paths(array.name, array.module):
@@ -109,7 +109,7 @@ def build(paths, out, template, rules, layouts=None):
     for line in lines:
         print(line)
 
-    # signoff.toml only when every array it lists is current
+    # signoff.toml of current arrays
     listed = members(out, record)
     stale = [key for key in listed if not manifest.current(out, record.get(key))]
     if stale:

@@ -53,7 +53,7 @@ class Placed:
     bit: int = -1       # -1 for taps and fill
 
 
-# descriptions
+# reading descriptions
 
 def _fail(path, place, message):
     raise SliceError(f"{path}: {place}: {message}")
@@ -127,6 +127,8 @@ def row_sites(row, widths):
 def load_slice(path, template, widths=None):
     path = Path(path)
     data = read_toml(path, SliceError, "slice description")
+
+    # row keys
     unknown = sorted(set(data) - SLICE_KEYS)
     if unknown:
         _fail(path, unknown[0], "unknown key")
@@ -139,6 +141,7 @@ def load_slice(path, template, widths=None):
     if not isinstance(flipped, bool):
         _fail(path, "flipped", f"must be true or false, not {flipped!r}")
 
+    # the bit's cells
     cells = data.get("cells")
     if not isinstance(cells, list) or not cells:
         _fail(path, "cells", "must list the bit's cells from left to right")
@@ -160,6 +163,7 @@ def load_slice(path, template, widths=None):
     if TAP not in widths:
         widths[TAP] = recipes.load(TAP).sites
 
+    # bit and row widths
     need = bit_sites(cells, widths)
     if need > pitch:
         _fail(path, "bit_pitch_sites", f"a bit of {', '.join(cells)} and a tap needs {need} sites, "
@@ -182,6 +186,7 @@ def load(path, template=None, widths=None):
         row = load_slice(path, template, widths)
         return Array(path, row.name, (row,), *_module(path, data))
 
+    # stacked rows
     unknown = sorted(set(data) - STACK_KEYS)
     if unknown:
         _fail(path, unknown[0], "unknown key")
@@ -200,6 +205,7 @@ def load(path, template=None, widths=None):
             _fail(path, f"stack[{index}]", "names the stack itself")
         rows.append(load_slice(row_path, template, widths))
 
+    # rows share rails and columns
     first = rows[0]
     for index, row in enumerate(rows[1:], start=1):
         place = f"stack[{index}]"

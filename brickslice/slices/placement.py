@@ -1,4 +1,4 @@
-"""Placement of a slice array's bits, taps and fill, and the reach of its ties."""
+"""Placement of a slice array, and the reach of its ties."""
 
 import math
 
@@ -6,7 +6,7 @@ from .. import GROUND
 from ..layout.geometry import NM, nm
 from .description import FILLS, TAP, Placed, SliceError, stems
 
-# placement
+# bits, taps and fill
 
 def fill_cells(sites, widths):
     """Fill cells, widest first, that cover a gap of this many sites."""
@@ -51,6 +51,8 @@ def place(array, widths):
     return placed
 
 
+# tie reach
+
 def tie_reach(array, placed, layouts, template, rules):
     """The farthest that any device diffusion lies from a tie of its own row, against LU.a and LU.b.
 
@@ -59,13 +61,15 @@ def tie_reach(array, placed, layouts, template, rules):
     site = nm(template.site_width)
     worst = None
     for index, row in enumerate(array.rows):
-        # the ntap1 and the ptap1 of bs_tap span the same columns
+        # Only the ptap1 is read, because the ntap1 of bs_tap spans the same columns.
         ties = sorted((item.site * site + shape.x0, item.site * site + shape.x1)
                       for item in placed if item.row == index and item.cell == TAP
                       for shape in layouts[TAP].on("Activ") if shape.net == GROUND)
         if not ties:
             raise SliceError(f"{row.path}: row {index} has no tap")
         middles = [(left[1] + right[0]) / 2 for left, right in zip(ties, ties[1:])]
+
+        # farthest diffusion from a tie
         for item in placed:
             if item.row != index or item.cell == TAP or item.cell in FILLS:
                 continue

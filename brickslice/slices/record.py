@@ -1,4 +1,4 @@
-"""The out folder's record of the slice arrays it holds, and the writing of their files."""
+"""The out folder's record of its slice arrays, and whole-or-nothing writes."""
 
 import hashlib
 import json
