@@ -1,4 +1,4 @@
-"""An ngspice process kept open in pipe mode between runs."""
+"""An ngspice process kept open in pipe mode."""
 
 import os
 import subprocess
@@ -34,6 +34,7 @@ class Session:
 
     def run(self, commands):
         """Send control commands and return the results they echo ('bsres key value')."""
+        # commands and end marker
         self.count += 1
         marker = f"bsdone{self.count}"
         text = "\n".join(commands + [f"echo {marker}"]) + "\n"
@@ -42,6 +43,7 @@ class Session:
             self.process.stdin.flush()
         except BrokenPipeError:
             raise spice.SpiceError(f"{self.label}: ngspice stopped (see {self.folder})") from None
+
         # A step that never answers is killed, so a hung run fails instead of stalling the build.
         watchdog = threading.Timer(self.seconds, self.process.kill)
         watchdog.start()

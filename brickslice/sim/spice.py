@@ -1,4 +1,4 @@
-"""ngspice decks and runs on the kit's models, one single-threaded process a run."""
+"""ngspice decks and single-threaded runs on the kit's models."""
 
 import math
 import os
@@ -135,7 +135,7 @@ def echo(key, expression):
 
 
 def run(deck, folder, label):
-    """Run one deck in its own folder and return its results, failing on any error."""
+    """Results of one deck, run in its own folder. Any ngspice error raises SpiceError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
@@ -162,7 +162,7 @@ def execute(command, folder, label, seconds=RUN_SECONDS):
     return returncode, log.read_text()
 
 
-# CPU time of the ngspice processes that each thread has waited for
+# ngspice CPU time per thread
 usage = threading.local()
 
 
@@ -196,9 +196,13 @@ ERROR = re.compile(r"(^|\s)(error|fatal)\b", re.IGNORECASE)
 def parse(output, returncode, label, folder=""):
     if returncode != 0:
         raise SpiceError(f"{label}: ngspice exited with {returncode} (see {folder})")
+
+    # error lines
     for line in output.splitlines():
         if ERROR.search(line) and not line.startswith(RESULT):
             raise SpiceError(f"{label}: ngspice: {line.strip()} (see {folder})")
+
+    # result lines
     results = {}
     for line in output.splitlines():
         if not line.startswith(RESULT):
