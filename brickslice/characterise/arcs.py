@@ -1,4 +1,4 @@
-"""Delay, slew and energy of the arcs through open logic, one ngspice run an arc and side state."""
+"""Delay, slew and energy of the arcs through open logic."""
 
 from dataclasses import dataclass, field
 
@@ -57,6 +57,7 @@ def arcs(cell):
 
 def arc_deck(cell, corner, arc, grid):
     """Every grid point of one arc in one process: input up, then down, per point."""
+    # cell, sources and loads
     vdd = corner.vdd
     lines = [spice.header(corner, f"{cell.name} {arc.label} at {corner.name}")]
     lines.append(f".include {cell.netlist}")
@@ -74,6 +75,7 @@ def arc_deck(cell, corner, arc, grid):
     lines.append(".option reltol=1e-4 trtol=0.15 method=gear")
     lines.append(".control")
 
+    # one transient a grid point
     out, pin = f"v({nodes[arc.output]})", f"v({nodes[arc.pin]})"
     first, second = arc.output_edges
     keys = []

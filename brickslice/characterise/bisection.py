@@ -37,6 +37,7 @@ def search(passes, low, high, widenings=WIDENINGS, steps=STEPS, above=True):
     side the boundary lies. The bracket then moves to that side, from the end it has already run to a
     new end further out, so a widening costs one simulation. Each new bracket is three times as long as
     the one before. Returns the boundary and the number of widenings taken."""
+    # each end simulated once
     known = {}
 
     def measured(offset):
@@ -46,6 +47,8 @@ def search(passes, low, high, widenings=WIDENINGS, steps=STEPS, above=True):
 
     if not low < high:
         raise BisectionError(f"the bracket [{low:g}, {high:g}] is empty")
+
+    # widen towards the boundary
     start, length = (low, high), high - low
     for widening in range(widenings + 1):
         low_passes, high_passes = measured(low), measured(high)
@@ -61,7 +64,6 @@ def search(passes, low, high, widenings=WIDENINGS, steps=STEPS, above=True):
 
 
 def bracket(predicted, width):
-    """A bracket around a value predicted from the neighbouring grid point."""
     return predicted - width, predicted + width
 
 

@@ -1,4 +1,4 @@
-"""python -m brickslice.characterise: the job list of every cell and corner, the process pool and the budget bench."""
+"""python -m brickslice.characterise: the job list, the thread pool and the bench."""
 
 import argparse
 import concurrent.futures
@@ -129,6 +129,8 @@ def characterise(cells, corners, report=None, progress=announce):
     per_arc = {}
     transients = 0
     seconds, widenings = {}, {}
+
+    # jobs and runs left a corner
     corner_jobs = {corner.name: 0 for corner in corners}
     for job in jobs:
         corner_jobs[job.corner.name] += 1
@@ -143,6 +145,8 @@ def characterise(cells, corners, report=None, progress=announce):
 
     for name in [name for name, left in corner_jobs.items() if not left]:
         corner_done(name)
+
+    # every job, in the pool
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = [pool.submit(timed_job, job) for job in jobs]
         for future in concurrent.futures.as_completed(futures):
@@ -173,6 +177,8 @@ def characterise(cells, corners, report=None, progress=announce):
             corner_jobs[job.corner.name] -= 1
             if not corner_jobs[job.corner.name]:
                 corner_done(job.corner.name)
+
+    # slowest side state an arc
     for (cell, corner, pin, output), (sense, tables) in per_arc.items():
         merged = arcs.slowest(tables, f"{cell} {corner} {pin}_{output}")
         results[(cell, corner)].arcs[(pin, output)] = (sense, merged)
@@ -207,6 +213,7 @@ def main(argv=None):
 
     start, cpu = time.monotonic(), cpu_seconds()
     try:
+        # corners and cells
         corners = spice.load_corners()
         if arguments.corner:
             known = {corner.name: corner for corner in corners}
@@ -218,16 +225,20 @@ def main(argv=None):
             corners = corners[:1] if not arguments.corner else corners
         names = list(dict.fromkeys(arguments.cell)) if arguments.cell else cell_names()
         cells = [load_cell(name) for name in names]
+
+        # every job, with its costs
         spent, widenings = {}, {}
 
         def keep(seconds, widened):
             spent.update(seconds)
             widenings.update(widened)
         results, transients = characterise(cells, corners, report=keep)
+
+        # Liberty files
         if not arguments.bench:
             for corner in corners:
                 if arguments.cell:
-                    # a library of some cells never takes the whole library's name
+                    # one library a named cell
                     for cell in cells:
                         name = f"{cell.name}_{corner.name}"
                         liberty.write_library([results[(cell.name, corner.name)]], corner,

@@ -1,4 +1,4 @@
-"""Cell kinds as function.toml states them: combinational, latch, single-edge flip-flop or physical."""
+"""Cell kinds as function.toml states them."""
 
 import re
 from dataclasses import dataclass, field
@@ -66,7 +66,7 @@ class Latch(Sequential):
     enable: str
     output: str
 
-    # transparent while the enable is 1
+    # transparent at enable 1
     capture = "fall"
     launch = "rise"
 
@@ -158,7 +158,7 @@ READERS = {"combinational": read_combinational, "latch": read_latch, "flip_flop"
 
 
 def read(data, path):
-    """The kind record of one parsed function.toml; every fault names the file."""
+    """The kind record of one parsed function.toml. Every fault names the file."""
     kind = data.get("kind")
     if kind not in READERS:
         raise KindError(f"{path}: kind must be one of {', '.join(READERS)}, not {kind!r}")

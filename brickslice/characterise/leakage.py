@@ -1,4 +1,4 @@
-"""Leakage from operating points, one for each input state and, in a flip-flop, each stored value."""
+"""Leakage from operating points."""
 
 from pathlib import Path
 
@@ -86,6 +86,8 @@ def write_deck(cell, corner, grid, nets):
     before = kind.capture == "fall"
     lines = [spice.header(corner, f"{cell.name} stored states written at {corner.name}"),
              f".include {cell.netlist}", f"vvdd vdd 0 {vdd:g}"]
+
+    # one copy a stored state
     printed = []
     for index, state in enumerate(stored_states(kind)):
         nodes, instance = placed_copy(cell, index, "vdd")
@@ -102,6 +104,8 @@ def write_deck(cell, corner, grid, nets):
     stop = 4 * settle
     lines += [".option reltol=1e-4 method=gear", ".control",
               f"tran {edge / 10:.4g}n {stop:.6g}n 0 {max(edge, stop / 400):.4g}n"]
+
+    # last value of every net
     for key, vector in printed:
         lines += [f"let {key} = {vector}[length({vector}) - 1]", spice.echo(key, key)]
     lines += ["quit", ".endc", ".end", ""]
@@ -112,6 +116,8 @@ def hold_deck(cell, corner, nets, written):
     """One operating point of every state at once, each copy started from the nets its write left."""
     kind, vdd = cell.kind, corner.vdd
     lines = [spice.header(corner, f"{cell.name} leakage at {corner.name}"), f".include {cell.netlist}"]
+
+    # one copy a state
     keys, guesses = [], []
     for index, state in enumerate(stored_states(kind)):
         nodes, instance = placed_copy(cell, index, f"vdd{index}")
@@ -121,10 +127,11 @@ def hold_deck(cell, corner, nets, written):
         guesses += [f"v(xstate{index}.{net})={written[f'w{index}_{net}']:.6g}" for net in nets]
         guesses.append(f"v({nodes[kind.output]})={written[f'w{index}_{kind.output.lower()}']:.6g}")
         key = state_key(state)
-        # Inputs held high feed gate leakage, so every source's power counts.
         drawn = [f"{vdd:g}*i(vvdd{index})"] + [f"{vdd:g}*i(v{nodes[pin]})" for pin in (kind.clock, kind.data)
                                               if state[pin]]
         keys.append((state, key, drawn, nodes[kind.output]))
+
+    # one operating point for all
     lines += [f".nodeset {guess}" for guess in guesses]
     lines += [OPTIONS, ".control", "op"]
     for state, key, drawn, output in keys:
@@ -135,7 +142,7 @@ def hold_deck(cell, corner, nets, written):
 
 
 def written_states(results, cell, corner, label):
-    """Every net's value at the end of the write; a state that Q does not show was not written."""
+    """Every net's value at the end of the write. A state that Q does not show was not written."""
     output = cell.kind.output.lower()
     for index, state in enumerate(stored_states(cell.kind)):
         (held,) = spice.need(results, [f"w{index}_{output}"], label)
@@ -158,7 +165,7 @@ def stored_leakage(cell, corner, grid, folder, label):
 
 
 def values(results, cell, corner, keys, label):
-    """(state, watts) of each state; a flip-flop whose Q left the stored value fails."""
+    """(state, watts) of each state. A flip-flop whose Q left the stored value fails."""
     found = list(zip((state for state, _ in keys), spice.need(results, [key for _, key in keys], label)))
     if isinstance(cell.kind, kinds.Combinational):
         for state, key in keys:

@@ -1,4 +1,4 @@
-"""Liberty function strings: parse, evaluate, and find the states that sensitise an arc."""
+"""Liberty function strings and the states that sensitise an arc."""
 
 import itertools
 import re
@@ -24,7 +24,9 @@ def tokens(text):
 
 
 class Function:
-    """A parsed Liberty function: ! and ' invert, & or * is and, | or + is or, ^ is xor."""
+    """A parsed Liberty function: ! and ' invert, & or * is and, | or + is or, ^ is xor.
+
+    Inversion binds first, then ^, then & (or a space), then |."""
 
     def __init__(self, text):
         self.text = text
@@ -45,7 +47,6 @@ class Function:
         self.position += 1
         return token
 
-    # Liberty binds inversion first, then ^, then & (or a space), then |.
     def either(self):
         node = self.both()
         while self.peek() in ("|", "+"):

@@ -1,4 +1,4 @@
-"""Flip-flop inputs that move no output: energy of D and of the clock while Q holds, and D's capacitance."""
+"""Flip-flop inputs that move no output."""
 
 from dataclasses import dataclass, field
 
@@ -32,12 +32,16 @@ def schedule(kind, settle):
 
     The clock captures D = 0 first, then each input toggles in turn with the other held, and after a
     capture of D = 1 the clock toggles once more. D and Q are equal whenever the clock moves."""
+    # clock and data edges
     times = [settle * k for k in range(14)]
     capture, release = kind.capture, kinds.opposite(kind.capture)
     clock = [(times[k], capture if index % 2 == 0 else release) for index, k in enumerate((1, 2, 3, 6, 10, 11, 12))]
     data = [(times[k], "rise" if index % 2 == 0 else "fall") for index, k in enumerate((4, 5, 7, 8, 9))]
-    # the master is open before the capture edge, so while CLK = 0 in a rising flip-flop
+
+    # The master is open while the clock sits at open_level, before the capture edge.
     open_level = capture == "fall"
+
+    # clock windows, then data windows
     windows = []
     for stored, (first, second) in ((False, (2, 3)), (True, (11, 12))):
         state = ((kind.data, stored), (kind.output, stored))
@@ -62,6 +66,8 @@ def deck(cell, corner, grid):
     lines.append(f"v{data} {data} 0 {stepped(data_edges, False, vdd)}")
     lines.append(f"cload_{output} {output} 0 {grid.loads[0] * 1000:g}f")
     lines += [".option reltol=1e-4 trtol=0.15 method=gear", ".control"]
+
+    # one transient a slew
     keys = []
     for i, slew_ns in enumerate(grid.slews):
         step = max(ramp(slew_ns) / 10, stop / 1000)
@@ -102,6 +108,8 @@ def tables(results, cell, corner, grid, label):
         for i in range(len(grid.slews)):
             qdd, qin, istart, iend, before, after, high, low = spice.need(
                 results, [f"{key}_{window.name}_{i}" for key in KEYS], label)
+
+            # Q held on its rail
             rail = vdd if window.stored else 0.0
             if max(abs(high - rail), abs(low - rail)) > HELD * vdd:
                 raise CharacteriseError(f"{label}: {kind.output} left {rail:g} V while {window.pin} moved "
@@ -109,9 +117,8 @@ def tables(results, cell, corner, grid, label):
             # The supply sources current, so its charge reads negative.
             energies[i] = vdd * (-qdd - (-istart) * before - (-iend) * after) * 1e12
 
-            # D's capacitance is taken with the master open (CLK = 0 in a rising flip-flop), because D
-            # then also drives the master's storage node through the transmission gate. That is the
-            # larger load of the two and the one that D sees while it sets up before the capture edge.
+            # D's capacitance is taken with the master open (CLK = 0 in a rising flip-flop), because D then
+            # also drives the master's storage node. That is the larger load, and the one D sees in setup.
             if window.pin == kind.data and dict(window.state)[kind.clock] == open_level and i == CAPACITANCE_SLEW:
                 found.capacitance[window.edge] = abs(qin) / vdd * 1e12
     if set(found.capacitance) != {"rise", "fall"}:

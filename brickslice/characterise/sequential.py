@@ -1,4 +1,4 @@
-"""Latches and flip-flops: the clock-to-Q arc, and setup and hold against the capture edge."""
+"""Clock-to-Q, setup and hold of latches and flip-flops."""
 
 import math
 from dataclasses import dataclass
@@ -71,6 +71,7 @@ def launch_deck(cell, corner, grid):
     lines = [spice.header(corner, f"{cell.name} {kind.clock} to {kind.output} at {corner.name}"),
              f".include {cell.netlist}", ".param slew=0.1n load=1f"] + placed
 
+    # clock, data and load
     lines.append(f"v{clock} {clock} 0 {stepped(schedule.clock, schedule.start, vdd)}")
     points = ["0 0"]
     for time, edge in schedule.data:
@@ -79,6 +80,7 @@ def launch_deck(cell, corner, grid):
     lines.append(f"cload_{output} {output} 0 {{load}}")
     lines += [".option reltol=1e-4 trtol=0.15 method=gear", ".control"]
 
+    # one transient a grid point
     keys = []
     for i, j in grid.points:
         slew_ns, load_pf = grid.slews[i], grid.loads[j]
@@ -91,7 +93,7 @@ def launch_deck(cell, corner, grid):
                                        edge_out, start, end, f"v{clock}", vdd)
             lines += more
             keys += names
-        # the other clock edge moves no output; its charge gives that edge's capacitance
+        # other clock edge's charge
         for index, (start, end) in enumerate(schedule.other):
             lines += [f"meas tran qclose{index} integ i(v{clock}) from={start:.6g}n to={end:.6g}n",
                       spice.echo(f"qclose{index}_{i}_{j}", f"qclose{index}")]
@@ -112,8 +114,10 @@ def launch_tables(results, cell, corner, grid, label):
                                  f"point {i},{j}")
             tables.delay[edge_out][(i, j)], tables.slew[edge_out][(i, j)], \
                 tables.energy[edge_out][(i, j)], charge = values
-            # the launch edge comes twice, once for each output edge; the larger charge counts
+            # larger charge of two launches
             launching[(i, j)] = max(launching.get((i, j), 0.0), charge)
+
+    # other clock edge's capacitance
     other = tables.charge.setdefault(kinds.opposite(kind.launch), {})
     for i, j in grid.points:
         charges = spice.need(results, [f"qclose{index}_{i}_{j}" for index in (0, 1)], label)
@@ -192,7 +196,7 @@ class ConstraintRun:
     def __init__(self, session, cell, corner, grid, constraint, label, delays=None):
         self.session, self.cell, self.corner, self.grid = session, cell, corner, grid
         self.constraint, self.label = constraint, label
-        # relaxed delays by grid point, shared with the other constraint of the session
+        # shared with the other constraint
         self.delays = {} if delays is None else delays
         self.output = f"v({cell.kind.output.lower()})"
         self.clock, self.data = cell.kind.clock.lower(), cell.kind.data.lower()
@@ -215,7 +219,6 @@ class ConstraintRun:
                 self.data: [(0, old), (change - data_half, old), (change + data_half, new)]}
 
     def simulate(self, data_slew, clock_slew, scale, lead, measures, closing=True):
-        """One transient and its measurements."""
         close, change, stop = self.frame(data_slew, clock_slew, scale, lead)
         step = self.window_step(data_slew, clock_slew, scale, stop)
         sources = self.sources(data_slew, clock_slew, scale, lead, closing)
@@ -266,7 +269,9 @@ class ConstraintRun:
         return delay
 
     def passes(self, offset, data_slew, clock_slew, relaxed):
-        """Setup: the new value arrives in time and, once within RAIL of its rail, stays. Hold: the old value stays."""
+        """Setup passes when the new value arrives in time and, once within RAIL of its rail, stays there.
+
+        Hold passes when the old value stays."""
         if self.constraint.kind == "setup":
             return self.arrives(offset, data_slew, clock_slew, relaxed, self.constraint.edge)
         vdd, rise = self.corner.vdd, self.constraint.edge == "rise"
@@ -290,6 +295,7 @@ class ConstraintRun:
         close, change, stop = self.frame(data_slew, clock_slew, relaxed, lead)
         start = self.reference(close, change)
 
+        # arrival by the deadline
         def measures(*_):
             return [("vdead", f"find {output} at={start + PUSHOUT * relaxed:.6g}n"),
                     ("vpeak", f"{'max' if rise else 'min'} {output} from={start:.6g}n to={stop * 0.999:.6g}n")]
@@ -313,8 +319,10 @@ class ConstraintRun:
         return self.step(data_slew, clock_slew, stop)
 
     def table(self):
-        """Each point's bracket comes from its nearest computed neighbours: the point to its left, or
-        the point above at the start of a row."""
+        """Setup or hold in ns at every point of the 3 x 3 grid.
+
+        Each point's bracket comes from its nearest computed neighbours, the point to its left or, at the
+        start of a row, the point above."""
         values = {}
         guess = self.grid.settle / 20
         for row, i in enumerate(CONSTRAINT_SLEWS):
@@ -323,6 +331,7 @@ class ConstraintRun:
                 up = CONSTRAINT_SLEWS[row - 1] if row else None
                 back = CONSTRAINT_SLEWS[column - 1] if column else None
                 try:
+                    # relaxed delay of the point
                     if (i, j) not in self.delays:
                         self.delays[(i, j)] = self.relaxed_delay(data_slew, clock_slew, guess)
                     relaxed = guess = self.delays[(i, j)]
@@ -330,6 +339,7 @@ class ConstraintRun:
                     def check(offset):
                         return self.passes(offset, data_slew, clock_slew, relaxed)
 
+                    # first point has no neighbour
                     if up is None and back is None:
                         reach = self.WINDOW / 2 * relaxed
                         value = bisection.bisect(check, -reach, reach, FIRST_STEPS)
@@ -396,8 +406,8 @@ class FlopConstraintRun(ConstraintRun):
         return {self.clock: clock, self.data: data}
 
     def simulate(self, data_slew, clock_slew, scale, lead, measures, closing=True):
-        """One transient and its measurements. Q must stay within RAIL of the value it leaves from the
-        frame's origin to the start of the capture edge, or the point fails."""
+        """Q must stay within RAIL of the value it leaves from the frame's origin to the start of the
+        capture edge, or the point fails."""
         origin = self.prologue(data_slew, clock_slew, scale)[3]
         vdd, rising = self.corner.vdd, self.captured == "rise"
 

@@ -1,4 +1,4 @@
-"""The cell under test, its index grid and the thresholds that every characterisation run shares."""
+"""The cell under test, index grids and shared thresholds."""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -46,7 +46,7 @@ def grid_for(corner):
 @dataclass
 class Cell:
     name: str
-    kind: object            # a record of brickslice.kinds
+    kind: object            # a record of kinds
     ports: list
     netlist: Path
 
