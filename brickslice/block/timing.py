@@ -1,5 +1,4 @@
-"""Block timing report: worst setup and hold slack and the period reached of each corner, from the output of
-block/timing.tcl."""
+"""Block timing report from the log of block/timing.tcl."""
 
 import argparse
 import sys
@@ -37,6 +36,7 @@ def period_reached(corner, clock, period, setup, where):
     if bracket is None or reached is None:
         raise TimingReportError(f"{at}: no period {'bracket' if bracket is None else 'reached'} line")
 
+    # bracket of the search
     if not 0 < bracket.low < bracket.high:
         raise TimingReportError(f"{at}: a bracket from {bracket.low:g} to {bracket.high:g} ns")
     if bracket.high_slack < 0 or bracket.low_slack >= 0:
@@ -52,6 +52,7 @@ def period_reached(corner, clock, period, setup, where):
     if bracket.widened and setup.slack >= 0:
         raise TimingReportError(f"{at}: the search widened its bracket, and the SDC period meets")
 
+    # period reached and resolution
     if not bracket.low <= reached.below < reached.period <= bracket.high:
         raise TimingReportError(f"{at}: the period reached ({reached.period:g} ns, failing at {reached.below:g} ns) "
                                 "lies outside its bracket")
@@ -70,6 +71,7 @@ def rows(corners, where="timing log"):
     """One Row a corner and clock, its setup and hold slack the least of the paths that clock captures."""
     found = []
     for corner in corners:
+        # clocks and path groups
         named = {name for path in corner.paths for name in path.clocks} | set(corner.brackets) | set(corner.reached)
         strangers = sorted(named - set(corner.periods))
         if strangers:
@@ -79,6 +81,8 @@ def rows(corners, where="timing log"):
         if groups:
             raise TimingReportError(f"{where}: corner {corner.name} reports unknown path group "
                                     f"{', '.join(groups)}")
+
+        # worst paths a clock
         for clock, period in corner.periods.items():
             setup = worst(corner, clock, "max", where)
             reached, resolution, steps = period_reached(corner, clock, period, setup, where)
@@ -115,6 +119,8 @@ def markdown(run, corners):
         "| period reached (ns) | resolution (ns) |",
         "|---|---|---|---|---|---|---|---|",
     ]
+
+    # setup and hold tables
     for row in table:
         lines.append(f"| `{row.corner}` | `{row.clock}` | {row.period:.4f} | {row.setup.slack:.4f} "
                      f"| {row.setup.group} | `{row.setup.start}` to `{row.setup.end}` "
@@ -124,6 +130,8 @@ def markdown(run, corners):
     for row in table:
         lines.append(f"| `{row.corner}` | `{row.clock}` | {row.hold.slack:.4f} | {row.hold.group} "
                      f"| `{row.hold.start}` to `{row.hold.end}` |")
+
+    # electrical checks
     lines += ["", "## Electrical checks", "",
               "Each check gives its pin with the least slack against our Liberty's limits. Our Liberty sets no "
               "fanout limit.", "",
@@ -134,6 +142,8 @@ def markdown(run, corners):
             limit = corner.electrical[check]
             lines.append(f"| `{corner.name}` | {check} | `{limit.pin}` | {limit.limit:g} {units[check]} "
                          f"| {limit.value:.4f} {units[check]} | {limit.slack:.4f} {units[check]} |")
+
+    # warnings and run
     lines += ["", "## Warnings", ""]
     warned = [(corner.name, text) for corner in corners for text in corner.warnings]
     if warned:

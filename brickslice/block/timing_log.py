@@ -1,4 +1,4 @@
-"""The log of block/timing.tcl read into corners: paths, period search, electrical checks and annotation."""
+"""Reader of the block/timing.tcl log, one corner at a time."""
 
 import math
 import re
@@ -10,6 +10,7 @@ ROUNDING = 2e-4
 SEARCH_ROUNDING = 1e-8
 GATED_GROUP = "gated clock"
 
+# corner and path lines
 CORNER_START = re.compile(r"^corner (\S+)$")
 CORNER_END = re.compile(r"^end of corner (\S+)$")
 SETTING = re.compile(r"^(block|sdc|rules) (\S+)$")
@@ -23,8 +24,9 @@ SUMMARY = re.compile(r"^\s+(\S+)\s+data (arrival|required) time$")
 SLACK = re.compile(r"^\s+(\S+)\s+slack \((MET|VIOLATED)\)$")
 BORROWED = re.compile(r"^\s+(\S+)\s+\S+\s+time borrowed from endpoint$")
 SKIPPED = re.compile(r"^\[INFO ")
+FLIPPED = {"rise": "fall", "fall": "rise"}
 
-# time borrowing block after a latch path
+# time borrowing block
 BORROWING = "Time Borrowing Information"
 BORROW_LINE = re.compile(r"^(\S.*?)\s+(\S+)$")
 DASHES = re.compile(r"^-+$")
@@ -36,7 +38,8 @@ BORROW_TOTALS = ("max time borrow", "user max time borrow", "actual time borrow"
 # period search
 BRACKET = re.compile(r"^period bracket (\S+) high (\S+) slack (\S+) low (\S+) slack (\S+) widened (\d+)$")
 REACHED = re.compile(r"^period reached (\S+) (\S+) slack (\S+) below (\S+) slack (\S+) steps (\d+)$")
-FLIPPED = {"rise": "fall", "fall": "rise"}
+
+# electrical checks
 ELECTRICAL_START, ELECTRICAL_END = "electrical checks", "end of electrical checks"
 ELECTRICAL = ("max slew", "max capacitance")      # our Liberty sets no fanout limit
 LIMIT_COLUMNS = {"max slew": "Slew", "max capacitance": "Cap", "max fanout": "Fanout"}
@@ -119,6 +122,7 @@ def clock_edge(name, inverted, edge):
 
 def read_borrowing(lines, start, where):
     """The time borrowed at a latch from the block that starts at lines[start], its clocks, and the index after it."""
+    # terms and totals
     terms, totals, clocks = [], {}, []
     index = start + 1
     while index < len(lines) and lines[index].strip():
@@ -141,6 +145,7 @@ def read_borrowing(lines, start, where):
         else:
             raise TimingReportError(f"{at}: unparsed time borrowing line {line!r}")
 
+    # limit and actual borrow
     at = f"{where}, line {start + 1}"
     if "actual time borrow" not in totals:
         raise TimingReportError(f"{at}: the time borrowing block gives no actual time borrow")
@@ -201,7 +206,7 @@ def read_path(lines, start, where):
                 raise TimingReportError(f"{at}: a slack of {slack:g} does not match the arrival and required "
                                         f"times ({expected:g})")
 
-            # A latch endpoint's path is followed by its time borrowing block.
+            # time borrowing of a latch
             after = index + 1
             while after < len(lines) and not lines[after].strip():
                 after += 1
@@ -299,7 +304,7 @@ def read_electrical(lines, start, where):
             check = line
             continue
 
-        # OpenSTA gives one row a check, the pin of least slack.
+        # worst pin of the check
         match = LIMIT_ROW.match(line)
         if not match or check is None:
             raise TimingReportError(f"{at}: unparsed electrical check line {line!r}")
@@ -383,6 +388,7 @@ def read_corner(name, lines, start, end, where):
 
 def read_log(text, corners, where="timing log"):
     """The run header and one Corner for each name in corners, in that order."""
+    # run header and corners
     lines = text.splitlines()
     run, found = {}, {}
     index = 0
@@ -409,6 +415,7 @@ def read_log(text, corners, where="timing log"):
         else:
             index += 1
 
+    # every corner asked for
     missing = [key for key in RUN_KEYS if not run.get(key)]
     if missing:
         raise TimingReportError(f"{where}: no {', '.join(missing)} of the run")

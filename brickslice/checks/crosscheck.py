@@ -1,4 +1,4 @@
-"""Second simulations of internal energy, latch setup and flip-flop leakage, and their comparison with the Liberty tables."""
+"""Our own benches that cross-check the Liberty tables."""
 
 import io
 import math
@@ -16,7 +16,7 @@ class CrosscheckError(Exception):
     pass
 
 
-# comparison
+# comparing edges
 
 def compare_edges(what, reported, measured, allowance, keys=EDGES):
     """Raise unless both edges (or the two states named in keys) of reported lie within allowance of measured.
@@ -25,6 +25,8 @@ def compare_edges(what, reported, measured, allowance, keys=EDGES):
     pair with its edges swapped could pass."""
     if not (isinstance(allowance, (int, float)) and math.isfinite(allowance) and allowance > 0):
         raise CrosscheckError(f"{what}: the allowance must be a positive number, not {allowance!r}")
+
+    # well-formed pairs
     first, second = keys
     for name, pair in (("reported", reported), ("measured", measured)):
         if not isinstance(pair, dict) or set(pair) != set(keys):
@@ -34,6 +36,7 @@ def compare_edges(what, reported, measured, allowance, keys=EDGES):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise CrosscheckError(f"{what}: the {name} {edge} value {value!r} is not a number")
 
+    # separation, then allowance
     separation = abs(measured[first] - measured[second])
     if separation <= 2 * allowance:
         raise CrosscheckError(f"{what}: the measured values differ by {separation:.4g}, not more than twice the "
@@ -44,7 +47,7 @@ def compare_edges(what, reported, measured, allowance, keys=EDGES):
         raise CrosscheckError(f"{what}: " + "; ".join(misses) + f" (allowance {allowance:.4g})")
 
 
-# decks
+# netlist and instance
 
 def subckt_ports(netlist, cell):
     try:
@@ -103,6 +106,8 @@ def edge_energy(results, vdd, window, label):
     The supply's charge over the window, less each state's leakage on its side of the output's 50%
     crossing, is what the cell drew. On a rising output the probe's charge times vdd is the load's share."""
     values = dict(zip(ENERGY_KEYS, spice.need(results, ENERGY_KEYS, label)))
+
+    # output edge in the window
     before, after = values["vout_old"], values["vout_new"]
     if before < 0.1 * vdd and after > 0.9 * vdd:
         edge = "rise"
@@ -119,7 +124,7 @@ def edge_energy(results, vdd, window, label):
     if not start < crossing < stop:
         raise CrosscheckError(f"{label}: the output crosses 50% outside the window")
 
-    # ngspice counts the charge and current of a sourcing supply as negative
+    # ngspice counts the charge and current of a sourcing supply as negative.
     leaked = -values["ileak_old"] * (crossing - start) - values["ileak_new"] * (stop - crossing)
     drawn = -values["qsupply"] - leaked
     energy = vdd * drawn
@@ -242,6 +247,7 @@ class SetupRun:
     def wave(self, offset):
         """Q against time (ns) with the data's 50% point offset ns ahead of the enable's, or with the
         enable held open when offset is None, and the data's 50% time."""
+        # times of one run
         change = self.data_ramp + self.enable_ramp + max(0.0, -(offset or 0.0))
         if offset is None:
             close, end = 1e6, change + self.data_ramp / 2
@@ -251,7 +257,7 @@ class SetupRun:
         stop = end + self.settle
         step = min(self.data_ramp, self.enable_ramp, self.settle / 50) / 5
 
-        # a step that writes no waveform must not leave the previous one to be read
+        # A step that writes no waveform must not leave the previous one to be read.
         wave = self.session.folder / "wave.txt"
         wave.unlink(missing_ok=True)
         self.session.run([f"alterparam dramp={self.data_ramp:.6g}n", f"alterparam gramp={self.enable_ramp:.6g}n",

@@ -1,4 +1,4 @@
-"""Latch hold-state check on the layout's own netlist, as the kit's KLayout LVS deck extracts it."""
+"""Latch hold-state check on the kit LVS deck's netlist."""
 
 import argparse
 import os
@@ -64,14 +64,20 @@ def simulable(text, order):
     found = ports(text, "the extracted netlist")
     if sorted(found) != sorted(order):
         raise HoldError(f"the extracted netlist has ports {found}, the schematic {order}")
+
+    # ports in schematic order
     text = re.sub(rf"^\.subckt\s+{CELL}\s+.*(\n\+.*)*$", f".SUBCKT {CELL} {' '.join(order)}", text,
                   flags=re.IGNORECASE | re.MULTILINE)
+
+    # continuation lines joined
     lines, joined = [], []
     for line in text.splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
+
+    # M devices as kit subcircuits
     for line in joined:
         match = DEVICE.match(line)
         if match:
@@ -110,9 +116,13 @@ def main(argv=None):
     try:
         most = limit()
         corners = {corner.name: corner for corner in spice.load_corners()}
+
+        # the layout's own netlist
         schematic = ROOT / "cells" / CELL / f"{CELL}.cdl"
         netlist = extract(arguments.gds, schematic, arguments.out / "lvs")
         text = simulable(netlist.read_text(), ports(schematic.read_text(), schematic))
+
+        # drift at each corner
         failed = []
         for name in CORNERS:
             value = drift(text, corners[name], arguments.out / name)

@@ -1,4 +1,4 @@
-"""Master loop widths of the flip-flop: the sizing file against the schematic and the layout recipe."""
+"""Flip-flop master loop widths against the schematic and the recipe."""
 
 import argparse
 import math
@@ -33,6 +33,8 @@ def read_sizing(path):
     unknown = set(data) - set(GROUPS) - {"status"}
     if unknown:
         raise SizingError(f"{path}: unknown entries {sorted(unknown)}")
+
+    # widths by group
     widths = {}
     for group in GROUPS:
         entries = data.get(group)
@@ -48,6 +50,7 @@ def read_sizing(path):
                 raise SizingError(f"{path}: {group}.{name} must be a width in um, not {width!r}")
             widths[name] = float(width)
 
+    # every device sized
     for group, names in GROUPS.items():
         missing = [name for name in names if name not in widths]
         if missing:
@@ -75,6 +78,8 @@ def schematic_devices(path, cell=CELL):
         _, lines = spice.subckt_body(text, cell, path)
     except spice.SpiceError as error:
         raise SizingError(str(error)) from None
+
+    # w, m and ng
     devices = {}
     for line in lines:
         if line[0] not in "Mm":

@@ -1,4 +1,4 @@
-"""Metastability of the flip-flop's master loop: its metastable bias and tau from a divergence."""
+"""Metastable bias and tau of the flip-flop's master loop."""
 
 import argparse
 import io
@@ -20,14 +20,14 @@ BUILD = ROOT / "build" / "metastability"
 CLOCK, DATA, OUTPUT = "CLK", "D", "Q"
 CRITICAL, FORWARD = "mx", "mf"
 
-# divergence
+# divergence run
 IMBALANCE = 1e-3
 BAND = (0.01, 0.1)
 WINDOW = 100e-9
 POINTS = 4000
 STEPS_PER_TAU = 20
 
-# bias search, as shares of vdd
+# bias search, shares of vdd
 BRACKET = (0.1, 0.9)
 BIAS_STEPS = 30
 
@@ -36,7 +36,7 @@ class MetastabilityError(Exception):
     pass
 
 
-# netlist
+# probed netlist
 
 def subcircuit(text, cell, source):
     try:
@@ -88,7 +88,7 @@ def placement(cell, ports, vdd, high, probes):
     return lines
 
 
-# bias
+# metastable bias
 
 def bisect_bias(current, low, high, steps=BIAS_STEPS):
     """The voltage between low and high at which current changes sign, to (high - low) / 2**steps."""
@@ -105,7 +105,7 @@ def bisect_bias(current, low, high, steps=BIAS_STEPS):
     return (low + high) / 2
 
 
-# divergence
+# divergence and tau
 
 def divergence(times, imbalance, band=BAND):
     """Times at which the imbalance passes the two ends of the band, and tau between them.
@@ -156,7 +156,7 @@ def read_wave(path):
     return data[:, 0], data[:, 1], data[:, 2]
 
 
-# benches
+# ngspice benches
 
 @dataclass
 class Bench:
@@ -202,7 +202,7 @@ def find_bias(bench, steps=BIAS_STEPS):
 
         critical = bisect_bias(lambda level: operating_point(level)[0],
                                BRACKET[0] * vdd, BRACKET[1] * vdd, steps)
-        # echo prints six digits, so the forward bias is good to about 1 uV, small against the 0.5 mV start
+        # echo prints six digits, so the forward bias is good to about 1 uV, small against the 0.5 mV start.
         _, forward = operating_point(critical)
     return critical, forward
 
@@ -238,7 +238,7 @@ def diverge(bench, bias, sign, window=WINDOW, points=POINTS):
     return start, stop, tau
 
 
-# command
+# command line
 
 def window_ns(text):
     try:
@@ -263,6 +263,7 @@ def main(argv=None):
                         help=f"transient length; the maximum step is a {POINTS}th of it")
     arguments = parser.parse_args(argv)
     try:
+        # bench of the corner
         corners = {corner.name: corner for corner in spice.load_corners()}
         if arguments.corner not in corners:
             raise MetastabilityError(f"no corner {arguments.corner} in {spice.LIMITS}")
@@ -271,6 +272,7 @@ def main(argv=None):
         setup = bench(arguments.netlist, arguments.cell, corner, arguments.critical, arguments.forward,
                       arguments.high, folder)
 
+        # bias, then both signs
         started = time.monotonic()
         critical, forward = find_bias(setup)
         print(f"{arguments.cell} at {corner.name}, netlist {arguments.netlist}")

@@ -1,4 +1,4 @@
-"""Liberty writer: one library a corner from the characteriser's tables."""
+"""Liberty writer, one library a corner."""
 
 import re
 from pathlib import Path
@@ -102,7 +102,7 @@ def header(corner, grid, passive=False, name=None):
         f"    index_2 ({numbers(grid.loads)});",
         "  }",
     ]
-    # only a library with a flip-flop has energy tables of inputs that move no output
+    # passive energy template
     if passive:
         lines += ["  power_lut_template (passive_energy_template) {", "    variable_1 : input_transition_time;",
                   f"    index_1 ({numbers(grid.slews)});", "  }"]
@@ -134,6 +134,7 @@ def logic_cell(result, area):
         raise LibertyError(f"{cell.name} at {result.corner.name}: no leakage")
     lines += leakage_groups(result) + supply_pins()
 
+    # input pins
     for pin in cell.inputs:
         charges = [tables.charge for (source, _), (_, tables) in result.arcs.items() if source == pin]
         if not charges:
@@ -146,6 +147,7 @@ def logic_cell(result, area):
                   f"      rise_capacitance : {number(rise)};", f"      fall_capacitance : {number(fall)};",
                   "    }"]
 
+    # output pins and arcs
     for output, function in sorted(cell.kind.outputs.items()):
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function.text}";',
                   f"      related_power_pin : {POWER};", f"      related_ground_pin : {GROUND};",
@@ -240,6 +242,8 @@ def sequential_cell(result, area):
         raise LibertyError(f"{label}: no arc from {kind.data}")
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(area)};"] + leakage_groups(result)
     lines += supply_pins()
+
+    # storage group
     if flop:
         lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{kind.clock}";', f'      next_state : "{kind.data}";',
                   "    }"]
@@ -249,6 +253,7 @@ def sequential_cell(result, area):
                   "    }"]
         data_charge = {edge: data_arc[1].charge[edge][CAPACITANCE_POINT] for edge in ("rise", "fall")}
 
+    # data pin and constraints
     lines += input_pin(kind.data, data_charge["rise"], data_charge["fall"])
     for check in ("setup", "hold"):
         lines += ["      timing () {", f'        related_pin : "{kind.clock}";',
@@ -259,12 +264,15 @@ def sequential_cell(result, area):
     if flop:
         lines += passive_power(result, kind.data)
     lines += ["    }"]
+
+    # clock pin
     lines += input_pin(kind.clock, result.launch.charge["rise"][CAPACITANCE_POINT],
                        result.launch.charge["fall"][CAPACITANCE_POINT], ("      clock : true;",) if flop else ())
     if flop:
         lines += passive_power(result, kind.clock)
     lines += ["    }"]
 
+    # output pin
     lines += [f"    pin ({kind.output}) {{", "      direction : output;", '      function : "IQ";',
               f"      related_power_pin : {POWER};", f"      related_ground_pin : {GROUND};",
               f"      max_capacitance : {number(max(grid.loads))};"]

@@ -1,4 +1,4 @@
-"""Liberty reader: one library group, and table entries found by their index values."""
+"""Liberty reader: groups, and table entries by index value."""
 
 import math
 import re
@@ -46,7 +46,7 @@ class Group:
 
 
 def tokens(text, source):
-    """(kind, text, line) of each token; strings lose their quotes."""
+    """(kind, text, line) of each token. Strings lose their quotes."""
     found, position = [], 0
     while position < len(text):
         match = TOKEN.match(text, position)
@@ -179,12 +179,16 @@ def table_grid(library, table, where):
     """The variables, index values and rows of values of a two-dimensional table."""
     if len(table.arguments) != 1:
         raise LibertyReadError(f"{where}: the table names {len(table.arguments)} templates")
+
+    # the table's template
     templates = [group for group in library.groups if group.kind in ("lu_table_template", "power_lut_template")
                  and group.arguments == table.arguments]
     if len(templates) != 1:
         raise LibertyReadError(f"{where}: {len(templates)} templates {table.arguments[0]}, expected one")
     template = templates[0]
     variables = [template.attribute(f"variable_{axis}", where) for axis in (1, 2)]
+
+    # index values and rows
     indexes = []
     for axis in (1, 2):
         source = table if f"index_{axis}" in table.attributes else template

@@ -5,7 +5,7 @@ import re
 from .. import ROOT
 from ..tech.template import TemplateError
 
-# Tcl variable and the template field it holds
+# Tcl variable to template field
 VARIABLES = {
     "site_name": "site.name",
     "site_width": "site.width",

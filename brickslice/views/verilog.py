@@ -1,4 +1,4 @@
-"""Verilog views: the functional model of each cell with specify delays read from one Liberty file."""
+"""Verilog views with specify delays from one Liberty file."""
 
 import argparse
 import re
@@ -76,7 +76,7 @@ def stored_data(liberty_text, cell):
 def delays(liberty_text, cell):
     """(related pin, pin, timing type, sense, rise, fall) of every timing group of a cell, in ns.
 
-    Delay arcs give cell_rise and cell_fall; setup and hold give rise_constraint and fall_constraint."""
+    Delay arcs give cell_rise and cell_fall, and setup and hold give rise_constraint and fall_constraint."""
     found = []
     for pin, pin_body in blocks(cell_body(liberty_text, cell), "pin"):
         for _, timing in blocks(pin_body, "timing"):
@@ -99,7 +99,8 @@ def delays(liberty_text, cell):
 
 
 def specify(arcs, data=None):
-    """The specify block. A clocked path names data, the pin that the cell stores, as its source."""
+    """A clocked path names data, the pin that the cell stores, as its source."""
+    # delay paths
     lines = ["  specify"]
     checks = {}
     for related, pin, kind, sense, rise, fall in arcs:
@@ -113,6 +114,8 @@ def specify(arcs, data=None):
         else:
             check, edge = kind.split("_")
             checks.setdefault((related, pin, edge), {})[check] = (rise, fall)
+
+    # timing checks in pairs
     for (related, pin, edge), limits in sorted(checks.items()):
         if set(limits) != {"setup", "hold"}:
             raise VerilogError(f"{pin} against {related}: setup and hold come in pairs")
@@ -120,7 +123,7 @@ def specify(arcs, data=None):
         for index, data_edge in enumerate(("posedge", "negedge")):
             setup, hold = limits["setup"][index], limits["hold"][index]
             event = f"{data_edge} {pin}"
-            # $setup and $hold take no negative limit
+            # $setup and $hold take no negative limit.
             if min(setup, hold) < 0:
                 lines.append(f"    $setuphold({clock}, {event}, {setup:.3f}, {hold:.3f});")
             else:
