@@ -34,9 +34,9 @@ def search(passes, low, high, widenings=WIDENINGS, steps=STEPS, above=True):
     """bisect over [low, high], widened first if both ends pass or both fail.
 
     Passing offsets lie above the boundary (below it without above), so ends that agree show on which
-    side the boundary lies. The bracket then moves to that side, from the end it has already run to a
-    new end further out, so a widening costs one simulation. Each new bracket is three times as long as
-    the one before. Returns the boundary and the number of widenings taken."""
+    side it lies. The bracket moves to that side and keeps the end already run, so a widening costs one
+    simulation, and each new bracket is three times as long as the one before. Returns the boundary and
+    the number of widenings taken."""
     # each end simulated once
     known = {}
 
@@ -70,12 +70,11 @@ def bracket(predicted, width):
 def neighbour_bracket(relaxed, shift, left=None, above=None, diagonal=None):
     """A bracket for a grid point from its computed neighbours, in the units of relaxed.
 
-    With the left neighbour, the one above and the one above-left, the point is predicted three ways:
-    as its left neighbour, as the one above, and as its left neighbour plus the change along the row
-    above. The bracket spans the three predictions and MARGIN relaxed delays more at each end, so it
-    is narrow where the table is flat and wide where the two slews interact. With one neighbour only,
-    the bracket is centred on it and also allows half the change in edge ramps (shift) between the two
-    points, because a slower edge can move the boundary by up to half its ramp."""
+    With the left, above and above-left neighbours, the point is predicted as its left neighbour, as
+    the one above, and as its left neighbour plus the change along the row above. The bracket spans
+    the three with MARGIN relaxed delays to spare at each end, so it stays narrow where the table is
+    flat. With one neighbour, the bracket is centred on it and also allows half the change in edge ramp
+    (shift), because a slower edge can move the boundary by up to half its ramp."""
     if not (relaxed > 0 and shift >= 0):
         raise BisectionError(f"a relaxed delay of {relaxed:g} and a ramp change of {shift:g} give no bracket")
     given = [value is not None for value in (left, above, diagonal)]

@@ -130,7 +130,7 @@ def characterise(cells, corners, report=None, progress=announce):
     transients = 0
     seconds, widenings = {}, {}
 
-    # jobs and runs left a corner
+    # jobs and runs a corner
     corner_jobs = {corner.name: 0 for corner in corners}
     for job in jobs:
         corner_jobs[job.corner.name] += 1

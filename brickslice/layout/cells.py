@@ -68,7 +68,7 @@ def draw_logic(ctx):
     columns = ctx.columns()
     extra = [0] * len(columns)
 
-    # place until every gate contact fits
+    # place until contacts fit
     for _ in range(len(columns) * PLACEMENT_TRIES):
         placed = placement.place(ctx, extra)
         active, stripes = devices.diffusion(ctx, placed)

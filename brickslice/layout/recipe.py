@@ -268,7 +268,7 @@ def load(source, rules=None):
                 _fail(path, f"pin {pin_name}: {key} must be a track number")
         recipe.pins.append(Pin(pin_name, direction, entry["track"], entry["metal2"], net))
 
-    # wires
+    # wire entries
     columns = len(recipe.rows.get("nmos", []))
     for entry in data.get("wire", []):
         unknown = set(entry) - {"net", "layer", "track", "columns", "contacts"}

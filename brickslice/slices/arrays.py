@@ -50,7 +50,7 @@ def transformed(instance, x, y):
 
 
 def rail_nets(array):
-    """The net of every rail, from the bottom edge up; rows of a stack alternate their flip."""
+    """The net of every rail, from the bottom edge up. Rows of a stack alternate their flip."""
     nets = []
     for row in array.rows:
         bottom, top = (POWER, GROUND) if row.flipped else (GROUND, POWER)
@@ -155,7 +155,7 @@ def vectors(placed, layouts):
 def block_verilog(array, placed, layouts):
     """The array as a module of the block, its cells joined by the rows' nets.
 
-    Every input pin must have a net; an output without one is left open. A net is a port unless the
+    Every input pin must have a net, and an output without one is left open. A net is a port unless the
     description lists it among the wires, and a port is an output where a cell drives it."""
     rows = {index: row for index, row in enumerate(array.rows)}
     buses, scalars, drivers, lines = {}, set(), {}, []

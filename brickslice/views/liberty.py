@@ -201,7 +201,7 @@ def output_timing(related, sense, kind, tables, grid):
 def leakage_groups(result):
     watts = [value for _, value in result.leakage]
     lines = [f"    cell_leakage_power : {number(sum(watts) / len(watts) * 1e12)};"]
-    # a cell with no inputs has one state, which cell_leakage_power already gives
+    # A cell with no inputs has one state, which cell_leakage_power already gives.
     if len(result.leakage) == 1 and not result.leakage[0][0]:
         return lines
     for state, value in result.leakage:
