@@ -225,8 +225,6 @@ def main(argv=None):
             corners = corners[:1] if not arguments.corner else corners
         names = list(dict.fromkeys(arguments.cell)) if arguments.cell else cell_names()
         cells = [load_cell(name) for name in names]
-
-        # every job, with its costs
         spent, widenings = {}, {}
 
         def keep(seconds, widened):

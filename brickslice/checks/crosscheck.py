@@ -247,7 +247,6 @@ class SetupRun:
     def wave(self, offset):
         """Q against time (ns) with the data's 50% point offset ns ahead of the enable's, or with the
         enable held open when offset is None, and the data's 50% time."""
-        # times of one run
         change = self.data_ramp + self.enable_ramp + max(0.0, -(offset or 0.0))
         if offset is None:
             close, end = 1e6, change + self.data_ramp / 2

@@ -263,7 +263,6 @@ def main(argv=None):
                         help=f"transient length; the maximum step is a {POINTS}th of it")
     arguments = parser.parse_args(argv)
     try:
-        # bench of the corner
         corners = {corner.name: corner for corner in spice.load_corners()}
         if arguments.corner not in corners:
             raise MetastabilityError(f"no corner {arguments.corner} in {spice.LIMITS}")

@@ -163,7 +163,6 @@ def main(argv=None):
     parser.add_argument("--deck", default=None, help="deck folder (default: $PDK_ROOT/" + str(DECK_FOLDER) + ")")
     arguments = parser.parse_args(argv)
 
-    # table and deck
     try:
         table = rules.load(arguments.table)
         deck = read(arguments.deck)
