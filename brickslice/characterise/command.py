@@ -1,4 +1,4 @@
-"""python -m brickslice.characterise: the job list of every cell and corner, the process pool and the budget bench."""
+"""python -m brickslice.characterise: the job list, the thread pool and the bench."""
 
 import argparse
 import concurrent.futures
@@ -129,6 +129,8 @@ def characterise(cells, corners, report=None, progress=announce):
     per_arc = {}
     transients = 0
     seconds, widenings = {}, {}
+
+    # jobs and runs a corner
     corner_jobs = {corner.name: 0 for corner in corners}
     for job in jobs:
         corner_jobs[job.corner.name] += 1
@@ -143,6 +145,8 @@ def characterise(cells, corners, report=None, progress=announce):
 
     for name in [name for name, left in corner_jobs.items() if not left]:
         corner_done(name)
+
+    # every job, in the pool
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = [pool.submit(timed_job, job) for job in jobs]
         for future in concurrent.futures.as_completed(futures):
@@ -173,6 +177,8 @@ def characterise(cells, corners, report=None, progress=announce):
             corner_jobs[job.corner.name] -= 1
             if not corner_jobs[job.corner.name]:
                 corner_done(job.corner.name)
+
+    # slowest side state an arc
     for (cell, corner, pin, output), (sense, tables) in per_arc.items():
         merged = arcs.slowest(tables, f"{cell} {corner} {pin}_{output}")
         results[(cell, corner)].arcs[(pin, output)] = (sense, merged)
@@ -207,6 +213,7 @@ def main(argv=None):
 
     start, cpu = time.monotonic(), cpu_seconds()
     try:
+        # corners and cells
         corners = spice.load_corners()
         if arguments.corner:
             known = {corner.name: corner for corner in corners}
@@ -224,10 +231,12 @@ def main(argv=None):
             spent.update(seconds)
             widenings.update(widened)
         results, transients = characterise(cells, corners, report=keep)
+
+        # Liberty files
         if not arguments.bench:
             for corner in corners:
                 if arguments.cell:
-                    # a library of some cells never takes the whole library's name
+                    # one library a named cell
                     for cell in cells:
                         name = f"{cell.name}_{corner.name}"
                         liberty.write_library([results[(cell.name, corner.name)]], corner,
@@ -261,10 +270,10 @@ def bench_report(cells, corners, transients, used, seconds, widenings=None):
     per_cell = {}
     for (name, kind), cost in seconds.items():
         per_cell.setdefault(name, {})[kind] = cost / count
-    for name, kinds_of in sorted(per_cell.items()):
-        parts = ", ".join(f"{kind} {cost:.2f}" for kind, cost in sorted(kinds_of.items()))
+    for name, costs in sorted(per_cell.items()):
+        parts = ", ".join(f"{kind} {cost:.2f}" for kind, cost in sorted(costs.items()))
         widened = f", {widenings[name]} bracket widenings" if name in (widenings or {}) else ""
-        print(f"bench:   {name}: {sum(kinds_of.values()):.2f} CPU-s a corner ({parts}){widened}")
+        print(f"bench:   {name}: {sum(costs.values()):.2f} CPU-s a corner ({parts}){widened}")
     verdict = "within" if used / count <= BUDGET else "over"
     print(f"bench: {used / count:.2f} CPU-s a corner, {verdict} the budget of {BUDGET:.0f}")
 

@@ -1,4 +1,4 @@
-"""Spacing, shorts, broken nets and small islands, which would all be recipe errors."""
+"""Layout checks that find recipe errors."""
 
 from .geometry import NM, groups, islands, merged_area, touching
 
@@ -42,8 +42,9 @@ def notch_free(ctx, candidate, obstacles):
 
 
 def check(ctx, layout):
+    # spacing and shorts
     for layer, rule in SPACINGS:
-        shapes = [s for s in layout.on(layer) if s.net]
+        shapes = [shape for shape in layout.on(layer) if shape.net]
         for index, shape in enumerate(shapes):
             for other in shapes[index + 1:]:
                 if other.net != shape.net and shape.distance(other) < ctx.rule(rule):
@@ -52,9 +53,13 @@ def check(ctx, layout):
                     ctx.fail(f"{layer} of {first} and {second}: {kind} near "
                              f"x = {shape.x0 / NM:.3f} um, y = {shape.y0 / NM:.3f} um; "
                              f"choose another track")
+
+    # small Metal1 islands
     for group in islands(layout.on("Metal1")):
         if merged_area(group) < ctx.rule_area("M1.d"):
             ctx.fail(f"Metal1 of {group[0].net} near x = {group[0].x0 / NM:.3f} um is under M1.d")
+
+    # nets in one piece
     for net, count in pieces(layout).items():
         if count > 1:
             ctx.fail(f"net {net} is drawn in {count} separate pieces of metal; give it a track or a wire")
@@ -62,8 +67,11 @@ def check(ctx, layout):
 
 def pieces(layout):
     """How many separate pieces of wiring (GatPoly, Cont, Metal1, Via1, Metal2) each net has."""
-    shapes = [s for s in layout.shapes if s.layer in WIRING and s.net]
-    found = groups(shapes, lambda a, b: a.net == b.net and b.layer in WIRING[a.layer] and touching(a, b))
+    shapes = [shape for shape in layout.shapes if shape.layer in WIRING and shape.net]
+
+    def joined(first, second):
+        return first.net == second.net and second.layer in WIRING[first.layer] and touching(first, second)
+    found = groups(shapes, joined)
     counts = {}
     for group in found:
         counts[group[0].net] = counts.get(group[0].net, 0) + 1
