@@ -8,6 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import read_text
 from . import rules
 
 DECK_FOLDER = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks")
@@ -46,17 +47,6 @@ def default_folder():
     return Path(root) / DECK_FOLDER
 
 
-def read_text(path):
-    try:
-        return path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise DeckError(f"{path}: deck file not found") from None
-    except UnicodeDecodeError as error:
-        raise DeckError(f"{path}: not UTF-8 text ({error.reason})") from None
-    except OSError as error:
-        raise DeckError(f"{path}: cannot be read ({error.strerror})") from None
-
-
 def stated_value(text):
     _, equals, tail = text.rpartition("= ")
     if not equals:
@@ -69,7 +59,7 @@ def stated_value(text):
 
 def read_values(path):
     try:
-        data = json.loads(read_text(path))
+        data = json.loads(read_text(path, DeckError, "deck file"))
     except json.JSONDecodeError as error:
         raise DeckError(f"{path}: not valid JSON ({error})") from None
     values = data.get("drc_rules") if isinstance(data, dict) else None
@@ -80,7 +70,7 @@ def read_values(path):
 
 def read_statements(path):
     # Drop commented-out rules, because KLayout never reports them.
-    text = COMMENT_LINE.sub("", read_text(path))
+    text = COMMENT_LINE.sub("", read_text(path, DeckError, "deck file"))
 
     statements = {}
     for name, message in STATEMENT.findall(text):
