@@ -3,9 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from brickslice import ROOT, characterise, leakage, passive, spice, testbench
-from brickslice.kinds import FlipFlop, Latch
-from brickslice.testbench import CharacteriseError
+from brickslice import ROOT
+from brickslice.characterise import command, leakage, passive, testbench
+from brickslice.characterise.kinds import FlipFlop, Latch
+from brickslice.characterise.testbench import CharacteriseError
+from brickslice.sim import spice
 
 TYPICAL = spice.Corner("tt_1p20V_27C", "tt", 1.2, 27.0)
 GRID = testbench.grid_for(TYPICAL)
@@ -95,7 +97,7 @@ def test_passive_missing_result_fails():
 
 @pytest.mark.parametrize("kind", [RISING, FALLING], ids=["rising", "falling"])
 def test_launch_schedule_starts_each_q_edge_from_other_value(kind):
-    from brickslice import sequential
+    from brickslice.characterise import sequential
     schedule = sequential.launch_schedule(kind, GRID.settle)
     windows = [passive.Window(kind.clock, kind.capture, (), False, start, end) for start, end in schedule.measured]
     traced = stored_values(kind, schedule.clock, schedule.data, windows)
@@ -198,9 +200,9 @@ def simulable_schematic(folder):
 
 def test_schematic_flip_flop_keeps_every_state(tmp_path, monkeypatch):
     # the one real ngspice run of this file: eight operating points on the schematic
-    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    monkeypatch.setattr(command, "BUILD", tmp_path)
     cell = cell_of(RISING, simulable_schematic(tmp_path))
-    _, values, count, spent = characterise.timed_job(characterise.Job(cell, TYPICAL, "leakage"))
+    _, values, count, spent = command.timed_job(command.Job(cell, TYPICAL, "leakage"))
     assert count == 2 and spent > 0
     assert len(values) == 8 and all(0 < watts < 1e-6 for _, watts in values)
     by_state = {(state["CLK"], state["D"], state["Q"]): watts for state, watts in values}
@@ -210,7 +212,7 @@ def test_schematic_flip_flop_keeps_every_state(tmp_path, monkeypatch):
 def test_bench_reports_measured_flip_flop(capsys):
     cells = [cell_of(RISING)]
     seconds = {("bs_dff_x1", "constraint"): 120.0, ("bs_dff_x1", "launch"): 18.0, ("bs_dff_x1", "leakage"): 1.0}
-    characterise.bench_report(cells, [TYPICAL], 500, 140.0, seconds)
+    command.bench_report(cells, [TYPICAL], 500, 140.0, seconds)
     out = capsys.readouterr().out
     assert "bench: 140.00 CPU-s a corner measured for bs_dff_x1" in out
     assert "bench:   bs_dff_x1: 139.00 CPU-s a corner (constraint 120.00, launch 18.00, leakage 1.00)" in out
@@ -219,11 +221,11 @@ def test_bench_reports_measured_flip_flop(capsys):
 
 @pytest.mark.parametrize("used, verdict", [(200.0, "within"), (200.01, "over")])
 def test_bench_budget_edge(capsys, used, verdict):
-    characterise.bench_report([cell_of(RISING)], [TYPICAL], 500, used, {("bs_dff_x1", "constraint"): used})
+    command.bench_report([cell_of(RISING)], [TYPICAL], 500, used, {("bs_dff_x1", "constraint"): used})
     assert f"{verdict} the budget of 200" in capsys.readouterr().out
 
 
 def test_bench_reports_widenings(capsys):
     seconds = {("bs_dff_x1", "constraint"): 120.0, ("bs_dff_x1", "launch"): 18.0}
-    characterise.bench_report([cell_of(RISING)], [TYPICAL], 500, 140.0, seconds, {"bs_dff_x1": 2})
+    command.bench_report([cell_of(RISING)], [TYPICAL], 500, 140.0, seconds, {"bs_dff_x1": 2})
     assert "(constraint 120.00, launch 18.00), 2 bracket widenings" in capsys.readouterr().out
