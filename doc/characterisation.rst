@@ -171,7 +171,7 @@ cells.
 Run time
 --------
 
-Characterisation has a budget of 200 CPU-s a corner (the architecture, section Budget). The CPU
+Characterisation has a budget of 200 CPU-s a corner. The CPU
 time of each ngspice process is counted as the operating system reports it when the process ends.
 ``make bench`` runs ``python -m brickslice.characterise --bench`` at one corner (``BENCH_CORNER``,
 by default ``ss_0p60V_m40C``) and prints the CPU-seconds a corner, a cell and a kind of run, the

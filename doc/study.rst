@@ -72,10 +72,9 @@ The run times were taken on a machine shared with other simulations.
 
 The kit row is not reproduced by any committed command. It was recorded in b8f4549 from a netlist
 converted for ngspice outside the repository (the kit's schematic netlist with its devices as ``X``
-lines, no ``m`` or ``ng``, under ``build/kit/``), and no committed script makes that netlist. The
-architecture (section Cells) mentions a one-node figure of 5.3 ns for the kit loop with its slave.
-This bench does not reproduce it, and gives the kit row above with the slave's transmission gate
-conducting.
+lines, no ``m`` or ``ng``, under ``build/kit/``), and no committed script makes that netlist. An
+earlier one-node figure of 5.3 ns for the kit loop with its slave is not reproduced by this bench,
+which gives the kit row above with the slave's transmission gate conducting.
 
 Our slave's input gate is still at the latch's width (``cells/bs_dff_x1/sizing.toml``), which the
 sizing study will revisit.
