@@ -373,3 +373,9 @@ def test_flop_leakage_wrong_state_fails(extracted_flop, tmp_path):
     with pytest.raises(CrosscheckError, match="the stored value was not held"):
         crosscheck.own_stored_leakage(extracted_flop, "bs_dff_x1", corner, {"CLK": False, "D": True},
                                       flop_guesses(corner.vdd, False), "Q", True, tmp_path)
+
+
+@pytest.mark.parametrize("name, message", [("none.spice", "netlist not found"), ("", "netlist is a folder")])
+def test_unreadable_netlist_is_named(tmp_path, name, message):
+    with pytest.raises(CrosscheckError, match=message):
+        crosscheck.subckt_ports(tmp_path / name, "bs_inv_x1")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import GROUND, POWER
+from .. import GROUND, POWER, read_text
 from ..sim import spice
 from ..sim.session import Session
 from ..views.liberty_reader import EDGES
@@ -50,10 +50,7 @@ def compare_edges(what, reported, measured, allowance, keys=EDGES):
 # netlist and instance
 
 def subckt_ports(netlist, cell):
-    try:
-        text = Path(netlist).read_text()
-    except FileNotFoundError:
-        raise CrosscheckError(f"{netlist}: no netlist") from None
+    text = read_text(netlist, CrosscheckError, "netlist")
     try:
         return spice.subckt_ports(text, cell, netlist)
     except spice.SpiceError as error:
