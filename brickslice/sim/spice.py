@@ -64,6 +64,14 @@ def header(corner, title):
     ])
 
 
+def prologue(corner, title, include=None):
+    """The title line and the corner's header, or an include of a header written elsewhere (the one
+    that signoff gives a command bench)."""
+    if include is None:
+        return [header(corner, title)]
+    return [f"* {title}", f".include {include}", ""]
+
+
 def ramp(slew, low=0.2, high=0.8):
     """Full length of a straight edge whose low-to-high threshold time is slew."""
     return slew / (high - low)

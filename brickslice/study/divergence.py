@@ -36,6 +36,14 @@ class MetastabilityError(Exception):
     pass
 
 
+class WindowTooShort(MetastabilityError):
+    pass
+
+
+class StepTooCoarse(MetastabilityError):
+    pass
+
+
 # probed netlist
 
 def subcircuit(text, cell, source):
@@ -129,7 +137,7 @@ def divergence(times, imbalance, band=BAND):
         if size.max() <= size[0]:
             raise MetastabilityError(f"the imbalance shrinks from {size[0] * 1e3:.3g} mV "
                                      f"to {size[-1] * 1e3:.3g} mV")
-        raise MetastabilityError(f"the imbalance reaches only {size.max() * 1e3:.3g} mV of "
+        raise WindowTooShort(f"the imbalance reaches only {size.max() * 1e3:.3g} mV of "
                                  f"{high * 1e3:g} mV in the window")
 
     def crossing(level):
@@ -167,13 +175,14 @@ class Bench:
     forward: str
     placed: list
     folder: Path
+    header: Path = None
 
     def deck(self, title, lines):
-        return "\n".join([spice.header(self.corner, f"{self.cell} {title} at {self.corner.name}"),
-                          f".include {self.netlist}"] + self.placed + lines + [".end", ""])
+        return "\n".join(spice.prologue(self.corner, f"{self.cell} {title} at {self.corner.name}", self.header)
+                         + [f".include {self.netlist}"] + self.placed + lines + [".end", ""])
 
 
-def bench(netlist, cell, corner, critical, forward, high, folder):
+def bench(netlist, cell, corner, critical, forward, high, folder, header=None):
     netlist = Path(netlist)
     try:
         text = netlist.read_text()
@@ -185,7 +194,7 @@ def bench(netlist, cell, corner, critical, forward, high, folder):
     path = folder / f"{cell}_probed.spice"
     path.write_text(copy)
     return Bench(cell, corner, path, critical.lower(), forward.lower(),
-                 placement(cell, ports, corner.vdd, high, [critical, forward]), folder)
+                 placement(cell, ports, corner.vdd, high, [critical, forward]), folder, header)
 
 
 def find_bias(bench, steps=BIAS_STEPS):
@@ -231,9 +240,9 @@ def diverge(bench, bias, sign, window=WINDOW, points=POINTS):
     try:
         start, stop, tau = divergence(times, (critical_wave - critical) - (forward_wave - forward))
     except MetastabilityError as error:
-        raise MetastabilityError(f"{label}: {error} (see {folder})") from None
+        raise type(error)(f"{label}: {error} (see {folder})") from None
     if tau < STEPS_PER_TAU * step:
-        raise MetastabilityError(f"{label}: tau {tau * 1e9:.3g} ns is under {STEPS_PER_TAU} maximum steps "
+        raise StepTooCoarse(f"{label}: tau {tau * 1e9:.3g} ns is under {STEPS_PER_TAU} maximum steps "
                                  f"of {step * 1e9:.3g} ns (shorten --window)")
     return start, stop, tau
 

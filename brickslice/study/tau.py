@@ -1,0 +1,270 @@
+"""Tau and T0 of bs_dff_x1 from clock-to-Q against the D offset, at one corner."""
+
+import math
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import GROUND, POWER
+from ..characterise.testbench import GRIDS
+from ..sim import spice
+from ..sim.session import Session
+from . import divergence, fit
+
+CELL = divergence.CELL
+CLOCK, DATA, OUTPUT = "clk", "d", "q"
+EDGES = ("rise", "fall")
+
+STEPS_PER_TAU = 20          # maximum step of tau / 20, and a check run at half that
+WINDOW_TAUS = 30            # at least 25 fitted tau, with room for a fit above the divergence tau
+PHASE = 4                   # relaxed clock-to-Q delays in each clock phase before the capturing edge
+REACH = 0.75                # bracket ends, in phases either side of the capturing edge
+RETRY = 2                   # an unresolved run is repeated once in a window this many times as long
+TOLERANCES = "reltol=1e-6 trtol=0.05 abstol=1e-15 vntol=1e-9"
+
+# divergence window, in relaxed clock-to-Q delays, and its changes
+DIVERGENCE_START = 30
+DIVERGENCE_FACTOR = 8
+DIVERGENCE_TRIES = 4
+
+
+class TauError(Exception):
+    pass
+
+
+def seconds(value):
+    return f"{value:.17g}"
+
+
+# the bench
+
+@dataclass(frozen=True)
+class Frame:
+    """Clock and data timing of one D edge, in seconds. The first capture stores the old value."""
+    edge: str
+    vdd: float
+    clock_ramp: float
+    data_ramp: float
+    phase: float
+
+    @property
+    def first(self):
+        return self.clock_ramp
+
+    @property
+    def release(self):
+        return self.first + self.phase
+
+    @property
+    def capture(self):
+        return self.release + self.phase
+
+    @property
+    def reach(self):
+        return REACH * self.phase
+
+    def levels(self):
+        return (0.0, self.vdd) if self.edge == "rise" else (self.vdd, 0.0)
+
+    def clock(self):
+        half, vdd = self.clock_ramp / 2, self.vdd
+        points = [(0.0, 0.0)]
+        for moment, before, after in ((self.first, 0.0, vdd), (self.release, vdd, 0.0), (self.capture, 0.0, vdd)):
+            points += [(moment - half, before), (moment + half, after)]
+        return points
+
+    def data(self, offset):
+        old, new = self.levels()
+        change, half = self.capture + offset, self.data_ramp / 2
+        if not self.first + self.clock_ramp < change - half:
+            raise TauError(f"a D edge at offset {offset:.6g} s overlaps the first capture")
+        return [(0.0, old), (change - half, old), (change + half, new)]
+
+
+def alter(node, points):
+    return f"alter @v{node}[pwl] = [ {' '.join(f'{seconds(moment)} {level:g}' for moment, level in points)} ]"
+
+
+@dataclass
+class Bench:
+    """One ngspice session that moves the D edge and reruns the transient."""
+    session: Session
+    corner: spice.Corner
+    frame: Frame
+    window: float
+    runs: int = 0
+    cpu: list = field(default_factory=list)
+
+    def outcome(self, offset, step):
+        """Captured or failed at the end of the window. An unresolved run is repeated once in a longer
+        window, and raises TauError if it is still unresolved."""
+        for window in (self.window, RETRY * self.window):
+            run = self.simulate(offset, step, window)
+            if run.outcome != fit.UNRESOLVED:
+                return run
+        raise TauError(f"{self.corner.name}: the D {self.frame.edge} at offset {offset:.9g} s is still unresolved "
+                       f"{window:.3g} s after the capturing edge")
+
+    def simulate(self, offset, step, window):
+        frame, vdd = self.frame, self.frame.vdd
+        rising = frame.edge == "rise"
+        stop = frame.capture + window
+        commands = [alter(CLOCK, frame.clock()), alter(DATA, frame.data(offset)),
+                    f"tran {seconds(step)} {seconds(stop)} 0 {seconds(step)}",
+                    f"meas tran bsfinal find v({OUTPUT}) at={seconds(stop - step / 1000)}",
+                    f"meas tran bsold {'max' if rising else 'min'} v({OUTPUT}) from={seconds(frame.release)} "
+                    f"to={seconds(frame.capture - frame.clock_ramp / 2)}",
+                    spice.echo("final", "bsfinal"), spice.echo("old", "bsold")]
+        self.runs += 1
+        label = self.session.label
+        final, old = spice.need(self.session.run(commands), ["final", "old"], label)
+        if (old > fit.RAIL * vdd) if rising else (old < (1 - fit.RAIL) * vdd):
+            raise TauError(f"{label}: Q reached {old:.3g} V before the capturing edge, so the first capture "
+                           f"had not settled (offset {offset:.9g} s)")
+        outcome = fit.judge(final, vdd, rising)
+        if outcome != fit.CAPTURED:
+            return fit.Run(outcome)
+        # echo prints six digits, so the delay is taken off the capturing edge before it is printed
+        (delay,) = spice.need(self.session.run([
+            f"meas tran bscq when v({OUTPUT})={vdd / 2:g} {frame.edge}=last from={seconds(frame.capture)}",
+            f"let bsdelay = bscq - {seconds(frame.capture)}", spice.echo("delay", "bsdelay")]), ["delay"], label)
+        return fit.Run(outcome, delay)
+
+
+def deck(corner, netlist, header, title):
+    text = Path(netlist).read_text()
+    ports = spice.subckt_ports(text, CELL, netlist)
+    nodes = [port.lower() for port in ports]
+    missing = {CLOCK, DATA, OUTPUT, POWER.lower(), GROUND.lower()} - set(nodes)
+    if missing or len(nodes) != 5:
+        raise TauError(f"{netlist}: {CELL} has ports {' '.join(ports)}, not CLK D Q VDD VSS")
+    grid = GRIDS[round(corner.vdd, 3)]
+    lines = spice.prologue(corner, title, header) + [
+        f".include {netlist}",
+        f"xdut {' '.join(nodes)} {CELL}",
+        f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0",
+        f"v{CLOCK} {CLOCK} 0 pwl(0 0 1 0)", f"v{DATA} {DATA} 0 pwl(0 0 1 0)",
+        f"cload {OUTPUT} 0 {grid['loads'][1] * 1e3:g}f",
+        f".option {TOLERANCES} method=gear",
+        ".end", ""]
+    return "\n".join(lines)
+
+
+def ramps(corner):
+    slew = GRIDS[round(corner.vdd, 3)]["slews"][1] * 1e-9
+    return spice.ramp(slew), spice.ramp(slew)
+
+
+# the steps of one corner
+
+def relaxed(session, corner, edge):
+    """Clock-to-Q with D a whole settling time ahead of the capturing edge."""
+    settle = GRIDS[round(corner.vdd, 3)]["settle"] * 1e-9
+    clock_ramp, data_ramp = ramps(corner)
+    frame = Frame(edge, corner.vdd, clock_ramp, data_ramp, settle)
+    bench = Bench(session, corner, frame, settle)
+    run = bench.simulate(-settle / 2, min(clock_ramp / 5, settle / 500), settle)
+    if run.outcome != fit.CAPTURED:
+        raise TauError(f"{corner.name}: D {edge} half a settling time ahead of the clock gave {run.outcome}")
+    return run.clock_to_q
+
+
+def divergence_tau(corner, netlist, header, folder, relaxed_delay):
+    """Tau of the master loop from the divergence bench, the larger of the two starting signs.
+
+    The window starts at a fixed number of relaxed delays and moves by a factor until the imbalance
+    passes its band in it with enough steps a tau."""
+    setup = divergence.bench(netlist, CELL, corner, divergence.CRITICAL, divergence.FORWARD, [],
+                             folder / "divergence", header=header)
+    bias = divergence.find_bias(setup)
+    window = DIVERGENCE_START * relaxed_delay
+    for _ in range(DIVERGENCE_TRIES):
+        try:
+            return max(divergence.diverge(setup, bias, sign, window)[2] for sign in (1, -1))
+        except divergence.WindowTooShort:
+            window *= DIVERGENCE_FACTOR
+        except divergence.StepTooCoarse:
+            window /= DIVERGENCE_FACTOR
+    raise TauError(f"{corner.name}: no divergence window in {DIVERGENCE_TRIES} tries gave a tau")
+
+
+@dataclass
+class EdgeResult:
+    edge: str
+    meta: fit.Meta
+    line: fit.Line
+    distances: list
+    runs: list
+    window: float
+    step: float
+
+
+def measure_edge(corner, netlist, header, folder, edge, tau_divergence, relaxed_delay):
+    clock_ramp, data_ramp = ramps(corner)
+    phase = PHASE * relaxed_delay + clock_ramp + data_ramp
+    frame = Frame(edge, corner.vdd, clock_ramp, data_ramp, phase)
+    step = tau_divergence / STEPS_PER_TAU
+    window = max(WINDOW_TAUS * tau_divergence, 2 * frame.reach)
+    title = f"{CELL} D {edge} offset against the capturing edge at {corner.name}"
+    with Session(deck(corner, netlist, header, title), folder / edge, f"{CELL} D {edge} at {corner.name}") as session:
+        bench = Bench(session, corner, frame, window)
+
+        # t_meta and the floor
+        try:
+            meta = fit.find_meta(lambda offset, maximum: bench.outcome(offset, maximum).outcome,
+                                 -frame.reach, frame.reach, (step, step / 2))
+        except fit.FitError as error:
+            raise TauError(f"{corner.name}, D {edge}: {error}") from None
+
+        # clock-to-Q on the grid
+        distances = fit.log_grid(meta.floor)
+        if meta.t_meta - distances[-1] <= -frame.reach:
+            raise TauError(f"{corner.name}, D {edge}: the grid reaches past the bracket")
+        runs = [bench.outcome(meta.t_meta - distance, step) for distance in distances]
+    try:
+        line = fit.fit_line(distances, runs)
+    except fit.FitError as error:
+        raise TauError(f"{corner.name}, D {edge}: {error}") from None
+    if window < 25 * line.tau:
+        raise TauError(f"{corner.name}, D {edge}: the window of {window:.3g} s is under 25 fitted tau "
+                       f"({line.tau:.3g} s)")
+    return EdgeResult(edge, meta, line, distances, runs, window, step)
+
+
+def measure(corner, netlist, folder, header=None):
+    """Both D edges of one corner, as a dict of figures."""
+    started, spent = time.process_time(), spice.child_seconds()
+    folder = Path(folder)
+    with Session(deck(corner, netlist, header, f"{CELL} relaxed clock-to-Q at {corner.name}"),
+                 folder / "relaxed", f"{CELL} relaxed clock-to-Q at {corner.name}") as session:
+        relaxed_delay = max(relaxed(session, corner, edge) for edge in EDGES)
+    tau_divergence = divergence_tau(corner, netlist, header, folder, relaxed_delay)
+    edges = {edge: measure_edge(corner, netlist, header, folder, edge, tau_divergence, relaxed_delay)
+             for edge in EDGES}
+    return figures(corner, edges, tau_divergence, relaxed_delay), \
+        time.process_time() - started + spice.child_seconds() - spent
+
+
+def figures(corner, edges, tau_divergence, relaxed_delay):
+    worse_edge, worse_line = fit.worse({edge: result.line for edge, result in edges.items()})
+    values = {"corner": corner.name, "tau_divergence_ns": tau_divergence * 1e9,
+              "relaxed_clock_to_q_ns": relaxed_delay * 1e9, "worse_edge": worse_edge,
+              "tau_ns": worse_line.tau * 1e9}
+    for edge, result in edges.items():
+        line, meta = result.line, result.meta
+        values.update({
+            f"tau_{edge}_ns": line.tau * 1e9,
+            f"t0_{edge}_ns": line.t0 * 1e9,
+            f"steepest_decade_tau_{edge}_ns": line.steepest * 1e9,
+            f"decade_taus_{edge}_ns": [value * 1e9 for value in line.decade_taus],
+            f"t_meta_{edge}_ns": meta.t_meta * 1e9,
+            f"floor_{edge}_fs": meta.floor * 1e15,
+            f"settled_{edge}": line.settled,
+            f"unresolved_{edge}": line.unresolved,
+            f"runs_{edge}": meta.runs + len(result.runs),
+            f"window_{edge}_ns": result.window * 1e9,
+            f"step_{edge}_ps": result.step * 1e12,
+            f"points_{edge}": [[distance * 1e15, run.outcome, run.clock_to_q * 1e9]
+                               for distance, run in zip(result.distances, result.runs)],
+        })
+    return values
