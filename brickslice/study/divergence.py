@@ -20,6 +20,9 @@ BUILD = ROOT / "build" / "metastability"
 CLOCK, DATA, OUTPUT = "CLK", "D", "Q"
 CRITICAL, FORWARD = "mx", "mf"
 
+# inputs that hold a flip-flop's master loop closed, as shares of vdd
+FLIP_FLOP = {CLOCK: 1.0, DATA: 0.0}
+
 # divergence run
 IMBALANCE = 1e-3
 BAND = (0.01, 0.1)
@@ -71,9 +74,12 @@ def probed(text, cell, probes, source):
     return "\n".join(copy), order
 
 
-def placement(cell, ports, vdd, high, probes):
-    """The instance line and the sources that hold CLK, D and any other input, with the loop closed."""
-    levels = {POWER: vdd, GROUND: 0.0, CLOCK: vdd, DATA: 0.0}
+def placement(cell, ports, vdd, high, probes, held=FLIP_FLOP):
+    """The instance line and the sources that hold the supplies, the held inputs and those in high.
+
+    A bare loop has no inputs, so it is placed with held empty and only VDD and VSS are driven."""
+    levels = {POWER: vdd, GROUND: 0.0}
+    levels.update({port.upper(): share * vdd for port, share in held.items()})
     levels.update({port.upper(): vdd for port in high})
     names = {port.upper() for port in ports}
     for port in levels:
@@ -173,7 +179,7 @@ class Bench:
                           f".include {self.netlist}"] + self.placed + lines + [".end", ""])
 
 
-def bench(netlist, cell, corner, critical, forward, high, folder):
+def bench(netlist, cell, corner, critical, forward, high, folder, held=FLIP_FLOP):
     netlist = Path(netlist)
     try:
         text = netlist.read_text()
@@ -185,7 +191,7 @@ def bench(netlist, cell, corner, critical, forward, high, folder):
     path = folder / f"{cell}_probed.spice"
     path.write_text(copy)
     return Bench(cell, corner, path, critical.lower(), forward.lower(),
-                 placement(cell, ports, corner.vdd, high, [critical, forward]), folder)
+                 placement(cell, ports, corner.vdd, high, [critical, forward], held), folder)
 
 
 def find_bias(bench, steps=BIAS_STEPS):
