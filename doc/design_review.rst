@@ -132,16 +132,22 @@ reviewer with the requirements and the changed plan.
      - A series transmission gate inside the master loop adds a node and a resistance to it. On schematic
        loops of 0.64 and 0.84 um devices with nothing else on their nodes, at tt 0.60 V 27 C, tau was 3.6 ns
        for a plain inverter pair, 4.0 ns for a forward and a clocked feedback inverter and 5.6 ns for a
-       pair closed by a series gate. These loop figures come from the change review's own runs, and no
-       bench in the repository reproduces them yet.
+       pair closed by a series gate. These figures come from the change review's own runs, which
+       followed one node. Following both loop nodes, with the junctions of the extracted ``bs_dff_x1``,
+       ``python -m brickslice.study loops --corner tt_0p60V_27C`` at 25be29a gives 3.26 ns for the
+       plain pair, 3.83 and 3.87 ns for the forward and clocked feedback pair, 4.98 and 5.80 ns for the
+       pair with a series gate and 7.10 and 7.43 ns for the kit's ``sg13g2_dfrbpq_1`` with RESET_B
+       high. The two figures of a loop are for the +1 and -1 mV starts, smaller first, and the plain
+       pair gives the same for both.
      - serious
      - The master holds its critical node MX with a forward inverter and a clocked feedback inverter and
        no switch in series, and the slave takes the state of MF through a transmission gate of its own.
      - The divergence bench (``python -m brickslice.study divergence --corner tt_0p60V_27C``) measures
-       tau of the extracted ``bs_dff_x1`` with its slave attached, and its figures are in
-       ``doc/study.rst``. The same document gives the bench's figure for the kit's ``sg13g2_dfrbpq_1``,
-       whose netlist no committed command makes, and notes that the one-node figure quoted for the kit
-       loop with its slave is not reproduced. Not built yet: tau from the clock-to-Q fit at every corner.
+       tau of the extracted ``bs_dff_x1`` with its slave attached (5.79 and 6.07 ns at 25be29a), and
+       ``python -m brickslice.study loops`` runs it on the three bare loops and on the kit's
+       ``sg13g2_dfrbpq_1``, whose netlist it writes from the kit's CDL. Both are described in
+       ``doc/study.rst``, which also notes that the one-node figure quoted for the kit loop with its
+       slave is not reproduced. Not built yet: tau from the clock-to-Q fit at every corner.
    * - C2
      - The small-signal estimate left the slave out. With the slave behind a 0.15 um gate the fitted tau
        was 4.49 to 4.65 ns at tt 0.60 V 27 C, while tying the slave to the master node gave ratios of 0.59

@@ -5,7 +5,8 @@ The flip-flop's master loop holds its critical node ``mx`` with a forward invert
 clocked feedback inverter back, with no switch in series. Its resolution time constant (tau) is what
 the sizing study will trade against delay and power. The study itself (the tau fit from clock-to-Q,
 the small-signal estimate, the sizing sweep and MTBF) is not built yet, and ``signoff/pending``
-lists its parts. What exists is a first look, the divergence bench of ``brickslice.study``.
+lists its parts. What exists is a first look, the divergence bench of ``brickslice.study`` and
+its runs on bare loops and on the kit's flip-flop.
 
 Divergence bench
 ----------------
@@ -66,15 +67,89 @@ the same commit. They equal the figures first recorded in b8f4549.
      - 0.310927, 0.307636
      - 7.100
      - 7.425
-     - not recorded
+     - 1.5, 1.2
 
 The run times were taken on a machine shared with other simulations.
 
-The kit row is not reproduced by any committed command. It was recorded in b8f4549 from a netlist
-converted for ngspice outside the repository (the kit's schematic netlist with its devices as ``X``
-lines, no ``m`` or ``ng``, under ``build/kit/``), and no committed script makes that netlist. An
-earlier one-node figure of 5.3 ns for the kit loop with its slave is not reproduced by this bench,
-which gives the kit row above with the slave's transmission gate conducting.
+The kit row comes from ``python -m brickslice.study loops`` at 25be29a (see Bare loops below), which
+writes the kit's netlist to ``build/study/loops/kit/`` and measures it with RESET_B held high. Its
+run times come from the divergence command at the same commit on that netlist (``--netlist
+build/study/loops/kit/sg13g2_dfrbpq_1.spice --cell sg13g2_dfrbpq_1 --critical net6 --forward net4
+--high RESET_B``). Both give the bias and tau first recorded in b8f4549 from a netlist converted
+outside the repository. An earlier one-node
+figure of 5.3 ns for the kit loop with its slave is not reproduced by this bench, which gives the kit
+row above with the slave's transmission gate conducting.
 
 Our slave's input gate is still at the latch's width (``cells/bs_dff_x1/sizing.toml``), which the
 sizing study will revisit.
+
+Bare loops
+----------
+
+``python -m brickslice.study loops [--corner CORNER]`` runs the same bench on three bare loops and on
+the kit's ``sg13g2_dfrbpq_1``, at ``tt_0p60V_27C`` unless ``--corner`` names another corner. The loops
+are written by ``brickslice/study/loops.py`` to ``build/study/loops/netlists/`` and have only VDD and
+VSS as ports, so the bench places them with no input held. Their runs go to
+``build/study/loops/CORNER/CELL/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 10
+
+   * - Cell
+     - Loop of ``mx`` and ``mf``
+     - Devices
+   * - ``loop_pair``
+     - two inverters
+     - 4
+   * - ``loop_clocked``
+     - a forward inverter and a clocked feedback inverter, its clocked devices' gates tied on
+     - 6
+   * - ``loop_gate``
+     - two inverters, the second driving ``mx`` through a transmission gate tied on (its other side
+       is ``mb``)
+     - 6
+
+Every NMOS is 0.64 um wide and every PMOS 0.84 um, both 0.13 um long, with nothing else on the loop
+nodes. The drain and source areas and perimeters are those of the matching devices in Magic's
+extraction of ``bs_dff_x1`` at b613709: the master's forward inverter for every inverter, its clocked
+feedback for the clocked inverter and its slave gate for the series gate. They are written out in
+``JUNCTIONS`` of the loop writer, so a change of the flip-flop's layout does not move them.
+
+The kit's netlist is written by ``python -m brickslice.study kit-netlist CELL ... [--out FOLDER]``
+from ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl`` (``build/kit/`` by
+default, ``build/study/loops/kit/`` when the loops command calls it). Every MOSFET becomes an ``X``
+instance of ``sg13_lv_nmos`` or ``sg13_lv_pmos`` with its ``w``, ``l``, ``ng`` and ``m``, after a
+check that the kit's model subcircuits take these parameters. Any other device or parameter, a cell
+that is not in the CDL and a missing CDL stop the writer with an error that names them. Kit netlists
+are build output and are never committed.
+
+The rows below come from ``python -m brickslice.study loops`` at 25be29a, whose kit row is in the
+table of the flip-flop above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 14 14
+
+   * - Loop
+     - Bias of the critical and forward node (V)
+     - Tau, +1 mV start (ns)
+     - Tau, -1 mV start (ns)
+   * - ``loop_pair``
+     - 0.310832, 0.310832
+     - 3.260
+     - 3.260
+   * - ``loop_clocked``
+     - 0.310713, 0.312967
+     - 3.873
+     - 3.833
+   * - ``loop_gate``
+     - 0.310832, 0.310832
+     - 4.979
+     - 5.801
+
+Note that the series-gate loop gives a tau 17% longer for the -1 mV start than for the +1 mV start.
+Its third node ``mb`` is not set by the bench and starts at the operating point that the forced
+``mx`` and ``mf`` give it, and which of this and the large-signal growth in the 10 to 100 mV band
+causes the difference has not been measured. The ranking of the loops is the one that row C1 of the
+design review gives.
