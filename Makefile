@@ -22,9 +22,9 @@ timed = @start=$$(date +%s.%N); $(1) || exit $$?; \
 # A recipe that fails leaves no target that looks current.
 .DELETE_ON_ERROR:
 
-.PHONY: all cells slices extract lib verilog views bench block timing hold-check signoff unit test clean
+.PHONY: all cells slices extract lib verilog study views bench block timing hold-check signoff unit test clean
 
-all: cells extract lib verilog block timing
+all: cells extract lib verilog study block timing
 
 # inputs
 RULES := rules/sg13g2.toml
@@ -44,6 +44,7 @@ CHARACTERISER := $(PACKAGE) $(wildcard brickslice/characterise/*.py brickslice/s
 	$(addprefix brickslice/views/,__init__.py liberty.py)
 VERILOG_WRITER := $(PACKAGE) $(addprefix brickslice/views/,__init__.py __main__.py verilog.py)
 TIMING_READER := $(PACKAGE) $(wildcard brickslice/block/*.py)
+STUDY_SOURCES := $(PACKAGE) brickslice/characterise/testbench.py $(wildcard brickslice/sim/*.py brickslice/study/*.py)
 
 # block names
 BLOCK := sync2x8
@@ -56,6 +57,7 @@ SLICE_FILES := build/slices/signoff.toml build/slices/$(BLOCK)_slices.v build/sl
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/brickslice_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
+STUDY := $(CORNERS:%=build/study/%.json)
 BLOCK_VIEWS := build/block/$(BLOCK).odb build/block/$(BLOCK).gds
 TIMING_REPORT := build/block_timing.md
 
@@ -65,6 +67,7 @@ slices: $(SLICE_STAMP)
 extract: $(EXTRACTED)
 lib: $(LIBS)
 verilog: $(VERILOG)
+study: $(STUDY)
 block: $(BLOCK_VIEWS)
 timing: $(TIMING_REPORT)
 
@@ -101,6 +104,12 @@ views: $(CELL_VIEWS) $(SLICE_STAMP) $(LIBS) $(VERILOG) $(TIMING_REPORT)
 	cp build/verilog/*.v verilog/
 	cp build/slices/signoff.toml signoff/slices.toml
 	cp $(TIMING_REPORT) doc/block_timing.md
+
+# metastability study of the flip-flop
+# One run fits tau and T0 at every CI corner. Each record holds the hashes of the netlist and of the
+# study's sources, so the dff_tau bench of signoff run takes it instead of simulating again.
+$(STUDY) &: build/extracted/bs_dff_x1.spice $(LIMITS) $(STUDY_SOURCES)
+	$(call timed,$(PYTHON) -m brickslice.study tau,study)
 
 # routed block
 # The core holds the two slice rows, 290 sites each, and a control column of 40 sites beside them.
@@ -146,6 +155,7 @@ hold-check: $(CELL_VIEWS)
 
 bench: $(EXTRACTED) $(CELLS:%=build/lef/%.lef)
 	$(call timed,$(PYTHON) -m brickslice.characterise --bench --corner $(BENCH_CORNER),bench)
+	$(call timed,$(PYTHON) -m brickslice.study tau --bench --corner $(BENCH_CORNER),bench study)
 
 signoff:
 	$(call timed,signoff run $(CONFIG),signoff)
@@ -156,9 +166,9 @@ unit:
 # After a full build every stage must be current, and a changed recipe must call for a new library.
 test: unit
 	$(MAKE) --no-print-directory all
-	@$(MAKE) --no-print-directory -q lib verilog block timing; status=$$?; \
-	if [ $$status -eq 0 ]; then echo "test: make -q lib verilog block timing: current after all"; \
-	else echo "test: make -q lib verilog block timing: exit $$status after all, expected 0"; exit 1; fi
+	@$(MAKE) --no-print-directory -q lib verilog study block timing; status=$$?; \
+	if [ $$status -eq 0 ]; then echo "test: make -q lib verilog study block timing: current after all"; \
+	else echo "test: make -q lib verilog study block timing: exit $$status after all, expected 0"; exit 1; fi
 	@$(MAKE) --no-print-directory -q -W cells/bs_inv_x1/layout.toml lib; status=$$?; \
 	if [ $$status -eq 1 ]; then echo "test: make -q -W cells/bs_inv_x1/layout.toml lib: work to do"; \
 	else echo "test: make -q -W cells/bs_inv_x1/layout.toml lib: exit $$status, expected 1"; exit 1; fi

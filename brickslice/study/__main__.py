@@ -1,8 +1,8 @@
 import sys
 
 from .. import dispatch
-from . import divergence, kit_netlist, loops
+from . import divergence, dff_tau, kit_netlist, loops
 
 if __name__ == "__main__":
-    sys.exit(dispatch("study", {"divergence": divergence.main, "kit-netlist": kit_netlist.main,
-                                    "loops": loops.main}))
+    sys.exit(dispatch("study", {"divergence": divergence.main, "tau": dff_tau.main, "dff-tau": dff_tau.signoff_main,
+                                "kit-netlist": kit_netlist.main, "loops": loops.main}))

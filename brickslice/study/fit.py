@@ -9,7 +9,9 @@ CAPTURED, FAILED, UNRESOLVED = "captured", "failed", "unresolved"
 RAIL = 0.10                 # a settled Q is within 10% of vdd of a rail
 
 # bisection
-CHECK_EVERY = 3             # halvings between checks at the finer step
+FIRST_CHECK = 18            # halvings before the first check at the finer step
+CHECK_EVERY = 4             # and between checks
+REFINE = 3                  # halvings past the first disagreement
 HALVINGS = 64
 
 # grid
@@ -51,14 +53,16 @@ class Meta:
     runs: int
 
 
-def find_meta(outcome, low, high, steps, halvings=HALVINGS, check_every=CHECK_EVERY):
+def find_meta(outcome, low, high, steps, halvings=HALVINGS, first_check=FIRST_CHECK,
+              check_every=CHECK_EVERY):
     """The offset at which capture stops, bisected at steps[0] until runs at steps[1] disagree.
 
-    outcome(offset, step) is CAPTURED or FAILED, and offsets below t_meta capture. Every check_every
-    halvings the ends of the bracket are run at the second step as well. While both ends agree, t_meta at
-    that step lies in the same bracket, so the two are closer than its width and the bisection goes on.
-    Once an end disagrees, t_meta at the second step is bisected to the same width between that end and
-    the last bracket whose ends agreed, and the floor is the distance between the two values."""
+    outcome(offset, step) is CAPTURED or FAILED, and offsets below t_meta capture. From first_check
+    halvings on, the ends of the bracket are run at the second step as well, every check_every halvings.
+    While both ends agree, t_meta at that step lies in the same bracket, so the two are closer than its
+    width and the bisection goes on. Once an end disagrees, t_meta at the second step is bisected to the
+    same width between that end and the last bracket whose ends agreed, and the floor is the distance
+    between the two values."""
     coarse, fine = steps
     calls = [0]
 
@@ -87,18 +91,25 @@ def find_meta(outcome, low, high, steps, halvings=HALVINGS, check_every=CHECK_EV
             low = middle
         else:
             high = middle
-        if halving % check_every:
+        if halving < first_check or (halving - first_check) % check_every:
             continue
         ends = run(low, fine), run(high, fine)
         if ends == (CAPTURED, FAILED):
             agreed = (low, high)
             continue
 
-        # the finer step's t_meta lies outside the bracket, between it and the last agreed one
+        # The finer step's t_meta lies outside the bracket, between it and the last agreed one. Both are
+        # narrowed a few halvings further, so the floor is known to a fraction of itself.
         if ends[0] == FAILED:
             outer, inner = agreed[0], low
         else:
             outer, inner = high, agreed[1]
+        for _ in range(REFINE):
+            middle = (low + high) / 2
+            if run(middle, coarse) == CAPTURED:
+                low = middle
+            else:
+                high = middle
         other = bisect_to(lambda offset: run(offset, fine), outer, inner, high - low)
         t_meta = (low + high) / 2
         return Meta(t_meta, abs(other - t_meta), high - low, calls[0])

@@ -1,11 +1,9 @@
 """Tau and T0 of bs_dff_x1 from clock-to-Q against the D offset, at one corner."""
 
-import math
-import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-from .. import GROUND, POWER
+from .. import GROUND, POWER, read_text
 from ..characterise.testbench import GRIDS
 from ..sim import spice
 from ..sim.session import Session
@@ -17,10 +15,10 @@ EDGES = ("rise", "fall")
 
 STEPS_PER_TAU = 20          # maximum step of tau / 20, and a check run at half that
 WINDOW_TAUS = 30            # at least 25 fitted tau, with room for a fit above the divergence tau
-PHASE = 4                   # relaxed clock-to-Q delays in each clock phase before the capturing edge
+PHASE = 2                   # relaxed clock-to-Q delays in each clock phase before the capturing edge
 REACH = 0.75                # bracket ends, in phases either side of the capturing edge
 RETRY = 2                   # an unresolved run is repeated once in a window this many times as long
-TOLERANCES = "reltol=1e-6 trtol=0.05 abstol=1e-15 vntol=1e-9"
+TOLERANCES = "reltol=1e-6 trtol=0.01 abstol=1e-15 vntol=1e-9"
 
 # divergence window, in relaxed clock-to-Q delays, and its changes
 DIVERGENCE_START = 30
@@ -93,7 +91,6 @@ class Bench:
     frame: Frame
     window: float
     runs: int = 0
-    cpu: list = field(default_factory=list)
 
     def outcome(self, offset, step):
         """Captured or failed at the end of the window. An unresolved run is repeated once in a longer
@@ -132,7 +129,7 @@ class Bench:
 
 
 def deck(corner, netlist, header, title):
-    text = Path(netlist).read_text()
+    text = read_text(netlist, TauError, "netlist")
     ports = spice.subckt_ports(text, CELL, netlist)
     nodes = [port.lower() for port in ports]
     missing = {CLOCK, DATA, OUTPUT, POWER.lower(), GROUND.lower()} - set(nodes)
@@ -231,18 +228,28 @@ def measure_edge(corner, netlist, header, folder, edge, tau_divergence, relaxed_
     return EdgeResult(edge, meta, line, distances, runs, window, step)
 
 
-def measure(corner, netlist, folder, header=None):
-    """Both D edges of one corner, as a dict of figures."""
-    started, spent = time.process_time(), spice.child_seconds()
+@dataclass
+class Setup:
+    relaxed: float          # s, the slower relaxed clock-to-Q of the two edges
+    tau_divergence: float   # s
+
+
+def setup(corner, netlist, folder, header=None):
+    """The relaxed clock-to-Q and the divergence tau that set each edge's frame, step and window."""
     folder = Path(folder)
-    with Session(deck(corner, netlist, header, f"{CELL} relaxed clock-to-Q at {corner.name}"),
-                 folder / "relaxed", f"{CELL} relaxed clock-to-Q at {corner.name}") as session:
+    label = f"{CELL} relaxed clock-to-Q at {corner.name}"
+    with Session(deck(corner, netlist, header, label), folder / "relaxed", label) as session:
         relaxed_delay = max(relaxed(session, corner, edge) for edge in EDGES)
-    tau_divergence = divergence_tau(corner, netlist, header, folder, relaxed_delay)
-    edges = {edge: measure_edge(corner, netlist, header, folder, edge, tau_divergence, relaxed_delay)
+    return Setup(relaxed_delay, divergence_tau(corner, netlist, header, folder, relaxed_delay))
+
+
+def measure(corner, netlist, folder, header=None):
+    """Both D edges of one corner, one after the other, as figures and the CPU-seconds of ngspice."""
+    spent = spice.child_seconds()
+    base = setup(corner, netlist, folder, header)
+    edges = {edge: measure_edge(corner, netlist, header, Path(folder), edge, base.tau_divergence, base.relaxed)
              for edge in EDGES}
-    return figures(corner, edges, tau_divergence, relaxed_delay), \
-        time.process_time() - started + spice.child_seconds() - spent
+    return figures(corner, edges, base.tau_divergence, base.relaxed), spice.child_seconds() - spent
 
 
 def figures(corner, edges, tau_divergence, relaxed_delay):

@@ -1,0 +1,123 @@
+import pytest
+
+from brickslice import ROOT
+from brickslice.sim import spice
+from brickslice.study import fit, tau
+from brickslice.study.tau import TauError
+
+CORNER = spice.Corner("tt_0p60V_27C", "tt", 0.6, 27.0)
+NETLIST = ROOT / "tests" / "cases" / "metastability" / "dff_ports.spice"
+
+
+def frame(edge="rise"):
+    return tau.Frame(edge, 0.6, 0.5e-9, 0.5e-9, 5e-9)
+
+
+class Session:
+    """Answers each transient with the next (final, old, delay) in the script."""
+    label = "fake session"
+
+    def __init__(self, script):
+        self.script, self.commands = list(script), []
+
+    def run(self, commands):
+        self.commands.append(commands)
+        if any(command.startswith("tran") for command in commands):
+            self.final, self.old, self.delay = self.script.pop(0)
+            return {"final": self.final, "old": self.old}
+        return {"delay": self.delay}
+
+
+def stops(session):
+    return [float(command.split()[2]) for commands in session.commands for command in commands
+            if command.startswith("tran")]
+
+
+# timing of one run
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_frame_sources(edge):
+    timing = frame(edge)
+    clock = timing.clock()
+    assert [time for time, _ in clock] == sorted(time for time, _ in clock)
+    assert [level for _, level in clock] == [0, 0, 0.6, 0.6, 0, 0, 0.6]
+    data = timing.data(-1e-9)
+    assert data[-1][0] - data[-2][0] == pytest.approx(0.5e-9)
+    assert (data[-1][0] + data[-2][0]) / 2 == pytest.approx(timing.capture - 1e-9)
+    old, new = (0, 0.6) if edge == "rise" else (0.6, 0)
+    assert [level for _, level in data] == [old, old, new]
+
+
+def test_frame_edge_overlapping_first_capture():
+    timing = frame()
+    with pytest.raises(TauError, match="overlaps"):
+        timing.data(-(timing.capture - timing.first))
+
+
+def test_alter_keeps_every_digit():
+    offset = 1.234567890123456e-19
+    command = tau.alter("d", frame().data(offset))
+    times = [float(word) for word in command.split("= [")[1].rstrip(" ]").split()[::2]]
+    assert (times[1] + times[2]) / 2 - frame().capture == pytest.approx(offset, rel=1e-3)
+
+
+# outcome and retry
+
+def test_outcome_captured_with_delay():
+    session = Session([(0.6, 0.0, 2e-9)])
+    run = tau.Bench(session, CORNER, frame(), 100e-9).outcome(0.0, 1e-9)
+    assert run == fit.Run(fit.CAPTURED, 2e-9)
+
+
+@pytest.mark.parametrize("edge, final", [("rise", 0.0), ("fall", 0.6)])
+def test_outcome_failed(edge, final):
+    session = Session([(final, final, 0.0)])
+    assert tau.Bench(session, CORNER, frame(edge), 100e-9).outcome(0.0, 1e-9).outcome == fit.FAILED
+
+
+def test_outcome_unresolved_then_resolved_in_a_longer_window():
+    session = Session([(0.3, 0.0, 0.0), (0.6, 0.0, 150e-9)])
+    run = tau.Bench(session, CORNER, frame(), 100e-9).outcome(1e-12, 1e-9)
+    assert run.outcome == fit.CAPTURED
+    first, second = stops(session)
+    assert second - frame().capture == pytest.approx(2 * (first - frame().capture))
+
+
+def test_outcome_unresolved_twice_names_corner_and_offset():
+    session = Session([(0.3, 0.0, 0.0), (0.31, 0.0, 0.0)])
+    with pytest.raises(TauError, match=r"tt_0p60V_27C: the D rise at offset 1\.5e-12 s is still unresolved"):
+        tau.Bench(session, CORNER, frame(), 100e-9).outcome(1.5e-12, 1e-9)
+
+
+@pytest.mark.parametrize("edge, old", [("rise", 0.061), ("fall", 0.539)])
+def test_first_capture_not_settled(edge, old):
+    session = Session([(0.6, old, 1e-9)])
+    with pytest.raises(TauError, match="had not settled"):
+        tau.Bench(session, CORNER, frame(edge), 100e-9).outcome(0.0, 1e-9)
+
+
+# deck
+
+def test_deck_places_the_cell():
+    text = tau.deck(CORNER, NETLIST, None, "test")
+    assert "xdut clk d q vdd vss bs_dff_x1" in text
+    assert f".option {tau.TOLERANCES}" in text
+    assert "mos_tt" in text
+
+
+def test_deck_with_signoff_header(tmp_path):
+    text = tau.deck(CORNER, NETLIST, tmp_path / "header.spice", "test")
+    assert f".include {tmp_path / 'header.spice'}" in text
+    assert "mos_tt" not in text
+
+
+def test_deck_wrong_ports(tmp_path):
+    path = tmp_path / "dff.spice"
+    path.write_text(NETLIST.read_text().replace("CLK D Q VDD VSS", "CK D Q VDD VSS"))
+    with pytest.raises(TauError, match="not CLK D Q VDD VSS"):
+        tau.deck(CORNER, path, None, "test")
+
+
+def test_deck_missing_netlist(tmp_path):
+    with pytest.raises(TauError, match="not found"):
+        tau.deck(CORNER, tmp_path / "none.spice", None, "test")
