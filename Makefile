@@ -57,7 +57,7 @@ SLICE_FILES := build/slices/signoff.toml build/slices/$(BLOCK)_slices.v build/sl
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/brickslice_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
-STUDY := $(CORNERS:%=build/study/%.json)
+STUDY := $(CORNERS:%=build/study/%.json) build/study_tau.md
 BLOCK_VIEWS := build/block/$(BLOCK).odb build/block/$(BLOCK).gds
 TIMING_REPORT := build/block_timing.md
 
@@ -97,19 +97,20 @@ $(LIBS) &: $(EXTRACTED) $(CELLS:%=build/lef/%.lef) $(FUNCTIONS) $(LIMITS) $(CHAR
 $(VERILOG) &: build/lib/brickslice_$(TYPICAL).lib $(MODELS) $(VERILOG_WRITER)
 	$(call timed,$(PYTHON) -m brickslice.views verilog $(CELLS),verilog)
 
-views: $(CELL_VIEWS) $(SLICE_STAMP) $(LIBS) $(VERILOG) $(TIMING_REPORT)
+views: $(CELL_VIEWS) $(SLICE_STAMP) $(LIBS) $(VERILOG) $(STUDY) $(TIMING_REPORT)
 	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/slices/signoff.toml signoff/slices.toml
 	cp $(TIMING_REPORT) doc/block_timing.md
+	cp build/study_tau.md doc/study_tau.md
 
 # metastability study of the flip-flop
 # One run fits tau and T0 at every CI corner. Each record holds the hashes of the netlist and of the
 # study's sources, so the dff_tau bench of signoff run takes it instead of simulating again.
 $(STUDY) &: build/extracted/bs_dff_x1.spice $(LIMITS) $(STUDY_SOURCES)
-	$(call timed,$(PYTHON) -m brickslice.study tau,study)
+	$(call timed,$(PYTHON) -m brickslice.study tau --table build/study_tau.md,study)
 
 # routed block
 # The core holds the two slice rows, 290 sites each, and a control column of 40 sites beside them.

@@ -5,9 +5,11 @@ The plan was reviewed before any design work by reviewers who had only the requi
 Each row gives the failing case they showed, its severity, the fix now in the design, and the test or
 run that covers it. Where that test or run is not built yet, the row says so, and the part is listed in
 ``signoff/pending``. Row R9 was found later, by the second simulations of ``tests/test_crosscheck.py``,
-and is kept here in the same form, as are rows B1 and B2, found by the first timing runs of the routed block. Rows C1 to C3 come from the change review of the flip-flop's master
-loop, which was measured against the alternatives before the flip-flop was built and then went to one
-reviewer with the requirements and the changed plan.
+and is kept here in the same form, as are rows B1 and B2, found by the first timing runs of the routed
+block. Rows C1 to C3 come from the change review of the flip-flop's master loop, which was measured
+against the alternatives before the flip-flop was built and then went to one reviewer with the
+requirements and the changed plan. Rows S1 to S5 come from the change review of the study's figures,
+the shipped metastability table and the block's MTBF, which went to one reviewer in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +149,8 @@ reviewer with the requirements and the changed plan.
        ``python -m brickslice.study loops`` runs it on the three bare loops and on the kit's
        ``sg13g2_dfrbpq_1``, whose netlist it writes from the kit's CDL. Both are described in
        ``doc/study.rst``, which also notes that the one-node figure quoted for the kit loop with its
-       slave is not reproduced. Not built yet: tau from the clock-to-Q fit at every corner.
+       slave is not reproduced. Tau from the clock-to-Q fit of ``make study`` at every CI corner is in
+       ``doc/study_tau.md``.
    * - C2
      - The small-signal estimate left the slave out. With the slave behind a 0.15 um gate the fitted tau
        was 4.49 to 4.65 ns at tt 0.60 V 27 C, while tying the slave to the master node gave ratios of 0.59
@@ -166,9 +169,11 @@ reviewer with the requirements and the changed plan.
      - minor
      - One extraction is timed before the row is fixed. If it is over, CI re-checks only the two
        load-axis neighbours and the full re-check moves to ``make sizing``.
-     - Not built yet. The divergence bench runs one transient of the extracted flip-flop at
-       ``ss_0p60V_m40C`` in an 8 us window, and ``doc/study.rst`` gives its tau and wall time. That
-       run is shorter than a 25-tau capture run and is no measure of its cost.
+     - ``make bench`` times the tau fit at ``ss_0p60V_m40C``: 176 CPU-s for 140 capture runs of
+       30 taus (about 1.2 CPU-s a run) at f3f9238, so one extraction costs more than the case above and the
+       re-check of five points would be about 15 CPU-minutes. The sizing sweep and its re-check are not
+       built yet, and the fit's own share is over its budget (``budget:study_cpu`` in
+       ``signoff/pending``).
    * - M1
      - Gat.f has no number in the deck.
      - minor
@@ -250,6 +255,56 @@ reviewer with the requirements and the changed plan.
      - Two ``bs_buf_x4`` in the control column drive the select pins of bits 0 to 3 and 4 to 7 (about 49
        and 39 fF in ``make timing`` at ac06c95), and the timing stage stops on any max slew or max capacitance violation.
      - ``make timing`` (the electrical checks of ``doc/block_timing.md``).
+   * - S1
+     - The block's MTBF put the routed slack alone in the exponent, but T0 comes from clock-to-Q timed
+       from the capturing edge and the slack has already had the launching flip-flop's clock-to-Q taken
+       off. At ``tt_1p20V_27C`` that delay is 0.138 to 0.159 ns against a tau of 47 ps, so the MTBF read 19
+       to 30 times low. These figures come from the change review's own runs.
+     - serious
+     - The settling time of a path is its slack plus the launching flip-flop's clock-to-Q on that path,
+       and a unit test gives a path of zero slack e^(t_cq/tau) / (T0 f_data f_clk).
+     - Not built yet: the block's MTBF in ``make timing`` and its unit test.
+   * - S2
+     - T0 counted one side of the window. An offset just after t_meta stays unresolved as long as one just
+       before it, so the window that fails a synchroniser is twice the capture side's, and a one-sided T0
+       overstates MTBF by 2. The second simulation that checked it counted offsets whose clock-to-Q
+       exceeds t_s, which on the late side never moves, so it agreed with the wrong T0.
+     - serious
+     - T0 is the whole width on both sides, as the X-intercept log(T0/2) of section 2.8 gives it, and the
+       check counts offsets on both sides of t_meta and for both D edges where Q is within 10% of neither
+       rail at t_s.
+     - The fit takes T0 as twice the distance at which its line reaches zero, and
+       ``tests/test_tau_fit.py`` recovers the whole window T0 from synthetic clock-to-Q. Not built yet:
+       the second simulation that checks T0.
+   * - S3
+     - At 1.5 to 2 CPU-s a run, a fit of 50 to 60 runs costs 75 to 120 CPU-s a corner, not 30 to 60, and
+       ``signoff run`` would fit again at all twelve corners for the locked row, so CI on two cores came to
+       52 to 67 minutes.
+     - serious
+     - The fit runs once a corner in the ``study`` stage, and the ``dff_tau`` bench reuses a corner's
+       record when the netlist and the study's sources hash to the recorded values. The study gets 120
+       CPU-s a corner and the sizing re-check runs under ``make sizing``.
+     - ``make study`` and the ``dff_tau`` bench of ``signoff run`` at every CI corner, and
+       ``tests/test_dff_tau.py``, which shows that a changed netlist or changed sources are simulated
+       again and a matching record is not. The fit alone takes more than the 120 CPU-s
+       (``doc/study.rst``, and ``budget:study_cpu`` in ``signoff/pending``).
+   * - S4
+     - Shipping every built corner and the kit's flip-flop in one table made the committed file hold 42
+       corners while CI rebuilds 12, and ``make timing`` read a file that only a later stage wrote.
+     - minor
+     - The shipped table holds our flip-flops at the twelve CI corners and has a ``[[rebuilt]]`` entry,
+       the other corners and the kit's cell go into the study report, and the ``study`` stage runs before
+       ``timing``.
+     - The ``study`` stage runs after ``lib`` and before ``block`` and ``timing`` in ``make``. Not built
+       yet: the shipped table and its ``[[rebuilt]]`` entry.
+   * - S5
+     - ``tests/faults/dff_pair_width.patch`` widens MNF from 0.64 um, so a sizing study that moves MNF stops
+       the patch from applying and the ``faults`` check fails.
+     - minor
+     - The patch is regenerated with the sizing file, and a unit test applies every fault patch with
+       ``git apply --check``.
+     - ``tests/test_fault_patches.py`` applies every fault patch with ``git apply --check``. Not built
+       yet: the sizing study and the patch's regeneration with it.
 
 Two suggested findings were not taken. Verilog specify delays from the 1.20 V Liberty were expected to
 fail the liberty check at 0.60 V, but the measurement recorded with the review (signoff on kit cells at two

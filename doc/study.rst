@@ -1,12 +1,112 @@
-Flip-flop tau, first look
-=========================
+Flip-flop metastability study
+=============================
 
 The flip-flop's master loop holds its critical node ``mx`` with a forward inverter onto ``mf`` and a
-clocked feedback inverter back, with no switch in series. Its resolution time constant (tau) is what
-the sizing study will trade against delay and power. The study itself (the tau fit from clock-to-Q,
-the small-signal estimate, the sizing sweep and MTBF) is not built yet, and ``signoff/pending``
-lists its parts. What exists is a first look, the divergence bench of ``brickslice.study`` and
-its runs on bare loops and on the kit's flip-flop.
+clocked feedback inverter back, with no switch in series. Its resolution time constant (tau) sets
+the MTBF of a synchroniser, and it is what the sizing study will trade against delay and power. Tau
+and T0 are fitted from clock-to-Q against the D offset at every CI corner, as section 2.8 of "Design
+and Analysis of Metastable-Hardened, High-Performance, Low-Power Flip-Flops" does, and the
+divergence bench below gives a first figure that sets the fit's numerics. The small-signal
+estimate, the sizing sweep, setup and hold for the study and MTBF are not built yet, and
+``signoff/pending`` lists them.
+
+Tau and T0 from clock-to-Q
+--------------------------
+
+``make study`` runs ``python -m brickslice.study tau`` on ``build/extracted/bs_dff_x1.spice`` at the
+twelve CI corners and writes a record a corner to ``build/study/CORNER.json`` and the table
+``build/study_tau.md``, which ``make views`` copies to ``doc/study_tau.md``. Both D edges are
+measured, each in one ngspice session that moves the D edge with ``alter`` and runs the transient
+again, and the sessions of all corners share a thread pool with one worker a core.
+
+The bench places the cell between ideal supplies with 4 fF on Q. CLK and D are straight ramps whose
+20% to 80% time is the second slew of the characterisation grid (0.06 ns at 1.20 V, 0.4 ns at
+0.60 V). CLK starts low, so the master follows D, and an initial condition on the slave's nodes
+``sx`` and ``sf`` starts Q at the value that the D edge leaves. The rising CLK edge that follows
+is the capturing edge and the reference of every time below. The offset is the time of D's 50%
+point less that of the capturing edge, so offsets below t_meta capture the new value and offsets
+above it keep the old one. The relaxed clock-to-Q is the slower edge's delay with D half a settling
+time ahead of the clock (the grid's 6 ns at 1.20 V, 200 ns at 0.60 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Value
+   * - Tolerances
+     - reltol 1e-6, trtol 0.01, abstol 1e-15 A, vntol 1 nV, Gear integration
+   * - Maximum step
+     - tau/20, with tau from the divergence bench, and tau/40 for the floor
+   * - Window
+     - 30 divergence taus after the capturing edge, and at least 25 fitted taus
+   * - Outcome
+     - Q at the end of the window within 10% of vdd of the new value (captured), of the old value
+       (failed), or of neither (unresolved)
+   * - Unresolved run
+     - repeated once in a window twice as long, then an error that names the corner and the offset
+   * - Start
+     - Q must stay within 10% of vdd of the old value until the capturing edge
+
+The truncation-error tolerance trtol is 0.01, where ngspice's default is 7, because the step during
+the clock and data edges is set by the truncation error and not by the maximum step. With larger
+values, clock-to-Q against offset at ``ss_0p60V_m40C`` jumped between neighbouring offsets in runs
+made while the bench was written. Those runs are not reproduced by a committed command.
+
+t_meta is found by bisection from a bracket of one relaxed delay either side of the capturing edge.
+Both ends must straddle t_meta at both maximum steps, or the study stops. From the 18th halving on, the
+ends of the bracket are also run at tau/40 every fourth halving. While they agree, t_meta at the
+finer step lies in the same bracket. Once one disagrees, the bracket is halved three more times, t_meta
+at the finer step is bisected to the same width, and the floor is the distance between the two. The
+bisection stops there, and t_meta is the middle of its last bracket.
+
+Clock-to-Q is then run at 13 distances before t_meta, four a decade over three decades from ten
+floors up, at tau/20. A least-squares line of clock-to-Q against the log of the distance gives tau
+as its slope. Section 2.8 writes the line as clock-to-Q = tau ln(T0 / (2 distance)), whose zero lies
+at T0/2, so T0 is twice the distance at which the line reaches zero and is the whole window on both
+sides of t_meta. Where the line is not straight, that section takes the largest slope, so the
+slope of each decade is reported as well. Unresolved points are left out of the fit. A failed run
+before t_meta, a clock-to-Q that does not fall as the distance grows, or settled points that span
+fewer than two decades stop the study. The worse tau of a corner is the larger of the two edges'.
+
+``tests/test_tau_fit.py`` recovers a known tau and T0 from synthetic clock-to-Q, also with jitter of
+the floor's size and with unresolved points, and covers each failing case above, the floor found at
+two steps, and both orders of the edges and of the decades where the larger is taken.
+``tests/test_tau_bench.py`` covers the sources, the outcome and its retry, and the deck with a
+scripted session.
+
+Signoff bench
+~~~~~~~~~~~~~
+
+The bench ``dff_tau`` of ``signoff/brickslice.toml`` runs ``python3 -m brickslice.study dff-tau`` at
+every CI corner on the netlist that signoff extracted (``$SIGNOFF_NETLIST``). A record of
+``make study`` holds the SHA-256 of the flip-flop's subcircuit (ports and element lines, comments
+left out, so signoff's title line does not count) and of the study's sources (``brickslice/study/``,
+``brickslice/sim/``, the characterisation grid and ``brickslice/__init__.py``). When both match, the
+bench prints the recorded figures, and otherwise it runs the fit itself with ``$SIGNOFF_HEADER``.
+It prints ``tau_ns`` (the worse edge), ``tau_rise_ns``, ``tau_fall_ns``, ``t0_rise_ns``,
+``t0_fall_ns``, the steepest decade of each edge, ``t_meta_rise_ns``, ``t_meta_fall_ns``,
+``floor_rise_fs``, ``floor_fall_fs``, the settled points of each edge and the divergence tau, and
+names the edge of the worse tau. A failed simulation exits non-zero. The locked row ``tau_agreement``
+reads ``dff_tau.tau_ratio``, which needs the small-signal estimate, so that row stays in
+``signoff/pending``. ``tests/test_dff_tau.py`` shows that a changed netlist or changed sources are
+simulated again and that a matching record is not.
+
+Results and run time
+~~~~~~~~~~~~~~~~~~~~
+
+The figures of every corner are in ``doc/study_tau.md``, which names the run and its commit. At the
+0.60 V corners one edge keeps its slope over three decades while the other falls off in the top
+decade, so its fitted tau is below its steepest decade. The worse tau of a corner follows the
+divergence tau within about 10%.
+
+The plan gives the fit and the small-signal estimate together 120 CPU-s a corner. The fit alone
+needs more: 100 to 160 CPU-s a corner in ``make study`` on eight cores, and 176 CPU-s for
+``ss_0p60V_m40C`` in ``make bench`` at f3f9238 on an otherwise idle machine. Each edge takes 50 to
+80 runs, most of them to bisect from a bracket of tens of ns (at 0.60 V) to a floor of
+attoseconds to femtoseconds, every run is at least 30 taus long at tau/20, and the runs at
+``ss_0p60V_m40C`` cost about 1.2 CPU-s each. ``signoff/pending`` holds this as
+``budget:study_cpu``.
 
 Divergence bench
 ----------------
@@ -124,29 +224,9 @@ check that the kit's model subcircuits take these parameters. Any other device o
 that is not in the CDL and a missing CDL stop the writer with an error that names them. Kit netlists
 are build output and are never committed.
 
-The rows below come from ``python -m brickslice.study loops`` at 25be29a, whose kit row is in the
-table of the flip-flop above.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 14 14
-
-   * - Loop
-     - Bias of the critical and forward node (V)
-     - Tau, +1 mV start (ns)
-     - Tau, -1 mV start (ns)
-   * - ``loop_pair``
-     - 0.310832, 0.310832
-     - 3.260
-     - 3.260
-   * - ``loop_clocked``
-     - 0.310713, 0.312967
-     - 3.873
-     - 3.833
-   * - ``loop_gate``
-     - 0.310832, 0.310832
-     - 4.979
-     - 5.801
+Row C1 of ``doc/design_review.rst`` gives the taus of the three loops from
+``python -m brickslice.study loops`` at 25be29a, and the kit's row is in the table of the flip-flop
+above.
 
 Note that the series-gate loop gives a tau 17% longer for the -1 mV start than for the +1 mV start.
 Its third node ``mb`` is not set by the bench and starts at the operating point that the forced

@@ -30,7 +30,7 @@ def test_divergence_known_tau(sign):
 
 def test_divergence_short_of_band():
     times, imbalance = growing(1, stop=TAU * math.log(99))
-    with pytest.raises(MetastabilityError, match="reaches only"):
+    with pytest.raises(divergence.WindowTooShort, match="reaches only"):
         divergence.divergence(times, imbalance)
 
 

@@ -10,7 +10,7 @@ NETLIST = ROOT / "tests" / "cases" / "metastability" / "dff_ports.spice"
 
 
 def frame(edge="rise"):
-    return tau.Frame(edge, 0.6, 0.5e-9, 0.5e-9, 5e-9)
+    return tau.Frame(edge, 0.6, 0.5e-9, 0.5e-9, 2e-9)
 
 
 class Session:
@@ -40,7 +40,8 @@ def test_frame_sources(edge):
     timing = frame(edge)
     clock = timing.clock()
     assert [time for time, _ in clock] == sorted(time for time, _ in clock)
-    assert [level for _, level in clock] == [0, 0, 0.6, 0.6, 0, 0, 0.6]
+    assert [level for _, level in clock] == [0, 0, 0.6]
+    assert (clock[1][0] + clock[2][0]) / 2 == pytest.approx(timing.capture)
     data = timing.data(-1e-9)
     assert data[-1][0] - data[-2][0] == pytest.approx(0.5e-9)
     assert (data[-1][0] + data[-2][0]) / 2 == pytest.approx(timing.capture - 1e-9)
@@ -48,10 +49,11 @@ def test_frame_sources(edge):
     assert [level for _, level in data] == [old, old, new]
 
 
-def test_frame_edge_overlapping_first_capture():
+def test_frame_reaches_its_bracket():
     timing = frame()
-    with pytest.raises(TauError, match="overlaps"):
-        timing.data(-(timing.capture - timing.first))
+    assert timing.data(-timing.reach)[1][0] > 0
+    with pytest.raises(TauError, match="before the run"):
+        timing.data(-timing.capture)
 
 
 def test_alter_keeps_every_digit():
@@ -90,23 +92,25 @@ def test_outcome_unresolved_twice_names_corner_and_offset():
 
 
 @pytest.mark.parametrize("edge, old", [("rise", 0.061), ("fall", 0.539)])
-def test_first_capture_not_settled(edge, old):
+def test_q_not_at_old_value(edge, old):
     session = Session([(0.6, old, 1e-9)])
-    with pytest.raises(TauError, match="had not settled"):
+    with pytest.raises(TauError, match="did not start from the old value"):
         tau.Bench(session, CORNER, frame(edge), 100e-9).outcome(0.0, 1e-9)
 
 
 # deck
 
-def test_deck_places_the_cell():
-    text = tau.deck(CORNER, NETLIST, None, "test")
+@pytest.mark.parametrize("edge, storage, feedback", [("rise", 0.6, 0), ("fall", 0, 0.6)])
+def test_deck_places_the_cell(edge, storage, feedback):
+    text = tau.deck(CORNER, NETLIST, None, "test", edge)
     assert "xdut clk d q vdd vss bs_dff_x1" in text
+    assert f".ic v(xdut.sx)={storage:g} v(xdut.sf)={feedback:g}" in text
     assert f".option {tau.TOLERANCES}" in text
     assert "mos_tt" in text
 
 
 def test_deck_with_signoff_header(tmp_path):
-    text = tau.deck(CORNER, NETLIST, tmp_path / "header.spice", "test")
+    text = tau.deck(CORNER, NETLIST, tmp_path / "header.spice", "test", "rise")
     assert f".include {tmp_path / 'header.spice'}" in text
     assert "mos_tt" not in text
 
@@ -115,9 +119,58 @@ def test_deck_wrong_ports(tmp_path):
     path = tmp_path / "dff.spice"
     path.write_text(NETLIST.read_text().replace("CLK D Q VDD VSS", "CK D Q VDD VSS"))
     with pytest.raises(TauError, match="not CLK D Q VDD VSS"):
-        tau.deck(CORNER, path, None, "test")
+        tau.deck(CORNER, path, None, "test", "rise")
+
+
+def test_deck_without_slave_nets(tmp_path):
+    path = tmp_path / "dff.spice"
+    path.write_text(NETLIST.read_text().replace(" sf ", " sfx "))
+    with pytest.raises(TauError, match="no net sf"):
+        tau.deck(CORNER, path, None, "test", "fall")
 
 
 def test_deck_missing_netlist(tmp_path):
     with pytest.raises(TauError, match="not found"):
-        tau.deck(CORNER, tmp_path / "none.spice", None, "test")
+        tau.deck(CORNER, tmp_path / "none.spice", None, "test", "rise")
+
+
+# divergence window
+
+@pytest.fixture
+def diverging(monkeypatch):
+    windows, answers = [], []
+    monkeypatch.setattr(tau.divergence, "bench", lambda *arguments, **keywords: "setup")
+    monkeypatch.setattr(tau.divergence, "find_bias", lambda setup: (0.3, 0.3))
+
+    def diverge(setup, bias, sign, window):
+        windows.append(window)
+        answer = answers.pop(0)
+        if isinstance(answer, Exception):
+            raise answer
+        return 0.0, 0.0, answer
+    monkeypatch.setattr(tau.divergence, "diverge", diverge)
+    return windows, answers
+
+
+def test_divergence_tau_larger_sign(diverging, tmp_path):
+    windows, answers = diverging
+    answers += [5e-9, 6e-9]
+    assert tau.divergence_tau(CORNER, NETLIST, None, tmp_path, 2e-9) == 6e-9
+    assert windows == [tau.DIVERGENCE_START * 2e-9] * 2
+
+
+@pytest.mark.parametrize("error, factor", [(tau.divergence.WindowTooShort("short"), tau.DIVERGENCE_FACTOR),
+                                           (tau.divergence.StepTooCoarse("coarse"), 1 / tau.DIVERGENCE_FACTOR)],
+                         ids=["longer", "shorter"])
+def test_divergence_window_moves(diverging, tmp_path, error, factor):
+    windows, answers = diverging
+    answers += [error, 5e-9, 5e-9]
+    tau.divergence_tau(CORNER, NETLIST, None, tmp_path, 2e-9)
+    assert windows[1] == pytest.approx(windows[0] * factor)
+
+
+def test_divergence_window_not_found(diverging, tmp_path):
+    _, answers = diverging
+    answers += [tau.divergence.WindowTooShort("short")] * tau.DIVERGENCE_TRIES
+    with pytest.raises(TauError, match="no divergence window"):
+        tau.divergence_tau(CORNER, NETLIST, None, tmp_path, 2e-9)

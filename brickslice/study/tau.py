@@ -11,12 +11,12 @@ from . import divergence, fit
 
 CELL = divergence.CELL
 CLOCK, DATA, OUTPUT = "clk", "d", "q"
+SLAVE = ("sx", "sf")            # the slave's input node and its inverse
 EDGES = ("rise", "fall")
 
 STEPS_PER_TAU = 20          # maximum step of tau / 20, and a check run at half that
 WINDOW_TAUS = 30            # at least 25 fitted tau, with room for a fit above the divergence tau
-PHASE = 2                   # relaxed clock-to-Q delays in each clock phase before the capturing edge
-REACH = 0.75                # bracket ends, in phases either side of the capturing edge
+REACH = 1                   # bracket ends, in relaxed clock-to-Q delays either side of the capturing edge
 RETRY = 2                   # an unresolved run is repeated once in a window this many times as long
 TOLERANCES = "reltol=1e-6 trtol=0.01 abstol=1e-15 vntol=1e-9"
 
@@ -38,44 +38,30 @@ def seconds(value):
 
 @dataclass(frozen=True)
 class Frame:
-    """Clock and data timing of one D edge, in seconds. The first capture stores the old value."""
+    """Clock and data timing of one D edge, in seconds. The run starts with CLK low and Q at the old
+    value, and the capturing edge comes late enough for a D edge reach ahead of it."""
     edge: str
     vdd: float
     clock_ramp: float
     data_ramp: float
-    phase: float
-
-    @property
-    def first(self):
-        return self.clock_ramp
-
-    @property
-    def release(self):
-        return self.first + self.phase
+    reach: float
 
     @property
     def capture(self):
-        return self.release + self.phase
-
-    @property
-    def reach(self):
-        return REACH * self.phase
+        return self.reach + self.data_ramp + self.clock_ramp
 
     def levels(self):
         return (0.0, self.vdd) if self.edge == "rise" else (self.vdd, 0.0)
 
     def clock(self):
-        half, vdd = self.clock_ramp / 2, self.vdd
-        points = [(0.0, 0.0)]
-        for moment, before, after in ((self.first, 0.0, vdd), (self.release, vdd, 0.0), (self.capture, 0.0, vdd)):
-            points += [(moment - half, before), (moment + half, after)]
-        return points
+        half = self.clock_ramp / 2
+        return [(0.0, 0.0), (self.capture - half, 0.0), (self.capture + half, self.vdd)]
 
     def data(self, offset):
         old, new = self.levels()
         change, half = self.capture + offset, self.data_ramp / 2
-        if not self.first + self.clock_ramp < change - half:
-            raise TauError(f"a D edge at offset {offset:.6g} s overlaps the first capture")
+        if not change - half > 0:
+            raise TauError(f"a D edge at offset {offset:.6g} s starts before the run")
         return [(0.0, old), (change - half, old), (change + half, new)]
 
 
@@ -106,18 +92,19 @@ class Bench:
         frame, vdd = self.frame, self.frame.vdd
         rising = frame.edge == "rise"
         stop = frame.capture + window
-        commands = [alter(CLOCK, frame.clock()), alter(DATA, frame.data(offset)),
+        # Every transient keeps its plot in the session, so the last one is dropped first.
+        commands = ["destroy all", alter(CLOCK, frame.clock()), alter(DATA, frame.data(offset)),
                     f"tran {seconds(step)} {seconds(stop)} 0 {seconds(step)}",
                     f"meas tran bsfinal find v({OUTPUT}) at={seconds(stop - step / 1000)}",
-                    f"meas tran bsold {'max' if rising else 'min'} v({OUTPUT}) from={seconds(frame.release)} "
+                    f"meas tran bsold {'max' if rising else 'min'} v({OUTPUT}) from=0 "
                     f"to={seconds(frame.capture - frame.clock_ramp / 2)}",
                     spice.echo("final", "bsfinal"), spice.echo("old", "bsold")]
         self.runs += 1
         label = self.session.label
         final, old = spice.need(self.session.run(commands), ["final", "old"], label)
         if (old > fit.RAIL * vdd) if rising else (old < (1 - fit.RAIL) * vdd):
-            raise TauError(f"{label}: Q reached {old:.3g} V before the capturing edge, so the first capture "
-                           f"had not settled (offset {offset:.9g} s)")
+            raise TauError(f"{label}: Q reached {old:.3g} V before the capturing edge, so it did not start "
+                           f"from the old value (offset {offset:.9g} s)")
         outcome = fit.judge(final, vdd, rising)
         if outcome != fit.CAPTURED:
             return fit.Run(outcome)
@@ -128,20 +115,34 @@ class Bench:
         return fit.Run(outcome, delay)
 
 
-def deck(corner, netlist, header, title):
+def deck(corner, netlist, header, title, edge):
+    """The cell between ideal supplies, with the slave holding the value that the D edge leaves.
+
+    CLK is low at the start, so the master follows D and the slave's closed loop could settle either
+    way, and the initial condition on its two nodes picks the old value. That saves a first capture
+    in every run."""
     text = read_text(netlist, TauError, "netlist")
-    ports = spice.subckt_ports(text, CELL, netlist)
+    try:
+        ports, lines = spice.subckt_body(text, CELL, netlist)
+        nets = spice.element_nets(lines, netlist)
+    except spice.SpiceError as error:
+        raise TauError(str(error)) from None
     nodes = [port.lower() for port in ports]
     missing = {CLOCK, DATA, OUTPUT, POWER.lower(), GROUND.lower()} - set(nodes)
     if missing or len(nodes) != 5:
         raise TauError(f"{netlist}: {CELL} has ports {' '.join(ports)}, not CLK D Q VDD VSS")
+    if not set(SLAVE) <= nets:
+        raise TauError(f"{netlist}: {CELL} has no net {' or '.join(sorted(set(SLAVE) - nets))}")
     grid = GRIDS[round(corner.vdd, 3)]
+    # Q is the inverse of the slave's input node
+    storage, feedback = (corner.vdd, 0.0) if edge == "rise" else (0.0, corner.vdd)
     lines = spice.prologue(corner, title, header) + [
         f".include {netlist}",
         f"xdut {' '.join(nodes)} {CELL}",
         f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0",
         f"v{CLOCK} {CLOCK} 0 pwl(0 0 1 0)", f"v{DATA} {DATA} 0 pwl(0 0 1 0)",
         f"cload {OUTPUT} 0 {grid['loads'][1] * 1e3:g}f",
+        f".ic v(xdut.{SLAVE[0]})={storage:g} v(xdut.{SLAVE[1]})={feedback:g}",
         f".option {TOLERANCES} method=gear",
         ".end", ""]
     return "\n".join(lines)
@@ -154,13 +155,14 @@ def ramps(corner):
 
 # the steps of one corner
 
-def relaxed(session, corner, edge):
-    """Clock-to-Q with D a whole settling time ahead of the capturing edge."""
+def relaxed(corner, netlist, header, folder, edge):
+    """Clock-to-Q with D half a settling time ahead of the capturing edge."""
     settle = GRIDS[round(corner.vdd, 3)]["settle"] * 1e-9
     clock_ramp, data_ramp = ramps(corner)
-    frame = Frame(edge, corner.vdd, clock_ramp, data_ramp, settle)
-    bench = Bench(session, corner, frame, settle)
-    run = bench.simulate(-settle / 2, min(clock_ramp / 5, settle / 500), settle)
+    frame = Frame(edge, corner.vdd, clock_ramp, data_ramp, settle / 2)
+    label = f"{CELL} relaxed clock-to-Q, D {edge} at {corner.name}"
+    with Session(deck(corner, netlist, header, label, edge), Path(folder) / f"relaxed_{edge}", label) as session:
+        run = Bench(session, corner, frame, settle).simulate(-settle / 2, min(clock_ramp / 5, settle / 500), settle)
     if run.outcome != fit.CAPTURED:
         raise TauError(f"{corner.name}: D {edge} half a settling time ahead of the clock gave {run.outcome}")
     return run.clock_to_q
@@ -198,12 +200,11 @@ class EdgeResult:
 
 def measure_edge(corner, netlist, header, folder, edge, tau_divergence, relaxed_delay):
     clock_ramp, data_ramp = ramps(corner)
-    phase = PHASE * relaxed_delay + clock_ramp + data_ramp
-    frame = Frame(edge, corner.vdd, clock_ramp, data_ramp, phase)
+    frame = Frame(edge, corner.vdd, clock_ramp, data_ramp, REACH * relaxed_delay)
     step = tau_divergence / STEPS_PER_TAU
     window = max(WINDOW_TAUS * tau_divergence, 2 * frame.reach)
     title = f"{CELL} D {edge} offset against the capturing edge at {corner.name}"
-    with Session(deck(corner, netlist, header, title), folder / edge, f"{CELL} D {edge} at {corner.name}") as session:
+    with Session(deck(corner, netlist, header, title, edge), folder / edge, f"{CELL} D {edge} at {corner.name}") as session:
         bench = Bench(session, corner, frame, window)
 
         # t_meta and the floor
@@ -237,9 +238,7 @@ class Setup:
 def setup(corner, netlist, folder, header=None):
     """The relaxed clock-to-Q and the divergence tau that set each edge's frame, step and window."""
     folder = Path(folder)
-    label = f"{CELL} relaxed clock-to-Q at {corner.name}"
-    with Session(deck(corner, netlist, header, label), folder / "relaxed", label) as session:
-        relaxed_delay = max(relaxed(session, corner, edge) for edge in EDGES)
+    relaxed_delay = max(relaxed(corner, netlist, header, folder, edge) for edge in EDGES)
     return Setup(relaxed_delay, divergence_tau(corner, netlist, header, folder, relaxed_delay))
 
 

@@ -6,7 +6,7 @@ brickslice-synth draws a small full-custom cell library for the IHP SG13G2 proce
 
 | command | what it does |
 |---|---|
-| `make` | the main job: draws every cell and slice array, extracts the cells with `signoff extract`, characterises them at the twelve CI corners, writes their Liberty and Verilog views, places and routes the block and times it, all under `build/` |
+| `make` | the main job: draws every cell and slice array, extracts the cells with `signoff extract`, characterises them at the twelve CI corners, writes their Liberty and Verilog views, fits the flip-flop's tau and T0 at the same corners, places and routes the block and times it, all under `build/` |
 | `make test` | the unit tests, the whole build, two checks that make knows what is current, then `signoff run signoff/brickslice.toml` |
 
 `.ci/run` does the same on a fresh clone. It installs what is missing (apt, then a virtual environment in `.venv` with the Python packages), runs `make test` and prints `signoff/pending`.
@@ -27,7 +27,7 @@ Sign-off is `signoff run signoff/brickslice.toml`. Its last line is the verdict,
 
 ## Make targets
 
-Each stage writes files under `build/`, and make reruns a stage only when one of its inputs is newer than its files or one of its files is missing. The stage targets are names for those files, so after a finished `make` a second `make`, `make lib` or `make block` does nothing, and `make -q lib verilog block timing` exits 0. A changed recipe draws and extracts the cells again and characterises them, and then rewrites the Verilog, routes the block and times it again. A changed `block/timing.tcl` reruns the timing only.
+Each stage writes files under `build/`, and make reruns a stage only when one of its inputs is newer than its files or one of its files is missing. The stage targets are names for those files, so after a finished `make` a second `make`, `make lib` or `make block` does nothing, and `make -q lib verilog study block timing` exits 0. A changed recipe draws and extracts the cells again and characterises them, and then rewrites the Verilog, routes the block and times it again. A changed `block/timing.tcl` reruns the timing only.
 
 | target | runs | writes | depends on |
 |---|---|---|---|
@@ -36,21 +36,22 @@ Each stage writes files under `build/`, and make reruns a stage only when one of
 | `extract` | `signoff extract` on every cell | `build/extracted/CELL.spice`, the netlists we characterise | the cells' GDS and CDL |
 | `lib` | `python -m brickslice.characterise` | `build/lib/brickslice_CORNER.lib` for the twelve CI corners | the extracted netlists, the cells' LEF (for the area), `cells/*/function.toml`, the locked limits file, `CHARACTERISER` (`characterise/`, `sim/`, `views/liberty.py`) |
 | `verilog` | `python -m brickslice.views verilog` | `build/verilog/CELL.v`, functional models with specify delays | the typical 1.20 V Liberty, the cells' Verilog models, `VERILOG_WRITER` (`views/verilog.py`, `views/__main__.py`) |
+| `study` | `python -m brickslice.study tau --table build/study_tau.md`, the tau fit of `bs_dff_x1` at the twelve CI corners | `build/study/CORNER.json` (figures with the hashes of the netlist and the sources) and `build/study_tau.md` | the flip-flop's extracted netlist, the locked limits file, `STUDY_SOURCES` (`study/`, `sim/`, `characterise/testbench.py`) |
 | `block` | OpenROAD on `block/flow.tcl`, then `block/merge_gds.py` | `build/block/sync2x8.odb`, `.def` and `.gds` | the `Makefile` (rows and sites), the flow and merge scripts, `block/sync2x8.v`, the slices' netlist and placement, the cells' LEF and GDS, `bs_site.lef`, `build/template.tcl`, the typical 1.20 V Liberty |
 | `timing` | OpenROAD on `block/timing.tcl` at `tt_1p20V_27C` and `ss_0p60V_m40C`, then `python -m brickslice.block timing` | `build/block_timing.md` | the `Makefile` (`TIMING_CORNERS`), the routed ODB, the Liberty of both corners, `block/timing.tcl`, `block/sync2x8.sdc`, `TIMING_READER` (`block/`) |
-| `views` | copies the built LEF, Liberty and Verilog to the committed `lef/`, `lib/` and `verilog/`, the arrays' signoff entries to `signoff/slices.toml` and the timing report to `doc/block_timing.md` | | every file it copies, so it first brings the timing report and everything before it up to date |
-| `bench` | `python -m brickslice.characterise --bench` at one corner (`BENCH_CORNER`, by default `ss_0p60V_m40C`), which prints the CPU time against the budget | | the extracted netlists and the cells' LEF |
+| `views` | copies the built LEF, Liberty and Verilog to the committed `lef/`, `lib/` and `verilog/`, the arrays' signoff entries to `signoff/slices.toml`, the study's table to `doc/study_tau.md` and the timing report to `doc/block_timing.md` | | every file it copies, so it first brings the timing report and everything before it up to date |
+| `bench` | `python -m brickslice.characterise --bench` and `python -m brickslice.study tau --bench` at one corner (`BENCH_CORNER`, by default `ss_0p60V_m40C`), which print the CPU time against their budgets | | the extracted netlists and the cells' LEF |
 | `hold-check` | `python -m brickslice.checks hold`, the latch's hold-state bench on the kit LVS deck's extraction | | the drawn cells |
 | `unit` | `python -m pytest -q tests` | | |
 | `signoff` | `signoff run signoff/brickslice.toml` on what was built | | |
 
-The source lists `LAYOUT`, `SLICER`, `CHARACTERISER`, `VERILOG_WRITER` and `TIMING_READER` in the `Makefile` name folders and files under `brickslice/`, and each also holds `brickslice/__init__.py` and the `__init__.py` of every subpackage it takes files from. `make` (`all`) is `cells`, `extract`, `lib`, `verilog`, `block` and `timing`. `views`, `bench`, `hold-check`, `unit` and `signoff` run every time they are asked for. Every stage but `views` prints its wall time as `stage NAME: SECONDS s wall`.
+The source lists `LAYOUT`, `SLICER`, `CHARACTERISER`, `VERILOG_WRITER`, `STUDY_SOURCES` and `TIMING_READER` in the `Makefile` name folders and files under `brickslice/`, and each also holds `brickslice/__init__.py` and the `__init__.py` of every subpackage it takes files from. `make` (`all`) is `cells`, `extract`, `lib`, `verilog`, `study`, `block` and `timing`. `views`, `bench`, `hold-check`, `unit` and `signoff` run every time they are asked for. Every stage but `views` prints its wall time as `stage NAME: SECONDS s wall`.
 
 One `characterise` run writes all twelve Liberty files, and one run of the generator or of `signoff extract` handles every cell, so each of these stages is a grouped target that reruns in full when any of its files is missing or out of date. A changed cell therefore characterises the whole library again. Note that `make -n` (GNU Make 4.4.1) does not look past a grouped stage that it would run, so after a changed recipe it lists the drawing only, while `make -q` and a real run take the whole chain. The arrays' file names are in their descriptions, not in the Makefile, so `build/slices.stamp` stands for them. The `slices` stage removes it first and writes it last, together with the slices' netlist and placement that the block reads.
 
 The kit, the installed tools and `signoff/brickslice.toml` are not prerequisites of any stage. The configuration only says where the views are, and an edited fault or spec row should not start a new characterisation. After an update of the kit or a tool, start again with `make clean`.
 
-The unit tests draw and extract the inverter, the latch and the flip-flop into `build/` when the build has no netlist of them yet (`tests/conftest.py`). That leaves the `cells` and `extract` stages with some files missing, so `make` still runs both in full. After `make`, `make test` checks that `make -q lib verilog block timing` exits 0 and that `make -q -W cells/bs_inv_x1/layout.toml lib` exits 1, and stops if either does not.
+The unit tests draw and extract the inverter, the latch and the flip-flop into `build/` when the build has no netlist of them yet (`tests/conftest.py`). That leaves the `cells` and `extract` stages with some files missing, so `make` still runs both in full. After `make`, `make test` checks that `make -q lib verilog study block timing` exits 0 and that `make -q -W cells/bs_inv_x1/layout.toml lib` exits 1, and stops if either does not.
 
 ## Cells
 
@@ -85,7 +86,7 @@ The package `brickslice` has one subpackage a stage, in the order of the pipelin
 | sim | `brickslice/sim/` | `spice`, `session` (the ngspice pipe session) | | |
 | characterise | `brickslice/characterise/` | `kinds`, `logic`, `testbench`, `arcs`, `sequential`, `bisection`, `passive`, `leakage`, `command` | `python -m brickslice.characterise [--cell CELL] [--corner CORNER] [--bench]` | `doc/characterisation.rst` |
 | checks | `brickslice/checks/` | `crosscheck`, `hold`, `sizing` | `python -m brickslice.checks hold`, `python -m brickslice.checks sizing` | `doc/checks.rst` |
-| study | `brickslice/study/` | `divergence`, `loops`, `kit_netlist` | `python -m brickslice.study divergence --corner CORNER`, `python -m brickslice.study loops [--corner CORNER]`, `python -m brickslice.study kit-netlist CELL ... [--out FOLDER]` | `doc/study.rst` |
+| study | `brickslice/study/` | `divergence`, `fit`, `tau`, `record`, `dff_tau`, `loops`, `kit_netlist` | `python -m brickslice.study tau [--corner CORNER ...] [--bench] [--table FILE]`, `python -m brickslice.study dff-tau` (the signoff bench), `python -m brickslice.study divergence --corner CORNER`, `python -m brickslice.study loops [--corner CORNER]`, `python -m brickslice.study kit-netlist CELL ... [--out FOLDER]` | `doc/study.rst` |
 | views | `brickslice/views/` | `lef`, `liberty`, `liberty_reader`, `tcl`, `verilog` | `python -m brickslice.views verilog CELL ...` | |
 | block | `brickslice/block/` | `timing`, `timing_log` | `python -m brickslice.block timing LOG REPORT --corners CORNER ...` | `doc/block.rst` |
 
@@ -101,7 +102,8 @@ How each stage works is in `doc/`, and each measured figure is given once, in th
 | `doc/slices.rst` | slice descriptions, the arrays and their views |
 | `doc/characterisation.rst` | the characteriser's runs, grids and measurements, and its run time against the budget |
 | `doc/checks.rst` | the latch hold check, the sizing check and the second simulations |
-| `doc/study.rst` | the divergence bench, the first tau figures of the flip-flop, and the bare loops and the kit's flip-flop on the same bench |
+| `doc/study.rst` | the tau fit from clock-to-Q, its signoff bench and run time, the divergence bench, and the bare loops and the kit's flip-flop on the same bench |
+| `doc/study_tau.md` | tau, T0, t_meta and the floor of the flip-flop at the twelve CI corners, written by `make study` and copied by `make views` |
 | `doc/block.rst` | the routed block `sync2x8`, its flow and its timing |
 | `doc/block_timing.md` | the block's timing report, written by `make timing` and copied by `make views` |
 | `doc/design_review.rst` | the faults found in the plan and in later runs, with their fixes and what covers them |
