@@ -23,7 +23,10 @@ The bench places the cell between ideal supplies with 4 fF on Q. CLK and D are s
 20% to 80% time is the second slew of the characterisation grid (0.06 ns at 1.20 V, 0.4 ns at
 0.60 V). CLK starts low, so the master follows D, and an initial condition on the slave's nodes
 ``sx`` and ``sf`` starts Q at the value that the D edge leaves. The rising CLK edge that follows
-is the capturing edge and the reference of every time below. The offset is the time of D's 50%
+is the capturing edge and the reference of every time below. It comes two relaxed delays and both
+ramps after the start, so the earliest D edge of the bisection starts one relaxed delay in, once the
+slave has settled from its initial condition. Without that wait, a D edge starting at exactly
+0.15 ns stopped ngspice with a time step too small at ``tt_1p20V_m40C`` (``make views`` at b56fe71). The offset is the time of D's 50%
 point less that of the capturing edge, so offsets below t_meta capture the new value and offsets
 above it keep the old one. The relaxed clock-to-Q is the slower edge's delay with D half a settling
 time ahead of the clock (the grid's 6 ns at 1.20 V, 200 ns at 0.60 V).

@@ -42,6 +42,13 @@ def load_corners(path=LIMITS):
     return corners
 
 
+def corner_named(name, path=LIMITS):
+    corners = {corner.name: corner for corner in load_corners(path)}
+    if name not in corners:
+        raise SpiceError(f"no corner {name} in {path}")
+    return corners[name]
+
+
 def kit():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -113,11 +113,7 @@ def table(results, cpu, run):
 
 
 def corners_named(names):
-    corners = {corner.name: corner for corner in spice.load_corners()}
-    unknown = [name for name in names if name not in corners]
-    if unknown:
-        raise StudyError(f"no corner {', '.join(unknown)} in {spice.LIMITS}")
-    return [corners[name] for name in names] if names else list(corners.values())
+    return [spice.corner_named(name) for name in names] if names else spice.load_corners()
 
 
 def main(argv=None):

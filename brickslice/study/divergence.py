@@ -278,10 +278,7 @@ def main(argv=None):
                         help=f"transient length; the maximum step is a {POINTS}th of it")
     arguments = parser.parse_args(argv)
     try:
-        corners = {corner.name: corner for corner in spice.load_corners()}
-        if arguments.corner not in corners:
-            raise MetastabilityError(f"no corner {arguments.corner} in {spice.LIMITS}")
-        corner = corners[arguments.corner]
+        corner = spice.corner_named(arguments.corner)
         folder = BUILD / arguments.cell / corner.name
         setup = bench(arguments.netlist, arguments.cell, corner, arguments.critical, arguments.forward,
                       arguments.high, folder)

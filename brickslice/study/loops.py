@@ -137,10 +137,7 @@ def main(argv=None):
                         help=f"transient length; the maximum step is a {divergence.POINTS}th of it")
     arguments = parser.parse_args(argv)
     try:
-        corners = {corner.name: corner for corner in spice.load_corners()}
-        if arguments.corner not in corners:
-            raise LoopError(f"no corner {arguments.corner} in {spice.LIMITS}")
-        corner = corners[arguments.corner]
+        corner = spice.corner_named(arguments.corner)
         table = rows(BUILD)
 
         print(f"divergence of a {divergence.IMBALANCE * 1e3:g} mV imbalance at {corner.name}")

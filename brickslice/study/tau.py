@@ -39,7 +39,11 @@ def seconds(value):
 @dataclass(frozen=True)
 class Frame:
     """Clock and data timing of one D edge, in seconds. The run starts with CLK low and Q at the old
-    value, and the capturing edge comes late enough for a D edge reach ahead of it."""
+    value, and the capturing edge comes late enough for a D edge reach ahead of it.
+
+    The earliest D edge also waits one reach after the start, so the slave has settled from its
+    initial condition. A D corner at exactly 0.15 ns, where it fell without that wait, stopped ngspice
+    with a time step too small at tt_1p20V_m40C."""
     edge: str
     vdd: float
     clock_ramp: float
@@ -48,7 +52,7 @@ class Frame:
 
     @property
     def capture(self):
-        return self.reach + self.data_ramp + self.clock_ramp
+        return 2 * self.reach + self.data_ramp + self.clock_ramp
 
     def levels(self):
         return (0.0, self.vdd) if self.edge == "rise" else (self.vdd, 0.0)
