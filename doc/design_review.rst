@@ -80,7 +80,12 @@ the shipped metastability table and the block's MTBF, which went to one reviewer
      - Tight tolerances, a maximum step of about tau/20, a window of at least 25 tau, a three-way outcome
        with one longer retry and then an error, a measured floor, and a least-squares fit over two to three
        decades above ten times the floor.
-     - Not built yet: the tau fit and its tests on synthetic data, and the study at every CI corner.
+     - ``make study`` (``python -m brickslice.study tau``) bisects t_meta at every CI corner and for both
+       D edges down to the floor at which runs at tau/20 and tau/40 disagree, with reltol 1e-6 and
+       trtol 0.01. ``doc/study_tau.md`` gives each floor. At 8305b7a they were 0.0009 to 0.019 fs at
+       1.20 V and 0.017 to 2.5 fs at 0.60 V. ``tests/test_tau_fit.py`` covers the fit on synthetic
+       data (known tau, jitter of the floor, unresolved points) and ``tests/test_tau_bench.py`` the
+       three-way outcome and its retry.
    * - R6
      - Equation 2.10 ignores the node between the feedback inverter and the transmission gate, which gives
        a true tau 1.19 to 1.48 times the two-node estimate, so a band tight enough to expose a factor of 2
@@ -169,11 +174,10 @@ the shipped metastability table and the block's MTBF, which went to one reviewer
      - minor
      - One extraction is timed before the row is fixed. If it is over, CI re-checks only the two
        load-axis neighbours and the full re-check moves to ``make sizing``.
-     - ``make bench`` times the tau fit at ``ss_0p60V_m40C``: 176 CPU-s for 140 capture runs of
-       30 taus (about 1.2 CPU-s a run) at f3f9238, so one extraction costs more than the case above and the
-       re-check of five points would be about 15 CPU-minutes. The sizing sweep and its re-check are not
-       built yet, and the fit's own share is over its budget (``budget:study_cpu`` in
-       ``signoff/pending``).
+     - ``make bench`` times the tau fit at ``ss_0p60V_m40C``: 68.5 CPU-s for both edges at 8305b7a,
+       so one extraction is within the case above and the re-check of five points would take about 6
+       CPU-minutes, which is why it runs under ``make sizing``. The sizing sweep and its re-check are
+       not built yet.
    * - M1
      - Gat.f has no number in the deck.
      - minor
@@ -286,8 +290,7 @@ the shipped metastability table and the block's MTBF, which went to one reviewer
        CPU-s a corner and the sizing re-check runs under ``make sizing``.
      - ``make study`` and the ``dff_tau`` bench of ``signoff run`` at every CI corner, and
        ``tests/test_dff_tau.py``, which shows that a changed netlist or changed sources are simulated
-       again and a matching record is not. The fit alone takes more than the 120 CPU-s
-       (``doc/study.rst``, and ``budget:study_cpu`` in ``signoff/pending``).
+       again and a matching record is not. ``make bench`` times the fit (``doc/study.rst``).
    * - S4
      - Shipping every built corner and the kit's flip-flop in one table made the committed file hold 42
        corners while CI rebuilds 12, and ``make timing`` read a file that only a later stage wrote.

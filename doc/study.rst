@@ -98,18 +98,18 @@ simulated again and that a matching record is not.
 Results and run time
 ~~~~~~~~~~~~~~~~~~~~
 
-The figures of every corner are in ``doc/study_tau.md``, which names the run and its commit. At the
-0.60 V corners one edge keeps its slope over three decades while the other falls off in the top
-decade, so its fitted tau is below its steepest decade. The worse tau of a corner follows the
-divergence tau within about 10%.
+The figures of every corner are in ``doc/study_tau.md``, which names the run and its commit. At
+1.20 V each edge keeps its slope within a few percent over the three decades. At 0.60 V the top
+decade falls off, and most for a rising D at ``ss_0p60V_m40C``, whose window T0 is only a few fs
+wide, so ten floors up the grid already leaves the metastable range and the line bends. There the
+steepest decade is the better figure, as section 2.8 takes it, while the fit is reported as it
+comes. The worse tau of a corner stays within 10% of the divergence tau at every corner.
 
-The plan gives the fit and the small-signal estimate together 120 CPU-s a corner. The fit alone
-needs more: 100 to 160 CPU-s a corner in ``make study`` on eight cores, and 176 CPU-s for
-``ss_0p60V_m40C`` in ``make bench`` at f3f9238 on an otherwise idle machine. Each edge takes 50 to
-80 runs, most of them to bisect from a bracket of tens of ns (at 0.60 V) to a floor of
-attoseconds to femtoseconds, every run is at least 30 taus long at tau/20, and the runs at
-``ss_0p60V_m40C`` cost about 1.2 CPU-s each. ``signoff/pending`` holds this as
-``budget:study_cpu``.
+The plan gives the fit and the small-signal estimate together 120 CPU-s a corner. ``make bench``
+at 8305b7a on an otherwise idle machine took 68.5 CPU-s for the fit at ``ss_0p60V_m40C``, and
+``make study`` gives the CPU-seconds of every corner in its table. Most of it is the bisection,
+40 to 60 runs an edge from a bracket of one relaxed delay either side down to the floor, and every
+run is at least 30 taus long at tau/20.
 
 Divergence bench
 ----------------

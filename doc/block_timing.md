@@ -41,4 +41,4 @@ OpenSTA gave no warning.
 
 | command | date | commit |
 |---|---|---|
-| `make timing` | Sun Dec 20 16:05:11 UTC 2026 | `fea799eb2174` |
+| `make timing` | Sun Dec 20 17:28:07 UTC 2026 | `8305b7aad419` |
