@@ -1,11 +1,115 @@
-Flip-flop tau, first look
-=========================
+Flip-flop metastability study
+=============================
 
 The flip-flop's master loop holds its critical node ``mx`` with a forward inverter onto ``mf`` and a
-clocked feedback inverter back, with no switch in series. Its resolution time constant (tau) is what
-the sizing study will trade against delay and power. The study itself (the tau fit from clock-to-Q,
-the small-signal estimate, the sizing sweep and MTBF) is not built yet, and ``signoff/pending``
-lists its parts. What exists is a first look, the divergence bench of ``brickslice.study``.
+clocked feedback inverter back, with no switch in series. Its resolution time constant (tau) sets
+the MTBF of a synchroniser, and it is what the sizing study will trade against delay and power. Tau
+and T0 are fitted from clock-to-Q against the D offset at every CI corner, as section 2.8 of "Design
+and Analysis of Metastable-Hardened, High-Performance, Low-Power Flip-Flops" does, and the
+divergence bench below gives a first figure that sets the fit's numerics. The small-signal
+estimate, the sizing sweep, setup and hold for the study and MTBF are not built yet, and
+``signoff/pending`` lists them.
+
+Tau and T0 from clock-to-Q
+--------------------------
+
+``make study`` runs ``python -m brickslice.study tau`` on ``build/extracted/bs_dff_x1.spice`` at the
+twelve CI corners and writes a record a corner to ``build/study/CORNER.json`` and the table
+``build/study_tau.md``, which ``make views`` copies to ``doc/study_tau.md``. Both D edges are
+measured, each in one ngspice session that moves the D edge with ``alter`` and runs the transient
+again, and the sessions of all corners share a thread pool with one worker a core.
+
+The bench places the cell between ideal supplies with 4 fF on Q. CLK and D are straight ramps whose
+20% to 80% time is the second slew of the characterisation grid (0.06 ns at 1.20 V, 0.4 ns at
+0.60 V). CLK starts low, so the master follows D, and an initial condition on the slave's nodes
+``sx`` and ``sf`` starts Q at the value that the D edge leaves. The rising CLK edge that follows
+is the capturing edge and the reference of every time below. It comes two relaxed delays and both
+ramps after the start, so the earliest D edge of the bisection starts one relaxed delay in, once the
+slave has settled from its initial condition. Without that wait, a D edge starting at exactly
+0.15 ns stopped ngspice with a time step too small at ``tt_1p20V_m40C`` (``make views`` at b56fe71). The offset is the time of D's 50%
+point less that of the capturing edge, so offsets below t_meta capture the new value and offsets
+above it keep the old one. The relaxed clock-to-Q is the slower edge's delay with D half a settling
+time ahead of the clock (the grid's 6 ns at 1.20 V, 200 ns at 0.60 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Value
+   * - Tolerances
+     - reltol 1e-6, trtol 0.01, abstol 1e-15 A, vntol 1 nV, Gear integration
+   * - Maximum step
+     - tau/20, with tau from the divergence bench, and tau/40 for the floor
+   * - Window
+     - 30 divergence taus after the capturing edge, and at least 25 fitted taus
+   * - Outcome
+     - Q at the end of the window within 10% of vdd of the new value (captured), of the old value
+       (failed), or of neither (unresolved)
+   * - Unresolved run
+     - repeated once in a window twice as long, then an error that names the corner and the offset
+   * - Start
+     - Q must stay within 10% of vdd of the old value until the capturing edge
+
+The truncation-error tolerance trtol is 0.01, where ngspice's default is 7, because the step during
+the clock and data edges is set by the truncation error and not by the maximum step. With larger
+values, clock-to-Q against offset at ``ss_0p60V_m40C`` jumped between neighbouring offsets in runs
+made while the bench was written. Those runs are not reproduced by a committed command.
+
+t_meta is found by bisection from a bracket of one relaxed delay either side of the capturing edge.
+Both ends must straddle t_meta at both maximum steps, or the study stops. From the 18th halving on, the
+ends of the bracket are also run at tau/40 every fourth halving. While they agree, t_meta at the
+finer step lies in the same bracket. Once one disagrees, the bracket is halved three more times, t_meta
+at the finer step is bisected to the same width, and the floor is the distance between the two. The
+bisection stops there, and t_meta is the middle of its last bracket.
+
+Clock-to-Q is then run at 13 distances before t_meta, four a decade over three decades from ten
+floors up, at tau/20. A least-squares line of clock-to-Q against the log of the distance gives tau
+as its slope. Section 2.8 writes the line as clock-to-Q = tau ln(T0 / (2 distance)), whose zero lies
+at T0/2, so T0 is twice the distance at which the line reaches zero and is the whole window on both
+sides of t_meta. Where the line is not straight, that section takes the largest slope, so the
+slope of each decade is reported as well. Unresolved points are left out of the fit. A failed run
+before t_meta, a clock-to-Q that does not fall as the distance grows, or settled points that span
+fewer than two decades stop the study. The worse tau of a corner is the larger of the two edges'.
+
+``tests/test_tau_fit.py`` recovers a known tau and T0 from synthetic clock-to-Q, also with jitter of
+the floor's size and with unresolved points, and covers each failing case above, the floor found at
+two steps, and both orders of the edges and of the decades where the larger is taken.
+``tests/test_tau_bench.py`` covers the sources, the outcome and its retry, and the deck with a
+scripted session.
+
+Signoff bench
+~~~~~~~~~~~~~
+
+The bench ``dff_tau`` of ``signoff/brickslice.toml`` runs ``python3 -m brickslice.study dff-tau`` at
+every CI corner on the netlist that signoff extracted (``$SIGNOFF_NETLIST``). A record of
+``make study`` holds the SHA-256 of the flip-flop's subcircuit (ports and element lines, comments
+left out, so signoff's title line does not count) and of the study's sources (``brickslice/study/``,
+``brickslice/sim/``, the characterisation grid and ``brickslice/__init__.py``). When both match, the
+bench prints the recorded figures, and otherwise it runs the fit itself with ``$SIGNOFF_HEADER``.
+It prints ``tau_ns`` (the worse edge), ``tau_rise_ns``, ``tau_fall_ns``, ``t0_rise_ns``,
+``t0_fall_ns``, the steepest decade of each edge, ``t_meta_rise_ns``, ``t_meta_fall_ns``,
+``floor_rise_fs``, ``floor_fall_fs``, the settled points of each edge and the divergence tau, and
+names the edge of the worse tau. A failed simulation exits non-zero. The locked row ``tau_agreement``
+reads ``dff_tau.tau_ratio``, which needs the small-signal estimate, so that row stays in
+``signoff/pending``. ``tests/test_dff_tau.py`` shows that a changed netlist or changed sources are
+simulated again and that a matching record is not.
+
+Results and run time
+~~~~~~~~~~~~~~~~~~~~
+
+The figures of every corner are in ``doc/study_tau.md``, which names the run and its commit. At
+1.20 V each edge keeps its slope within a few percent over the three decades. At 0.60 V the top
+decade falls off, and most for a rising D at ``ss_0p60V_m40C``, whose window T0 is only a few fs
+wide, so ten floors up the grid already leaves the metastable range and the line bends. There the
+steepest decade is the better figure, as section 2.8 takes it, while the fit is reported as it
+comes. The worse tau of a corner stays within 10% of the divergence tau at every corner.
+
+The plan gives the fit and the small-signal estimate together 120 CPU-s a corner. ``make bench``
+at 8305b7a on an otherwise idle machine took 68.5 CPU-s for the fit at ``ss_0p60V_m40C``, and
+``make study`` gives the CPU-seconds of every corner in its table. Most of it is the bisection,
+40 to 60 runs an edge from a bracket of one relaxed delay either side down to the floor, and every
+run is at least 30 taus long at tau/20.
 
 Divergence bench
 ----------------
@@ -66,15 +170,69 @@ the same commit. They equal the figures first recorded in b8f4549.
      - 0.310927, 0.307636
      - 7.100
      - 7.425
-     - not recorded
+     - 1.5, 1.2
 
 The run times were taken on a machine shared with other simulations.
 
-The kit row is not reproduced by any committed command. It was recorded in b8f4549 from a netlist
-converted for ngspice outside the repository (the kit's schematic netlist with its devices as ``X``
-lines, no ``m`` or ``ng``, under ``build/kit/``), and no committed script makes that netlist. An
-earlier one-node figure of 5.3 ns for the kit loop with its slave is not reproduced by this bench,
-which gives the kit row above with the slave's transmission gate conducting.
+The kit row comes from ``python -m brickslice.study loops`` at 25be29a (see Bare loops below), which
+writes the kit's netlist to ``build/study/loops/kit/`` and measures it with RESET_B held high. Its
+run times come from the divergence command at the same commit on that netlist (``--netlist
+build/study/loops/kit/sg13g2_dfrbpq_1.spice --cell sg13g2_dfrbpq_1 --critical net6 --forward net4
+--high RESET_B``). Both give the bias and tau first recorded in b8f4549 from a netlist converted
+outside the repository. An earlier one-node
+figure of 5.3 ns for the kit loop with its slave is not reproduced by this bench, which gives the kit
+row above with the slave's transmission gate conducting.
 
 Our slave's input gate is still at the latch's width (``cells/bs_dff_x1/sizing.toml``), which the
 sizing study will revisit.
+
+Bare loops
+----------
+
+``python -m brickslice.study loops [--corner CORNER]`` runs the same bench on three bare loops and on
+the kit's ``sg13g2_dfrbpq_1``, at ``tt_0p60V_27C`` unless ``--corner`` names another corner. The loops
+are written by ``brickslice/study/loops.py`` to ``build/study/loops/netlists/`` and have only VDD and
+VSS as ports, so the bench places them with no input held. Their runs go to
+``build/study/loops/CORNER/CELL/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 10
+
+   * - Cell
+     - Loop of ``mx`` and ``mf``
+     - Devices
+   * - ``loop_pair``
+     - two inverters
+     - 4
+   * - ``loop_clocked``
+     - a forward inverter and a clocked feedback inverter, its clocked devices' gates tied on
+     - 6
+   * - ``loop_gate``
+     - two inverters, the second driving ``mx`` through a transmission gate tied on (its other side
+       is ``mb``)
+     - 6
+
+Every NMOS is 0.64 um wide and every PMOS 0.84 um, both 0.13 um long, with nothing else on the loop
+nodes. The drain and source areas and perimeters are those of the matching devices in Magic's
+extraction of ``bs_dff_x1`` at b613709: the master's forward inverter for every inverter, its clocked
+feedback for the clocked inverter and its slave gate for the series gate. They are written out in
+``JUNCTIONS`` of the loop writer, so a change of the flip-flop's layout does not move them.
+
+The kit's netlist is written by ``python -m brickslice.study kit-netlist CELL ... [--out FOLDER]``
+from ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl`` (``build/kit/`` by
+default, ``build/study/loops/kit/`` when the loops command calls it). Every MOSFET becomes an ``X``
+instance of ``sg13_lv_nmos`` or ``sg13_lv_pmos`` with its ``w``, ``l``, ``ng`` and ``m``, after a
+check that the kit's model subcircuits take these parameters. Any other device or parameter, a cell
+that is not in the CDL and a missing CDL stop the writer with an error that names them. Kit netlists
+are build output and are never committed.
+
+Row C1 of ``doc/design_review.rst`` gives the taus of the three loops from
+``python -m brickslice.study loops`` at 25be29a, and the kit's row is in the table of the flip-flop
+above.
+
+Note that the series-gate loop gives a tau 17% longer for the -1 mV start than for the +1 mV start.
+Its third node ``mb`` is not set by the bench and starts at the operating point that the forced
+``mx`` and ``mf`` give it, and which of this and the large-signal growth in the 10 to 100 mV band
+causes the difference has not been measured. The ranking of the loops is the one that row C1 of the
+design review gives.

@@ -42,6 +42,13 @@ def load_corners(path=LIMITS):
     return corners
 
 
+def corner_named(name, path=LIMITS):
+    corners = {corner.name: corner for corner in load_corners(path)}
+    if name not in corners:
+        raise SpiceError(f"no corner {name} in {path}")
+    return corners[name]
+
+
 def kit():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -62,6 +69,14 @@ def header(corner, title):
         f".param vdd={corner.vdd:g}",
         "",
     ])
+
+
+def prologue(corner, title, include=None):
+    """The title line and the corner's header, or an include of a header written elsewhere (the one
+    that signoff gives a command bench)."""
+    if include is None:
+        return [header(corner, title)]
+    return [f"* {title}", f".include {include}", ""]
 
 
 def ramp(slew, low=0.2, high=0.8):

@@ -20,6 +20,9 @@ BUILD = ROOT / "build" / "metastability"
 CLOCK, DATA, OUTPUT = "CLK", "D", "Q"
 CRITICAL, FORWARD = "mx", "mf"
 
+# inputs that hold a flip-flop's master loop closed, as shares of vdd
+FLIP_FLOP = {CLOCK: 1.0, DATA: 0.0}
+
 # divergence run
 IMBALANCE = 1e-3
 BAND = (0.01, 0.1)
@@ -33,6 +36,14 @@ BIAS_STEPS = 30
 
 
 class MetastabilityError(Exception):
+    pass
+
+
+class WindowTooShort(MetastabilityError):
+    pass
+
+
+class StepTooCoarse(MetastabilityError):
     pass
 
 
@@ -71,9 +82,12 @@ def probed(text, cell, probes, source):
     return "\n".join(copy), order
 
 
-def placement(cell, ports, vdd, high, probes):
-    """The instance line and the sources that hold CLK, D and any other input, with the loop closed."""
-    levels = {POWER: vdd, GROUND: 0.0, CLOCK: vdd, DATA: 0.0}
+def placement(cell, ports, vdd, high, probes, held=FLIP_FLOP):
+    """The instance line and the sources that hold the supplies, the held inputs and those in high.
+
+    A bare loop has no inputs, so it is placed with held empty and only VDD and VSS are driven."""
+    levels = {POWER: vdd, GROUND: 0.0}
+    levels.update({port.upper(): share * vdd for port, share in held.items()})
     levels.update({port.upper(): vdd for port in high})
     names = {port.upper() for port in ports}
     for port in levels:
@@ -129,7 +143,7 @@ def divergence(times, imbalance, band=BAND):
         if size.max() <= size[0]:
             raise MetastabilityError(f"the imbalance shrinks from {size[0] * 1e3:.3g} mV "
                                      f"to {size[-1] * 1e3:.3g} mV")
-        raise MetastabilityError(f"the imbalance reaches only {size.max() * 1e3:.3g} mV of "
+        raise WindowTooShort(f"the imbalance reaches only {size.max() * 1e3:.3g} mV of "
                                  f"{high * 1e3:g} mV in the window")
 
     def crossing(level):
@@ -167,13 +181,14 @@ class Bench:
     forward: str
     placed: list
     folder: Path
+    header: Path = None
 
     def deck(self, title, lines):
-        return "\n".join([spice.header(self.corner, f"{self.cell} {title} at {self.corner.name}"),
-                          f".include {self.netlist}"] + self.placed + lines + [".end", ""])
+        return "\n".join(spice.prologue(self.corner, f"{self.cell} {title} at {self.corner.name}", self.header)
+                         + [f".include {self.netlist}"] + self.placed + lines + [".end", ""])
 
 
-def bench(netlist, cell, corner, critical, forward, high, folder):
+def bench(netlist, cell, corner, critical, forward, high, folder, held=FLIP_FLOP, header=None):
     netlist = Path(netlist)
     try:
         text = netlist.read_text()
@@ -185,7 +200,7 @@ def bench(netlist, cell, corner, critical, forward, high, folder):
     path = folder / f"{cell}_probed.spice"
     path.write_text(copy)
     return Bench(cell, corner, path, critical.lower(), forward.lower(),
-                 placement(cell, ports, corner.vdd, high, [critical, forward]), folder)
+                 placement(cell, ports, corner.vdd, high, [critical, forward], held), folder, header)
 
 
 def find_bias(bench, steps=BIAS_STEPS):
@@ -231,9 +246,9 @@ def diverge(bench, bias, sign, window=WINDOW, points=POINTS):
     try:
         start, stop, tau = divergence(times, (critical_wave - critical) - (forward_wave - forward))
     except MetastabilityError as error:
-        raise MetastabilityError(f"{label}: {error} (see {folder})") from None
+        raise type(error)(f"{label}: {error} (see {folder})") from None
     if tau < STEPS_PER_TAU * step:
-        raise MetastabilityError(f"{label}: tau {tau * 1e9:.3g} ns is under {STEPS_PER_TAU} maximum steps "
+        raise StepTooCoarse(f"{label}: tau {tau * 1e9:.3g} ns is under {STEPS_PER_TAU} maximum steps "
                                  f"of {step * 1e9:.3g} ns (shorten --window)")
     return start, stop, tau
 
@@ -263,10 +278,7 @@ def main(argv=None):
                         help=f"transient length; the maximum step is a {POINTS}th of it")
     arguments = parser.parse_args(argv)
     try:
-        corners = {corner.name: corner for corner in spice.load_corners()}
-        if arguments.corner not in corners:
-            raise MetastabilityError(f"no corner {arguments.corner} in {spice.LIMITS}")
-        corner = corners[arguments.corner]
+        corner = spice.corner_named(arguments.corner)
         folder = BUILD / arguments.cell / corner.name
         setup = bench(arguments.netlist, arguments.cell, corner, arguments.critical, arguments.forward,
                       arguments.high, folder)
