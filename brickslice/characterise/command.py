@@ -2,7 +2,6 @@
 
 import argparse
 import concurrent.futures
-import os
 import resource
 import sys
 import time
@@ -111,13 +110,6 @@ def jobs_for(cells, corners):
     return jobs
 
 
-def workers():
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
 def announce(line):
     print(line, flush=True)
 
@@ -147,7 +139,7 @@ def characterise(cells, corners, report=None, progress=announce):
         corner_done(name)
 
     # every job, in the pool
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         futures = [pool.submit(timed_job, job) for job in jobs]
         for future in concurrent.futures.as_completed(futures):
             try:

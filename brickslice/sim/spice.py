@@ -42,6 +42,14 @@ def load_corners(path=LIMITS):
     return corners
 
 
+def workers():
+    """One worker a core that this process may use, each running one single-threaded ngspice."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def corner_named(name, path=LIMITS):
     corners = {corner.name: corner for corner in load_corners(path)}
     if name not in corners:

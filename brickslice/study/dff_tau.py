@@ -10,7 +10,6 @@ import time
 from pathlib import Path
 
 from .. import ROOT
-
 from ..sim import spice
 from . import divergence, fit, record, tau
 
@@ -24,13 +23,6 @@ class StudyError(Exception):
     pass
 
 
-def workers():
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
 def timed(function, *arguments):
     """The result and the ngspice CPU-seconds of one job, run in a pool thread."""
     spent = spice.child_seconds()
@@ -42,7 +34,7 @@ def study(corners, netlist, folder=None, progress=print):
     """Figures and CPU-seconds of every corner. The setups run first, then both edges of every corner,
     slowest corners first, each a job of its own."""
     netlist, folder = Path(netlist), Path(record.STUDY if folder is None else folder)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         # relaxed delay and divergence tau
         setups = {corner.name: pool.submit(timed, tau.setup, corner, netlist, folder / corner.name)
                   for corner in corners}

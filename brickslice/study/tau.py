@@ -165,8 +165,9 @@ def relaxed(corner, netlist, header, folder, edge):
     clock_ramp, data_ramp = ramps(corner)
     frame = Frame(edge, corner.vdd, clock_ramp, data_ramp, settle / 2)
     label = f"{CELL} relaxed clock-to-Q, D {edge} at {corner.name}"
+    step = min(clock_ramp / 5, settle / 500)
     with Session(deck(corner, netlist, header, label, edge), Path(folder) / f"relaxed_{edge}", label) as session:
-        run = Bench(session, corner, frame, settle).simulate(-settle / 2, min(clock_ramp / 5, settle / 500), settle)
+        run = Bench(session, corner, frame, settle).simulate(-settle / 2, step, settle)
     if run.outcome != fit.CAPTURED:
         raise TauError(f"{corner.name}: D {edge} half a settling time ahead of the clock gave {run.outcome}")
     return run.clock_to_q
@@ -208,7 +209,8 @@ def measure_edge(corner, netlist, header, folder, edge, tau_divergence, relaxed_
     step = tau_divergence / STEPS_PER_TAU
     window = max(WINDOW_TAUS * tau_divergence, 2 * frame.reach)
     title = f"{CELL} D {edge} offset against the capturing edge at {corner.name}"
-    with Session(deck(corner, netlist, header, title, edge), folder / edge, f"{CELL} D {edge} at {corner.name}") as session:
+    label = f"{CELL} D {edge} at {corner.name}"
+    with Session(deck(corner, netlist, header, title, edge), folder / edge, label) as session:
         bench = Bench(session, corner, frame, window)
 
         # t_meta and the floor
