@@ -6,9 +6,9 @@ clocked feedback inverter back, with no switch in series. Its resolution time co
 the MTBF of a synchroniser, and it is what the sizing study will trade against delay and power. Tau
 and T0 are fitted from clock-to-Q against the D offset at every CI corner, as section 2.8 of "Design
 and Analysis of Metastable-Hardened, High-Performance, Low-Power Flip-Flops" does, and the
-divergence bench below gives a first figure that sets the fit's numerics. The small-signal
-estimate, the sizing sweep, setup and hold for the study and MTBF are not built yet, and
-``signoff/pending`` lists them.
+divergence bench below gives a first figure that sets the fit's numerics. The fit is checked
+against a small-signal estimate of the whole flip-flop at every corner. The sizing sweep, setup and
+hold for the study and MTBF are not built yet, and ``signoff/pending`` lists them.
 
 Tau and T0 from clock-to-Q
 --------------------------
@@ -78,6 +78,45 @@ two steps, and both orders of the edges and of the decades where the larger is t
 ``tests/test_tau_bench.py`` covers the sources, the outcome and its retry, and the deck with a
 scripted session.
 
+Small-signal estimate
+~~~~~~~~~~~~~~~~~~~~~
+
+``brickslice/study/estimate.py`` linearises the extracted flip-flop at the master's metastable bias
+and takes tau from the dominant eigenvalue of the network. CLK is held high, D low and the rails at
+their levels, and Q carries the bench's 4 fF. A DC source breaks the loop at ``mx``, and a bisection
+finds the voltage at which it carries no current, so the loop returns what it is given. Every other
+node takes its operating point from that bias.
+
+Every internal net of the extracted cell and Q is then a node of the network: ``mx`` and ``mf``, the
+inner nodes of the clocked feedback stacks, the clock buffer's outputs, the slave's input and
+storage nodes and their stacks. Each node is held at its bias by a DC source, and one source at a
+time drives 1 V of AC while the AC currents of all sources are read. The currents give the
+admittance matrix Y. Well below the network's poles Y = G + jwC, so its real part gives G and its
+imaginary part over w gives C. The frequencies are 0.01 and 0.02 over the divergence tau, and G and C
+must agree between them (to 1e-4 of the largest conductance and 1e-3 of the largest capacitance),
+or the estimate stops with an error that the frequency is too close to a pole. Tau is 1/lambda for
+the largest real eigenvalue lambda of -C^-1 G. PSP's operating-point capacitances are not used,
+because they hold only the intrinsic part.
+
+The same estimate is taken with the slave's input gate (the devices between ``sx`` and ``mf``) left
+out and with ``sx`` joined to ``mf``. The two bracket the drawn gate, whose partial shielding of the
+slave is what an estimate without it misses. The ratio of the larger fitted tau to the estimate is
+``tau_ratio``, which the locked row ``tau_agreement`` holds between 0.71 and 1.4 at every corner, and
+our own row ``tau_bracket`` requires the fitted tau to lie between the estimates with the gate open
+and shorted.
+
+The hand estimate is equation 2.10 of section 2.6 for the master pair, (C_Q + 4 C_M) / (g_m - 1/R).
+Here g_m is the sum of the forward inverter's NMOS and PMOS g_m from the operating point, C_M the
+capacitance between ``mx`` and ``mf``, C_Q the rest of their capacitance and 1/R their own
+conductance, each the mean of the two nodes from the same G and C.
+
+``tests/test_estimate.py`` recovers tau = C/(g_m - g) of a two-node pair with known values, with and
+without a capacitance between its nodes, and the hand estimate of the same pair. A network without a
+positive eigenvalue, a frequency at the pole of a hidden node, garbled admittances and a missing AC
+current each fail. On the extracted flip-flop at ``tt_0p60V_27C`` the estimates with the gate open
+and shorted must bracket the estimate with the drawn gate and the fitted tau that
+``doc/study_tau.md`` gives for the same netlist.
+
 Signoff bench
 ~~~~~~~~~~~~~
 
@@ -89,10 +128,10 @@ left out, so signoff's title line does not count) and of the study's sources (``
 bench prints the recorded figures, and otherwise it runs the fit itself with ``$SIGNOFF_HEADER``.
 It prints ``tau_ns`` (the worse edge), ``tau_rise_ns``, ``tau_fall_ns``, ``t0_rise_ns``,
 ``t0_fall_ns``, the steepest decade of each edge, ``t_meta_rise_ns``, ``t_meta_fall_ns``,
-``floor_rise_fs``, ``floor_fall_fs``, the settled points of each edge and the divergence tau, and
-names the edge of the worse tau. A failed simulation exits non-zero. The locked row ``tau_agreement``
-reads ``dff_tau.tau_ratio``, which needs the small-signal estimate, so that row stays in
-``signoff/pending``. ``tests/test_dff_tau.py`` shows that a changed netlist or changed sources are
+``floor_rise_fs``, ``floor_fall_fs``, the settled points of each edge, the divergence tau, the
+estimates (``tau_estimate_ns``, ``tau_open_ns``, ``tau_short_ns``, ``tau_hand_ns``), ``tau_ratio``,
+and ``estimate_in_bracket`` and ``fit_in_bracket`` (1 or 0), and names the edge of the worse tau. A
+failed simulation exits non-zero. ``tests/test_dff_tau.py`` shows that a changed netlist or changed sources are
 simulated again and that a matching record is not.
 
 Results and run time
@@ -107,7 +146,7 @@ comes. The worse tau of a corner stays within 10% of the divergence tau at every
 
 The plan gives the fit and the small-signal estimate together 120 CPU-s a corner. ``make bench``
 at 8305b7a on an otherwise idle machine took 68.5 CPU-s for the fit at ``ss_0p60V_m40C``, and
-``make study`` gives the CPU-seconds of every corner in its table. Most of it is the bisection,
+``make study`` gives the CPU-seconds of every corner, the estimates included, in its table. Most of it is the bisection,
 40 to 60 runs an edge from a bracket of one relaxed delay either side down to the floor, and every
 run is at least 30 taus long at tau/20.
 

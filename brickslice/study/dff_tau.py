@@ -16,7 +16,8 @@ from . import divergence, fit, record, tau
 BUDGET = 120        # CPU-s a corner for the fit and the small-signal estimate together
 FIGURES = ("tau_ns", "tau_rise_ns", "tau_fall_ns", "t0_rise_ns", "t0_fall_ns", "steepest_decade_tau_rise_ns",
            "steepest_decade_tau_fall_ns", "t_meta_rise_ns", "t_meta_fall_ns", "floor_rise_fs", "floor_fall_fs",
-           "settled_rise", "settled_fall", "tau_divergence_ns")
+           "settled_rise", "settled_fall", "tau_divergence_ns", "tau_estimate_ns", "tau_ratio", "tau_hand_ns",
+           "tau_open_ns", "tau_short_ns", "estimate_in_bracket", "fit_in_bracket")
 
 
 class StudyError(Exception):
@@ -55,7 +56,7 @@ def study(corners, netlist, folder=None, progress=print):
                 edges[edge], seconds = jobs[(corner.name, edge)].result()
                 cpu[corner.name] += seconds
             base = bases[corner.name]
-            results[corner.name] = tau.figures(corner, edges, base.tau_divergence, base.relaxed)
+            results[corner.name] = tau.figures(corner, edges, base)
             progress(line(corner.name, results[corner.name], cpu[corner.name]))
     return {corner.name: results[corner.name] for corner in corners}, cpu
 
@@ -93,14 +94,20 @@ def table(results, cpu, run):
             lines.append(f"| {name} | {edge} | {values[f'tau_{edge}_ns']:.4g} | {decades} | "
                          f"{values[f't0_{edge}_ns']:.4g} | {values[f't_meta_{edge}_ns']:.6g} | "
                          f"{values[f'floor_{edge}_fs']:.3g} | {values[f'settled_{edge}']} | {values[f'runs_{edge}']} |")
-    lines += ["", "| corner | larger tau (ns) | D edge | divergence tau (ns) | relaxed clock-to-Q (ns) | CPU-s |",
-              "|---|---|---|---|---|---|"]
+    lines += ["", "The estimate is the small-signal tau of the whole flip-flop at the master's metastable bias, with "
+              "the slave's input gate as drawn, shorted and left out, and the hand figure is equation 2.10 of the "
+              "master pair. The ratio is the larger fitted tau over the estimate.", "",
+              "| corner | larger tau (ns) | D edge | estimate (ns) | ratio | hand (ns) | gate open (ns) "
+              "| gate shorted (ns) | divergence tau (ns) | relaxed clock-to-Q (ns) | CPU-s |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, values in results.items():
-        lines.append(f"| {name} | {values['tau_ns']:.4g} | {values['worse_edge']} | "
-                     f"{values['tau_divergence_ns']:.4g} | {values['relaxed_clock_to_q_ns']:.4g} | {cpu[name]:.1f} |")
+        lines.append(f"| {name} | {values['tau_ns']:.4g} | {values['worse_edge']} | {values['tau_estimate_ns']:.4g} | "
+                     f"{values['tau_ratio']:.3f} | {values['tau_hand_ns']:.4g} | {values['tau_open_ns']:.4g} | "
+                     f"{values['tau_short_ns']:.4g} | {values['tau_divergence_ns']:.4g} | "
+                     f"{values['relaxed_clock_to_q_ns']:.4g} | {cpu[name]:.1f} |")
     lines += ["", f"{len(results)} corners took {sum(cpu.values()):.0f} CPU-s of ngspice.", "",
-              "## Run", "", "| command | date | commit |", "|---|---|---|",
-              f"| `{run['command']}` | {run['date']} | `{run['commit']}` |", ""]
+              "## Run", "", "| command | date | commit | netlist (SHA-256 of the subcircuit) |", "|---|---|---|---|",
+              f"| `{run['command']}` | {run['date']} | `{run['commit']}` | `{run['netlist']}` |", ""]
     return "\n".join(lines)
 
 
@@ -123,7 +130,8 @@ def main(argv=None):
         run = None
         if arguments.table:
             now = datetime.datetime.now(datetime.timezone.utc)
-            run = {"command": "make study", "date": now.strftime("%Y-%m-%d %H:%M UTC"), "commit": commit()}
+            run = {"command": "make study", "date": now.strftime("%Y-%m-%d %H:%M UTC"), "commit": commit(),
+                   "netlist": netlist_digest}
         results, cpu = study(corners, arguments.netlist)
         for name, values in results.items():
             record.write(name, netlist_digest, sources_digest, values, cpu[name])

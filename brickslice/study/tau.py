@@ -7,7 +7,7 @@ from .. import GROUND, POWER, read_text
 from ..characterise.testbench import GRIDS
 from ..sim import spice
 from ..sim.session import Session
-from . import divergence, fit
+from . import divergence, estimate, fit
 
 CELL = divergence.CELL
 CLOCK, DATA, OUTPUT = "clk", "d", "q"
@@ -239,13 +239,18 @@ def measure_edge(corner, netlist, header, folder, edge, tau_divergence, relaxed_
 class Setup:
     relaxed: float          # s, the slower relaxed clock-to-Q of the two edges
     tau_divergence: float   # s
+    estimates: dict         # small-signal estimate with the slave's input gate as drawn, shorted and open
 
 
 def setup(corner, netlist, folder, header=None):
-    """The relaxed clock-to-Q and the divergence tau that set each edge's frame, step and window."""
+    """The relaxed clock-to-Q and the divergence tau that set each edge's frame, step and window, and
+    the small-signal estimates."""
     folder = Path(folder)
     relaxed_delay = max(relaxed(corner, netlist, header, folder, edge) for edge in EDGES)
-    return Setup(relaxed_delay, divergence_tau(corner, netlist, header, folder, relaxed_delay))
+    tau_divergence = divergence_tau(corner, netlist, header, folder, relaxed_delay)
+    estimates = {form: estimate.estimate(corner, netlist, folder / "estimate", tau_divergence, header, form)
+                 for form in estimate.FORMS}
+    return Setup(relaxed_delay, tau_divergence, estimates)
 
 
 def measure(corner, netlist, folder, header=None):
@@ -254,14 +259,19 @@ def measure(corner, netlist, folder, header=None):
     base = setup(corner, netlist, folder, header)
     edges = {edge: measure_edge(corner, netlist, header, Path(folder), edge, base.tau_divergence, base.relaxed)
              for edge in EDGES}
-    return figures(corner, edges, base.tau_divergence, base.relaxed), spice.child_seconds() - spent
+    return figures(corner, edges, base), spice.child_seconds() - spent
 
 
-def figures(corner, edges, tau_divergence, relaxed_delay):
+def figures(corner, edges, base):
     worse_edge, worse_line = fit.worse({edge: result.line for edge, result in edges.items()})
-    values = {"corner": corner.name, "tau_divergence_ns": tau_divergence * 1e9,
-              "relaxed_clock_to_q_ns": relaxed_delay * 1e9, "worse_edge": worse_edge,
-              "tau_ns": worse_line.tau * 1e9}
+    gate, short, open_ = (base.estimates[form] for form in estimate.FORMS)
+    values = {"corner": corner.name, "tau_divergence_ns": base.tau_divergence * 1e9,
+              "relaxed_clock_to_q_ns": base.relaxed * 1e9, "worse_edge": worse_edge,
+              "tau_ns": worse_line.tau * 1e9,
+              "tau_estimate_ns": gate.tau * 1e9, "tau_ratio": worse_line.tau / gate.tau,
+              "tau_hand_ns": gate.hand * 1e9, "tau_short_ns": short.tau * 1e9, "tau_open_ns": open_.tau * 1e9,
+              "estimate_in_bracket": int(open_.tau < gate.tau < short.tau),
+              "fit_in_bracket": int(open_.tau < worse_line.tau < short.tau)}
     for edge, result in edges.items():
         line, meta = result.line, result.meta
         values.update({

@@ -86,7 +86,7 @@ The package `brickslice` has one subpackage a stage, in the order of the pipelin
 | sim | `brickslice/sim/` | `spice`, `session` (the ngspice pipe session) | | |
 | characterise | `brickslice/characterise/` | `kinds`, `logic`, `testbench`, `arcs`, `sequential`, `bisection`, `passive`, `leakage`, `command` | `python -m brickslice.characterise [--cell CELL] [--corner CORNER] [--bench]` | `doc/characterisation.rst` |
 | checks | `brickslice/checks/` | `crosscheck`, `hold`, `sizing` | `python -m brickslice.checks hold`, `python -m brickslice.checks sizing` | `doc/checks.rst` |
-| study | `brickslice/study/` | `divergence`, `fit`, `tau`, `record`, `dff_tau`, `loops`, `kit_netlist` | `python -m brickslice.study tau [--corner CORNER ...] [--bench] [--table FILE]`, `python -m brickslice.study dff-tau` (the signoff bench), `python -m brickslice.study divergence --corner CORNER`, `python -m brickslice.study loops [--corner CORNER]`, `python -m brickslice.study kit-netlist CELL ... [--out FOLDER]` | `doc/study.rst` |
+| study | `brickslice/study/` | `divergence`, `fit`, `tau`, `estimate`, `record`, `dff_tau`, `loops`, `kit_netlist` | `python -m brickslice.study tau [--corner CORNER ...] [--bench] [--table FILE]`, `python -m brickslice.study dff-tau` (the signoff bench), `python -m brickslice.study divergence --corner CORNER`, `python -m brickslice.study loops [--corner CORNER]`, `python -m brickslice.study kit-netlist CELL ... [--out FOLDER]` | `doc/study.rst` |
 | views | `brickslice/views/` | `lef`, `liberty`, `liberty_reader`, `tcl`, `verilog` | `python -m brickslice.views verilog CELL ...` | |
 | block | `brickslice/block/` | `timing`, `timing_log` | `python -m brickslice.block timing LOG REPORT --corners CORNER ...` | `doc/block.rst` |
 
@@ -102,8 +102,8 @@ How each stage works is in `doc/`, and each measured figure is given once, in th
 | `doc/slices.rst` | slice descriptions, the arrays and their views |
 | `doc/characterisation.rst` | the characteriser's runs, grids and measurements, and its run time against the budget |
 | `doc/checks.rst` | the latch hold check, the sizing check and the second simulations |
-| `doc/study.rst` | the tau fit from clock-to-Q, its signoff bench and run time, the divergence bench, and the bare loops and the kit's flip-flop on the same bench |
-| `doc/study_tau.md` | tau, T0, t_meta and the floor of the flip-flop at the twelve CI corners, written by `make study` and copied by `make views` |
+| `doc/study.rst` | the tau fit from clock-to-Q, the small-signal estimate, their signoff bench and run time, the divergence bench, and the bare loops and the kit's flip-flop on the same bench |
+| `doc/study_tau.md` | tau, T0, t_meta, the floor and the small-signal estimates of the flip-flop at the twelve CI corners, written by `make study` and copied by `make views` |
 | `doc/block.rst` | the routed block `sync2x8`, its flow and its timing |
 | `doc/block_timing.md` | the block's timing report, written by `make timing` and copied by `make views` |
 | `doc/design_review.rst` | the faults found in the plan and in later runs, with their fixes and what covers them |
