@@ -95,7 +95,11 @@ the shipped metastability table and the block's MTBF, which went to one reviewer
      - The estimate is the dominant eigenvalue of the linearised master loop with every loop node,
        capacitances from an AC analysis at the metastable bias. Equation 2.10 is a hand estimate at one
        point.
-     - Not built yet: the locked spec row ``tau_agreement`` (0.71 to 1.4 at every corner) and its bench.
+     - The locked spec row ``tau_agreement`` (0.71 to 1.4 at every corner) on the ``dff_tau`` bench of
+       ``signoff run``, and ``make study``, whose table ``doc/study_tau.md`` gives the estimate, the ratio
+       and the hand estimate at every CI corner. At b1806ad the ratio was 0.92 to 1.00, and at
+       ``tt_0p60V_27C`` equation 2.10 gave 8.07 ns against 6.22 ns from the network and 6.15 ns from
+       the fit. ``tests/test_estimate.py`` covers the solver.
    * - R7
      - A 0.28 um rail leaves 0.175 um between the rail and a Via1 pad on track 1, under M1.b (0.18 um).
      - serious
@@ -165,7 +169,11 @@ the shipped metastability table and the block's MTBF, which went to one reviewer
      - The linearised network keeps every internal node of the flip-flop with the slave's input gate
        conducting, and a unit test replaces that gate by a short and by an open, whose estimates must
        bracket the real one and the fit.
-     - Not built yet: the estimate, its unit test and the locked row ``tau_agreement``.
+     - The locked row ``tau_agreement`` at every CI corner, our own row ``tau_bracket`` (the fitted tau
+       between the estimates with the gate open and shorted, every CI corner), and
+       ``tests/test_estimate.py::test_gate_bracket``, which runs the three estimates on the extracted
+       flip-flop at ``tt_0p60V_27C`` (5.01, 6.22 and 8.01 ns for open, drawn and shorted at b1806ad,
+       around the fitted 6.15 ns).
    * - C3
      - One 25-tau run of the whole flip-flop at ``ss_0p60V_m40C`` took 1.5 CPU-s, so a tau extraction of
        50 to 60 runs may take 30 to 60 CPU-s and the re-check of five sizing points more than its share.

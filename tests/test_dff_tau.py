@@ -200,7 +200,7 @@ def test_bench_record_without_a_figure(study, capsys):
 def test_table_names_every_corner_and_the_run():
     values = figures()
     values.update({f"decade_taus_{edge}_ns": [6.1, 6.0, 5.2] for edge in tau.EDGES})
-    values.update({"relaxed_clock_to_q_ns": 2.4, "runs_rise": 60, "runs_fall": 58})
+    values.update({"relaxed_clock_to_q_ns": 2.4, "runs_rise": 60, "runs_fall": 58, "estimate_cpu_s": 2.5})
     results = {"tt_0p60V_27C": values, "ss_0p60V_m40C": dict(values, tau_ns=840.0)}
     text = dff_tau.table(results, {"tt_0p60V_27C": 120.0, "ss_0p60V_m40C": 150.0},
                          {"command": "make study", "date": "today", "commit": "abc", "netlist": "0" * 64})

@@ -98,13 +98,13 @@ def table(results, cpu, run):
               "the slave's input gate as drawn, shorted and left out, and the hand figure is equation 2.10 of the "
               "master pair. The ratio is the larger fitted tau over the estimate.", "",
               "| corner | larger tau (ns) | D edge | estimate (ns) | ratio | hand (ns) | gate open (ns) "
-              "| gate shorted (ns) | divergence tau (ns) | relaxed clock-to-Q (ns) | CPU-s |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| gate shorted (ns) | divergence tau (ns) | relaxed clock-to-Q (ns) | CPU-s | of which estimates |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, values in results.items():
         lines.append(f"| {name} | {values['tau_ns']:.4g} | {values['worse_edge']} | {values['tau_estimate_ns']:.4g} | "
                      f"{values['tau_ratio']:.3f} | {values['tau_hand_ns']:.4g} | {values['tau_open_ns']:.4g} | "
                      f"{values['tau_short_ns']:.4g} | {values['tau_divergence_ns']:.4g} | "
-                     f"{values['relaxed_clock_to_q_ns']:.4g} | {cpu[name]:.1f} |")
+                     f"{values['relaxed_clock_to_q_ns']:.4g} | {cpu[name]:.1f} | {values['estimate_cpu_s']:.1f} |")
     lines += ["", f"{len(results)} corners took {sum(cpu.values()):.0f} CPU-s of ngspice.", "",
               "## Run", "", "| command | date | commit | netlist (SHA-256 of the subcircuit) |", "|---|---|---|---|",
               f"| `{run['command']}` | {run['date']} | `{run['commit']}` | `{run['netlist']}` |", ""]
@@ -147,8 +147,9 @@ def main(argv=None):
     if arguments.bench:
         for name in cpu:
             verdict = "within" if cpu[name] <= BUDGET else "over"
-            print(f"bench: study of {tau.CELL} at {name}: {cpu[name]:.1f} CPU-s a corner, {verdict} "
-                  f"the budget of {BUDGET} for the fit and the estimate")
+            print(f"bench: study of {tau.CELL} at {name}: {cpu[name]:.1f} CPU-s a corner, of which the "
+                  f"small-signal estimates {results[name]['estimate_cpu_s']:.1f}, {verdict} the budget of "
+                  f"{BUDGET} for the fit and the estimate")
     return 0
 
 

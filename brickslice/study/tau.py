@@ -240,6 +240,7 @@ class Setup:
     relaxed: float          # s, the slower relaxed clock-to-Q of the two edges
     tau_divergence: float   # s
     estimates: dict         # small-signal estimate with the slave's input gate as drawn, shorted and open
+    estimate_cpu: float     # CPU-s of ngspice for the three estimates
 
 
 def setup(corner, netlist, folder, header=None):
@@ -248,9 +249,10 @@ def setup(corner, netlist, folder, header=None):
     folder = Path(folder)
     relaxed_delay = max(relaxed(corner, netlist, header, folder, edge) for edge in EDGES)
     tau_divergence = divergence_tau(corner, netlist, header, folder, relaxed_delay)
+    spent = spice.child_seconds()
     estimates = {form: estimate.estimate(corner, netlist, folder / "estimate", tau_divergence, header, form)
                  for form in estimate.FORMS}
-    return Setup(relaxed_delay, tau_divergence, estimates)
+    return Setup(relaxed_delay, tau_divergence, estimates, spice.child_seconds() - spent)
 
 
 def measure(corner, netlist, folder, header=None):
@@ -271,7 +273,8 @@ def figures(corner, edges, base):
               "tau_estimate_ns": gate.tau * 1e9, "tau_ratio": worse_line.tau / gate.tau,
               "tau_hand_ns": gate.hand * 1e9, "tau_short_ns": short.tau * 1e9, "tau_open_ns": open_.tau * 1e9,
               "estimate_in_bracket": int(open_.tau < gate.tau < short.tau),
-              "fit_in_bracket": int(open_.tau < worse_line.tau < short.tau)}
+              "fit_in_bracket": int(open_.tau < worse_line.tau < short.tau),
+              "estimate_cpu_s": base.estimate_cpu}
     for edge, result in edges.items():
         line, meta = result.line, result.meta
         values.update({
