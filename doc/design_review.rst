@@ -97,7 +97,7 @@ the shipped metastability table and the block's MTBF, which went to one reviewer
        point.
      - The locked spec row ``tau_agreement`` (0.71 to 1.4 at every corner) on the ``dff_tau`` bench of
        ``signoff run``, and ``make study``, whose table ``doc/study_tau.md`` gives the estimate, the ratio
-       and the hand estimate at every CI corner. At b1806ad the ratio was 0.92 to 1.00, and at
+       and the hand estimate at every CI corner. At 8509a81 the ratio was 0.92 to 1.00, and at
        ``tt_0p60V_27C`` equation 2.10 gave 8.07 ns against 6.22 ns from the network and 6.15 ns from
        the fit. ``tests/test_estimate.py`` covers the solver.
    * - R7
@@ -172,7 +172,7 @@ the shipped metastability table and the block's MTBF, which went to one reviewer
      - The locked row ``tau_agreement`` at every CI corner, our own row ``tau_bracket`` (the fitted tau
        between the estimates with the gate open and shorted, every CI corner), and
        ``tests/test_estimate.py::test_gate_bracket``, which runs the three estimates on the extracted
-       flip-flop at ``tt_0p60V_27C`` (5.01, 6.22 and 8.01 ns for open, drawn and shorted at b1806ad,
+       flip-flop at ``tt_0p60V_27C`` (5.01, 6.22 and 8.01 ns for open, drawn and shorted at 8509a81,
        around the fitted 6.15 ns).
    * - C3
      - One 25-tau run of the whole flip-flop at ``ss_0p60V_m40C`` took 1.5 CPU-s, so a tau extraction of

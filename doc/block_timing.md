@@ -41,4 +41,4 @@ OpenSTA gave no warning.
 
 | command | date | commit |
 |---|---|---|
-| `make timing` | Sun Dec 20 17:28:07 UTC 2026 | `8305b7aad419` |
+| `make timing` | Sun Dec 20 17:53:19 UTC 2026 | `b1806adf8177` |

@@ -31,25 +31,27 @@ Tau is the slope of clock-to-Q against the log of the distance from t_meta, T0 t
 | ss_0p60V_125C | rise | 3.533 | 3.768, 3.661, 2.973 | 0.05195 | 0.365595 | 0.476 | 13 | 59 |
 | ss_0p60V_125C | fall | 3.828 | 3.842, 3.834, 3.798 | 0.1117 | -0.220645 | 0.108 | 13 | 57 |
 
-| corner | larger tau (ns) | D edge | divergence tau (ns) | relaxed clock-to-Q (ns) | CPU-s |
-|---|---|---|---|---|---|
-| tt_1p20V_m40C | 0.05054 | fall | 0.05297 | 0.1903 | 62.4 |
-| tt_1p20V_27C | 0.04445 | fall | 0.04745 | 0.1915 | 56.6 |
-| tt_1p20V_125C | 0.03916 | fall | 0.04294 | 0.1943 | 56.9 |
-| tt_0p60V_m40C | 44.45 | fall | 44.16 | 3.615 | 61.2 |
-| tt_0p60V_27C | 6.15 | fall | 6.065 | 2.377 | 59.0 |
-| tt_0p60V_125C | 0.8361 | fall | 0.8689 | 1.451 | 54.2 |
-| ss_1p20V_m40C | 0.08427 | fall | 0.08678 | 0.2302 | 66.1 |
-| ss_1p20V_27C | 0.06911 | fall | 0.07205 | 0.234 | 66.9 |
-| ss_1p20V_125C | 0.05519 | fall | 0.05914 | 0.2381 | 60.4 |
-| ss_0p60V_m40C | 788.9 | fall | 770.9 | 9.719 | 64.2 |
-| ss_0p60V_27C | 55.81 | fall | 54.4 | 5.328 | 56.5 |
-| ss_0p60V_125C | 3.828 | fall | 3.813 | 2.647 | 56.3 |
+The estimate is the small-signal tau of the whole flip-flop at the master's metastable bias, with the slave's input gate as drawn, shorted and left out, and the hand figure is equation 2.10 of the master pair. The ratio is the larger fitted tau over the estimate.
 
-12 corners took 721 CPU-s of ngspice.
+| corner | larger tau (ns) | D edge | estimate (ns) | ratio | hand (ns) | gate open (ns) | gate shorted (ns) | divergence tau (ns) | relaxed clock-to-Q (ns) | CPU-s | of which estimates |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_m40C | 0.05054 | fall | 0.05276 | 0.958 | 0.06963 | 0.04192 | 0.06685 | 0.05297 | 0.1903 | 79.6 | 1.7 |
+| tt_1p20V_27C | 0.04445 | fall | 0.04706 | 0.945 | 0.07082 | 0.03612 | 0.05775 | 0.04745 | 0.1915 | 73.1 | 1.9 |
+| tt_1p20V_125C | 0.03916 | fall | 0.04244 | 0.923 | 0.08032 | 0.03135 | 0.05028 | 0.04294 | 0.1943 | 73.4 | 1.6 |
+| tt_0p60V_m40C | 44.45 | fall | 46.96 | 0.947 | 56.06 | 39.05 | 62.48 | 44.16 | 3.615 | 69.1 | 2.8 |
+| tt_0p60V_27C | 6.15 | fall | 6.216 | 0.989 | 8.071 | 5.007 | 8.012 | 6.065 | 2.377 | 73.3 | 1.8 |
+| tt_0p60V_125C | 0.8361 | fall | 0.8616 | 0.970 | 1.335 | 0.6638 | 1.061 | 0.8689 | 1.451 | 64.2 | 2.6 |
+| ss_1p20V_m40C | 0.08427 | fall | 0.08634 | 0.976 | 0.09951 | 0.0728 | 0.1155 | 0.08678 | 0.2302 | 79.8 | 1.8 |
+| ss_1p20V_27C | 0.06911 | fall | 0.07152 | 0.966 | 0.09127 | 0.05746 | 0.09142 | 0.07205 | 0.234 | 80.9 | 1.8 |
+| ss_1p20V_125C | 0.05519 | fall | 0.05856 | 0.943 | 0.09142 | 0.04456 | 0.07113 | 0.05914 | 0.2381 | 78.7 | 1.9 |
+| ss_0p60V_m40C | 788.9 | fall | 838.5 | 0.941 | 978.1 | 703.4 | 1125 | 770.9 | 9.719 | 78.0 | 2.3 |
+| ss_0p60V_27C | 55.81 | fall | 56.78 | 0.983 | 70.87 | 46.26 | 73.99 | 54.4 | 5.328 | 67.4 | 3.6 |
+| ss_0p60V_125C | 3.828 | fall | 3.836 | 0.998 | 5.437 | 3.006 | 4.802 | 3.813 | 2.647 | 61.4 | 2.2 |
+
+12 corners took 879 CPU-s of ngspice.
 
 ## Run
 
-| command | date | commit |
-|---|---|---|
-| `make study` | 2026-12-20 17:26 UTC | `8305b7aad419` |
+| command | date | commit | netlist (SHA-256 of the subcircuit) |
+|---|---|---|---|
+| `make study` | 2026-12-20 17:54 UTC | `8509a814df78` | `4825d5783de356fbb76d26651fd3572569126b2f506a80b7081b648d78cec80d` |
