@@ -145,8 +145,10 @@ steepest decade is the better figure, as section 2.8 takes it, while the fit is 
 comes. The worse tau of a corner stays within 10% of the divergence tau at every corner.
 
 The plan gives the fit and the small-signal estimate together 120 CPU-s a corner. ``make bench``
-at 8305b7a on an otherwise idle machine took 68.5 CPU-s for the fit at ``ss_0p60V_m40C``, and
-``make study`` gives the CPU-seconds of every corner, the estimates included, in its table. Most of it is the bisection,
+at d6d84b6 on an otherwise idle machine took 76.8 CPU-s at ``ss_0p60V_m40C``, of which the three
+small-signal estimates took 3.0, and ``make study`` gives the CPU-seconds of every corner in its
+table. On two cores (``taskset -c 0,1``) the ``study`` stage of ``.ci/run`` at 22899f5 took 436 s
+wall, and the whole job 1694 s. Most of it is the bisection,
 40 to 60 runs an edge from a bracket of one relaxed delay either side down to the floor, and every
 run is at least 30 taus long at tau/20.
 
