@@ -164,6 +164,23 @@ def test_gate_forms_without_gate():
         estimate.variant(LINES, "half")
 
 
+# the forward inverter
+
+def test_forward_devices(tmp_path):
+    path = tmp_path / "dff.spice"
+    path.write_text("\n".join([".subckt bs_dff_x1 CLK D Q VDD VSS", "X7 mf mx VDD VDD sg13_lv_pmos w=0.84u l=0.13u",
+                               *LINES, ".ends", ""]))
+    assert estimate.forward_devices(path) == [("x7", "sg13_lv_pmos"), ("x0", "sg13_lv_nmos")]
+
+
+@pytest.mark.parametrize("extra", [[], ["X8 VDD mx mf VDD sg13_lv_nmos w=0.64u l=0.13u"]], ids=["one", "two nmos"])
+def test_forward_devices_not_an_inverter(tmp_path, extra):
+    path = tmp_path / "dff.spice"
+    path.write_text("\n".join([".subckt bs_dff_x1 CLK D Q VDD VSS", *LINES, *extra, ".ends", ""]))
+    with pytest.raises(EstimateError, match="not an NMOS and a PMOS"):
+        estimate.forward_devices(path)
+
+
 # the bracket on the extracted flip-flop
 
 def table_figures(corner):

@@ -219,20 +219,26 @@ class Estimate:
     nodes: tuple
 
 
-def transconductance(corner, path, order, lines_path, voltages, header, folder, label):
-    """g_m of the forward inverter's NMOS and PMOS (gate on the critical node, drain on the forward
-    node) at the bias, from the operating point of the held network."""
-    text = read_text(lines_path, EstimateError, "netlist")
-    _, lines = spice.subckt_body(text, CELL, lines_path)
+def forward_devices(path):
+    """Name and model of each device whose gate is on the critical node and drain or source on the
+    forward node: the forward inverter's NMOS and PMOS."""
+    _, lines = spice.subckt_body(read_text(path, EstimateError, "netlist"), CELL, path)
     devices = []
     for line in lines:
         words = line.split()
         if words[0][0].lower() == "x" and words[2].lower() == CRITICAL and FORWARD in (words[1].lower(),
                                                                                       words[3].lower()):
             devices.append((words[0].lower(), words[5].lower()))
-    if len(devices) != 2:
-        raise EstimateError(f"{lines_path}: {len(devices)} devices with the gate on {CRITICAL} drive {FORWARD}, "
-                            f"not an NMOS and a PMOS")
+    if sorted(model[-4:] for _, model in devices) != ["nmos", "pmos"]:
+        raise EstimateError(f"{path}: the devices with the gate on {CRITICAL} that drive {FORWARD} are "
+                            f"{devices or 'none'}, not an NMOS and a PMOS")
+    return devices
+
+
+def transconductance(corner, path, order, voltages, header, folder, label):
+    """g_m of the forward inverter's NMOS and PMOS at the bias, from the operating point of the held
+    network."""
+    devices = forward_devices(path)
     sources = [f"vh_{node} {node} 0 dc {voltage:.12g}" for node, voltage in voltages.items()]
     text = deck(corner, path, order, f"{CELL} forward inverter g_m at {corner.name}", header, sources)
     with Session(text, Path(folder) / "gm", label) as session:
@@ -254,7 +260,7 @@ def estimate(corner, netlist, folder, tau_divergence, header=None, form="gate"):
         solution = solve(network)
         rough = None
         if form == "gate":
-            rough = hand(network, transconductance(corner, path, order, path, voltages, header, folder, label))
+            rough = hand(network, transconductance(corner, path, order, voltages, header, folder, label))
     except EstimateError as error:
         raise EstimateError(f"{label}: {error}") from None
     return Estimate(solution.tau, rough, voltages, tuple(nodes))
