@@ -22,7 +22,7 @@ timed = @start=$$(date +%s.%N); $(1) || exit $$?; \
 # A recipe that fails leaves no target that looks current.
 .DELETE_ON_ERROR:
 
-.PHONY: all cells slices extract lib verilog study views bench block timing hold-check signoff unit test clean
+.PHONY: all cells slices extract lib verilog study views bench sizing block timing hold-check signoff unit test clean
 
 all: cells extract lib verilog study block timing
 
@@ -150,6 +150,10 @@ $(TIMING_REPORT): Makefile build/block/$(BLOCK).odb $(TIMING_CORNERS:%=build/lib
 			LIBERTY=build/lib/brickslice_$$corner.lib CORNER=$$corner openroad -no_init -exit block/timing.tcl || exit 1; \
 		done; } > build/timing.log 2>&1 || { tail -20 build/timing.log; exit 1; }; \
 		$(PYTHON) -m brickslice.block timing build/timing.log $(TIMING_REPORT) --corners $(TIMING_CORNERS),timing)
+
+# The sizing sweep is not part of CI. It writes its report to build/ and copies it to doc/.
+sizing: build/extracted/bs_dff_x1.spice
+	$(call timed,$(PYTHON) -m brickslice.study sizing --report build/sizing.md && cp build/sizing.md doc/sizing.md,sizing)
 
 hold-check: $(CELL_VIEWS)
 	$(call timed,$(PYTHON) -m brickslice.checks hold,hold-check)

@@ -241,18 +241,20 @@ class Setup:
     tau_divergence: float   # s
     estimates: dict         # small-signal estimate with the slave's input gate as drawn, shorted and open
     estimate_cpu: float     # CPU-s of ngspice for the three estimates
+    delays: dict            # s, relaxed clock-to-Q of each edge
 
 
 def setup(corner, netlist, folder, header=None):
     """The relaxed clock-to-Q and the divergence tau that set each edge's frame, step and window, and
     the small-signal estimates."""
     folder = Path(folder)
-    relaxed_delay = max(relaxed(corner, netlist, header, folder, edge) for edge in EDGES)
+    delays = {edge: relaxed(corner, netlist, header, folder, edge) for edge in EDGES}
+    relaxed_delay = max(delays.values())
     tau_divergence = divergence_tau(corner, netlist, header, folder, relaxed_delay)
     spent = spice.child_seconds()
     estimates = {form: estimate.estimate(corner, netlist, folder / "estimate", tau_divergence, header, form)
                  for form in estimate.FORMS}
-    return Setup(relaxed_delay, tau_divergence, estimates, spice.child_seconds() - spent)
+    return Setup(relaxed_delay, tau_divergence, estimates, spice.child_seconds() - spent, delays)
 
 
 def measure(corner, netlist, folder, header=None):
@@ -274,7 +276,8 @@ def figures(corner, edges, base):
               "tau_hand_ns": gate.hand * 1e9, "tau_short_ns": short.tau * 1e9, "tau_open_ns": open_.tau * 1e9,
               "estimate_in_bracket": int(open_.tau < gate.tau < short.tau),
               "fit_in_bracket": int(open_.tau < worse_line.tau < short.tau),
-              "estimate_cpu_s": base.estimate_cpu}
+              "estimate_cpu_s": base.estimate_cpu,
+              "clock_to_q_rise_ns": base.delays["rise"] * 1e9, "clock_to_q_fall_ns": base.delays["fall"] * 1e9}
     for edge, result in edges.items():
         line, meta = result.line, result.meta
         values.update({
