@@ -17,9 +17,10 @@ CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
 EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
 BUILD = ROOT / "build" / "sizing"
 
-# The two axes scale the widths of the schematic. Each clocked feedback stack moves as a pair.
+# The two axes scale the widths of the schematic. Each clocked feedback stack moves as a pair. The
+# output inverter (MNO, MPO) keeps its width, because it sets the cell's x1 drive.
 DRIVE = ("MNF", "MPF", "MNB1", "MNB2", "MPB1", "MPB2")
-LOAD = ("MNT", "MPT", "MNS", "MPS", "MNSF", "MPSF", "MNSB1", "MNSB2", "MPSB1", "MPSB2", "MNO", "MPO")
+LOAD = ("MNT", "MPT", "MNS", "MPS", "MNSF", "MPSF", "MNSB1", "MNSB2", "MPSB1", "MPSB2")
 AXES = {"drive": (1.0, 1.2, 1.4, 1.6), "load": (0.25, 0.5, 0.75, 1.0)}
 SWEEP_CORNER = "tt_0p60V_m40C"
 REPORTED = ("tt_0p60V_27C", "tt_1p20V_m40C")

@@ -1,0 +1,151 @@
+import json
+import math
+
+import pytest
+
+from brickslice import ROOT
+from brickslice.study import sizing, sweep
+from brickslice.study.sweep import Point, SweepError
+
+CDL = ROOT / "cells" / "bs_dff_x1" / "bs_dff_x1.cdl"
+
+
+def record(drive, load, mpdp, pdp, area=1.5, corner=sweep.SWEEP_CORNER):
+    return {"drive": drive, "load": load, "corner": corner, "tau_ns": mpdp / pdp, "pdp_fj": pdp,
+            "mpdp_fj_ns": mpdp, "power_uw": 0.1, "area_um2": area, "clock_to_q_rise_ns": 3.0,
+            "clock_to_q_fall_ns": 2.5, "cpu_s": 80.0}
+
+
+# the choice
+
+@pytest.mark.parametrize("first, second", [(10.0, 12.0), (12.0, 10.0)], ids=["first less", "second less"])
+def test_least_mpdp(first, second):
+    records = [record(1.0, 1.0, first, 0.4), record(1.2, 0.5, second, 0.4)]
+    chosen = sweep.least(records, "mpdp_fj_ns")
+    assert chosen["mpdp_fj_ns"] == 10.0
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.4), (0.4, 0.3)], ids=["first less", "second less"])
+def test_least_pdp(first, second):
+    records = [record(1.0, 1.0, 10.0, first), record(1.2, 0.5, 10.0, second)]
+    assert sweep.least(records, "pdp_fj")["pdp_fj"] == 0.3
+
+
+@pytest.mark.parametrize("areas, expected", [((1.6, 1.5), 1.2), ((1.5, 1.6), 1.0)], ids=["second smaller", "first smaller"])
+def test_tie_goes_to_smaller_area(areas, expected):
+    records = [record(1.0, 1.0, 10.0, 0.4, areas[0]), record(1.2, 0.5, 10.0, 0.4, areas[1])]
+    assert sweep.least(records, "mpdp_fj_ns")["drive"] == expected
+
+
+def test_tie_of_area_goes_to_the_earlier_point():
+    records = [record(1.2, 0.5, 10.0, 0.4), record(1.0, 1.0, 10.0, 0.4)]
+    assert sweep.least(records, "mpdp_fj_ns")["drive"] == 1.0
+
+
+def test_failed_point_stops_the_choice():
+    records = [record(1.0, 1.0, 10.0, 0.4), {"drive": 1.4, "load": 0.25, "corner": sweep.SWEEP_CORNER,
+                                             "error": "the settled points span 1.5 decades, fewer than 2"}]
+    with pytest.raises(SweepError, match="drive 1.4 and load 0.25 failed"):
+        sweep.least(records, "mpdp_fj_ns")
+
+
+def test_no_points():
+    with pytest.raises(SweepError):
+        sweep.least([], "pdp_fj")
+
+
+def test_overhead():
+    chosen, other = record(1.2, 0.5, 10.0, 0.4, 1.65), record(1.0, 1.0, 12.0, 0.3, 1.5)
+    chosen.update(power_uw=0.11, clock_to_q_rise_ns=3.3)
+    values = sweep.overhead(chosen, other)
+    assert values["delay"] == pytest.approx(10.0)
+    assert values["power"] == pytest.approx(10.0)
+    assert values["area"] == pytest.approx(10.0)
+
+
+# records
+
+def test_record_round_trip(tmp_path):
+    path = tmp_path / "point.json"
+    path.write_text(json.dumps(record(1.0, 1.0, 10.0, 0.4)))
+    assert sweep.read_record(path)["mpdp_fj_ns"] == 10.0
+
+
+@pytest.mark.parametrize("text", [None, "{", "[1, 2]", json.dumps({"drive": 1.0}),
+                                  json.dumps(dict(record(1.0, 1.0, 10.0, 0.4), tau_ns="6 ns"))],
+                         ids=["missing", "garbled", "not a table", "no figures", "text figure"])
+def test_bad_record(tmp_path, text):
+    path = tmp_path / "point.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SweepError):
+        sweep.read_record(path)
+
+
+def test_record_of_a_failed_point(tmp_path):
+    path = tmp_path / "point.json"
+    path.write_text(json.dumps({"drive": 1.0, "load": 1.0, "corner": "x", "error": "no floor"}))
+    assert sweep.read_record(path)["error"] == "no floor"
+
+
+# netlists
+
+def test_widths_scale_by_axis():
+    text = CDL.read_text()
+    sized = sweep.widths(text, Point(1.5, 0.5))
+    assert sized["MNF"] == pytest.approx(0.96) and sized["MPB2"] == pytest.approx(1.26)
+    assert sized["MNT"] == pytest.approx(0.32) and sized["MPSF"] == pytest.approx(0.42)
+    assert "MPO" not in sized
+    # each clocked feedback stack moves as a pair
+    assert sized["MNB1"] == sized["MNB2"] and sized["MPB1"] == sized["MPB2"]
+
+
+def test_widths_snap_and_stop_at_the_minimum():
+    text = CDL.read_text()
+    sized = sweep.widths(text, Point(1.23, 0.1))
+    assert all(round(width / sweep.GRID) * sweep.GRID == pytest.approx(width) for width in sized.values())
+    assert min(sized.values()) == pytest.approx(sweep.MIN_WIDTH)
+
+
+def test_widths_missing_device():
+    text = "\n".join(line for line in CDL.read_text().splitlines() if not line.startswith("MPS "))
+    with pytest.raises(SweepError, match="MPS"):
+        sweep.widths(text, Point(1.0, 1.0))
+
+
+def test_wiring(tmp_path):
+    path = tmp_path / "dff.spice"
+    path.write_text(".subckt bs_dff_x1 CLK D Q VDD VSS\nX0 mf mx VSS VSS sg13_lv_nmos w=0.64u l=0.13u\n"
+                    "Cw0 mx VDD 1e-15\nCw1 mx mf 2e-16\nCw2 cn VSS 5e-16\n.ends\n")
+    lines, totals = sweep.wiring(path)
+    assert len(lines) == 2
+    assert totals["mx"] == pytest.approx(1.2e-15) and totals["mf"] == pytest.approx(2e-16)
+
+
+@pytest.mark.parametrize("caps", ["Cw0 cn VSS 5e-16", "Cw0 mx VSS big"], ids=["none on the master", "garbled"])
+def test_wiring_bad(tmp_path, caps):
+    path = tmp_path / "dff.spice"
+    path.write_text(f".subckt bs_dff_x1 CLK D Q VDD VSS\nX0 mf mx VSS VSS sg13_lv_nmos w=0.64u l=0.13u\n{caps}\n.ends\n")
+    with pytest.raises(SweepError):
+        sweep.wiring(path)
+
+
+def test_point_netlist(tmp_path):
+    path, sized = sweep.point_netlist(Point(1.2, 0.75), tmp_path, ["Cwire0 mx VDD 1e-15"])
+    text = path.read_text()
+    assert "XMNF MF MX VSS VSS sg13_lv_nmos" in text
+    assert f"w={sized['MNF']:.3f}u" in text
+    assert "Cwire0 mx VDD 1e-15\n.ends bs_dff_x1" in text
+
+
+# report
+
+def test_report_names_both_points_and_the_run():
+    main = [record(1.0, 1.0, 12.0, 0.3, 1.5), record(1.2, 0.5, 10.0, 0.4, 1.6)]
+    text, best_mpdp, best_pdp = sizing.report({sweep.SWEEP_CORNER: main}, {"mx": 1.6e-15, "mf": 1.3e-15},
+                                              {"command": "make sizing", "date": "today", "commit": "abc"})
+    assert text.splitlines()[0].startswith("Generated by")
+    assert best_mpdp["drive"] == 1.2 and best_pdp["drive"] == 1.0
+    assert "| least MPDP | 1.2 | 0.5 |" in text and "| least PDP | 1 | 1 |" in text
+    assert "| `make sizing` | today | `abc` |" in text
+    assert not math.isnan(sweep.overhead(best_mpdp, best_pdp)["area"])
