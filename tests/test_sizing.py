@@ -26,6 +26,17 @@ def test_cell_carries_its_sizing():
 def test_sizing_names_each_group():
     widths = sizing.read_sizing(FOLDER / "sizing.toml")
     assert {"MNF", "MPF", "MNB1", "MNB2", "MPB1", "MPB2", "MNT", "MPT", "MNS", "MPS"} <= set(widths)
+    assert {"MNSF", "MPSF", "MNSB1", "MNSB2", "MPSB1", "MPSB2"} <= set(widths)
+
+
+# the two devices of a clocked stack at one width
+@pytest.mark.parametrize("old, new", [("MNB1 = 0.64", "MNB1 = 0.645"), ("MNB2 = 0.64", "MNB2 = 0.645"),
+                                      ("MPB2 = 0.84", "MPB2 = 0.835"), ("MNSB1 = 0.64", "MNSB1 = 0.7")],
+                         ids=["first wider", "second wider", "pmos narrower", "slave stack"])
+def test_unequal_stack_refused(tmp_path, old, new):
+    folder = variant(tmp_path, "sizing.toml", old, new)
+    with pytest.raises(sizing.SizingError, match="must have one width"):
+        sizing.read_sizing(folder / "sizing.toml")
 
 
 # one 5 nm grid step either way; a changed sizing file disagrees with both views
@@ -34,7 +45,7 @@ def test_sizing_names_each_group():
      ["schematic"]),
     ("bs_dff_x1.cdl", "MPS SX CN MF VDD sg13_lv_pmos m=1 w=0.84u", "MPS SX CN MF VDD sg13_lv_pmos m=1 w=0.835u",
      ["schematic"]),
-    ("sizing.toml", "MNB2 = 0.64", "MNB2 = 0.645", ["schematic", "recipe"]),
+    ("sizing.toml", "MNF = 0.64", "MNF = 0.645", ["schematic", "recipe"]),
     ("sizing.toml", "MPT = 0.84", "MPT = 0.835", ["schematic", "recipe"]),
 ])
 def test_one_grid_step_fails(tmp_path, name, old, new, views):

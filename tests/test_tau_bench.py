@@ -14,7 +14,8 @@ def frame(edge="rise"):
 
 
 class Session:
-    """Answers each transient with the next (final, old, delay) in the script."""
+    """Answers each transient with the next (final, old, delay) in the script, and with an end of 0 s past
+    the stop time unless the entry gives a fourth value."""
     label = "fake session"
 
     def __init__(self, script):
@@ -23,7 +24,10 @@ class Session:
     def run(self, commands):
         self.commands.append(commands)
         if any(command.startswith("tran") for command in commands):
-            self.final, self.old, self.delay = self.script.pop(0)
+            entry = self.script.pop(0)
+            self.final, self.old, self.delay = entry[:3]
+            return {"end": entry[3] if len(entry) > 3 else 0.0}
+        if any("bsfinal" in command for command in commands):
             return {"final": self.final, "old": self.old}
         return {"delay": self.delay}
 
@@ -96,6 +100,25 @@ def test_q_not_at_old_value(edge, old):
     session = Session([(0.6, old, 1e-9)])
     with pytest.raises(TauError, match="did not start from the old value"):
         tau.Bench(session, CORNER, frame(edge), 100e-9).outcome(0.0, 1e-9)
+
+
+# a transient that ngspice stops early
+
+def test_transient_stopped_early_is_repeated_with_edges_moved():
+    session = Session([(0.6, 0.0, 2e-9, -1e-9), (0.6, 0.0, 2e-9)])
+    run = tau.Bench(session, CORNER, frame(), 100e-9).outcome(1e-12, 1e-9)
+    assert run == fit.Run(fit.CAPTURED, 2e-9)
+    first, second = stops(session)
+    assert second - first == pytest.approx(tau.SHIFT * frame().clock_ramp)
+    data = [command for commands in session.commands for command in commands if command.startswith("alter @vd")]
+    clock = [command for commands in session.commands for command in commands if command.startswith("alter @vclk")]
+    assert data[0] != data[1] and clock[0] != clock[1]
+
+
+def test_transient_stopped_early_twice():
+    session = Session([(0.6, 0.0, 2e-9, -1e-9), (0.6, 0.0, 2e-9, -2e-9)])
+    with pytest.raises(TauError, match="short of its end twice"):
+        tau.Bench(session, CORNER, frame(), 100e-9).outcome(1e-12, 1e-9)
 
 
 # deck

@@ -15,7 +15,10 @@ GROUPS = {
     "forward": ("MNF", "MPF"),
     "feedback": ("MNB1", "MNB2", "MPB1", "MPB2"),
     "load": ("MNT", "MPT", "MNS", "MPS"),
+    "slave": ("MNSF", "MPSF", "MNSB1", "MNSB2", "MPSB1", "MPSB2"),
 }
+# The two devices of a clocked stack share an uncontacted diffusion, which takes no width step.
+STACKS = (("MNB1", "MNB2"), ("MPB1", "MPB2"), ("MNSB1", "MNSB2"), ("MPSB1", "MPSB2"))
 UNITS = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
 
 
@@ -50,11 +53,15 @@ def read_sizing(path):
                 raise SizingError(f"{path}: {group}.{name} must be a width in um, not {width!r}")
             widths[name] = float(width)
 
-    # every device sized
+    # every device sized, each stack at one width
     for group, names in GROUPS.items():
         missing = [name for name in names if name not in widths]
         if missing:
             raise SizingError(f"{path}: {group}.{missing[0]} is missing")
+    for first, second in STACKS:
+        if nanometres(widths[first]) != nanometres(widths[second]):
+            raise SizingError(f"{path}: {first} ({widths[first]:g} um) and {second} ({widths[second]:g} um) "
+                              f"share an uncontacted diffusion and must have one width")
     return widths
 
 

@@ -1,6 +1,6 @@
 """Tau and T0 of bs_dff_x1 from clock-to-Q against the D offset, at one corner."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import GROUND, POWER, read_text
@@ -19,6 +19,7 @@ WINDOW_TAUS = 30            # at least 25 fitted tau, with room for a fit above 
 REACH = 1                   # bracket ends, in relaxed clock-to-Q delays either side of the capturing edge
 RETRY = 2                   # an unresolved run is repeated once in a window this many times as long
 TOLERANCES = "reltol=1e-6 trtol=0.01 abstol=1e-15 vntol=1e-9"
+SHIFT = 0.1234              # clock ramps that every edge moves in a repeated run
 
 # divergence window, in relaxed clock-to-Q delays, and its changes
 DIVERGENCE_START = 30
@@ -49,10 +50,11 @@ class Frame:
     clock_ramp: float
     data_ramp: float
     reach: float
+    shift: float = 0.0
 
     @property
     def capture(self):
-        return 2 * self.reach + self.data_ramp + self.clock_ramp
+        return self.shift + 2 * self.reach + self.data_ramp + self.clock_ramp
 
     def levels(self):
         return (0.0, self.vdd) if self.edge == "rise" else (self.vdd, 0.0)
@@ -93,19 +95,32 @@ class Bench:
                        f"{window:.3g} s after the capturing edge")
 
     def simulate(self, offset, step, window):
-        frame, vdd = self.frame, self.frame.vdd
-        rising = frame.edge == "rise"
-        stop = frame.capture + window
-        # Every transient keeps its plot in the session, so the last one is dropped first.
-        commands = ["destroy all", alter(CLOCK, frame.clock()), alter(DATA, frame.data(offset)),
-                    f"tran {seconds(step)} {seconds(stop)} 0 {seconds(step)}",
-                    f"meas tran bsfinal find v({OUTPUT}) at={seconds(stop - step / 1000)}",
-                    f"meas tran bsold {'max' if rising else 'min'} v({OUTPUT}) from=0 "
-                    f"to={seconds(frame.capture - frame.clock_ramp / 2)}",
-                    spice.echo("final", "bsfinal"), spice.echo("old", "bsold")]
-        self.runs += 1
+        """One run. ngspice sometimes stops a transient at an edge's corner with a time step too small,
+        so a run that ends early is repeated once with every edge moved later by SHIFT ramps, which
+        leaves the offset and the circuit's start unchanged."""
         label = self.session.label
-        final, old = spice.need(self.session.run(commands), ["final", "old"], label)
+        for shift in (0.0, SHIFT * self.frame.clock_ramp):
+            frame = replace(self.frame, shift=shift)
+            stop = frame.capture + window
+            # Every transient keeps its plot in the session, so the last one is dropped first.
+            (end,) = spice.need(self.session.run([
+                "destroy all", alter(CLOCK, frame.clock()), alter(DATA, frame.data(offset)),
+                f"tran {seconds(step)} {seconds(stop)} 0 {seconds(step)}",
+                f"let bsend = time[length(time) - 1] - {seconds(stop)}", spice.echo("end", "bsend")]), ["end"], label)
+            self.runs += 1
+            if end > -step / 100:
+                return self.judged(frame, offset, step, stop)
+        raise TauError(f"{label}: ngspice stopped the transient {-end:.3g} s short of its end twice "
+                       f"(offset {offset:.9g} s)")
+
+    def judged(self, frame, offset, step, stop):
+        vdd, label = frame.vdd, self.session.label
+        rising = frame.edge == "rise"
+        final, old = spice.need(self.session.run([
+            f"meas tran bsfinal find v({OUTPUT}) at={seconds(stop - step / 1000)}",
+            f"meas tran bsold {'max' if rising else 'min'} v({OUTPUT}) from=0 "
+            f"to={seconds(frame.capture - frame.clock_ramp / 2)}",
+            spice.echo("final", "bsfinal"), spice.echo("old", "bsold")]), ["final", "old"], label)
         if (old > fit.RAIL * vdd) if rising else (old < (1 - fit.RAIL) * vdd):
             raise TauError(f"{label}: Q reached {old:.3g} V before the capturing edge, so it did not start "
                            f"from the old value (offset {offset:.9g} s)")
