@@ -151,9 +151,12 @@ $(TIMING_REPORT): Makefile build/block/$(BLOCK).odb $(TIMING_CORNERS:%=build/lib
 		done; } > build/timing.log 2>&1 || { tail -20 build/timing.log; exit 1; }; \
 		$(PYTHON) -m brickslice.block timing build/timing.log $(TIMING_REPORT) --corners $(TIMING_CORNERS),timing)
 
-# The sizing sweep is not part of CI. It writes its report to build/ and copies it to doc/.
+# The sizing sweep is not part of CI. It writes its report to build/ and copies it to doc/, writes the
+# least-MPDP point into the flip-flop's sizing file, CDL and recipe and the width fault, and ends by
+# measuring the chosen point and its four neighbours again.
 sizing: build/extracted/bs_dff_x1.spice
-	$(call timed,$(PYTHON) -m brickslice.study sizing --report build/sizing.md && cp build/sizing.md doc/sizing.md,sizing)
+	$(call timed,$(PYTHON) -m brickslice.study sizing --report build/sizing.md --apply --recheck \
+		&& cp build/sizing.md doc/sizing.md,sizing)
 
 hold-check: $(CELL_VIEWS)
 	$(call timed,$(PYTHON) -m brickslice.checks hold,hold-check)

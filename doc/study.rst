@@ -7,8 +7,9 @@ the MTBF of a synchroniser, and it is what the sizing study will trade against d
 and T0 are fitted from clock-to-Q against the D offset at every CI corner, as section 2.8 of "Design
 and Analysis of Metastable-Hardened, High-Performance, Low-Power Flip-Flops" does, and the
 divergence bench below gives a first figure that sets the fit's numerics. The fit is checked
-against a small-signal estimate of the whole flip-flop at every corner. The sizing sweep, setup and
-hold for the study and MTBF are not built yet, and ``signoff/pending`` lists them.
+against a small-signal estimate of the whole flip-flop at every corner, and the sizing sweep picks
+the master loop's widths. Setup and hold for the study and MTBF are not built yet, and
+``signoff/pending`` lists them.
 
 Tau and T0 from clock-to-Q
 --------------------------
@@ -151,6 +152,41 @@ table. On two cores (``taskset -c 0,1``) the ``study`` stage of ``.ci/run`` at 2
 wall, and the whole job 1694 s. Most of it is the bisection,
 40 to 60 runs an edge from a bracket of one relaxed delay either side down to the floor, and every
 run is at least 30 taus long at tau/20.
+
+Sizing sweep
+------------
+
+``make sizing`` (``python -m brickslice.study sizing``) sweeps two axes on the flip-flop's schematic
+at ``tt_0p60V_m40C``, where tau is largest among the nominal conditions, and reports the same points
+at ``tt_0p60V_27C`` and ``tt_1p20V_m40C``. The drive axis scales the widths of the master loop's
+forward inverter and clocked feedback inverter (MNF, MPF, MNB1, MNB2, MPB1, MPB2) by 1.0, 1.2, 1.4
+and 1.6. The load axis scales the devices that load the master nodes (the input gate MNT and MPT,
+the slave's input gate MNS and MPS, and the slave loop behind it) by 0.25, 0.5, 0.75 and 1.0. Widths
+snap to 5 nm with 0.15 um at least, the two devices of each clocked stack move together, and the
+output inverter keeps its width, because it sets the cell's x1 drive. A drive of 1.6 brings the
+feedback PMOS to 1.345 um, just inside the 1.37 um that the template's PMOS row holds.
+
+Each point is the CDL at those widths, written for ngspice by the kit netlist writer, with the
+extracted netlist's wiring capacitors on ``mx`` and ``mf`` added (their totals are in the report).
+Tau comes from the fit above (the larger of the two D edges), the delay is the later of the two
+relaxed clock-to-Q delays, and power is the supply's mean over eight cycles in which D changes twice
+(25% activity) at a 50 ns clock at 0.60 V and a 2 ns clock at 1.20 V, after one settling cycle.
+PDP is power times delay and MPDP is tau times PDP, as in sections 4.3.1 and 4.3.3 of the thesis.
+Every point at every corner is one job of the thread pool, in its own folder under
+``build/sizing/``, and writes a record. A point whose fit fails is recorded with its error, and the
+choice then stops with the point's drive and load named.
+
+The least MPDP and the least PDP are taken at ``tt_0p60V_m40C``. A tie goes to the smaller device
+area (the sum of W x L of the swept devices) and then to the earlier point of the sweep. With
+``--apply`` the least-MPDP point is written into ``cells/bs_dff_x1/sizing.toml``, the CDL and the
+recipe, and ``tests/faults/dff_pair_width.patch`` is written again at the new MNF width (at least 3%
+wider after snapping). With ``--recheck`` the chosen point and its neighbours one step up and down on
+each axis, where the sweep has them, are measured again in folders of their own, and the chosen
+point must still have the least MPDP. ``doc/sizing.md`` gives every point, the two chosen points
+side by side with the overhead of the first in delay, power and area, and the run.
+``tests/test_sweep.py`` covers the choice with unequal values in both orders and with ties, a failed
+point, garbled records, the widths, the wiring, the written cell and the re-check. The sizing check
+(``python -m brickslice.checks sizing``) refuses a sizing file whose stack devices differ in width.
 
 Divergence bench
 ----------------

@@ -185,8 +185,8 @@ def test_apply_without_the_device(tmp_path):
 
 
 @pytest.mark.parametrize("drive, load, expected", [
-    (1.2, 0.5, {(1.0, 0.5), (1.4, 0.5), (1.2, 0.25), (1.2, 0.75)}),
-    (1.6, 0.25, {(1.4, 0.25), (1.6, 0.5)}),
+    (0.9, 0.75, {(0.8, 0.75), (1.0, 0.75), (0.9, 0.625), (0.9, 0.875)}),
+    (1.1, 0.5, {(1.0, 0.5), (1.1, 0.625)}),
 ], ids=["inside", "corner of the grid"])
 def test_neighbours(drive, load, expected):
     points = sizing.neighbours({"drive": drive, "load": load})
@@ -197,14 +197,35 @@ def test_neighbours(drive, load, expected):
 def test_recheck(monkeypatch, tmp_path, neighbour_mpdp, holds):
     monkeypatch.setattr(sweep, "wiring", lambda: ([], {}))
 
-    def job(point, corner, wires, folder):
-        chosen = (point.drive, point.load) == (1.2, 0.5)
+    def job(point, corner, wires, folder, refused=None):
+        chosen = (point.drive, point.load) == (0.9, 0.75)
         return record(point.drive, point.load, 10.0 if chosen else neighbour_mpdp, 0.4)
     monkeypatch.setattr(sizing, "job", job)
-    chosen = record(1.2, 0.5, 10.0, 0.4)
+    monkeypatch.setattr(sweep, "drawable", lambda point, folder: None)
+    chosen = record(0.9, 0.75, 10.0, 0.4)
     if holds:
         found, cpu = sizing.recheck(chosen, tmp_path, progress=lambda line: None)
         assert len(found) == 5 and cpu == pytest.approx(400.0)
     else:
         with pytest.raises(SweepError, match="lower MPDP"):
             sizing.recheck(chosen, tmp_path, progress=lambda line: None)
+
+
+# drawing
+
+def test_drawable_point(tmp_path):
+    assert sweep.drawable(Point(1.0, 1.0), tmp_path) is None
+
+
+def test_undrawable_point(tmp_path):
+    reason = sweep.drawable(Point(1.6, 1.0), tmp_path)
+    assert reason and "gate contact" in reason
+
+
+def test_undrawable_points_are_not_chosen():
+    records = [record(1.0, 1.0, 12.0, 0.4), {"drive": 1.1, "load": 0.5, "corner": sweep.SWEEP_CORNER,
+                                             "undrawable": "no contact fits"}]
+    assert sweep.least(records, "mpdp_fj_ns")["drive"] == 1.0
+    with pytest.raises(SweepError, match="no drawable"):
+        sweep.least(records[1:], "mpdp_fj_ns")
+    assert "not drawn: no contact fits" in sizing.row(records[1])

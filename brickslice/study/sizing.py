@@ -17,11 +17,16 @@ ERRORS = (sweep.SweepError, tau.TauError, fit.FitError, divergence.Metastability
           kit_netlist.KitNetlistError, spice.SpiceError)
 
 
-def job(point, corner, wires, folder):
-    """One point at one corner, written to its record. A point that fails is recorded with its error."""
+def job(point, corner, wires, folder, refused=None):
+    """One point at one corner, written to its record. A point that fails is recorded with its error, and
+    one that the generator refuses to draw with its reason and no simulation."""
     spent = spice.child_seconds()
     try:
-        record = sweep.measure(point, corner, folder, wires)
+        if refused:
+            record = {"drive": point.drive, "load": point.load, "corner": corner.name, "undrawable": refused,
+                      "cpu_s": 0.0}
+        else:
+            record = sweep.measure(point, corner, folder, wires)
     except ERRORS as error:
         record = {"drive": point.drive, "load": point.load, "corner": corner.name, "error": str(error),
                   "cpu_s": spice.child_seconds() - spent}
@@ -35,10 +40,13 @@ def run(corners, folder=sweep.BUILD, progress=print):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
-        futures = [pool.submit(job, point, corner, wires, folder) for corner in corners for point in sweep.points()]
+        refused = {point: sweep.drawable(point, folder / "recipes") for point in sweep.points()}
+        futures = [pool.submit(job, point, corner, wires, folder, refused[point])
+                   for corner in corners for point in sweep.points()]
         for future in concurrent.futures.as_completed(futures):
             record = future.result()
-            state = record.get("error") or f"tau {record['tau_ns']:.4g} ns, MPDP {record['mpdp_fj_ns']:.4g} fJ ns"
+            state = (record.get("error") or record.get("undrawable")
+                     or f"tau {record['tau_ns']:.4g} ns, MPDP {record['mpdp_fj_ns']:.4g} fJ ns")
             progress(f"sizing: drive {record['drive']:g}, load {record['load']:g} at {record['corner']}: {state}")
     return totals
 
@@ -48,6 +56,8 @@ def records(corner, folder=sweep.BUILD):
 
 
 def row(record):
+    if "undrawable" in record:
+        return f"| {record['drive']:g} | {record['load']:g} | not drawn: {record['undrawable']} | | | | | | |"
     return (f"| {record['drive']:g} | {record['load']:g} | {record['tau_ns']:.4g} | {record['clock_to_q_rise_ns']:.4g} | "
             f"{record['clock_to_q_fall_ns']:.4g} | {record['power_uw']:.4g} | {record['pdp_fj']:.4g} | "
             f"{record['mpdp_fj_ns']:.4g} | {record['area_um2']:.4g} |")
@@ -106,8 +116,9 @@ def main(argv=None):
     try:
         corners = [spice.corner_named(name) for name in (sweep.SWEEP_CORNER, *sweep.REPORTED)]
         now = datetime.datetime.now(datetime.timezone.utc)
-        run_info = {"command": "make sizing", "date": now.strftime("%Y-%m-%d %H:%M UTC"),
-                    "commit": dff_tau.commit()}
+        given = sys.argv[2:] if argv is None else argv
+        run_info = {"command": " ".join(["python -m brickslice.study sizing", *given]),
+                    "date": now.strftime("%Y-%m-%d %H:%M UTC"), "commit": dff_tau.commit()}
         if arguments.reuse:
             totals = sweep.wiring()[1]
         else:
@@ -186,8 +197,7 @@ def apply(chosen, run_info, folder=FOLDER, patch=PATCH):
     cdl, layout = folder / f"{sweep.CELL}.cdl", folder / "layout.toml"
     cdl_text = with_widths(sweep.read_text(cdl, sweep.SweepError, "schematic"), widths,
                            r"^({name} [^\n]*?\bw=)[0-9.]+u", lambda width: f"{width:g}u")
-    layout_text = with_widths(sweep.read_text(layout, sweep.SweepError, "layout recipe"), widths,
-                              r'(name = "{name}"\nmodel = "[^"]+"\nw = )[0-9.]+', lambda width: f"{width:g}")
+    layout_text = sweep.recipe_text(sweep.read_text(layout, sweep.SweepError, "layout recipe"), widths)
     (folder / "sizing.toml").write_text(sizing_text(chosen, run_info))
     cdl.write_text(cdl_text)
     layout.write_text(layout_text)
@@ -216,12 +226,13 @@ def recheck(chosen, folder=sweep.BUILD / "recheck", progress=print):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     targets = [sweep.Point(chosen["drive"], chosen["load"])] + neighbours(chosen)
+    refused = {point: sweep.drawable(point, folder / "recipes") for point in targets}
     with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
-        found = list(pool.map(lambda point: job(point, corner, wires, folder), targets))
+        found = list(pool.map(lambda point: job(point, corner, wires, folder, refused[point]), targets))
     least = sweep.least(found, "mpdp_fj_ns")
     for record in found:
-        progress(f"sizing: re-check drive {record['drive']:g}, load {record['load']:g}: "
-                 f"MPDP {record['mpdp_fj_ns']:.4g} fJ ns")
+        state = record.get("undrawable") or f"MPDP {record['mpdp_fj_ns']:.4g} fJ ns"
+        progress(f"sizing: re-check drive {record['drive']:g}, load {record['load']:g}: {state}")
     if (least["drive"], least["load"]) != (chosen["drive"], chosen["load"]):
         raise sweep.SweepError(f"the re-check finds a lower MPDP at drive {least['drive']:g} and load "
                                f"{least['load']:g} than at the chosen point")

@@ -14,6 +14,7 @@ from . import kit_netlist, tau
 
 CELL = tau.CELL
 CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
+RECIPE = ROOT / "cells" / CELL / "layout.toml"
 EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
 BUILD = ROOT / "build" / "sizing"
 
@@ -21,7 +22,7 @@ BUILD = ROOT / "build" / "sizing"
 # output inverter (MNO, MPO) keeps its width, because it sets the cell's x1 drive.
 DRIVE = ("MNF", "MPF", "MNB1", "MNB2", "MPB1", "MPB2")
 LOAD = ("MNT", "MPT", "MNS", "MPS", "MNSF", "MPSF", "MNSB1", "MNSB2", "MPSB1", "MPSB2")
-AXES = {"drive": (1.0, 1.2, 1.4, 1.6), "load": (0.25, 0.5, 0.75, 1.0)}
+AXES = {"drive": (0.8, 0.9, 1.0, 1.1), "load": (0.5, 0.625, 0.75, 0.875, 1.0)}
 SWEEP_CORNER = "tt_0p60V_m40C"
 REPORTED = ("tt_0p60V_27C", "tt_1p20V_m40C")
 GRID = 0.005            # um
@@ -50,6 +51,36 @@ class Point:
 
 def points():
     return [Point(drive, load) for drive in AXES["drive"] for load in AXES["load"]]
+
+
+def recipe_text(text, sized):
+    """The layout recipe with each named device's drawn width replaced."""
+    for name, width in sized.items():
+        found = re.compile(rf'(name = "{re.escape(name)}"\nmodel = "[^"]+"\nw = )[0-9.]+', re.MULTILINE)
+        text, count = found.subn(lambda match: match.group(1) + f"{width:g}", text)
+        if count != 1:
+            raise SweepError(f"{name}: {count} widths found to replace in the recipe, not one")
+    return text
+
+
+def drawable(point, folder, cdl=CDL, recipe=RECIPE):
+    """None when the generator draws the recipe at the point's widths, else its reason for refusing."""
+    from ..layout import recipe as recipes
+    from ..layout.cells import build
+    from ..layout.context import DrawError
+    from ..tech import rules as rule_table
+    from ..tech import template as templates
+
+    sized = widths(read_text(cdl, SweepError, "schematic"), point)
+    path = Path(folder) / point.name / "layout.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(recipe_text(read_text(recipe, SweepError, "layout recipe"), sized))
+    try:
+        rules = rule_table.load()
+        build(recipes.load(path, rules), templates.check(templates.load(), rules), rules)
+    except (DrawError, recipes.RecipeError) as error:
+        return str(error).replace(f"{path}: ", "")
+    return None
 
 
 # the point's netlist
@@ -191,7 +222,7 @@ def read_record(path):
         raise SweepError(f"{path}: not valid JSON ({error})") from None
     if not isinstance(record, dict):
         raise SweepError(f"{path}: not a sweep record")
-    if "error" in record:
+    if "error" in record or "undrawable" in record:
         return record
     for key in ("drive", "load", "corner", "tau_ns", "pdp_fj", "mpdp_fj_ns", "power_uw", "area_um2"):
         if key not in record:
@@ -204,10 +235,11 @@ def read_record(path):
 # the choice
 
 def least(records, key):
-    """The record with the least key. A tie goes to the smaller area, then to the earlier point of the
-    sweep (lower drive, then lower load)."""
+    """The record with the least key among the drawable points. A tie goes to the smaller area, then to
+    the earlier point of the sweep (lower drive, then lower load)."""
+    records = [record for record in records if "undrawable" not in record]
     if not records:
-        raise SweepError("no sweep points to choose from")
+        raise SweepError("no drawable sweep points to choose from")
     for record in records:
         if "error" in record:
             raise SweepError(f"the point at drive {record['drive']:g} and load {record['load']:g} failed "

@@ -41,11 +41,12 @@ Each stage writes files under `build/`, and make reruns a stage only when one of
 | `timing` | OpenROAD on `block/timing.tcl` at `tt_1p20V_27C` and `ss_0p60V_m40C`, then `python -m brickslice.block timing` | `build/block_timing.md` | the `Makefile` (`TIMING_CORNERS`), the routed ODB, the Liberty of both corners, `block/timing.tcl`, `block/sync2x8.sdc`, `TIMING_READER` (`block/`) |
 | `views` | copies the built LEF, Liberty and Verilog to the committed `lef/`, `lib/` and `verilog/`, the arrays' signoff entries to `signoff/slices.toml`, the study's table to `doc/study_tau.md` and the timing report to `doc/block_timing.md` | | every file it copies, so it first brings the timing report and everything before it up to date |
 | `bench` | `python -m brickslice.characterise --bench` and `python -m brickslice.study tau --bench` at one corner (`BENCH_CORNER`, by default `ss_0p60V_m40C`), which print the CPU time against their budgets | | the extracted netlists and the cells' LEF |
+| `sizing` | `python -m brickslice.study sizing --report build/sizing.md --apply --recheck`, the drive and load sweep of `bs_dff_x1` on its schematic, then the least-MPDP point written into `cells/bs_dff_x1/` and `tests/faults/dff_pair_width.patch`, then the re-check of that point and its four neighbours | `build/sizing/`, `doc/sizing.md` | the flip-flop's extracted netlist (for the master nodes' wiring) |
 | `hold-check` | `python -m brickslice.checks hold`, the latch's hold-state bench on the kit LVS deck's extraction | | the drawn cells |
 | `unit` | `python -m pytest -q tests` | | |
 | `signoff` | `signoff run signoff/brickslice.toml` on what was built | | |
 
-The source lists `LAYOUT`, `SLICER`, `CHARACTERISER`, `VERILOG_WRITER`, `STUDY_SOURCES` and `TIMING_READER` in the `Makefile` name folders and files under `brickslice/`, and each also holds `brickslice/__init__.py` and the `__init__.py` of every subpackage it takes files from. `make` (`all`) is `cells`, `extract`, `lib`, `verilog`, `study`, `block` and `timing`. `views`, `bench`, `hold-check`, `unit` and `signoff` run every time they are asked for. Every stage but `views` prints its wall time as `stage NAME: SECONDS s wall`.
+The source lists `LAYOUT`, `SLICER`, `CHARACTERISER`, `VERILOG_WRITER`, `STUDY_SOURCES` and `TIMING_READER` in the `Makefile` name folders and files under `brickslice/`, and each also holds `brickslice/__init__.py` and the `__init__.py` of every subpackage it takes files from. `make` (`all`) is `cells`, `extract`, `lib`, `verilog`, `study`, `block` and `timing`. `views`, `bench`, `sizing`, `hold-check`, `unit` and `signoff` run every time they are asked for, and `sizing` does not run in CI. Every stage but `views` prints its wall time as `stage NAME: SECONDS s wall`.
 
 One `characterise` run writes all twelve Liberty files, and one run of the generator or of `signoff extract` handles every cell, so each of these stages is a grouped target that reruns in full when any of its files is missing or out of date. A changed cell therefore characterises the whole library again. Note that `make -n` (GNU Make 4.4.1) does not look past a grouped stage that it would run, so after a changed recipe it lists the drawing only, while `make -q` and a real run take the whole chain. The arrays' file names are in their descriptions, not in the Makefile, so `build/slices.stamp` stands for them. The `slices` stage removes it first and writes it last, together with the slices' netlist and placement that the block reads.
 
@@ -86,7 +87,7 @@ The package `brickslice` has one subpackage a stage, in the order of the pipelin
 | sim | `brickslice/sim/` | `spice`, `session` (the ngspice pipe session) | | |
 | characterise | `brickslice/characterise/` | `kinds`, `logic`, `testbench`, `arcs`, `sequential`, `bisection`, `passive`, `leakage`, `command` | `python -m brickslice.characterise [--cell CELL] [--corner CORNER] [--bench]` | `doc/characterisation.rst` |
 | checks | `brickslice/checks/` | `crosscheck`, `hold`, `sizing` | `python -m brickslice.checks hold`, `python -m brickslice.checks sizing` | `doc/checks.rst` |
-| study | `brickslice/study/` | `divergence`, `fit`, `tau`, `estimate`, `record`, `dff_tau`, `loops`, `kit_netlist` | `python -m brickslice.study tau [--corner CORNER ...] [--bench] [--table FILE]`, `python -m brickslice.study dff-tau` (the signoff bench), `python -m brickslice.study divergence --corner CORNER`, `python -m brickslice.study loops [--corner CORNER]`, `python -m brickslice.study kit-netlist CELL ... [--out FOLDER]` | `doc/study.rst` |
+| study | `brickslice/study/` | `divergence`, `fit`, `tau`, `estimate`, `record`, `dff_tau`, `sweep`, `sizing`, `loops`, `kit_netlist` | `python -m brickslice.study tau [--corner CORNER ...] [--bench] [--table FILE]`, `python -m brickslice.study sizing [--report FILE] [--reuse] [--apply] [--recheck]`, `python -m brickslice.study dff-tau` (the signoff bench), `python -m brickslice.study divergence --corner CORNER`, `python -m brickslice.study loops [--corner CORNER]`, `python -m brickslice.study kit-netlist CELL ... [--out FOLDER]` | `doc/study.rst` |
 | views | `brickslice/views/` | `lef`, `liberty`, `liberty_reader`, `tcl`, `verilog` | `python -m brickslice.views verilog CELL ...` | |
 | block | `brickslice/block/` | `timing`, `timing_log` | `python -m brickslice.block timing LOG REPORT --corners CORNER ...` | `doc/block.rst` |
 
@@ -103,6 +104,7 @@ How each stage works is in `doc/`, and each measured figure is given once, in th
 | `doc/characterisation.rst` | the characteriser's runs, grids and measurements, and its run time against the budget |
 | `doc/checks.rst` | the latch hold check, the sizing check and the second simulations |
 | `doc/study.rst` | the tau fit from clock-to-Q, the small-signal estimate, their signoff bench and run time, the divergence bench, and the bare loops and the kit's flip-flop on the same bench |
+| `doc/sizing.md` | the sizing sweep of the flip-flop, the least-MPDP and least-PDP points and the chosen one, written by `make sizing` |
 | `doc/study_tau.md` | tau, T0, t_meta, the floor and the small-signal estimates of the flip-flop at the twelve CI corners, written by `make study` and copied by `make views` |
 | `doc/block.rst` | the routed block `sync2x8`, its flow and its timing |
 | `doc/block_timing.md` | the block's timing report, written by `make timing` and copied by `make views` |
