@@ -229,3 +229,8 @@ def test_undrawable_points_are_not_chosen():
     with pytest.raises(SweepError, match="no drawable"):
         sweep.least(records[1:], "mpdp_fj_ns")
     assert "not drawn: no contact fits" in sizing.row(records[1])
+
+
+def test_failed_point_row():
+    failed = {"drive": 1.0, "load": 0.625, "corner": "tt_1p20V_m40C", "error": "stopped twice"}
+    assert "failed: stopped twice" in sizing.row(failed)

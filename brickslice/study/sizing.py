@@ -58,6 +58,8 @@ def records(corner, folder=sweep.BUILD):
 def row(record):
     if "undrawable" in record:
         return f"| {record['drive']:g} | {record['load']:g} | not drawn: {record['undrawable']} | | | | | | |"
+    if "error" in record:
+        return f"| {record['drive']:g} | {record['load']:g} | failed: {record['error']} | | | | | | |"
     return (f"| {record['drive']:g} | {record['load']:g} | {record['tau_ns']:.4g} | {record['clock_to_q_rise_ns']:.4g} | "
             f"{record['clock_to_q_fall_ns']:.4g} | {record['power_uw']:.4g} | {record['pdp_fj']:.4g} | "
             f"{record['mpdp_fj_ns']:.4g} | {record['area_um2']:.4g} |")
