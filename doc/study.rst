@@ -159,12 +159,16 @@ Sizing sweep
 ``make sizing`` (``python -m brickslice.study sizing``) sweeps two axes on the flip-flop's schematic
 at ``tt_0p60V_m40C``, where tau is largest among the nominal conditions, and reports the same points
 at ``tt_0p60V_27C`` and ``tt_1p20V_m40C``. The drive axis scales the widths of the master loop's
-forward inverter and clocked feedback inverter (MNF, MPF, MNB1, MNB2, MPB1, MPB2) by 1.0, 1.2, 1.4
-and 1.6. The load axis scales the devices that load the master nodes (the input gate MNT and MPT,
-the slave's input gate MNS and MPS, and the slave loop behind it) by 0.25, 0.5, 0.75 and 1.0. Widths
-snap to 5 nm with 0.15 um at least, the two devices of each clocked stack move together, and the
-output inverter keeps its width, because it sets the cell's x1 drive. A drive of 1.6 brings the
-feedback PMOS to 1.345 um, just inside the 1.37 um that the template's PMOS row holds.
+forward inverter and clocked feedback inverter (MNF, MPF, MNB1, MNB2, MPB1, MPB2) by 0.8, 0.9, 1.0
+and 1.1. The load axis scales the devices that load the master nodes (the input gate MNT and MPT,
+the slave's input gate MNS and MPS, and the slave loop behind it) by 0.5, 0.625, 0.75, 0.875 and
+1.0. Both scale the latch's widths (0.64 um NMOS, 0.84 um PMOS), so the grid does not move with the
+choice. Widths snap to 5 nm, the two devices of each clocked stack move together, and the output
+inverter keeps its width, because it sets the cell's x1 drive. Before any simulation the generator
+draws the recipe at each point, and a point that it refuses is listed with its reason and not
+simulated. Beyond a drive of 1.1 the clocked feedback's gate contacts on tracks 4 and 6 come within
+Cnt.e of the wider diffusion, and below a load of 0.5 no contact fits beside MNT, so the grid stops
+there. A wider master needs a recipe with fingers or other gate contact tracks.
 
 Each point is the CDL at those widths, written for ngspice by the kit netlist writer, with the
 extracted netlist's wiring capacitors on ``mx`` and ``mf`` added (their totals are in the report).

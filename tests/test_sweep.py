@@ -91,8 +91,7 @@ def test_record_of_a_failed_point(tmp_path):
 # netlists
 
 def test_widths_scale_by_axis():
-    text = CDL.read_text()
-    sized = sweep.widths(text, Point(1.5, 0.5))
+    sized = sweep.widths(Point(1.5, 0.5))
     assert sized["MNF"] == pytest.approx(0.96) and sized["MPB2"] == pytest.approx(1.26)
     assert sized["MNT"] == pytest.approx(0.32) and sized["MPSF"] == pytest.approx(0.42)
     assert "MPO" not in sized
@@ -101,16 +100,16 @@ def test_widths_scale_by_axis():
 
 
 def test_widths_snap_and_stop_at_the_minimum():
-    text = CDL.read_text()
-    sized = sweep.widths(text, Point(1.23, 0.1))
+    sized = sweep.widths(Point(1.23, 0.1))
     assert all(round(width / sweep.GRID) * sweep.GRID == pytest.approx(width) for width in sized.values())
     assert min(sized.values()) == pytest.approx(sweep.MIN_WIDTH)
 
 
-def test_widths_missing_device():
-    text = "\n".join(line for line in CDL.read_text().splitlines() if not line.startswith("MPS "))
+def test_point_netlist_missing_device(tmp_path):
+    cdl = tmp_path / "bs_dff_x1.cdl"
+    cdl.write_text("\n".join(line for line in CDL.read_text().splitlines() if not line.startswith("MPS ")))
     with pytest.raises(SweepError, match="MPS"):
-        sweep.widths(text, Point(1.0, 1.0))
+        sweep.point_netlist(Point(1.0, 1.0), tmp_path / "out", [], cdl)
 
 
 def test_wiring(tmp_path):
@@ -158,7 +157,7 @@ def test_apply_writes_a_consistent_cell(tmp_path):
     from brickslice.checks import sizing as sizing_check
     folder = tmp_path / "bs_dff_x1"
     shutil.copytree(sizing.FOLDER, folder)
-    chosen = dict(record(1.4, 0.5, 10.0, 0.4), widths=sweep.widths(CDL.read_text(), Point(1.4, 0.5)))
+    chosen = dict(record(1.4, 0.5, 10.0, 0.4), widths=sweep.widths(Point(1.4, 0.5)))
     sizing.apply(chosen, {"commit": "abc"}, folder, tmp_path / "fault.patch")
     assert sizing_check.check(folder) == []
     widths = sizing_check.read_sizing(folder / "sizing.toml")

@@ -77,7 +77,9 @@ def report(by_corner, totals, run_info):
              f"# Sizing sweep of {sweep.CELL}", "",
              "The drive axis scales the master loop's forward and clocked feedback devices "
              f"({', '.join(sweep.DRIVE)}), and the load axis the devices that load the master nodes "
-             f"({', '.join(sweep.LOAD)}), from the widths of `cells/{sweep.CELL}/{sweep.CELL}.cdl`. Each point "
+             f"({', '.join(sweep.LOAD)}), from the latch's widths ({sweep.BASE_NMOS:g} um NMOS, "
+             f"{sweep.BASE_PMOS:g} um PMOS). Points that the layout generator refuses to draw are listed and not "
+             "simulated. Each point "
              "is the schematic at those widths with the wiring capacitors of the master nodes from the extracted "
              f"netlist ({totals['mx'] * 1e15:.3f} fF on mx and {totals['mf'] * 1e15:.3f} fF on mf, couplings "
              "included). Tau is the larger fitted tau of the two D edges (`doc/study.rst`), the delay the later "

@@ -26,6 +26,7 @@ AXES = {"drive": (0.8, 0.9, 1.0, 1.1), "load": (0.5, 0.625, 0.75, 0.875, 1.0)}
 SWEEP_CORNER = "tt_0p60V_m40C"
 REPORTED = ("tt_0p60V_27C", "tt_1p20V_m40C")
 GRID = 0.005            # um
+BASE_NMOS, BASE_PMOS = 0.64, 0.84
 MIN_WIDTH = 0.15        # um
 MASTER = ("mx", "mf")
 
@@ -63,7 +64,7 @@ def recipe_text(text, sized):
     return text
 
 
-def drawable(point, folder, cdl=CDL, recipe=RECIPE):
+def drawable(point, folder, recipe=RECIPE):
     """None when the generator draws the recipe at the point's widths, else its reason for refusing."""
     from ..layout import recipe as recipes
     from ..layout.cells import build
@@ -71,7 +72,7 @@ def drawable(point, folder, cdl=CDL, recipe=RECIPE):
     from ..tech import rules as rule_table
     from ..tech import template as templates
 
-    sized = widths(read_text(cdl, SweepError, "schematic"), point)
+    sized = widths(point)
     path = Path(folder) / point.name / "layout.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(recipe_text(read_text(recipe, SweepError, "layout recipe"), sized))
@@ -89,20 +90,11 @@ def snapped(width):
     return max(MIN_WIDTH, round(width / GRID) * GRID)
 
 
-def widths(text, point):
-    """Device name to width in um at the point, from the schematic's widths."""
-    base = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].upper() in DRIVE + LOAD:
-            match = re.search(r"\bw=([0-9.]+)u\b", line, re.IGNORECASE)
-            if not match:
-                raise SweepError(f"{CDL}: {words[0]} has no width in um")
-            base[words[0].upper()] = float(match.group(1))
-    missing = [name for name in DRIVE + LOAD if name not in base]
-    if missing:
-        raise SweepError(f"{CDL}: no device {', '.join(missing)}")
-    return {name: snapped(width * (point.drive if name in DRIVE else point.load)) for name, width in base.items()}
+def widths(point):
+    """Device name to width in um at the point. Both axes scale the latch's widths (0.64 um NMOS,
+    0.84 um PMOS), the starting point of the sizing file, so the sweep does not move with its choice."""
+    return {name: snapped((BASE_NMOS if name.startswith("MN") else BASE_PMOS)
+                          * (point.drive if name in DRIVE else point.load)) for name in DRIVE + LOAD}
 
 
 def wiring(extracted=EXTRACTED):
@@ -134,13 +126,18 @@ def wiring(extracted=EXTRACTED):
 def point_netlist(point, folder, wires, cdl=CDL):
     """The schematic at the point's widths with the master nodes' wiring, as X instances of the kit models."""
     text = read_text(cdl, SweepError, "schematic")
-    sized = widths(text, point)
-    lines = []
+    sized = widths(point)
+    lines, replaced = [], set()
     for line in text.splitlines():
         words = line.split()
         if words and words[0].upper() in sized:
-            line = re.sub(r"\bw=[0-9.]+u\b", f"w={sized[words[0].upper()]:.3f}u", line, flags=re.IGNORECASE)
+            line, count = re.subn(r"\bw=[0-9.]+u\b", f"w={sized[words[0].upper()]:.3f}u", line, flags=re.IGNORECASE)
+            if count != 1:
+                raise SweepError(f"{cdl}: {words[0]} has no width in um")
+            replaced.add(words[0].upper())
         lines.append(line)
+    if replaced != set(sized):
+        raise SweepError(f"{cdl}: no device {', '.join(sorted(set(sized) - replaced))}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     source = folder / f"{CELL}.cdl"
