@@ -64,11 +64,12 @@ The extracted netlist names the inner nets after the schematic in lower case (``
 master nodes without layout labels.
 
 The widths that set the master loop's tau are named in ``cells/bs_dff_x1/sizing.toml``: the forward
-inverter (MNF, MPF), the clocked feedback inverter (MNB1, MNB2, MPB1, MPB2) and the devices whose
-diffusion loads MX and MF (the input gate MNT, MPT and the slave's input gate MNS, MPS). They are
-the latch's widths for now (0.64 um NMOS, 0.84 um PMOS), a starting point until the sizing study
-picks a point. Both the CDL and the recipe carry them, which the sizing check makes sure of
-(``doc/checks.rst``).
+inverter (MNF, MPF), the clocked feedback inverter (MNB1, MNB2, MPB1, MPB2), the devices whose
+diffusion loads MX and MF (the input gate MNT, MPT and the slave's input gate MNS, MPS) and the
+slave loop behind that gate. ``make sizing`` writes the file at the point of least MPDP
+(``doc/sizing.md``), and the CDL and the recipe carry the same widths, which the sizing check makes
+sure of (``doc/checks.rst``). The two devices of each clocked stack have one width, because their
+uncontacted diffusion takes no width step, and the sizing check refuses a file that gives them two.
 
 Multiplexer
 -----------

@@ -44,12 +44,13 @@ do (design review, row R8). The runs are kept under ``build/hold/``.
 Sizing check
 ------------
 
-The widths that set the flip-flop's tau are named in ``cells/bs_dff_x1/sizing.toml``, in three
-groups (``forward``, ``feedback`` and ``load``, see ``doc/cells.rst``). Both the CDL and the recipe
-carry them. ``python -m brickslice.checks sizing`` stops when either file differs from the sizing
-file by a nanometre or more. It also stops when the sizing file lacks one of the ten devices, names
-one under another group or names any other device, or gives a width that is not a finite positive
-number, with the file and the group and device named.
+The widths that set the flip-flop's tau are named in ``cells/bs_dff_x1/sizing.toml``, in four
+groups (``forward``, ``feedback``, ``load`` and ``slave``, see ``doc/cells.rst``). Both the CDL and
+the recipe carry them. ``python -m brickslice.checks sizing`` stops when either file differs from the
+sizing file by a nanometre or more. It also stops when the sizing file lacks one of the sixteen
+devices, names one under another group or names any other device, gives a width that is not a finite
+positive number, or gives the two devices of a clocked stack (MNB1 and MNB2, MPB1 and MPB2, MNSB1 and
+MNSB2, MPSB1 and MPSB2) two widths, with the file and the group and device named.
 
 Second simulations
 ------------------

@@ -183,9 +183,9 @@ the shipped metastability table and the block's MTBF, which went to one reviewer
      - One extraction is timed before the row is fixed. If it is over, CI re-checks only the two
        load-axis neighbours and the full re-check moves to ``make sizing``.
      - ``make bench`` times the tau fit at ``ss_0p60V_m40C``: 68.5 CPU-s for both edges at 8305b7a,
-       so one extraction is within the case above and the re-check of five points would take about 6
-       CPU-minutes, which is why it runs under ``make sizing``. The sizing sweep and its re-check are
-       not built yet.
+       so one extraction is within the case above. ``make sizing`` at c36574e re-checked three points
+       (the chosen one sits at a corner of the grid) in 195 CPU-s, and it runs outside CI
+       (``study:sizing_recheck`` in ``signoff/pending``).
    * - M1
      - Gat.f has no number in the deck.
      - minor
@@ -314,8 +314,9 @@ the shipped metastability table and the block's MTBF, which went to one reviewer
      - minor
      - The patch is regenerated with the sizing file, and a unit test applies every fault patch with
        ``git apply --check``.
-     - ``tests/test_fault_patches.py`` applies every fault patch with ``git apply --check``. Not built
-       yet: the sizing study and the patch's regeneration with it.
+     - ``tests/test_fault_patches.py`` applies every fault patch with ``git apply --check``, and
+       ``make sizing`` writes the patch again at the chosen point (MNF from 0.705 to 0.73 um at c36574e),
+       which ``tests/test_sweep.py`` checks for at least 2% after snapping.
 
 Two suggested findings were not taken. Verilog specify delays from the 1.20 V Liberty were expected to
 fail the liberty check at 0.60 V, but the measurement recorded with the review (signoff on kit cells at two

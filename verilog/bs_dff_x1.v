@@ -12,9 +12,10 @@ module bs_dff_x1 (CLK, D, Q);
   buf (Q, state);
 
   specify
-    (posedge CLK => (Q +: D)) = (0.276, 0.260);
-    $setuphold(posedge CLK, posedge D, -0.007, 0.107);
-    $setuphold(posedge CLK, negedge D, 0.058, -0.002);
+    (posedge CLK => (Q +: D)) = (0.276, 0.266);
+    $setup(posedge D, posedge CLK, 0.021);
+    $hold(posedge CLK, posedge D, 0.057);
+    $setuphold(posedge CLK, negedge D, 0.076, -0.044);
   endspecify
 endmodule
 `endcelldefine

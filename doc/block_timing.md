@@ -10,8 +10,8 @@ The worst setup slack is the least of every path group at the SDC period, the cl
 
 | corner | clock | SDC period (ns) | worst setup slack (ns) | path group | worst setup path | period reached (ns) | resolution (ns) |
 |---|---|---|---|---|---|---|---|
-| `tt_1p20V_27C` | `clk` | 2.0000 | 0.6163 | clk | `hold` to `gate_latch` | 0.690952 | 0.000027 |
-| `ss_0p60V_m40C` | `clk` | 80.0000 | 24.6060 | clk | `hold` to `gate_latch` | 31.896362 | 0.001099 |
+| `tt_1p20V_27C` | `clk` | 2.0000 | 0.6163 | clk | `hold` to `gate_latch` | 0.690622 | 0.000027 |
+| `ss_0p60V_m40C` | `clk` | 80.0000 | 24.6060 | clk | `hold` to `gate_latch` | 32.619263 | 0.001099 |
 
 ## Hold
 
@@ -28,9 +28,9 @@ Each check gives its pin with the least slack against our Liberty's limits. Our 
 
 | corner | check | pin | limit | value | slack |
 |---|---|---|---|---|---|
-| `tt_1p20V_27C` | max slew | `gate_drv/Y` | 1.5 ns | 0.1478 ns | 1.3522 ns |
+| `tt_1p20V_27C` | max slew | `gate_drv/Y` | 1.5 ns | 0.1479 ns | 1.3521 ns |
 | `tt_1p20V_27C` | max capacitance | `load_lo/X` | 0.06 pF | 0.0489 pF | 0.0111 pF |
-| `ss_0p60V_m40C` | max slew | `gate_drv/Y` | 15 ns | 4.7576 ns | 10.2424 ns |
+| `ss_0p60V_m40C` | max slew | `gate_drv/Y` | 15 ns | 4.7552 ns | 10.2448 ns |
 | `ss_0p60V_m40C` | max capacitance | `load_lo/X` | 0.06 pF | 0.0469 pF | 0.0131 pF |
 
 ## Warnings
@@ -41,4 +41,4 @@ OpenSTA gave no warning.
 
 | command | date | commit |
 |---|---|---|
-| `make timing` | Sun Dec 20 17:53:19 UTC 2026 | `b1806adf8177` |
+| `make timing` | Sun Dec 20 19:44:31 UTC 2026 | `c36574e337a3-dirty` |
