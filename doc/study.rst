@@ -143,7 +143,7 @@ The figures of every corner are in ``doc/study_tau.md``, which names the run and
 decade falls off, and most for a rising D at ``ss_0p60V_m40C``, whose window T0 is only a few fs
 wide, so ten floors up the grid already leaves the metastable range and the line bends. There the
 steepest decade is the better figure, as section 2.8 takes it, while the fit is reported as it
-comes. The worse tau of a corner stays within 10% of the divergence tau at every corner.
+comes. The worse tau of a corner stays within 11% of the divergence tau at every corner.
 
 The plan gives the fit and the small-signal estimate together 120 CPU-s a corner. ``make bench``
 at d6d84b6 on an otherwise idle machine took 76.8 CPU-s at ``ss_0p60V_m40C``, of which the three
