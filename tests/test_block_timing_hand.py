@@ -21,7 +21,9 @@ def figures():
 ROWMIX_REPORT = CASES / "rowmix_tt_1p20V_27C_setup.rpt"
 REGISTERS = CASES / "sync2x8_tt_1p20V_27C_registers.rpt"
 REACHED = CASES / "sync2x8_tt_1p20V_27C_reached.rpt"
-LIBERTY = ROOT / "lib" / "brickslice_tt_1p20V_27C.lib"
+# The captured reports and logs come from the block as it stood before the sizing study widened the
+# flip-flop's master loop, so they are checked against our Liberty of that time (lib/ at c36574e).
+LIBERTY = CASES / "brickslice_tt_1p20V_27C.lib"
 ARC_SHARE = 0.02
 TIME_ALLOWANCE = 0.002
 PIN = re.compile(r"^((?:\s+-?\d+\.\d+)+) ([v^]) (\S+) \((\S+)\)$")

@@ -5,7 +5,9 @@ import pytest
 from brickslice import ROOT
 from brickslice.checks import sizing
 
-FOLDER = ROOT / "cells" / "bs_dff_x1"
+CELL = ROOT / "cells" / "bs_dff_x1"
+# The variants start from a fixed copy at the latch's widths, so they do not move with the sizing study.
+FOLDER = ROOT / "tests" / "cases" / "sizing" / "bs_dff_x1"
 
 
 def variant(tmp_path, name, old, new):
@@ -20,11 +22,15 @@ def variant(tmp_path, name, old, new):
 
 
 def test_cell_carries_its_sizing():
+    assert sizing.check(CELL) == []
+
+
+def test_case_carries_its_sizing():
     assert sizing.check(FOLDER) == []
 
 
 def test_sizing_names_each_group():
-    widths = sizing.read_sizing(FOLDER / "sizing.toml")
+    widths = sizing.read_sizing(CELL / "sizing.toml")
     assert {"MNF", "MPF", "MNB1", "MNB2", "MPB1", "MPB2", "MNT", "MPT", "MNS", "MPS"} <= set(widths)
     assert {"MNSF", "MPSF", "MNSB1", "MNSB2", "MPSB1", "MPSB2"} <= set(widths)
 

@@ -120,17 +120,17 @@ def test_ties_just_inside_the_latch_up_distance(layouts):
     array, items = placed(CASES / "reach_84.toml", layouts)
     reach = slices.check_ties(array, items, layouts, BS10, RULES)
     # hand figure: the tap's tie diffusion runs 0.105 to 0.855 um into its two sites, so the ties of bits 0
-    # and 1 leave a gap of 84 x 0.48 - 0.75 um, and the widest PMOS finger (0.84 um) of a flip-flop ends
-    # 4.05 - (3.72 - 0.84) = 1.17 um below the ntap1
+    # and 1 leave a gap of 84 x 0.48 - 0.75 um, and at the middle of the gap one of the flip-flop's 0.42 um
+    # PMOS fingers (its load devices since make sizing) ends 4.05 - (3.72 - 0.42) = 0.75 um below the ntap1
     across = (84 * SITE - 0.75) / 2
-    assert reach == pytest.approx(math.hypot(across, 1.17), abs=1e-6)
-    assert reach == pytest.approx(19.8196, abs=1e-4)
+    assert reach == pytest.approx(math.hypot(across, 0.75), abs=1e-6)
+    assert reach == pytest.approx(19.7992, abs=1e-4)
 
 
 def test_ties_past_the_latch_up_distance_fail(layouts):
     array, items = placed(CASES / "reach_85.toml", layouts)
     with pytest.raises(SliceError, match=r"reach_85\.toml: tap_every_bits: taps every 1 bits of 85 sites leave "
-                                         r"diffusion of f_b0_dff2 20\.059 um from a tie, past LU\.a \(20 um\)"):
+                                         r"diffusion of f_b0_dff2 20\.039 um from a tie, past LU\.a \(20 um\)"):
         slices.check_ties(array, items, layouts, BS10, RULES)
 
 
