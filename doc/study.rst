@@ -7,8 +7,9 @@ the MTBF of a synchroniser, and it is what the sizing study will trade against d
 and T0 are fitted from clock-to-Q against the D offset at every CI corner, as section 2.8 of "Design
 and Analysis of Metastable-Hardened, High-Performance, Low-Power Flip-Flops" does, and the
 divergence bench below gives a first figure that sets the fit's numerics. The fit is checked
-against a small-signal estimate of the whole flip-flop at every corner. The sizing sweep, setup and
-hold for the study and MTBF are not built yet, and ``signoff/pending`` lists them.
+against a small-signal estimate of the whole flip-flop at every corner, and the sizing sweep picks
+the master loop's widths. Setup and hold for the study and MTBF are not built yet, and
+``signoff/pending`` lists them.
 
 Tau and T0 from clock-to-Q
 --------------------------
@@ -142,7 +143,7 @@ The figures of every corner are in ``doc/study_tau.md``, which names the run and
 decade falls off, and most for a rising D at ``ss_0p60V_m40C``, whose window T0 is only a few fs
 wide, so ten floors up the grid already leaves the metastable range and the line bends. There the
 steepest decade is the better figure, as section 2.8 takes it, while the fit is reported as it
-comes. The worse tau of a corner stays within 10% of the divergence tau at every corner.
+comes. The worse tau of a corner stays within 11% of the divergence tau at every corner.
 
 The plan gives the fit and the small-signal estimate together 120 CPU-s a corner. ``make bench``
 at d6d84b6 on an otherwise idle machine took 76.8 CPU-s at ``ss_0p60V_m40C``, of which the three
@@ -151,6 +152,45 @@ table. On two cores (``taskset -c 0,1``) the ``study`` stage of ``.ci/run`` at 2
 wall, and the whole job 1694 s. Most of it is the bisection,
 40 to 60 runs an edge from a bracket of one relaxed delay either side down to the floor, and every
 run is at least 30 taus long at tau/20.
+
+Sizing sweep
+------------
+
+``make sizing`` (``python -m brickslice.study sizing``) sweeps two axes on the flip-flop's schematic
+at ``tt_0p60V_m40C``, where tau is largest among the nominal conditions, and reports the same points
+at ``tt_0p60V_27C`` and ``tt_1p20V_m40C``. The drive axis scales the widths of the master loop's
+forward inverter and clocked feedback inverter (MNF, MPF, MNB1, MNB2, MPB1, MPB2) by 0.8, 0.9, 1.0
+and 1.1. The load axis scales the devices that load the master nodes (the input gate MNT and MPT,
+the slave's input gate MNS and MPS, and the slave loop behind it) by 0.5, 0.625, 0.75, 0.875 and
+1.0. Both scale the latch's widths (0.64 um NMOS, 0.84 um PMOS), so the grid does not move with the
+choice. Widths snap to 5 nm, the two devices of each clocked stack move together, and the output
+inverter keeps its width, because it sets the cell's x1 drive. Before any simulation the generator
+draws the recipe at each point, and a point that it refuses is listed with its reason and not
+simulated. Beyond a drive of 1.1 the clocked feedback's gate contacts on tracks 4 and 6 come within
+Cnt.e of the wider diffusion, and below a load of 0.5 no contact fits beside MNT, so the grid stops
+there. A wider master needs a recipe with fingers or other gate contact tracks.
+
+Each point is the CDL at those widths, written for ngspice by the kit netlist writer, with the
+extracted netlist's wiring capacitors on ``mx`` and ``mf`` added (their totals are in the report).
+Tau comes from the fit above (the larger of the two D edges), the delay is the later of the two
+relaxed clock-to-Q delays, and power is the supply's mean over eight cycles in which D changes twice
+(25% activity) at a 50 ns clock at 0.60 V and a 2 ns clock at 1.20 V, after one settling cycle.
+PDP is power times delay and MPDP is tau times PDP, as in sections 4.3.1 and 4.3.3 of the thesis.
+Every point at every corner is one job of the thread pool, in its own folder under
+``build/sizing/``, and writes a record. A point whose fit fails is recorded with its error, and the
+choice then stops with the point's drive and load named.
+
+The least MPDP and the least PDP are taken at ``tt_0p60V_m40C``. A tie goes to the smaller device
+area (the sum of W x L of the swept devices) and then to the earlier point of the sweep. With
+``--apply`` the least-MPDP point is written into ``cells/bs_dff_x1/sizing.toml``, the CDL and the
+recipe, and ``tests/faults/dff_pair_width.patch`` is written again at the new MNF width (at least 3%
+wider after snapping). With ``--recheck`` the chosen point and its neighbours one step up and down on
+each axis, where the sweep has them, are measured again in folders of their own, and the chosen
+point must still have the least MPDP. ``doc/sizing.md`` gives every point, the two chosen points
+side by side with the overhead of the first in delay, power and area, and the run.
+``tests/test_sweep.py`` covers the choice with unequal values in both orders and with ties, a failed
+point, garbled records, the widths, the wiring, the written cell and the re-check. The sizing check
+(``python -m brickslice.checks sizing``) refuses a sizing file whose stack devices differ in width.
 
 Divergence bench
 ----------------
