@@ -201,12 +201,15 @@ the shipped metastability table and the block's MTBF, which went to one reviewer
      - The sizing sweep had no netlist for a point before it is drawn.
      - minor
      - The sweep runs on the CDL with substituted widths and a stated wiring capacitance.
-     - Not built yet.
+     - ``make sizing`` at c36574e, whose report ``doc/sizing.md`` states the wiring of ``mx`` and ``mf``
+       taken from the extracted netlist, and ``tests/test_sweep.py`` (the widths, the wiring and the
+       point's netlist).
    * - M4
      - Tau was evaluated at a corner where it is not largest.
      - minor
      - The sweep runs at the typical corner at 0.60 V and -40 C.
-     - Not built yet.
+     - ``make sizing`` at c36574e chooses at ``tt_0p60V_m40C`` and reports the same points at
+       ``tt_0p60V_27C`` and ``tt_1p20V_m40C`` (``doc/sizing.md``).
    * - M5
      - Leakage from the last transient point read 37.7 pA where the operating point gave 12.7 fA.
        These figures come from the review's own runs, and no committed command reproduces them.

@@ -3,7 +3,7 @@ Flip-flop metastability study
 
 The flip-flop's master loop holds its critical node ``mx`` with a forward inverter onto ``mf`` and a
 clocked feedback inverter back, with no switch in series. Its resolution time constant (tau) sets
-the MTBF of a synchroniser, and it is what the sizing study will trade against delay and power. Tau
+the MTBF of a synchroniser, and it is what the sizing study trades against delay and power. Tau
 and T0 are fitted from clock-to-Q against the D offset at every CI corner, as section 2.8 of "Design
 and Analysis of Metastable-Hardened, High-Performance, Low-Power Flip-Flops" does, and the
 divergence bench below gives a first figure that sets the fit's numerics. The fit is checked
@@ -264,8 +264,9 @@ outside the repository. An earlier one-node
 figure of 5.3 ns for the kit loop with its slave is not reproduced by this bench, which gives the kit
 row above with the slave's transmission gate conducting.
 
-Our slave's input gate is still at the latch's width (``cells/bs_dff_x1/sizing.toml``), which the
-sizing study will revisit.
+The rows above are of the flip-flop at the latch's widths, before ``make sizing`` chose its master
+loop and load (``doc/sizing.md``). The tau of the sized cell at every CI corner is in
+``doc/study_tau.md``.
 
 Bare loops
 ----------
