@@ -1,9 +1,11 @@
 import json
 import math
+import shutil
 
 import pytest
 
 from brickslice import ROOT
+from brickslice.checks import sizing as sizing_check
 from brickslice.study import sizing, sweep
 from brickslice.study.sweep import Point, SweepError
 
@@ -133,7 +135,7 @@ def test_point_netlist(tmp_path):
     path, sized = sweep.point_netlist(Point(1.2, 0.75), tmp_path, ["Cwire0 mx VDD 1e-15"])
     text = path.read_text()
     assert "XMNF MF MX VSS VSS sg13_lv_nmos" in text
-    assert f"w={sized['MNF']:.3f}u" in text
+    assert f"w={sized['MNF']:g}u" in text
     assert "Cwire0 mx VDD 1e-15\n.ends bs_dff_x1" in text
 
 
@@ -153,8 +155,6 @@ def test_report_names_both_points_and_the_run():
 # the chosen point written into the cell
 
 def test_apply_writes_a_consistent_cell(tmp_path):
-    import shutil
-    from brickslice.checks import sizing as sizing_check
     folder = tmp_path / "bs_dff_x1"
     shutil.copytree(sizing.FOLDER, folder)
     chosen = dict(record(1.4, 0.5, 10.0, 0.4), widths=sweep.widths(Point(1.4, 0.5)))
@@ -169,13 +169,14 @@ def test_apply_writes_a_consistent_cell(tmp_path):
 
 @pytest.mark.parametrize("drawn", [0.64, 0.895, 1.02])
 def test_fault_patch_widens_by_at_least_two_percent(drawn):
-    patch = sizing.fault_patch({"MNF": drawn, "MNB2": 0.64, "MNS": 0.64})
+    recipe = (ROOT / "tests" / "cases" / "sizing" / "bs_dff_x1" / "layout.toml").read_text()
+    recipe = recipe.replace('name = "MNF"\nmodel = "sg13_lv_nmos"\nw = 0.64', f'name = "MNF"\nmodel = "sg13_lv_nmos"\nw = {drawn:g}')
+    patch = sizing.fault_patch({"MNF": drawn, "MNB2": 0.64, "MNS": 0.64}, recipe)
     wide = float(patch.split("\n+w = ")[1].split()[0])
     assert wide >= drawn * 1.02 and round(wide / 0.005) * 0.005 == pytest.approx(wide)
 
 
 def test_apply_without_the_device(tmp_path):
-    import shutil
     folder = tmp_path / "bs_dff_x1"
     shutil.copytree(sizing.FOLDER, folder)
     chosen = dict(record(1.4, 0.5, 10.0, 0.4), widths={"MNX": 0.7})
@@ -233,3 +234,15 @@ def test_undrawable_points_are_not_chosen():
 def test_failed_point_row():
     failed = {"drive": 1.0, "load": 0.625, "corner": "tt_1p20V_m40C", "error": "stopped twice"}
     assert "failed: stopped twice" in sizing.row(failed)
+
+
+def test_fault_patch_needs_the_drawn_width():
+    recipe = (ROOT / "tests" / "cases" / "sizing" / "bs_dff_x1" / "layout.toml").read_text()
+    with pytest.raises(SweepError, match="MNF entry"):
+        sizing.fault_patch({"MNF": 0.705, "MNB2": 0.705, "MNS": 0.32}, recipe)
+
+
+def test_fault_patch_matches_the_committed_one():
+    recipe = (sizing.FOLDER / "layout.toml").read_text()
+    widths = sizing_check.read_sizing(sizing.FOLDER / "sizing.toml")
+    assert sizing.fault_patch(widths, recipe) == sizing.PATCH.read_text()

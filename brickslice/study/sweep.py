@@ -8,8 +8,13 @@ from pathlib import Path
 
 from .. import ROOT, read_text
 from ..characterise.testbench import GRIDS
+from ..layout import recipe as recipes
+from ..layout.cells import build
+from ..layout.context import DrawError
 from ..sim import spice
 from ..sim.session import Session
+from ..tech import rules as rule_table
+from ..tech import template as templates
 from . import kit_netlist, tau
 
 CELL = tau.CELL
@@ -54,6 +59,22 @@ def points():
     return [Point(drive, load) for drive in AXES["drive"] for load in AXES["load"]]
 
 
+def schematic_text(text, sized, source):
+    """The CDL with each named device's width replaced."""
+    lines, replaced = [], set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].upper() in sized:
+            line, count = re.subn(r"\bw=[0-9.]+u\b", f"w={sized[words[0].upper()]:g}u", line, flags=re.IGNORECASE)
+            if count != 1:
+                raise SweepError(f"{source}: {words[0]} has no width in um")
+            replaced.add(words[0].upper())
+        lines.append(line)
+    if replaced != set(sized):
+        raise SweepError(f"{source}: no device {', '.join(sorted(set(sized) - replaced))}")
+    return "\n".join(lines) + "\n"
+
+
 def recipe_text(text, sized):
     """The layout recipe with each named device's drawn width replaced."""
     for name, width in sized.items():
@@ -66,12 +87,6 @@ def recipe_text(text, sized):
 
 def drawable(point, folder, recipe=RECIPE):
     """None when the generator draws the recipe at the point's widths, else its reason for refusing."""
-    from ..layout import recipe as recipes
-    from ..layout.cells import build
-    from ..layout.context import DrawError
-    from ..tech import rules as rule_table
-    from ..tech import template as templates
-
     sized = widths(point)
     path = Path(folder) / point.name / "layout.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -125,23 +140,12 @@ def wiring(extracted=EXTRACTED):
 
 def point_netlist(point, folder, wires, cdl=CDL):
     """The schematic at the point's widths with the master nodes' wiring, as X instances of the kit models."""
-    text = read_text(cdl, SweepError, "schematic")
     sized = widths(point)
-    lines, replaced = [], set()
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].upper() in sized:
-            line, count = re.subn(r"\bw=[0-9.]+u\b", f"w={sized[words[0].upper()]:.3f}u", line, flags=re.IGNORECASE)
-            if count != 1:
-                raise SweepError(f"{cdl}: {words[0]} has no width in um")
-            replaced.add(words[0].upper())
-        lines.append(line)
-    if replaced != set(sized):
-        raise SweepError(f"{cdl}: no device {', '.join(sorted(set(sized) - replaced))}")
+    text = schematic_text(read_text(cdl, SweepError, "schematic"), sized, cdl)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     source = folder / f"{CELL}.cdl"
-    source.write_text("\n".join(lines) + "\n")
+    source.write_text(text)
     try:
         (path,) = kit_netlist.write([CELL], folder, cdl=source)
     except kit_netlist.KitNetlistError as error:
