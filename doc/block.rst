@@ -46,7 +46,8 @@ from the row below it. A control column beside the slices holds the rest.
        characterised to 60 fF, design review row B2)
    * - ``run_aoi``, ``tie_hi``, ``tie_lo``
      - ``bs_aoi21_x1``, ``bs_tiehi``, ``bs_tielo``
-     - ``run = !hold``, with the AOI's second AND input and its OR input tied
+     - ``run = !hold``, with the AOI's second AND input and its OR input tied. After a fast supply ramp
+       the ties need time to settle (``doc/cells.rst``, Tie cells).
    * - ``gate_latch``, ``gate_nand``, ``gate_drv``
      - ``bs_latch_x1``, ``bs_nand2_x1``, ``bs_inv_x1``
      - clock gate: the latch holds ``run`` while ``clk`` is high, and ``gclk1 = clk_p & run_held``
@@ -249,7 +250,11 @@ e^(t_cq/tau) / (T0 f_data f_clk). Tau and T0 come from ``build/lib/brickslice_me
 the launching cell at the corner, the window is the mean of the D rise and D fall windows, f_clk is
 one over the SDC period and f_data is a quarter of f_clk. The block fails when any of its bits fails,
 so its MTBF adds the failure rates of all eight paths. The figures are given as log10 of years in the
-report's Metastability section.
+report's Metastability section. These figures apply the master's tau, measured with CLK held high, over
+the whole t_s, so they hold only while CLK stays high until t_s. With a 50% clock the slave resolves the
+rest of the period with a larger tau, and at 1.20 V the MTBF then falls far short of these figures (one
+and two stages at ``tt_1p20V_27C`` and ``ss_1p20V_m40C`` at 500 MHz, and ``sync2x8`` at
+``tt_1p20V_27C``).
 
 Report
 ------

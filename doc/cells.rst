@@ -121,6 +121,11 @@ a tie leaks far less than the inverter when hot. The committed Liberty at ``tt_1
 different nets, so the column is split, with X on track 4 and L_LO on track 6 in ``bs_tielo`` (the
 other way round in ``bs_tiehi``).
 
+A tie has no start-up path, so after a fast supply ramp its output can sit near mid-supply until its
+own devices resolve it, which is slow when cold at 0.60 V. At ``ss_0p60V_m40C`` after a 10 ns supply
+ramp, ``sync2x8`` gives wrong outputs in its first cycles, so the block must not be relied on until the
+ties have settled.
+
 Tap and fill
 ------------
 

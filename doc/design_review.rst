@@ -10,6 +10,7 @@ block. Rows C1 to C3 come from the change review of the flip-flop's master loop,
 against the alternatives before the flip-flop was built and then went to one reviewer with the
 requirements and the changed plan. Rows S1 to S5 come from the change review of the study's figures,
 the shipped metastability table and the block's MTBF, which went to one reviewer in the same way.
+Row S6 was found after the study was built, with a clock that falls.
 Rows T1 to T4 come from the change review of the T0 check, made after the first counts showed that Q of
 our flip-flop stays on its old rail while the master is metastable.
 
@@ -334,6 +335,12 @@ our flip-flop stays on its old rail while the master is metastable.
      - ``tests/test_fault_patches.py`` applies every fault patch with ``git apply --check``, and
        ``make sizing`` writes the patch again at the chosen point (MNF from 0.705 to 0.73 um at c36574e),
        which ``tests/test_sweep.py`` checks for at least 2% after snapping.
+   * - S6
+     - MTBF applied the master's tau, measured with CLK held high, over all of t_s. With a 50% clock the
+       slave resolves the rest with a larger tau.
+     - serious
+     - Each printed MTBF states that condition.
+     - No run lets CLK fall.
    * - T1
      - The check's one settling time was the fitted clock-to-Q at the middle of the fit's grid, where any
        line through the points agrees with the mean of the runs. A tau 10% high moves T0 to 0.54 times
@@ -356,7 +363,7 @@ our flip-flop stays on its old rail while the master is metastable.
        against (T0/2) e^(-t_s/tau). It reads 0.97 to 1.05 at both supplies. The check gates on it and on
        the master's two-sided count, at 0.60 V only. The count at Q within 10% of a rail stays in as a
        known miss. T0 stays two-sided in the MTBF, as section 2.8 defines it, which errs on the safe side
-       for this flip-flop by a factor of 2, and ``doc/study.rst`` says so.
+       by a factor of 2 only while CLK stays high until t_s, and ``doc/study.rst`` says so.
      - ``tests/test_t0check.py`` (the recorded counts, with the Q count an expected failure) and the T0
        check of ``make study``. The 1.20 V bias of the master's count is named in ``doc/study.rst`` and
        not mended.

@@ -214,7 +214,7 @@ stays within 10% of the old rail on the late side, and on the capture side it is
 only while it switches. So that count gives a few percent of the window and is kept as a known miss,
 printed by ``make study``. For the same reason the late side never reaches Q, and an MTBF with the
 two-sided T0 counts twice the failures that Q shows. We keep the two-sided T0 of section 2.8 in the
-MTBF, which errs on the safe side for this flip-flop.
+MTBF, which errs on the safe side only while CLK stays high until t_s.
 
 At 1.20 V the count at ``mx`` is biased low, because the slave and output take a few taus after
 the master leaves the band and the metastable voltage is off mid-rail, so the master must be read
@@ -259,7 +259,8 @@ The shipped table and the report
 --------------------------------
 
 ``make study`` writes ``build/lib/brickslice_metastability.csv``: tau, T0 and t_meta of
-``bs_dff_x1`` for each D edge at the twelve CI corners, in ns. ``make views`` copies it to
+``bs_dff_x1`` for each D edge at the twelve CI corners, in ns. Its tau is the master's with CLK held
+high. Once CLK falls, the slave resolves with a larger tau. ``make views`` copies it to
 ``lib/`` beside the Liberty files, and a ``[[rebuilt]]`` entry of ``signoff/brickslice.toml`` holds
 the committed file equal to the one CI builds. ``brickslice/study/table.py`` reads it strictly: a
 wrong first line or header, a field that is not a number, a tau or T0 that is not positive, a second

@@ -7,6 +7,7 @@ from block_timing_edits import (CORNERS, LOG, SS, TT, replaced, section, synchro
                                 with_path, with_synchronisers, write_block_log, write_table)
 from brickslice.block import metastability, timing, timing_log
 from brickslice.block.timing_log import TimingReportError
+from brickslice.study import mtbf
 
 SYNC_LOG = with_synchronisers()
 YEAR = 365.25 * 24 * 3600
@@ -176,6 +177,7 @@ def test_report_gives_each_path_and_the_block(tmp_path):
     lines = report.read_text().splitlines()
     start = lines.index("## Metastability")
     assert start < lines.index("## Warnings")
+    assert any(mtbf.HELD_CLOCK in line for line in lines[start:lines.index("## Warnings")])
     hand = math.log10(math.exp(3) / (0.2e-9 * 125e6 * 500e6) / YEAR)
     assert (f"| `{TT}` | 0 | `slices/s0_b0_dff` | `slices/s1_b0_dff` | fall | 0.0000 | 0.1500 | 0.1500 "
             f"| {hand:.2f} |") in lines or (f"| `{TT}` | 0 | `slices/s0_b0_dff` | `slices/s1_b0_dff` | rise | 0.0000 "

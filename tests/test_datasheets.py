@@ -8,6 +8,7 @@ import pytest
 from brickslice import ROOT
 from brickslice.layout import draw
 from brickslice.sim import spice
+from brickslice.study import mtbf
 from brickslice.views import datasheet, layout_svg
 from brickslice.views.liberty_reader import read_liberty, table_value
 from brickslice.views.sheet_sources import DatasheetError, read_macro
@@ -82,6 +83,7 @@ def test_flip_flop_page_is_complete(sources):
     meta = section(text, "Metastability")
     assert_every_corner(meta)
     assert "`lib/brickslice_metastability.csv`" in meta[0] and "`doc/metastability.md`" in meta[0]
+    assert mtbf.HELD_CLOCK in meta[0]
     assert "log10 MTBF (years), one stage | two stages" in meta[1]
 
 

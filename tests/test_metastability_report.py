@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from brickslice.sim import spice
-from brickslice.study import record, report, t0check
+from brickslice.study import mtbf, record, report, t0check
 from brickslice.study.report import ReportError
 
 CHECK = json.loads((Path(__file__).parent / "cases" / "t0_check" / "tt_0p60V_27C.json").read_text())["figures"]
@@ -34,6 +34,7 @@ def test_report_has_every_corner_and_both_flip_flops():
         assert len(rows) == 4
         assert sum(report.KIT in row for row in rows) == 2
     assert text.count("| master |") == 4 and text.count("| q_half |") == 4 and text.count("| q |") == 4
+    assert mtbf.HELD_CLOCK in text and "1000 years while CLK stays high until t_s" in text
 
 
 def test_report_mtbf_of_one_corner_by_hand():

@@ -87,7 +87,7 @@ def section(found, table_path, bits):
         f"the D rise and D fall windows, because data edges alternate. Tau and T0 come from `{table_path}` "
         f"for the launching cell at the corner. The clock f_clk is one over the SDC period and the data rate "
         f"f_data is {share:g} f_clk. The block fails when any bit fails, so its MTBF adds the failure rates of "
-        "every bit.",
+        f"every bit. {mtbf.HELD_CLOCK}",
         "",
         "| corner | cell | tau rise (ns) | T0 rise (ns) | tau fall (ns) | T0 fall (ns) | f_clk (MHz) "
         "| f_data (MHz) | block MTBF (log10 years) |",

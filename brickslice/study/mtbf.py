@@ -11,6 +11,12 @@ TARGET_YEARS = 1000             # the two-stage synchroniser's aim in the report
 CLOCKS = {1.2: 500e6, 0.6: 20e6}    # Hz, by supply
 DATA_SHARE = 0.25                   # data edges a clock cycle
 
+# condition of every reported MTBF
+HELD_CLOCK = ("These figures apply the master's tau, measured with CLK held high, over the whole t_s, so they "
+              "hold only while CLK stays high until t_s. With a 50% clock the slave resolves the rest of the "
+              "period with a larger tau, and at 1.20 V the MTBF then falls far short of these figures (one and "
+              "two stages at tt_1p20V_27C and ss_1p20V_m40C at 500 MHz, and sync2x8 at tt_1p20V_27C).")
+
 DOUBLINGS = 200         # search for a period long enough to reach the aim
 HALVINGS = 80           # bisection of that period
 

@@ -86,8 +86,9 @@ def text(corners, ours, kits, check, run):
               f"the data changes {mtbf.DATA_SHARE:g} times a clock cycle. Each stage settles for a clock period "
               f"less the larger setup time, counted from the capturing clock edge like clock-to-Q. Half the data "
               f"edges rise and half fall, so the failure rate takes the mean of the two edges' windows. MTBF is "
-              f"given as log10 of years. The last column is the highest clock at which two stages still reach "
-              f"{mtbf.TARGET_YEARS} years, with the data at the same share of it.", "",
+              f"given as log10 of years. {mtbf.HELD_CLOCK} The last column is the highest clock at which two "
+              f"stages still reach {mtbf.TARGET_YEARS} years while CLK stays high until t_s, with the data at the "
+              f"same share of it.", "",
               "| corner | flip-flop | setup (ns) | hold (ns) | clock-to-Q (ns) | clock (MHz) | t_s (ns) "
               "| log10 MTBF, one stage | two stages | highest clock for 1000 years (MHz) |",
               "|---|---|---|---|---|---|---|---|---|---|"]

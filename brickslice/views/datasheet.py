@@ -335,7 +335,8 @@ def metastability_section(sources, cell, corners):
             f"Tau and T0 are read from `{shown_table}`. MTBF is computed with the metastability report's own "
             f"evaluation at {clocks}, with the data changing {mtbf.DATA_SHARE:g} times a clock cycle, and each "
             f"stage settles for a period less the larger setup time of the tau bench from `{shown_report}` "
-            f"(`{run[0]}` at `{run[1]}`). Every MTBF agrees with that report within {MTBF_AGREEMENT:g}."] + \
+            f"(`{run[0]}` at `{run[1]}`). Every MTBF agrees with that report within {MTBF_AGREEMENT:g}. "
+            f"{mtbf.HELD_CLOCK}"] + \
         [""] + table_lines(header, rows)
 
 

@@ -37,7 +37,7 @@ Each check gives its pin with the least slack against our Liberty's limits. Our 
 
 Each of the 8 bits is a two-stage synchroniser. The slice 0 flip-flop is the one that can go metastable, and its Q has until the setup time of the slice 1 flip-flop of the same bit to settle. We count the settling time t_s of a path from the launching clock edge, as T0 is counted, so t_s is the setup slack of the path at the SDC period plus the launching flip-flop's clock-to-Q on that path, both as OpenSTA reports them. The slack alone would count the clock-to-Q twice, because OpenSTA has already taken it off.
 
-A path's MTBF is e^(t_s/tau) / (T0 f_data f_clk), with the window T0 e^(-t_s/tau) taken as the mean of the D rise and D fall windows, because data edges alternate. Tau and T0 come from `build/lib/brickslice_metastability.csv` for the launching cell at the corner. The clock f_clk is one over the SDC period and the data rate f_data is 0.25 f_clk. The block fails when any bit fails, so its MTBF adds the failure rates of every bit.
+A path's MTBF is e^(t_s/tau) / (T0 f_data f_clk), with the window T0 e^(-t_s/tau) taken as the mean of the D rise and D fall windows, because data edges alternate. Tau and T0 come from `build/lib/brickslice_metastability.csv` for the launching cell at the corner. The clock f_clk is one over the SDC period and the data rate f_data is 0.25 f_clk. The block fails when any bit fails, so its MTBF adds the failure rates of every bit. These figures apply the master's tau, measured with CLK held high, over the whole t_s, so they hold only while CLK stays high until t_s. With a 50% clock the slave resolves the rest of the period with a larger tau, and at 1.20 V the MTBF then falls far short of these figures (one and two stages at tt_1p20V_27C and ss_1p20V_m40C at 500 MHz, and sync2x8 at tt_1p20V_27C).
 
 | corner | cell | tau rise (ns) | T0 rise (ns) | tau fall (ns) | T0 fall (ns) | f_clk (MHz) | f_data (MHz) | block MTBF (log10 years) |
 |---|---|---|---|---|---|---|---|---|

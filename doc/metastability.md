@@ -35,7 +35,7 @@ Both flip-flops are measured with the same benches on the netlists that `signoff
 
 ## MTBF
 
-MTBF = e^(t_s/tau) / (T0 f_data f_clk) for one flip-flop, and e^(2 t_s/tau) / (T0^2 f_data f_clk^2) for two in series (section 2.7.1 of the thesis). The clock is 20 MHz at 0.60 V, 500 MHz at 1.20 V, and the data changes 0.25 times a clock cycle. Each stage settles for a clock period less the larger setup time, counted from the capturing clock edge like clock-to-Q. Half the data edges rise and half fall, so the failure rate takes the mean of the two edges' windows. MTBF is given as log10 of years. The last column is the highest clock at which two stages still reach 1000 years, with the data at the same share of it.
+MTBF = e^(t_s/tau) / (T0 f_data f_clk) for one flip-flop, and e^(2 t_s/tau) / (T0^2 f_data f_clk^2) for two in series (section 2.7.1 of the thesis). The clock is 20 MHz at 0.60 V, 500 MHz at 1.20 V, and the data changes 0.25 times a clock cycle. Each stage settles for a clock period less the larger setup time, counted from the capturing clock edge like clock-to-Q. Half the data edges rise and half fall, so the failure rate takes the mean of the two edges' windows. MTBF is given as log10 of years. These figures apply the master's tau, measured with CLK held high, over the whole t_s, so they hold only while CLK stays high until t_s. With a 50% clock the slave resolves the rest of the period with a larger tau, and at 1.20 V the MTBF then falls far short of these figures (one and two stages at tt_1p20V_27C and ss_1p20V_m40C at 500 MHz, and sync2x8 at tt_1p20V_27C). The last column is the highest clock at which two stages still reach 1000 years while CLK stays high until t_s, with the data at the same share of it.
 
 | corner | flip-flop | setup (ns) | hold (ns) | clock-to-Q (ns) | clock (MHz) | t_s (ns) | log10 MTBF, one stage | two stages | highest clock for 1000 years (MHz) |
 |---|---|---|---|---|---|---|---|---|---|

@@ -50,7 +50,7 @@ Setup and hold of D are taken against the rising edge of CLK, with data and cloc
 
 ## Metastability
 
-Tau and T0 are read from `lib/brickslice_metastability.csv`. MTBF is computed with the metastability report's own evaluation at 500 MHz at 1.20 V and 20 MHz at 0.60 V, with the data changing 0.25 times a clock cycle, and each stage settles for a period less the larger setup time of the tau bench from `doc/metastability.md` (`make kit-study` at `6c7e3dfb2fc3`). Every MTBF agrees with that report within 0.015.
+Tau and T0 are read from `lib/brickslice_metastability.csv`. MTBF is computed with the metastability report's own evaluation at 500 MHz at 1.20 V and 20 MHz at 0.60 V, with the data changing 0.25 times a clock cycle, and each stage settles for a period less the larger setup time of the tau bench from `doc/metastability.md` (`make kit-study` at `6c7e3dfb2fc3`). Every MTBF agrees with that report within 0.015. These figures apply the master's tau, measured with CLK held high, over the whole t_s, so they hold only while CLK stays high until t_s. With a 50% clock the slave resolves the rest of the period with a larger tau, and at 1.20 V the MTBF then falls far short of these figures (one and two stages at tt_1p20V_27C and ss_1p20V_m40C at 500 MHz, and sync2x8 at tt_1p20V_27C).
 
 | corner | tau, D rise (ns) | tau, D fall (ns) | T0, D rise (ns) | T0, D fall (ns) | clock (MHz) | t_s (ns) | log10 MTBF (years), one stage | two stages |
 |---|---|---|---|---|---|---|---|---|
